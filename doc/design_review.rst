@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan of the slabias library and its blocks was examined before design work by three examiners with no part in it. Concrete cases of headroom, range, start-up, budgets and corners were worked by reading, hand calculation and short ngspice runs on stand-in circuits, and the plan was then fixed. A later second examination of the fixed plan, by reading only and with nothing simulated, added three cases.
+
+Findings
+--------
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 30 8 30 22 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - ngspice 45 applies no tc1 or tc2 to the voltage-dependent body of res_xhigh_po. 70 squares at 1.41 um read 145.837 kOhm at 0 C and 145.822 kOhm at 100 C (about -1 ppm/K), while the model card gives -2470 ppm/K. A lower mirror with that R1 simulated 1.3 % over 0 to 100 C and moved 33 to 35 % with the card's coefficients, so the temperature row would pass in simulation and fail on silicon, and the fit would return k_R near zero.
+     - High
+     - R1, R2 and R3 are res_high_po or res_generic_nd, and res_xhigh_po is used only where its temperature coefficient does not matter. The fit compares every k_R with the model card and fails on disagreement, and reports res_xhigh_po as a kit and simulator defect. The study gives the res_xhigh_po cases as simulated and, as analysis only, with the card's coefficients. Kit models are not patched.
+     - The fit's unit test (k_R of res_high_po and res_generic_nd within 5 % of the card, res_xhigh_po flagged), and the study report with both res_xhigh_po columns.
+     - Not built yet.
+   * - With a 10 us ramp the loop starts from displacement current and leakage alone (settle 7.9 us at tt with no start-up circuit), so a cut start-up device passes the start-up row. A loop that stays dead ends near 11 pA, where the 1 % band lies inside solver noise, and a failed measure voids the run.
+     - High
+     - The start-up bench adds a held-off transient (5 V from t = 0, ``.ic`` of node A at ``vn`` and of the PMOS gate at ``vp``, ``uic``) whose settle time counts from the end of the ramp, and settle_us is the larger of the two. Node A and the PMOS gate are labelled in the top cell. settle_us is always printed, as 50 when I_t at 50 us is below 6 uA, with it_final_ua beside it. The fault is tried on the clean design first.
+     - ``tcrs:spec:startup`` catches the start-up fault at every corner. The start-up bench test with the start-up device removed from the schematic prints settle_us = 50.
+     - Not built yet.
+   * - Two cascaded simple mirrors in the bias cell add V_DS errors of the same sign (internal PMOS branch +4.3 %, sink +5.2 % at tt), and 12 of 15 corner and temperature points exceed 5 %. Longer channels give 5.5 to 5.9 % at L = 10, and wide PMOS devices give 7.9 %.
+     - High
+     - The outputs and the internal branch are cascoded, or the V_SD of the internal branch is held at that of the diode. Each stage is budgeted at most 2 %.
+     - ``bias:spec:output_accuracy`` at every corner, 0, 27 and 100 C.
+     - Not built yet.
+   * - The headroom table left out the node A branch and the body effect of M2, whose source on R1 raises its V_T by about 0.4 V. A stand-in reference had its knee near 3.2 V, and the chain at 4.0 V gave vp = 2.84 V and I_t 22 % low. Cold corners add about 0.1 V per V_GS, and with res_high_po as R1 V_GS1 rises to about 1.7 V and node A to about 3.1 V.
+     - Medium
+     - The headroom table includes node A, and M2 may sit in an isolated p-well tied to node B. The chain is specified at 4.5 and 5.0 V. The reference alone keeps its line row from 4.0 to 5.0 V at every corner and temperature.
+     - ``tcrs:spec:line_regulation`` at every corner, 0 and 100 C. ``bias:spec:output_accuracy`` at 4.5 V. The crossings run at 4.0 V.
+     - Not built yet.
+   * - The five locked corners pair slow transistors with high resistance and fast with low, so the resistor shift cancels. The spread is 27 % there and 43 to 58 % when passives move against the transistors. The 5 V NMOS V_GS extremes fall at sf and fs (1.156 and 1.337 V at 2.6 uA), not at ss and ff.
+     - High
+     - Four crossing corners (ss_low_r, fs_low_r, ff_high_r, sf_high_r) are added to every configuration, and the start-up and line rows bind there. The crossing spread is a second goal at the same 40 % and stands in the pending list as unmet until the trimmed R1 of the next release.
+     - ``tcrs:goals:spread_pct`` and ``tcrs:goals:spread_crossings_pct`` in every CI run.
+     - Not built yet.
+   * - Squares times sheet resistance misses the width and length corrections of the kit and the heads of every segment. Seven 10-square segments at 1.41 um read 146.1 kOhm in res_xhigh_po (+4.4 %) and 24.68 kOhm in res_high_po (+8.5 %), and the error reaches 16 % at 0.69 um, so the 2 % resistor row fails.
+     - Medium
+     - The nominal value is computed segment by segment from the kit's equations, written once in the package.
+     - A unit test of the formula against one ngspice run of one segment per type, within 0.5 %. ``primitives:spec:resistor_value``.
+     - Not built yet.
+   * - k_VTn and k_mu_n fitted on a long device move the zero of the slope formula by 15 mV, so at 0.8 R1 the predicted slope is 30 % high (100 % with a strong-inversion fit) and the 20 % agreement fails. Fitted on the 0.5/2 device of M1 at its own current, the errors were +7 % and -1 %.
+     - Medium
+     - The coefficients of M1 are fitted on its drawn W/L at its own drain current and drain voltage, over a stated V_GS window.
+     - The slope test at 0.8 and 1.25 R1 in ``make test``.
+     - Not built yet.
+   * - The CI estimate assumed eight cores. Sign-off time is mostly independent DRC, LVS, extraction and fault copies, so on two cores it comes to about 85 minutes against the 60-minute limit.
+     - Medium
+     - ``make test`` pinned to two cores must end within 50 minutes. The start-up transient is 50 us, resistance extraction is used only where a row needs it, and each fault rebuilds only its own cell.
+     - ``make test`` pinned to two cores (``taskset -c 0,1``), with its time given in each closing note.
+     - Measured for the primitives only. The blocks are not built yet.
+   * - The load bench lifted ``vn``, which is also the substrate tie, so body effect and the substrate terms of the resistors did not move. This condition cannot occur on a die with a grounded substrate.
+     - Low
+     - The load bench sweeps a source between a fixed 5 V supply and ``vp``, with ``vn`` at ground.
+     - ``tcrs:spec:load_regulation`` (stretch row).
+     - Not built yet.
+
+Cases of the second examination
+-------------------------------
+
+Each case sets a rule that the part must follow when it is built.
+
+.. list-table:: Cases of the second examination
+   :header-rows: 1
+   :widths: 30 8 28 22 12
+
+   * - Failing case
+     - Severity
+     - Rule for the part
+     - Test that will cover it
+     - Status
+   * - The output accuracy row passes when the series chain runs out of headroom and I_t collapses. With M2 not isolated and an ordinary bias diode the stack needs 4.9 V at tt, and 5.2 V cold (0.1 V more on each of three V_GS). At 0 C and 5.0 V the reference drops out and I_t falls (for example from 10 to 7 uA), but the mirrors still copy it, so error_max_pct, taken against the total current in the chain, stays under 5 %. No bias row holds the absolute current.
+     - High
+     - The outputs bench also runs the reference alone at 5 V at the same corner and temperature. It prints error_max_pct as the larger of the mirror error and the deviation of the series current from that run.
+     - ``bias:spec:output_accuracy`` at 4.5 and 5.0 V, 0, 27 and 100 C, every corner.
+     - Not built yet. The rows stand in the pending list (``bias:spec:output_accuracy``, ``release:block:tcrs``, ``release:block:bias``).
+   * - A res_xhigh_po in the start-up circuit adds a temperature drift to I_t that ngspice cannot show. 12.5 MOhm from ``vp`` draws 0.4 uA at 5 V, and on silicon its -2470 ppm/K moves this current by about 25 % from 0 to 100 C (0.1 uA, or 1 % of I_t), while ngspice applies about -2 ppm/K. A reference simulated at 1.2 % variation can reach 2.2 % on silicon.
+     - Medium
+     - No res_xhigh_po is placed in a start-up path that conducts once the loop has started. Such a path uses a long-channel MOS device or res_high_po.
+     - ``tcrs:spec:temp_variation`` at tt, ss and ff, with the start-up circuit of the reference netlist checked against this rule.
+     - Not built yet. The rows stand in the pending list (``tcrs:spec:temp_variation``, ``release:block:tcrs``).
+   * - Start-up is not tested with the bias cell in series, where the reference sees over 1 V less. At VDD 4.5 V with the loop off the reference sees about 3.4 to 3.7 V. The start-up bench always takes ``vp`` to 5 V, and the outputs bench is DC only, where the solver can return the started state of a two-state loop. A start-up branch that needs 4 V across the cell passes at 5 V while all eight outputs stay dead in the real chain.
+     - High
+     - The outputs bench adds a held-off transient of the series chain at each condition of the accuracy row. It prints a failing error_max_pct when I_t does not reach its DC started value.
+     - ``bias:spec:output_accuracy`` at 4.5 and 5.0 V, 0, 27 and 100 C, every corner.
+     - Not built yet. The rows stand in the pending list (``bias:spec:output_accuracy``, ``release:block:tcrs``, ``release:block:bias``).
+
+Notes without a row
+-------------------
+
+The quick simulation of a first-order compensated lower mirror in the plan (0.3 %) was an artefact of the missing temperature coefficient of res_xhigh_po in the first finding, and is removed.
+
+Supplying a corrected res_xhigh_po model through ``[spice] include`` was rejected, because the kit models are never replaced.

@@ -1,0 +1,130 @@
+# A layout is a dict of rectangles, labels and devices in integer nanometres.
+# Generators fill it in plain Tcl, so that tests and the SPICE writer can read
+# it without Magic. Magic only paints it.
+
+namespace eval slabias {
+    # layers of each device and tap kind
+    variable layers {
+        nfet {diff mvndiff gate mvnfet contact mvndc}
+        pfet {diff mvpdiff gate mvpfet contact mvpdc}
+        p {tap mvpsd contact mvpsc well {}}
+        n {tap mvnsd contact mvnsc well nwell}
+    }
+    variable models {
+        nfet sky130_fd_pr__nfet_g5v0d10v5
+        pfet sky130_fd_pr__pfet_g5v0d10v5
+    }
+
+    # the well reaches this far past an N+ tap, and the abutment box this far
+    # past the outermost tap or well
+    variable well_surround 330
+    variable halo {p 550 n 1000}
+}
+
+proc slabias::layout_new {name} {
+    return [dict create name $name rects {} labels {} devices {} abox {}]
+}
+
+proc slabias::rect {layoutVar layer x1 y1 x2 y2} {
+    upvar 1 $layoutVar layout
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "slabias: empty $layer rectangle $x1 $y1 $x2 $y2"
+    }
+    dict lappend layout rects [list $layer $x1 $y1 $x2 $y2]
+}
+
+proc slabias::label {layoutVar name layer x1 y1 x2 y2} {
+    upvar 1 $layoutVar layout
+    dict lappend layout labels [list $name $layer $x1 $y1 $x2 $y2]
+}
+
+proc slabias::bbox {layout {layers {}}} {
+    set box {}
+    foreach shape [dict get $layout rects] {
+        lassign $shape layer x1 y1 x2 y2
+        if {[llength $layers] && $layer ni $layers} continue
+        if {$box eq {}} {
+            set box [list $x1 $y1 $x2 $y2]
+        } else {
+            lassign $box a b c d
+            set box [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] \
+                [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+        }
+    }
+    return $box
+}
+
+proc slabias::grow {box amount} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $amount}] [expr {$y1 - $amount}] \
+        [expr {$x2 + $amount}] [expr {$y2 + $amount}]]
+}
+
+# contact column: cut layer over [x1,x2]x[y1,y2], with local interconnect,
+# mcon and metal1 over it
+proc slabias::contact_stack {layoutVar contact x1 y1 x2 y2 {horizontal 0}} {
+    upvar 1 $layoutVar layout
+    rect layout $contact $x1 $y1 $x2 $y2
+    rect layout mcon $x1 $y1 $x2 $y2
+    if {$horizontal} {
+        rect layout locali [expr {$x1 - 80}] $y1 [expr {$x2 + 80}] $y2
+        rect layout metal1 [expr {$x1 - 60}] [expr {$y1 - 30}] [expr {$x2 + 60}] [expr {$y2 + 30}]
+    } else {
+        rect layout locali $x1 [expr {$y1 - 80}] $x2 [expr {$y2 + 80}]
+        rect layout metal1 [expr {$x1 - 30}] [expr {$y1 - 60}] [expr {$x2 + 30}] [expr {$y2 + 60}]
+    }
+}
+
+# via1 of the drawn minimum, 0.26 um square, centred on (x, y)
+proc slabias::via1 {layoutVar x y} {
+    upvar 1 $layoutVar layout
+    rect layout via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]
+}
+
+# closed ring of tap, contacts, local interconnect and metal1 around the
+# inner box; returns the outer box
+proc slabias::ring {layoutVar type inner tap} {
+    upvar 1 $layoutVar layout
+    variable layers
+    variable well_surround
+    set tapLayer [dict get $layers $type tap]
+    set contact [dict get $layers $type contact]
+
+    lassign $inner ix1 iy1 ix2 iy2
+    lassign [grow $inner $tap] ox1 oy1 ox2 oy2
+    set sides [list \
+        [list $ox1 $oy1 $ox2 $iy1] [list $ox1 $iy2 $ox2 $oy2] \
+        [list $ox1 $iy1 $ix1 $iy2] [list $ix2 $iy1 $ox2 $iy2]]
+    foreach layer [list $tapLayer locali metal1] {
+        foreach side $sides {
+            rect layout $layer {*}$side
+        }
+    }
+
+    # cuts stop short of the corners to keep the corner cuts apart
+    set half [expr {$tap / 2}]
+    set cx1 [expr {$ox1 + $half - 85}]
+    set cx2 [expr {$ix2 + $half - 85}]
+    set cy1 [expr {$oy1 + $half - 85}]
+    set cy2 [expr {$iy2 + $half - 85}]
+    foreach layer [list $contact mcon] {
+        rect layout $layer [expr {$ix1 + 170}] $cy1 [expr {$ix2 - 170}] [expr {$cy1 + 170}]
+        rect layout $layer [expr {$ix1 + 170}] $cy2 [expr {$ix2 - 170}] [expr {$cy2 + 170}]
+        rect layout $layer $cx1 [expr {$iy1 + 170}] [expr {$cx1 + 170}] [expr {$iy2 - 170}]
+        rect layout $layer $cx2 [expr {$iy1 + 170}] [expr {$cx2 + 170}] [expr {$iy2 - 170}]
+    }
+
+    set outer [list $ox1 $oy1 $ox2 $oy2]
+    if {$type eq "n"} {
+        rect layout nwell {*}[grow $outer $well_surround]
+    }
+    return $outer
+}
+
+# abutment box: the outermost tap or well grown by the halo of its kind
+proc slabias::set_abox {layoutVar type} {
+    upvar 1 $layoutVar layout
+    variable halo
+    set box [bbox $layout {nwell mvpsd mvnsd}]
+    dict set layout abox [grow $box [dict get $halo $type]]
+}

@@ -1,0 +1,175 @@
+namespace eval slabias {
+    variable grid 5
+
+    # keys of each generator and the kind of value each takes
+    variable schema {
+        mirror_pair {
+            generator word device device W length L length fingers count
+            dummies count ring tapwidth ports ports
+        }
+        mirror_ratio {
+            generator word device device W length L length fingers count
+            m count dummies count ring tapwidth ports ports
+        }
+        guard_ring {
+            generator word type tap width length height length ring tapwidth ports ports
+        }
+        tap_strip {
+            generator word type tap length length ring tapwidth ports ports
+        }
+        abutment {
+            generator word cells cells
+        }
+    }
+
+    variable port_count {
+        mirror_pair 5 mirror_ratio 5 guard_ring 1 tap_strip 1
+    }
+}
+
+proc slabias::fail {cell message} {
+    return -code error -errorcode {SLABIAS PARAM} "slabias: cell $cell: $message"
+}
+
+proc slabias::read_dict {path} {
+    set cell [file rootname [file tail $path]]
+    if {![file readable $path]} {
+        fail $cell "no parameter file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    # comment lines are allowed in the file
+    set body {}
+    foreach line [split $text \n] {
+        if {[string match {#*} [string trimleft $line]]} continue
+        append body $line \n
+    }
+    if {[catch {dict size $body}]} {
+        fail $cell "garbled parameter dict in $path"
+    }
+    return [check $cell $body]
+}
+
+# returns the dict with lengths turned into integer nanometres
+proc slabias::check {cell params} {
+    variable schema
+    variable port_count
+    variable grid
+
+    if {[catch {dict size $params}]} {
+        fail $cell "garbled parameter dict"
+    }
+    if {![dict exists $params generator]} {
+        fail $cell "missing key generator"
+    }
+    set generator [dict get $params generator]
+    if {![dict exists $schema $generator]} {
+        fail $cell "key generator: unknown generator '$generator'"
+    }
+    set keys [dict get $schema $generator]
+
+    dict for {key value} $params {
+        if {![dict exists $keys $key]} {
+            fail $cell "unknown key $key"
+        }
+    }
+    dict for {key kind} $keys {
+        if {![dict exists $params $key]} {
+            fail $cell "missing key $key"
+        }
+    }
+
+    set result [dict create name $cell]
+    dict for {key kind} $keys {
+        set value [dict get $params $key]
+        switch -- $kind {
+            word {
+                set checked $value
+            }
+            device {
+                if {$value ni {nfet pfet}} {
+                    fail $cell "key $key: '$value' is not nfet or pfet"
+                }
+                set checked $value
+            }
+            tap {
+                if {$value ni {p n}} {
+                    fail $cell "key $key: '$value' is not p or n"
+                }
+                set checked $value
+            }
+            count {
+                if {![string is integer -strict $value] || $value < 1} {
+                    fail $cell "key $key: '$value' is not a whole number of at least 1"
+                }
+                set checked [expr {int($value)}]
+            }
+            length - tapwidth {
+                if {![string is double -strict $value] || $value <= 0} {
+                    fail $cell "key $key: '$value' is not a positive length in um"
+                }
+                set nm [expr {round($value * 1000.0)}]
+                if {abs($value * 1000.0 - $nm) > 1e-6 || $nm % $grid != 0} {
+                    fail $cell "key $key: $value um is off the 5 nm grid"
+                }
+                set checked $nm
+            }
+            ports {
+                if {[catch {llength $value} count]} {
+                    fail $cell "key $key: garbled port list"
+                }
+                set wanted [dict get $port_count $generator]
+                if {$count != $wanted} {
+                    fail $cell "key $key: $generator takes $wanted port names, not $count"
+                }
+                foreach port $value {
+                    if {![regexp {^[a-z][a-z0-9_]*$} $port]} {
+                        fail $cell "key $key: '$port' is not a port name"
+                    }
+                }
+                if {[llength [lsort -unique $value]] != $count} {
+                    fail $cell "key $key: port names repeat"
+                }
+                set checked $value
+            }
+            cells {
+                if {[catch {llength $value} count] || $count < 2} {
+                    fail $cell "key $key: an abutment takes a list of at least two cells"
+                }
+                set checked $value
+            }
+        }
+        dict set result $key $checked
+    }
+    return [check_limits $cell $result]
+}
+
+proc slabias::check_limits {cell params} {
+    set limits {W 420 L 500 ring 290 length 1000 width 1000 height 1000}
+    dict for {key least} $limits {
+        if {[dict exists $params $key] && [dict get $params $key] < $least} {
+            fail $cell "key $key: [um [dict get $params $key]] um is under the least [um $least] um"
+        }
+    }
+
+    set generator [dict get $params generator]
+    if {$generator eq "mirror_pair" && [dict get $params fingers] % 4 != 0} {
+        fail $cell "key fingers: a common-centroid row needs a multiple of 4 fingers for each device"
+    }
+    if {$generator eq "mirror_ratio"} {
+        if {[dict get $params fingers] % 2 != 0} {
+            fail $cell "key fingers: the unit is a pair of fingers around one drain, so fingers must be even"
+        }
+        set units [expr {[dict get $params fingers] / 2}]
+        if {$units % 2 == 1 && [dict get $params m] % 2 == 1} {
+            fail $cell "key m: an odd number of input units needs an even m to share a centroid"
+        }
+    }
+    return $params
+}
+
+proc slabias::um {nm} {
+    return [format %.3f [expr {$nm / 1000.0}]]
+}

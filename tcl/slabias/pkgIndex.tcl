@@ -1,0 +1,6 @@
+package ifneeded slabias 0.1 [list apply {{dir} {
+    foreach file {params geometry mos ring spice build} {
+        source [file join $dir $file.tcl]
+    }
+    package provide slabias 0.1
+}} $dir]
