@@ -2,9 +2,10 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 PACKAGE = $(wildcard tcl/slabias/*.tcl)
 PRIMITIVES = $(basename $(notdir $(shell grep -L '^generator abutment' cells/*.dict)))
 ABUTMENTS = $(basename $(notdir $(shell grep -l '^generator abutment' cells/*.dict)))
+DEVICELESS = $(basename $(notdir $(shell grep -l -E '^generator (guard_ring|tap_strip)' cells/*.dict)))
 CONFIGS = primitives
 
-.PHONY: all cells test unit signoff clean
+.PHONY: all cells test unit checks signoff clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -20,17 +21,27 @@ $(ABUTMENTS:%=build/mag/%.mag): $(PRIMITIVES:%=build/mag/%.mag)
 
 build/spice/%.spice: build/mag/%.mag ;
 
-test: unit signoff
+test: unit checks signoff
 
 unit: cells
 	tclsh tests/all.tcl
 
+# own checks; each prints a line per cell
+checks: cells
+	@rm -rf build/checks && mkdir -p build/checks build/log
+	@SLABIAS_CELLS="$(DEVICELESS)" SLABIAS_MAG=build/mag SLABIAS_EXT=build/checks/ext \
+		$(MAGIC) checks/extract.tcl > build/log/checks_extract.log 2>&1 \
+		|| { tail -5 build/log/checks_extract.log; exit 1; }
+	tclsh checks/one_net.tcl build/checks/ext $(DEVICELESS)
+
+# every configuration runs whole, each in its own folder; a FAIL or ERROR
+# fails the target once all have run
 signoff: cells
 	@mkdir -p build/results
-	@for config in $(CONFIGS); do \
-		signoff run signoff/$$config.toml > build/results/$$config.txt 2>&1; \
-		tail -n 40 build/results/$$config.txt; \
-	done
+	@status=0; for config in $(CONFIGS); do \
+		signoff run signoff/$$config.toml > build/results/$$config.txt 2>&1 || status=1; \
+		cat build/results/$$config.txt; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -50,44 +50,58 @@ proc slabias::place {box abox orient x y} {
         [expr {$x + [lindex $xs 1]}] [expr {$y + [lindex $ys 1]}]]
 }
 
-# the first cell against every other, each to its right and above it, drawn
-# and mirrored; each pair is an island of its own
+# each pair: the second cell to the right of the first and above it, drawn
+# and mirrored, every placement an island of its own
 proc slabias::abutment {params} {
     set name [dict get $params name]
     set children {}
-    foreach child [dict get $params cells] {
-        if {$child eq $name} {
-            fail $name "key cells: an abutment cannot hold itself"
+    foreach pair [dict get $params pairs] {
+        foreach child $pair {
+            if {[dict exists $children $child]} continue
+            if {$child eq $name} {
+                fail $name "key pairs: an abutment cannot hold itself"
+            }
+            set childParams [cell_params $child]
+            if {[dict get $childParams generator] eq "abutment"} {
+                fail $name "key pairs: $child is an abutment, not a primitive"
+            }
+            dict set children $child [dict create params $childParams layout [generate $childParams]]
         }
-        set childParams [cell_params $child]
-        if {[dict get $childParams generator] eq "abutment"} {
-            fail $name "key cells: $child is an abutment, not a primitive"
-        }
-        dict set children $child [dict create params $childParams layout [generate $childParams]]
     }
-    set first [lindex [dict get $params cells] 0]
-    lassign [dict get $children $first layout abox] ax1 ay1 ax2 ay2
-    set aw [expr {$ax2 - $ax1}]
-    set ah [expr {$ay2 - $ay1}]
 
     set layout [layout_new $name]
     set instances {}
     set x 0
-    foreach other [lrange [dict get $params cells] 1 end] {
+    set y 0
+    set rowHeight 0
+    set column 0
+    foreach pair [dict get $params pairs] {
+        lassign $pair first other
+        lassign [dict get $children $first layout abox] ax1 ay1 ax2 ay2
         lassign [dict get $children $other layout abox] bx1 by1 bx2 by2
+        set aw [expr {$ax2 - $ax1}]
+        set ah [expr {$ay2 - $ay1}]
         set bw [expr {$bx2 - $bx1}]
         set bh [expr {$by2 - $by1}]
         foreach {side orient} {right 0 right h above 0 above v} {
-            set island [llength $instances]
-            lappend instances [list $first 0 $x 0]
+            lappend instances [list $first 0 $x $y]
             if {$side eq "right"} {
-                lappend instances [list $other $orient [expr {$x + $aw}] 0]
+                lappend instances [list $other $orient [expr {$x + $aw}] $y]
                 set width [expr {$aw + $bw}]
+                set height [expr {max($ah, $bh)}]
             } else {
-                lappend instances [list $other $orient $x $ah]
+                lappend instances [list $other $orient $x [expr {$y + $ah}]]
                 set width [expr {max($aw, $bw)}]
+                set height [expr {$ah + $bh}]
             }
+            set rowHeight [expr {max($rowHeight, $height)}]
             incr x [expr {$width + 5000}]
+            if {[incr column] == 8} {
+                set x 0
+                incr y [expr {$rowHeight + 5000}]
+                set rowHeight 0
+                set column 0
+            }
         }
     }
 
@@ -170,17 +184,6 @@ proc slabias::draw {layout} {
             error "slabias: no paint order for layer $layer"
         }
     }
-    if {[dict exists $layout instances]} {
-        foreach instance [dict get $layout instances] {
-            lassign $instance child orient x y
-            magic::box values [internal $x] [internal $y] [internal $x] [internal $y]
-            if {$orient eq "0"} {
-                magic::getcell $child
-            } else {
-                magic::getcell $child $orient
-            }
-        }
-    }
     foreach layer $paint_order {
         if {![dict exists $byLayer $layer]} continue
         foreach shape [dict get $byLayer $layer] {
@@ -202,8 +205,80 @@ proc slabias::draw {layout} {
 
 # build one cell into build/mag and build/spice; nothing is left behind when
 # any step fails
-proc slabias::build_cell {name build} {
-    set params [cell_params $name]
+# Magic text of an abutment: its children as placed, and a pad and port
+# label over every child port. It is written directly, because Magic rescales
+# its grid on reading the children and then misplaces them.
+proc slabias::abutment_mag {layout build} {
+    set lines [list magic "tech sky130A" "magscale 1 2" "timestamp 0"]
+    set byLayer {}
+    foreach shape [dict get $layout rects] {
+        dict lappend byLayer [lindex $shape 0] [lrange $shape 1 end]
+    }
+    dict for {layer shapes} $byLayer {
+        lappend lines "<< $layer >>"
+        foreach shape $shapes {
+            lappend lines "rect [join [lmap value $shape {internal $value}]]"
+        }
+    }
+
+    set count {}
+    foreach instance [dict get $layout instances] {
+        lassign $instance child orient x y
+        set childLayout [dict get $layout children $child layout]
+        lassign [dict get $childLayout abox] ax1 ay1 ax2 ay2
+        switch -- $orient {
+            0 {set transform [list 1 0 [expr {$x - $ax1}] 0 1 [expr {$y - $ay1}]]}
+            h {set transform [list -1 0 [expr {$x + $ax2}] 0 1 [expr {$y - $ay1}]]}
+            v {set transform [list 1 0 [expr {$x - $ax1}] 0 -1 [expr {$y + $ay2}]]}
+        }
+        lassign $transform a b c d e f
+        dict incr count $child
+        lappend lines "use $child  ${child}_[expr {[dict get $count $child] - 1}]" \
+            "timestamp [mag_timestamp [file join $build mag $child.mag]]" \
+            "transform $a $b [internal $c] $d $e [internal $f]" \
+            "box [join [lmap value [bbox $childLayout] {internal $value}]]"
+    }
+
+    lappend lines "<< labels >>"
+    set ports [dict get $layout ports]
+    foreach item [dict get $layout labels] {
+        lassign $item name layer x1 y1 x2 y2
+        lappend lines "flabel $layer s [internal $x1] [internal $y1] [internal $x2] [internal $y2] 0 FreeSans 100 0 0 0 $name" \
+            "port [expr {[lsearch -exact $ports $name] + 1}] nsew"
+    }
+    lappend lines "<< end >>"
+    return [join $lines \n]
+}
+
+proc slabias::mag_timestamp {path} {
+    if {[catch {open $path r} handle]} {
+        error "slabias: no built cell $path"
+    }
+    set text [read $handle]
+    close $handle
+    if {![regexp {\ntimestamp (\d+)\n} $text -> stamp]} {
+        error "slabias: no timestamp in $path"
+    }
+    return $stamp
+}
+
+proc slabias::write_file {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+
+# build one cell into build/mag and build/spice, from cells/NAME.dict or from
+# the dict file given; nothing is left behind when any step fails
+proc slabias::build_cell {name build {path ""}} {
+    if {$path eq ""} {
+        set params [cell_params $name]
+    } else {
+        set params [read_dict $path]
+        if {[dict get $params name] ne $name} {
+            error "slabias: dict file $path is not of cell $name"
+        }
+    }
     set layout [generate $params]
     set netlist [cell_netlist $params $layout]
 
@@ -211,18 +286,19 @@ proc slabias::build_cell {name build} {
     file delete -force $scratch
     file mkdir $scratch [file join $build mag] [file join $build spice]
     set status [catch {
-        # draw under a scratch name, so that an older copy of the cell on the
-        # search path is never loaded and drawn over
-        magic::path search +[file join $build mag]
-        magic::load ${name}__new -silent
-        draw $layout
-        magic::select clear
-        magic::cellname rename ${name}__new $name
-        magic::save [file join $scratch $name]
-        add_scale [file join $scratch $name.mag]
-        set handle [open [file join $scratch $name.spice] w]
-        puts $handle $netlist
-        close $handle
+        if {[dict get $params generator] eq "abutment"} {
+            write_file [file join $scratch $name.mag] [abutment_mag $layout $build]
+        } else {
+            # draw under a scratch name, so that an older copy of the cell on
+            # the search path is never loaded and drawn over
+            magic::load ${name}__new -silent
+            draw $layout
+            magic::select clear
+            magic::cellname rename ${name}__new $name
+            magic::save [file join $scratch $name]
+            add_scale [file join $scratch $name.mag]
+        }
+        write_file [file join $scratch $name.spice] $netlist
     } message options]
     if {$status} {
         file delete -force $scratch

@@ -18,7 +18,7 @@ namespace eval slabias {
     # the well reaches this far past an N+ tap, and the abutment box this far
     # past the outermost tap or well
     variable well_surround 330
-    variable halo {p 550 n 1000}
+    variable halo {p 700 n 1000}
 }
 
 proc slabias::layout_new {name} {

@@ -18,7 +18,7 @@ namespace eval slabias {
             generator word type tap length length ring tapwidth ports ports
         }
         abutment {
-            generator word cells cells
+            generator word pairs pairs
         }
     }
 
@@ -134,9 +134,14 @@ proc slabias::check {cell params} {
                 }
                 set checked $value
             }
-            cells {
-                if {[catch {llength $value} count] || $count < 2} {
-                    fail $cell "key $key: an abutment takes a list of at least two cells"
+            pairs {
+                if {[catch {llength $value} count] || $count < 1} {
+                    fail $cell "key $key: an abutment takes a list of cell pairs"
+                }
+                foreach pair $value {
+                    if {[catch {llength $pair} size] || $size != 2} {
+                        fail $cell "key $key: '$pair' is not a pair of cells"
+                    }
                 }
                 set checked $value
             }

@@ -1,0 +1,129 @@
+# Reading Magic's extraction (.ext) of one cell: its ports, its nets and its
+# devices. Every line must be of a kind named here; any other fails.
+namespace eval slabias {
+    # keywords of a flat .ext file that carry nothing this reader needs
+    variable ext_ignored {
+        timestamp version tech style scale resistclasses parameters attr cap
+        subcap resist distance killnode merge abstract
+    }
+}
+
+proc slabias::read_ext {path} {
+    if {![file readable $path]} {
+        error "slabias: no extraction $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return [parse_ext $text $path]
+}
+
+# dict with: ports (names), nodes (names), substrate (name or {}), equivs
+# (pairs of names), devices (each line as a list), uses (subcells)
+proc slabias::parse_ext {text where} {
+    variable ext_ignored
+    set ext [dict create ports {} nodes {} substrate {} equivs {} devices {} uses {}]
+    set seen {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {[catch {llength $line} count] || $count == 0} {
+            error "slabias: $where line $number: unparsed '$line'"
+        }
+        set key [lindex $line 0]
+        dict set seen $key 1
+        switch -- $key {
+            port {
+                if {$count < 7} {
+                    error "slabias: $where line $number: unparsed '$line'"
+                }
+                dict lappend ext ports [lindex $line 1]
+            }
+            node {
+                if {$count < 6} {
+                    error "slabias: $where line $number: unparsed '$line'"
+                }
+                dict lappend ext nodes [lindex $line 1]
+            }
+            substrate {
+                dict set ext substrate [lindex $line 1]
+            }
+            equiv {
+                if {$count != 3} {
+                    error "slabias: $where line $number: unparsed '$line'"
+                }
+                dict lappend ext equivs [lrange $line 1 2]
+            }
+            device - fet {
+                dict lappend ext devices $line
+            }
+            use {
+                dict lappend ext uses [lindex $line 1]
+            }
+            default {
+                if {$key ni $ext_ignored} {
+                    error "slabias: $where line $number: unparsed '$line'"
+                }
+            }
+        }
+    }
+    foreach key {tech scale} {
+        if {![dict exists $seen $key]} {
+            error "slabias: $where has no $key line; not an extraction"
+        }
+    }
+    return $ext
+}
+
+# the nets of a flat extraction: node names merged through equiv lines, and
+# the substrate when it carries a label (Magic's own VSUBS joins nothing)
+proc slabias::ext_nets {ext} {
+    set nets {}
+    foreach node [dict get $ext nodes] {
+        dict set nets $node $node
+    }
+    set substrate [dict get $ext substrate]
+    if {$substrate ne "" && $substrate ne "VSUBS"} {
+        dict set nets $substrate $substrate
+    }
+    foreach pair [dict get $ext equivs] {
+        lassign $pair a b
+        if {![dict exists $nets $a] || ![dict exists $nets $b]} {
+            error "slabias: equiv of unknown nets $a and $b"
+        }
+        set keep [dict get $nets $a]
+        set drop [dict get $nets $b]
+        dict for {name net} $nets {
+            if {$net eq $drop} {
+                dict set nets $name $keep
+            }
+        }
+    }
+    return [lsort -unique [dict values $nets]]
+}
+
+# a cell without devices (a guard ring or a tap strip) must extract to one
+# net, named by its one port, with no device and no subcell; returns
+# {pass NET} or {fail REASON}
+proc slabias::one_net {ext port} {
+    set devices [llength [dict get $ext devices]]
+    if {$devices > 0} {
+        return [list fail "holds $devices devices"]
+    }
+    if {[llength [dict get $ext uses]] > 0} {
+        return [list fail "holds subcells [dict get $ext uses]"]
+    }
+    set ports [lsort -unique [dict get $ext ports]]
+    if {$ports ne [list $port]} {
+        return [list fail "ports are {$ports}, not {$port}"]
+    }
+    set nets [ext_nets $ext]
+    if {[llength $nets] != 1} {
+        return [list fail "[llength $nets] nets {$nets}, not one"]
+    }
+    if {[lindex $nets 0] ne $port} {
+        return [list fail "the net is [lindex $nets 0], not $port"]
+    }
+    return [list pass $port]
+}

@@ -1,0 +1,29 @@
+* Test stand-ins for the four mirror cells of benches/mirrors.sp: a resistor
+* for the input diode and a current-controlled current source for the output,
+* with ratios set apart from the drawn ones so that a test can tell each
+* mirror, the sense of each current and the input from the output.
+* These are ideal elements for a test of the bench only; no cell uses them.
+
+.subckt nmos_pair d1 d2 g s b
+Vin d1 x 0
+R1 x s 100k
+F1 d2 s Vin 1.02
+.ends nmos_pair
+
+.subckt nmos_ratio4 din dout g s b
+Vin din x 0
+R1 x s 100k
+F1 dout s Vin 4.1
+.ends nmos_ratio4
+
+.subckt pmos_pair d1 d2 g s b
+Vin s x 0
+R1 x d1 100k
+F1 s d2 Vin 0.99
+.ends pmos_pair
+
+.subckt pmos_ratio4 din dout g s b
+Vin s x 0
+R1 x din 100k
+F1 s dout Vin 3.96
+.ends pmos_ratio4

@@ -1,0 +1,19 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require slabias
+
+set cases [file join $root tests cases]
+
+proc case_params {name} {
+    return [slabias::read_dict [file join $::cases cells $name.dict]]
+}
+
+# message of a call expected to fail, or "no error"
+proc refusal {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}

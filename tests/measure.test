@@ -1,0 +1,126 @@
+# the ratio error reduction, the bench's post script, and the bench deck run
+# with stand-in mirrors of known ratios
+source [file join [file dirname [info script]] common.tcl]
+
+proc worst {log cells} {
+    slabias::ratio_error_pct [slabias::mirror_records $log] $cells
+}
+
+test ratio-hand {41 uA out of a drawn 1:4 mirror at 10 uA in: |4.1 - 4| / 4 = 2.5 %} -body {
+    worst "mirror m4 4 4.1" m4
+} -result 2.5
+
+test ratio-just-over {1.0101 out of a drawn 1:1 is just past the 1 % limit} -body {
+    expr {[worst "mirror m1 1 1.0101" m1] > 1.0}
+} -result 1
+
+test ratio-just-over-low {0.9899 out of a drawn 1:1 is just past the 1 % limit from below} -body {
+    expr {[worst "mirror m1 1 0.9899" m1] > 1.0}
+} -result 1
+
+test ratio-just-under {1.0099 out of a drawn 1:1 is within the 1 % limit} -body {
+    expr {[worst "mirror m1 1 1.0099" m1] <= 1.0}
+} -result 1
+
+test ratio-worst-first {the worst is found when it comes first} -body {
+    worst "mirror a 1 1.05\nmirror b 4 4.08" {a b}
+} -result 5
+
+test ratio-worst-last {the worst is found when it comes last} -body {
+    worst "mirror b 4 4.08\nmirror a 1 1.05" {b a}
+} -result 5
+
+test ratio-worst-low {an error below the drawn ratio counts as much as one above} -body {
+    worst "mirror a 1 1.02\nmirror b 4 3.8" {a b}
+} -result 5
+
+test ratio-missing {a mirror named but not printed fails} -body {
+    refusal {worst "mirror a 1 1.0" {a b}}
+} -result {slabias: no ratio for mirror b}
+
+test ratio-no-cells {naming no mirror fails} -body {
+    refusal {worst "mirror a 1 1.0" {}}
+} -result {slabias: no mirror cells named}
+
+test ratio-garbled-short {a mirror line with a field missing fails} -body {
+    refusal {worst "mirror a 1" a}
+} -result {slabias: garbled mirror line 'mirror a 1'}
+
+test ratio-garbled-nan {a mirror line whose value is nan fails} -body {
+    refusal {worst "mirror a 1 nan" a}
+} -result {slabias: garbled mirror line 'mirror a 1 nan'}
+
+test ratio-garbled-word {a mirror line whose value is a word fails} -body {
+    refusal {worst "mirror a 1 \$&np" a}
+} -result {slabias: garbled mirror line 'mirror a 1 $&np'}
+
+test ratio-zero-drawn {a drawn ratio of 0 fails} -body {
+    refusal {worst "mirror a 0 1.0" a}
+} -result {slabias: garbled mirror line 'mirror a 0 1.0'}
+
+test ratio-twice {a mirror printed twice fails} -body {
+    refusal {worst "mirror a 1 1.0\nmirror a 1 1.1" a}
+} -result {slabias: mirror a is reported twice}
+
+set post [file join $root benches ratio_error.tcl]
+set mirrors {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4}
+
+test post-log {the post script reads run.log in SIGNOFF_DIR and prints the worst} -body {
+    set env(SIGNOFF_DIR) [file join $cases bench_log]
+    exec tclsh $post {*}$mirrors
+} -result {ratio_error_pct = 2.5}
+
+test post-missing-log {the post script fails without run.log} -body {
+    set env(SIGNOFF_DIR) [file join $cases absent]
+    list [catch {exec tclsh $post {*}$mirrors} output] [string match "*absent*" $output]
+} -result {1 1}
+
+test post-missing-dir {the post script fails without SIGNOFF_DIR} -body {
+    unset -nocomplain env(SIGNOFF_DIR)
+    catch {exec tclsh $post {*}$mirrors}
+} -result 1
+
+test post-missing-cell {the post script fails when a named mirror is not in the log} -body {
+    set env(SIGNOFF_DIR) [file join $cases bench_log]
+    catch {exec tclsh $post {*}$mirrors nmos_ratio8}
+} -result 1
+
+# the bench deck itself, on stand-ins whose ratios are known: 1.02, 4.1,
+# 0.99 and 3.96 give errors of 2, 2.5, 1 and 1 %
+set rundir [file join $root build test measure]
+file delete -force $rundir
+file mkdir $rundir
+set handle [open [file join $root benches mirrors.sp] r]
+set lines [split [read $handle] \n]
+close $handle
+set deck [join [concat [lrange $lines 0 0] \
+    [list ".include [file join $cases bench ideal_mirrors.spice]" ".param vdd=5"] \
+    [lrange $lines 1 end]] \n]
+set handle [open [file join $rundir deck.sp] w]
+puts $handle $deck
+close $handle
+set ran [expr {![catch {exec ngspice -b [file join $rundir deck.sp] 2>@1} benchLog]}]
+
+test deck-runs {the bench deck runs in ngspice} -body {
+    set ran
+} -result 1
+
+test deck-ratio {the deck's worst ratio error on the stand-ins is 2.5 %} -body {
+    worst $benchLog $mirrors
+} -result 2.5
+
+test deck-each {the deck reads each stand-in's ratio with its sense} -body {
+    set records [slabias::mirror_records $benchLog]
+    set result {}
+    foreach cell $mirrors {
+        lappend result [format %.4f [lindex [dict get $records $cell] 1]]
+    }
+    set result
+} -result {1.0200 0.9900 4.1000 3.9600}
+
+test deck-pair-ratio {pair_ratio is the nmos pair's} -body {
+    regexp {pair_ratio = (\S+)} $benchLog -> value
+    format %.4f $value
+} -result 1.0200
+
+cleanupTests

@@ -1,0 +1,100 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set good [case_params good_pair]
+proc with {key value} {
+    set params $::good
+    return [dict set params $key $value]
+}
+proc without {key} {
+    return [dict remove $::good $key]
+}
+proc plain {params} {
+    # back to the units of a dict file
+    foreach key {W L ring} {
+        dict set params $key [slabias::um [dict get $params $key]]
+    }
+    return [dict remove $params name]
+}
+set good [plain $good]
+
+test params-good {a good dict reads with lengths in nanometres} -body {
+    set params [case_params good_pair]
+    list [dict get $params W] [dict get $params L] [dict get $params ring] [dict get $params name]
+} -result {420 500 290 good_pair}
+
+test params-unknown-key {an unknown key is refused with the cell and the key} -body {
+    refusal {slabias::check c1 [with width 2]}
+} -result {slabias: cell c1: unknown key width}
+
+test params-missing-key {a missing key is refused} -body {
+    refusal {slabias::check c1 [without dummies]}
+} -result {slabias: cell c1: missing key dummies}
+
+test params-no-generator {a dict without generator is refused} -body {
+    refusal {slabias::check c1 [without generator]}
+} -result {slabias: cell c1: missing key generator}
+
+test params-off-grid {a length off the 5 nm grid is refused} -body {
+    refusal {slabias::check c1 [with L 0.502]}
+} -result {slabias: cell c1: key L: 0.502 um is off the 5 nm grid}
+
+test params-width-just-under {W one grid step under 0.42 um is refused} -body {
+    refusal {slabias::check c1 [with W 0.415]}
+} -result {slabias: cell c1: key W: 0.415 um is under the least 0.420 um}
+
+test params-length-just-under {L one grid step under 0.5 um is refused} -body {
+    refusal {slabias::check c1 [with L 0.495]}
+} -result {slabias: cell c1: key L: 0.495 um is under the least 0.500 um}
+
+test params-least-values {W 0.42 and L 0.5 are taken} -body {
+    dict get [slabias::check c1 [with L 0.5]] L
+} -result 500
+
+test params-wrong-type {a word where a count belongs is refused} -body {
+    refusal {slabias::check c1 [with fingers four]}
+} -result {slabias: cell c1: key fingers: 'four' is not a whole number of at least 1}
+
+test params-wrong-device {a device other than nfet or pfet is refused} -body {
+    refusal {slabias::check c1 [with device nokit_nfet]}
+} -result {slabias: cell c1: key device: 'nokit_nfet' is not nfet or pfet}
+
+test params-fingers {a pair row needs a multiple of four fingers} -body {
+    refusal {slabias::check c1 [with fingers 6]}
+} -result {slabias: cell c1: key fingers: a common-centroid row needs a multiple of 4 fingers for each device}
+
+test params-ports {a pair takes five port names} -body {
+    refusal {slabias::check c1 [with ports {d1 d2 g s}]}
+} -result {slabias: cell c1: key ports: mirror_pair takes 5 port names, not 4}
+
+test params-ports-repeat {port names must differ} -body {
+    refusal {slabias::check c1 [with ports {d1 d1 g s b}]}
+} -result {slabias: cell c1: key ports: port names repeat}
+
+test params-garbled-file {a garbled dict file is refused with its cell} -body {
+    refusal {slabias::read_dict [file join $cases cells garbled.dict]}
+} -match glob -result {slabias: cell garbled: garbled parameter dict in *}
+
+test params-odd-count {a dict with a key and no value is refused} -body {
+    refusal {slabias::read_dict [file join $cases cells odd_count.dict]}
+} -match glob -result {slabias: cell odd_count: garbled parameter dict in *}
+
+test params-missing-file {a missing dict file is refused} -body {
+    refusal {slabias::read_dict [file join $cases cells absent.dict]}
+} -match glob -result {slabias: cell absent: no parameter file *}
+
+test params-odd-ratio {an odd input with an odd ratio cannot share a centroid} -body {
+    set params [plain [case_params good_ratio]]
+    refusal {slabias::check c2 [dict set params m 3]}
+} -result {slabias: cell c2: key m: an odd number of input units needs an even m to share a centroid}
+
+test params-every-cell {every cell dict of the project reads} -body {
+    set bad {}
+    foreach path [glob -directory [file join $root cells] *.dict] {
+        if {[catch {slabias::read_dict $path} message]} {
+            lappend bad $message
+        }
+    }
+    set bad
+} -result {}
+
+cleanupTests

@@ -1,0 +1,101 @@
+# The one-net stand-in for LVS of guard rings and tap strips: the .ext reader
+# on written cases, then Magic's extraction of every such cell of the project
+source [file join [file dirname [info script]] common.tcl]
+
+proc ext_case {name} {
+    return [slabias::read_ext [file join $::cases ext $name.ext]]
+}
+
+test nets-n-ring {an n-well ring is one node named by its port} -body {
+    slabias::one_net [ext_case n_ring] w
+} -result {pass w}
+
+test nets-p-ring {a substrate ring is the labelled substrate node} -body {
+    slabias::one_net [ext_case p_ring] b
+} -result {pass b}
+
+test nets-two {a second node fails} -body {
+    slabias::one_net [ext_case two_nets] w
+} -result {fail {2 nets {a_100_0# w}, not one}}
+
+test nets-equiv {two names joined by equiv are one net} -body {
+    slabias::one_net [ext_case equiv] w
+} -result {pass w}
+
+test nets-device {a cell holding a device fails} -body {
+    slabias::one_net [ext_case with_device] w
+} -result {fail {holds 1 devices}}
+
+test nets-subcell {a cell holding a subcell fails} -body {
+    slabias::one_net [ext_case with_use] w
+} -result {fail {holds subcells taps_n_long}}
+
+test nets-wrong-name-reason {a net not named by the port is named in the failure} -body {
+    slabias::one_net [ext_case wrong_name] b
+} -result {fail {the net is vss, not b}}
+
+test nets-two-ports {a second port fails} -body {
+    slabias::one_net [ext_case two_ports] w
+} -result {fail {ports are {w x}, not {w}}}
+
+test nets-other-port {the port must be the one in the dict} -body {
+    slabias::one_net [ext_case n_ring] b
+} -result {fail {ports are {w}, not {b}}}
+
+test nets-garbled {an unparsed line fails} -body {
+    refusal {ext_case garbled}
+} -match glob -result "slabias: * line 8: unparsed 'nodule \{w 1'"
+
+test nets-not-ext {a file without tech and scale lines fails} -body {
+    refusal {ext_case no_tech}
+} -match glob -result {slabias: * has no tech line; not an extraction}
+
+test nets-missing {a missing extraction fails} -body {
+    refusal {ext_case absent}
+} -match glob -result {slabias: no extraction *absent.ext}
+
+# every device-less cell of the project, extracted by Magic
+set deviceless {}
+foreach path [lsort [glob -directory [file join $root cells] *.dict]] {
+    set params [slabias::read_dict $path]
+    if {[dict get $params generator] in {guard_ring tap_strip}} {
+        lappend deviceless [dict get $params name]
+    }
+}
+set extdir [file join $root build test ring_nets]
+file delete -force $extdir
+set magic [list magic -dnull -noconsole -rcfile \
+    [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
+    [file join $root checks extract.tcl]]
+set env(SLABIAS_CELLS) $deviceless
+set env(SLABIAS_MAG) [file join $root build mag]
+set env(SLABIAS_EXT) $extdir
+set extracted [expr {![catch {exec {*}$magic 2>@1} extractLog]}]
+
+test nets-cells-found {the project has rings and tap strips to check} -body {
+    llength $deviceless
+} -result 8
+
+foreach cell $deviceless {
+    test nets-cell-$cell "$cell extracts to one net named by its port" -body {
+        if {!$extracted} {
+            error "extraction failed: $extractLog"
+        }
+        set params [slabias::cell_params $cell]
+        lindex [slabias::one_net [slabias::read_ext [file join $extdir $cell.ext]] \
+            [lindex [dict get $params ports] 0]] 0
+    } -result pass
+}
+
+test nets-script-fails {the check script exits 1 on a cell with devices} -body {
+    set status [catch {exec tclsh [file join $root checks one_net.tcl] $extdir nmos_pair} output]
+    list $status [string match "*one_net nmos_pair: FAIL*" $output]
+} -result {1 1}
+
+test nets-script-missing {the check script exits 1 when an extraction is missing} -body {
+    set status [catch {exec tclsh [file join $root checks one_net.tcl] \
+        [file join $root build test absent] ring_p_small} output]
+    list $status [string match "*FAIL, slabias: no extraction*" $output]
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,83 @@
+# subcircuits written from the dicts: devices, dummies, no m=, and agreement
+# with the devices of the drawn row
+source [file join [file dirname [info script]] common.tcl]
+
+proc device_lines {netlist} {
+    set lines {}
+    foreach line [split $netlist \n] {
+        if {[string match X* $line]} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# terminals, model and size of each device line, without the instance name
+proc device_keys {netlist} {
+    set keys {}
+    foreach line [device_lines $netlist] {
+        lappend keys [lrange $line 1 end]
+    }
+    return [lsort $keys]
+}
+
+test spice-pair {a pair of 4 fingers and 1 dummy a side writes 4 + 4 devices and 2 shorted dummies} -body {
+    set netlist [slabias::netlist [case_params good_pair]]
+    set lines [device_lines $netlist]
+    list [llength [lsearch -all $lines "* d1 g s b *"]] [llength [lsearch -all $lines "* d2 g s b *"]] \
+        [llength [lsearch -all $lines "* s s s b *"]] [llength $lines]
+} -result {4 4 2 10}
+
+test spice-pair-sizes {each device carries the drawn model, W and L in um} -body {
+    lindex [device_lines [slabias::netlist [case_params good_pair]]] 0
+} -result {X1 d1 g s b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=0.500}
+
+test spice-ratio {a ratio 4 mirror of 2 input fingers writes 8 output fingers} -body {
+    set lines [device_lines [slabias::netlist [case_params good_ratio]]]
+    list [llength [lsearch -all $lines "* din g s w *"]] [llength [lsearch -all $lines "* dout g s w *"]] \
+        [llength [lsearch -all $lines "* s s s w *"]] [lindex [lindex $lines 0] 5]
+} -result {2 8 4 sky130_fd_pr__pfet_g5v0d10v5}
+
+test spice-subckt {the subcircuit carries the cell's name and its ports in order} -body {
+    set lines [split [slabias::netlist [case_params good_ratio]] \n]
+    list [lindex $lines 1] [lindex $lines end]
+} -result {{.subckt good_ratio din dout g s w} {.ends good_ratio}}
+
+test spice-ring {a guard ring writes a subcircuit without devices} -body {
+    set netlist [slabias::netlist [slabias::cell_params ring_n_small]]
+    list [llength [device_lines $netlist]] [lindex [split $netlist \n] 1]
+} -result {0 {.subckt ring_n_small w}}
+
+test spice-no-m {no netlist of the project puts m= on an instance} -body {
+    set bad {}
+    foreach path [glob -directory [file join $root cells] *.dict] {
+        set params [slabias::read_dict $path]
+        set netlist [slabias::cell_netlist $params [slabias::generate $params]]
+        if {[regexp -nocase {\sm\s*=} $netlist]} {
+            lappend bad [dict get $params name]
+        }
+    }
+    set bad
+} -result {}
+
+foreach cell {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4} {
+    test spice-layout-$cell "the netlist of $cell holds the devices of its drawn row" -body {
+        set params [slabias::cell_params $cell]
+        set drawn {}
+        foreach device [dict get [slabias::generate $params] devices] {
+            lappend drawn [list [dict get $device d] [dict get $device g] [dict get $device s] \
+                [dict get $device b] [dict get $device model] \
+                w=[slabias::um [dict get $device W]] l=[slabias::um [dict get $device L]]]
+        }
+        expr {[lsort $drawn] eq [device_keys [slabias::netlist $params]]}
+    } -result 1
+}
+
+test spice-abutment {an abutment netlist holds each child's subcircuit once and an instance per placement} -body {
+    set params [slabias::cell_params abut_nmos_pair]
+    set netlist [slabias::cell_netlist $params [slabias::generate $params]]
+    list [llength [regexp -all -inline {\n\.subckt nmos_pair } \n$netlist]] \
+        [expr {[llength [regexp -all -line -inline {^X.* nmos_pair$} $netlist]] > 0}]
+} -result {1 1}
+
+cleanupTests

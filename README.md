@@ -1,0 +1,51 @@
+# slabias
+
+slabias is a Tcl library of Magic layout primitives for the 5 V devices of SKY130 (nfet_g5v0d10v5 and pfet_g5v0d10v5, and later the res_xhigh_po, res_high_po and res_generic_nd resistors). Each cell is described by a parameter dict under cells/, drawn by the package from Magic's abstract layers and written out as a SPICE subcircuit from the same dict, so that LVS compares two descriptions made apart. The library will be proved by a total-current Wilson-Widlar reference at 5 V with start-up and a bias distribution cell, which are not built yet.
+
+## Set-up
+
+```
+make          # draws every cell into build/mag and writes its netlist into build/spice
+make test     # unit tests, own checks and signoff run on every configuration
+```
+
+The package loads with `package require slabias` in Magic and in tclsh once tcl/ is on `auto_path`. Every run writes under build/, which is never committed.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Magic | drawing, GDS, extraction |
+| Netgen | LVS, run by signoff |
+| ngspice | benches |
+| xschem | symbols and schematics |
+| KLayout | layout checks in Python |
+| OpenVAF | the Verilog-A model |
+| tclsh with tcllib | the package, its tests and checks |
+| signoff | the project's sign-off |
+
+The kit is sky130A under `$PDK_ROOT`.
+
+## Cells
+
+| Generator | Cells | Ports |
+|---|---|---|
+| mirror_pair | nmos_pair, pmos_pair | d1 d2 g s b |
+| mirror_ratio | nmos_ratio4, pmos_ratio4 | din dout g s b |
+| guard_ring | ring_p_small, ring_p_large, ring_n_small, ring_n_large | b (P+) or w (N+) |
+| tap_strip | taps_p_short, taps_p_long, taps_n_short, taps_n_long | b or w |
+| abutment | abut_nmos_pair, abut_pmos_pair, abut_nmos_ratio4, abut_pmos_ratio4 | each child's ports |
+
+A mirror pair places its two devices in one row as ABBA repeated, with a dummy finger at each end whose gate, drain and source are tied to the source. A ratio mirror spreads its input units symmetrically among m times as many output units, so both devices share one centroid. Every device cell sits inside its own closed guard ring, and its ports are labelled on metal in the top cell. The abutment cells place pairs of primitives edge to edge, as drawn and mirrored, to check that they can sit side by side.
+
+A dict holds the generator's keys and nothing else. Lengths are in micrometres on the 5 nm grid, W is at least 0.42 um, L at least 0.5 um and the ring's tap width at least 0.29 um. A dict that breaks any of these is refused with the cell and the key named, and nothing is written to build/.
+
+## Sign-off
+
+`signoff run signoff/primitives.toml` judges the primitives: DRC, LVS, extraction and the specification's rows, with benches/mirrors.sp simulated on the extracted netlists at every corner. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is listed in signoff/pending with its reason. The specification's limits are locked in signoff/*.limits.toml and are not edited here.
+
+signoff's LVS cannot judge a cell that holds no device, so the guard rings and tap strips are listed in signoff/pending. In `make test`, checks/extract.tcl extracts each such cell in Magic and checks/one_net.tcl stands in for LVS: it requires exactly one net, named by the cell's port, and no device.
+
+## Tests
+
+tests/all.tcl runs every tests/*.test file and counts every case. A failing case named in tests/misses is printed as a listed miss and does not fail the run. Inputs written for the tests are in tests/cases/.
