@@ -3,9 +3,16 @@ PACKAGE = $(wildcard tcl/slabias/*.tcl)
 PRIMITIVES = $(basename $(notdir $(shell grep -L '^generator abutment' cells/*.dict)))
 ABUTMENTS = $(basename $(notdir $(shell grep -l '^generator abutment' cells/*.dict)))
 DEVICELESS = $(basename $(notdir $(shell grep -l -E '^generator (guard_ring|tap_strip)' cells/*.dict)))
+MATCHED = $(basename $(notdir $(shell grep -l '^matched' cells/*.dict)))
+RINGED = $(basename $(notdir $(shell grep -L '^generator tap_strip' cells/*.dict)))
+
+# a fault's command narrows these to the cell that it touches
+CENTROID_CELLS = $(MATCHED)
+NET_CELLS = $(DEVICELESS)
+RING_CELLS = $(RINGED)
 CONFIGS = primitives
 
-.PHONY: all cells test unit checks signoff clean
+.PHONY: all cells test unit checks centroid nets ring signoff clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -19,20 +26,38 @@ build/mag/%.mag: cells/%.dict $(PACKAGE) layout/build_cell.tcl
 # an abutment needs its primitives drawn first
 $(ABUTMENTS:%=build/mag/%.mag): $(PRIMITIVES:%=build/mag/%.mag)
 
-build/spice/%.spice: build/mag/%.mag ;
+build/spice/%.spice build/xschem/%.sym: build/mag/%.mag ;
 
 test: unit checks signoff
 
 unit: cells
 	tclsh tests/all.tcl
 
+# extraction of the cells in $(1) into the folder $(2)
+define extract
+	@rm -rf $(2) && mkdir -p $(2) build/log
+	@SLABIAS_CELLS="$(1)" SLABIAS_MAG=build/mag SLABIAS_EXT=$(2) $(MAGIC) checks/cell_views.tcl \
+		> $(2).log 2>&1 || { tail -5 $(2).log; exit 1; }
+endef
+
 # own checks; each prints a line per cell
-checks: cells
-	@rm -rf build/checks && mkdir -p build/checks build/log
-	@SLABIAS_CELLS="$(DEVICELESS)" SLABIAS_MAG=build/mag SLABIAS_EXT=build/checks/ext \
-		$(MAGIC) checks/extract.tcl > build/log/checks_extract.log 2>&1 \
-		|| { tail -5 build/log/checks_extract.log; exit 1; }
-	tclsh checks/one_net.tcl build/checks/ext $(DEVICELESS)
+checks: centroid nets ring
+
+centroid: $(CENTROID_CELLS:%=build/mag/%.mag)
+	$(call extract,$(CENTROID_CELLS),build/checks/centroid)
+	@tclsh checks/centroid.tcl build/checks/centroid $(CENTROID_CELLS)
+
+nets: $(NET_CELLS:%=build/mag/%.mag)
+	$(call extract,$(NET_CELLS),build/checks/nets)
+	@tclsh checks/one_net.tcl build/checks/nets $(NET_CELLS)
+
+ring: $(RING_CELLS:%=build/mag/%.mag)
+	@test -n "$(PYTHON_EXE)" || { echo "ring: PYTHON_EXE is not set"; exit 1; }
+	@rm -rf build/checks/ring && mkdir -p build/checks/ring
+	@SLABIAS_CELLS="$(RING_CELLS)" SLABIAS_MAG=build/mag SLABIAS_GDS=build/checks/ring \
+		$(MAGIC) checks/cell_views.tcl > build/checks/ring.log 2>&1 \
+		|| { tail -5 build/checks/ring.log; exit 1; }
+	@$(PYTHON_EXE) checks/ring.py build/checks/ring $(RING_CELLS)
 
 # every configuration runs whole, each in its own folder; a FAIL or ERROR
 # fails the target once all have run

@@ -20,7 +20,7 @@ proc build {cell} {
 # every file left under a case's build folder
 proc left {cell} {
     set found {}
-    foreach sub {mag spice tmp} {
+    foreach sub {mag spice xschem tmp} {
         set dir [file join $::builddir $cell $sub]
         if {[file isdirectory $dir]} {
             foreach path [glob -nocomplain -directory $dir *] {
@@ -33,7 +33,7 @@ proc left {cell} {
 
 test build-good {a good dict builds its layout and its netlist, and leaves no scratch} -body {
     list [build good_pair] [left good_pair]
-} -result {0 {mag/good_pair.mag spice/good_pair.spice}}
+} -result {0 {mag/good_pair.mag spice/good_pair.spice xschem/good_pair.sym}}
 
 test build-scale {the layout carries Magic's 5 nm scale line} -body {
     set handle [open [file join $builddir good_pair mag good_pair.mag] r]

@@ -65,8 +65,14 @@ test ratio-twice {a mirror printed twice fails} -body {
 set post [file join $root benches ratio_error.tcl]
 set mirrors {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4}
 
+# the post script reads the log under the name that signoff gives it
+set postDir [file join $root build test measure_post]
+file delete -force $postDir
+file mkdir $postDir
+file copy [file join $cases bench_log mirrors.txt] [file join $postDir run.log]
+
 test post-log {the post script reads run.log in SIGNOFF_DIR and prints the worst} -body {
-    set env(SIGNOFF_DIR) [file join $cases bench_log]
+    set env(SIGNOFF_DIR) $postDir
     exec tclsh $post {*}$mirrors
 } -result {ratio_error_pct = 2.5}
 
@@ -81,7 +87,7 @@ test post-missing-dir {the post script fails without SIGNOFF_DIR} -body {
 } -result 1
 
 test post-missing-cell {the post script fails when a named mirror is not in the log} -body {
-    set env(SIGNOFF_DIR) [file join $cases bench_log]
+    set env(SIGNOFF_DIR) $postDir
     catch {exec tclsh $post {*}$mirrors nmos_ratio8}
 } -result 1
 

@@ -97,4 +97,20 @@ test params-every-cell {every cell dict of the project reads} -body {
     set bad
 } -result {}
 
+test params-matched-port {a matched name must be a port} -body {
+    refusal {slabias::check c1 [with matched {d1 dx}]}
+} -result {slabias: cell c1: key matched: 'dx' is not one of the ports}
+
+test params-matched-one {a matched set of one name is refused} -body {
+    refusal {slabias::check c1 [with matched d1]}
+} -result {slabias: cell c1: key matched: a matched set names at least two drain ports}
+
+test params-matched-repeat {a matched name given twice is refused} -body {
+    refusal {slabias::check c1 [with matched {d1 d1}]}
+} -result {slabias: cell c1: key matched: matched names repeat}
+
+test params-matched-missing {a mirror without its matched set is refused} -body {
+    refusal {slabias::check c1 [without matched]}
+} -result {slabias: cell c1: missing key matched}
+
 cleanupTests

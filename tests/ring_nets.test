@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 proc ext_case {name} {
-    return [slabias::read_ext [file join $::cases ext $name.ext]]
+    return [slabias::read_ext [file join $::cases one_net $name.txt]]
 }
 
 test nets-n-ring {an n-well ring is one node named by its port} -body {
@@ -52,7 +52,7 @@ test nets-not-ext {a file without tech and scale lines fails} -body {
 
 test nets-missing {a missing extraction fails} -body {
     refusal {ext_case absent}
-} -match glob -result {slabias: no extraction *absent.ext}
+} -match glob -result {slabias: no extraction *absent.txt}
 
 # every device-less cell of the project, extracted by Magic
 set deviceless {}
@@ -66,7 +66,7 @@ set extdir [file join $root build test ring_nets]
 file delete -force $extdir
 set magic [list magic -dnull -noconsole -rcfile \
     [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
-    [file join $root checks extract.tcl]]
+    [file join $root checks cell_views.tcl]]
 set env(SLABIAS_CELLS) $deviceless
 set env(SLABIAS_MAG) [file join $root build mag]
 set env(SLABIAS_EXT) $extdir

@@ -5,6 +5,10 @@ namespace eval slabias {
         nwell mvndiff mvpdiff mvpsd mvnsd poly mvnfet mvpfet
         mvndc mvpdc mvpsc mvnsc pc locali mcon metal1 via1 metal2
     }
+
+    # placements of an abutment cell, in nm
+    variable abutment_row 200000
+    variable abutment_gap 5000
 }
 
 proc slabias::cell_params {name} {
@@ -53,6 +57,8 @@ proc slabias::place {box abox orient x y} {
 # each pair: the second cell to the right of the first and above it, drawn
 # and mirrored, every placement an island of its own
 proc slabias::abutment {params} {
+    variable abutment_row
+    variable abutment_gap
     set name [dict get $params name]
     set children {}
     foreach pair [dict get $params pairs] {
@@ -74,7 +80,6 @@ proc slabias::abutment {params} {
     set x 0
     set y 0
     set rowHeight 0
-    set column 0
     foreach pair [dict get $params pairs] {
         lassign $pair first other
         lassign [dict get $children $first layout abox] ax1 ay1 ax2 ay2
@@ -84,24 +89,29 @@ proc slabias::abutment {params} {
         set bw [expr {$bx2 - $bx1}]
         set bh [expr {$by2 - $by1}]
         foreach {side orient} {right 0 right h above 0 above v} {
-            lappend instances [list $first 0 $x $y]
             if {$side eq "right"} {
-                lappend instances [list $other $orient [expr {$x + $aw}] $y]
                 set width [expr {$aw + $bw}]
                 set height [expr {max($ah, $bh)}]
             } else {
-                lappend instances [list $other $orient $x [expr {$y + $ah}]]
                 set width [expr {max($aw, $bw)}]
                 set height [expr {$ah + $bh}]
             }
-            set rowHeight [expr {max($rowHeight, $height)}]
-            incr x [expr {$width + 5000}]
-            if {[incr column] == 8} {
+
+            # shelves of placements up to the row width, so that long
+            # children leave little empty area for DRC to sweep
+            if {$x > 0 && $x + $width > $abutment_row} {
                 set x 0
-                incr y [expr {$rowHeight + 5000}]
+                incr y [expr {$rowHeight + $abutment_gap}]
                 set rowHeight 0
-                set column 0
             }
+            lappend instances [list $first 0 $x $y]
+            if {$side eq "right"} {
+                lappend instances [list $other $orient [expr {$x + $aw}] $y]
+            } else {
+                lappend instances [list $other $orient $x [expr {$y + $ah}]]
+            }
+            set rowHeight [expr {max($rowHeight, $height)}]
+            incr x [expr {$width + $abutment_gap}]
         }
     }
 
@@ -203,8 +213,6 @@ proc slabias::draw {layout} {
     }
 }
 
-# build one cell into build/mag and build/spice; nothing is left behind when
-# any step fails
 # Magic text of an abutment: its children as placed, and a pad and port
 # label over every child port. It is written directly, because Magic rescales
 # its grid on reading the children and then misplaces them.
@@ -268,8 +276,9 @@ proc slabias::write_file {path text} {
     close $handle
 }
 
-# build one cell into build/mag and build/spice, from cells/NAME.dict or from
-# the dict file given; nothing is left behind when any step fails
+# build one cell into build/mag, build/spice and, for a primitive,
+# build/xschem, from cells/NAME.dict or from the dict file given; nothing is
+# left behind when any step fails
 proc slabias::build_cell {name build {path ""}} {
     if {$path eq ""} {
         set params [cell_params $name]
@@ -284,7 +293,7 @@ proc slabias::build_cell {name build {path ""}} {
 
     set scratch [file join $build tmp $name]
     file delete -force $scratch
-    file mkdir $scratch [file join $build mag] [file join $build spice]
+    file mkdir $scratch [file join $build mag] [file join $build spice] [file join $build xschem]
     set status [catch {
         if {[dict get $params generator] eq "abutment"} {
             write_file [file join $scratch $name.mag] [abutment_mag $layout $build]
@@ -299,6 +308,9 @@ proc slabias::build_cell {name build {path ""}} {
             add_scale [file join $scratch $name.mag]
         }
         write_file [file join $scratch $name.spice] $netlist
+        if {[dict get $params generator] ne "abutment"} {
+            write_file [file join $scratch $name.sym] [symbol $params]
+        }
     } message options]
     if {$status} {
         file delete -force $scratch
@@ -306,6 +318,9 @@ proc slabias::build_cell {name build {path ""}} {
     }
     file rename -force [file join $scratch $name.mag] [file join $build mag $name.mag]
     file rename -force [file join $scratch $name.spice] [file join $build spice $name.spice]
+    if {[file exists [file join $scratch $name.sym]]} {
+        file rename -force [file join $scratch $name.sym] [file join $build xschem $name.sym]
+    }
     file delete -force $scratch
 }
 

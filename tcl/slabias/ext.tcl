@@ -3,7 +3,7 @@
 namespace eval slabias {
     # keywords of a flat .ext file that carry nothing this reader needs
     variable ext_ignored {
-        timestamp version tech style scale resistclasses parameters attr cap
+        timestamp version tech style resistclasses parameters attr cap
         subcap resist distance killnode merge abstract
     }
 }
@@ -22,7 +22,7 @@ proc slabias::read_ext {path} {
 # (pairs of names), devices (each line as a list), uses (subcells)
 proc slabias::parse_ext {text where} {
     variable ext_ignored
-    set ext [dict create ports {} nodes {} substrate {} equivs {} devices {} uses {}]
+    set ext [dict create ports {} nodes {} substrate {} equivs {} devices {} uses {} scale {}]
     set seen {}
     set number 0
     foreach line [split $text \n] {
@@ -60,6 +60,9 @@ proc slabias::parse_ext {text where} {
             }
             use {
                 dict lappend ext uses [lindex $line 1]
+            }
+            scale {
+                dict set ext scale [lrange $line 1 end]
             }
             default {
                 if {$key ni $ext_ignored} {
@@ -126,4 +129,28 @@ proc slabias::one_net {ext port} {
         return [list fail "the net is [lindex $nets 0], not $port"]
     }
     return [list pass $port]
+}
+
+# run a check on each cell's extraction in a folder: judge is called with the
+# cell's params and the path of its .ext and returns {pass TEXT} or {fail TEXT};
+# prints "CHECK CELL: pass, ..." or "CHECK CELL: FAIL, ..." and returns the
+# number of cells that failed
+proc slabias::check_extractions {check folder cells judge} {
+    set failed 0
+    foreach cell $cells {
+        set status [catch {
+            {*}$judge [cell_params $cell] [file join $folder $cell.ext]
+        } result]
+        if {$status} {
+            set result [list fail $result]
+        }
+        lassign $result verdict text
+        if {$verdict eq "pass"} {
+            puts "$check $cell: pass, $text"
+        } else {
+            puts "$check $cell: FAIL, $text"
+            incr failed
+        }
+    }
+    return $failed
 }

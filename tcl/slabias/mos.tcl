@@ -171,9 +171,9 @@ proc slabias::mos_row {params sequence ratio} {
     set inner [grow [bbox $layout] 500]
     set outer [ring layout $ringType $inner [dict get $params ring]]
     lassign $outer ox1 oy1 ox2 oy2
-    set half [expr {[dict get $params ring] / 2}]
-    label layout $body metal1 [expr {$ox1 + $half * 2 + 200}] $oy1 \
-        [expr {$ox1 + $half * 2 + 400}] [expr {$oy1 + 2 * $half}]
+    set tap [dict get $params ring]
+    label layout $body metal1 [expr {$ox1 + $tap + 200}] $oy1 \
+        [expr {$ox1 + $tap + 400}] [expr {$oy1 + $tap}]
     set_abox layout $ringType
     return $layout
 }

@@ -5,11 +5,11 @@ namespace eval slabias {
     variable schema {
         mirror_pair {
             generator word device device W length L length fingers count
-            dummies count ring tapwidth ports ports
+            dummies count ring tapwidth ports ports matched matched
         }
         mirror_ratio {
             generator word device device W length L length fingers count
-            m count dummies count ring tapwidth ports ports
+            m count dummies count ring tapwidth ports ports matched matched
         }
         guard_ring {
             generator word type tap width length height length ring tapwidth ports ports
@@ -134,6 +134,15 @@ proc slabias::check {cell params} {
                 }
                 set checked $value
             }
+            matched {
+                if {[catch {llength $value} count] || $count < 2} {
+                    fail $cell "key $key: a matched set names at least two drain ports"
+                }
+                if {[llength [lsort -unique $value]] != $count} {
+                    fail $cell "key $key: matched names repeat"
+                }
+                set checked $value
+            }
             pairs {
                 if {[catch {llength $value} count] || $count < 1} {
                     fail $cell "key $key: an abutment takes a list of cell pairs"
@@ -156,6 +165,14 @@ proc slabias::check_limits {cell params} {
     dict for {key least} $limits {
         if {[dict exists $params $key] && [dict get $params $key] < $least} {
             fail $cell "key $key: [um [dict get $params $key]] um is under the least [um $least] um"
+        }
+    }
+
+    if {[dict exists $params matched]} {
+        foreach name [dict get $params matched] {
+            if {$name ni [dict get $params ports]} {
+                fail $cell "key matched: '$name' is not one of the ports"
+            }
         }
     }
 

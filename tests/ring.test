@@ -1,0 +1,308 @@
+# The guard ring check of checks/ring.py: written cases turned into GDS, then
+# the GDS of every ring-bearing cell and tap strip of the project
+source [file join [file dirname [info script]] common.tcl]
+
+set ringCases [file join $cases ring]
+set work [file join $root build test ring]
+set caseGds [file join $work cases]
+set check [file join $root checks ring.py]
+file delete -force $work
+file mkdir $work
+
+proc python {args} {
+    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
+        error "PYTHON_EXE is not set, and the ring check needs a Python with klayout"
+    }
+    exec $::env(PYTHON_EXE) {*}$args 2>@1
+}
+
+# exit status and output of the check
+proc run_check {args} {
+    set status [catch {python $::check {*}$args} output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        set status [lindex $code 2]
+    }
+    return [list $status $output]
+}
+
+# the check's verdict on one cell, without the leading "ring CELL: "
+proc verdict {dir cell} {
+    lassign [run_check $dir $cell] status output
+    foreach line [split $output \n] {
+        if {[string match "ring $cell: *" $line]} {
+            return [string range $line [string length "ring $cell: "] end]
+        }
+    }
+    error "no verdict on $cell (exit $status): $output"
+}
+
+proc counts {text} {
+    if {[regexp {^pass, (\d+) closed loops, (\d+) devices inside$} $text -> loops devices]} {
+        return [list $loops $devices]
+    }
+    return $text
+}
+
+# boxes (or points) of one kind named in a verdict, back in nm
+proc found {text kind} {
+    set number {(-?[0-9.]+)}
+    set phrase [dict get {gap gap device device loop loop open {open tap} joint {corner joint}} $kind]
+    if {$kind eq "joint"} {
+        set pattern "$phrase at \\($number, $number\\) um"
+    } else {
+        set pattern "$phrase at \\($number, $number\\)-\\($number, $number\\) um"
+    }
+    set result {}
+    foreach {match x1 y1 x2 y2} [regexp -all -inline $pattern $text] {
+        if {$kind eq "joint"} {
+            set values [list $x1 $y1]
+        } else {
+            set values [list $x1 $y1 $x2 $y2]
+        }
+        lappend result [lmap value $values {expr {round($value * 1000)}}]
+    }
+    return $result
+}
+
+# what a case says of itself in its "# expect KIND ..." lines
+proc expected {case kind} {
+    set handle [open [file join $::ringCases $case.txt] r]
+    set text [read $handle]
+    close $handle
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp "^# expect $kind (.*)\$" $line -> values]} {
+            lappend result $values
+        }
+    }
+    return $result
+}
+
+set generated [expr {![catch {
+    python [file join $ringCases to_gds.py] $caseGds {*}[lsort [glob -directory $ringCases *.txt]]
+} generateLog]}]
+
+proc case_verdict {case} {
+    if {!$::generated} {
+        error "case GDS not written: $::generateLog"
+    }
+    return [verdict $::caseGds $case]
+}
+
+# written cases
+
+test ring-good {a closed ring with a contact and two gates inside passes with the counts of the case} -body {
+    counts [case_verdict good]
+} -result [lindex [expected good pass] 0]
+
+test ring-gap-tap {a 5 nm break in the tap is no closed ring, and the break is named} -body {
+    set text [case_verdict gap_tap]
+    list [string match "FAIL, no closed ring, open tap at *" $text] [found $text gap]
+} -result [list 1 [expected gap_tap gap]]
+
+test ring-gap-li {a 5 nm break in the li alone is no closed ring, and the break is named} -body {
+    set text [case_verdict gap_li]
+    list [string match "FAIL, no closed ring, open tap at *" $text] [found $text gap]
+} -result [list 1 [expected gap_li gap]]
+
+test ring-gap-twice {a ring broken on two sides names both breaks} -body {
+    set text [case_verdict gap_twice]
+    list [string match "FAIL, no closed ring, *" $text] [found $text gap]
+} -result [list 1 [expected gap_twice gap]]
+
+test ring-corner-joint {sides that meet at one corner point are not a closed ring} -body {
+    set text [case_verdict corner_touch]
+    list [string match "FAIL, no closed ring, *" $text] [found $text joint]
+} -result [list 1 [expected corner_touch joint]]
+
+test ring-gate-over-edge {a gate reaching 5 nm into the ring is outside} -body {
+    set text [case_verdict gate_over_edge]
+    list [string match "FAIL, device at * outside every ring" $text] [found $text device]
+} -result [list 1 [expected gate_over_edge device]]
+
+test ring-gate-outside {a gate beside the ring is outside} -body {
+    set text [case_verdict gate_outside]
+    list [string match "FAIL, device at * outside every ring" $text] [found $text device]
+} -result [list 1 [expected gate_outside device]]
+
+# the boundary is strict on area only: a gate whose edge lies on the inner
+# edge of the ring has no area outside the hole, so it is inside
+test ring-gate-on-edge {gates whose edges touch the inner edge of the ring are inside} -body {
+    counts [case_verdict gate_on_edge]
+} -result [lindex [expected gate_on_edge pass] 0]
+
+test ring-resistor-inside {a poly resistor body inside the ring is a device inside} -body {
+    counts [case_verdict res_inside]
+} -result [lindex [expected res_inside pass] 0]
+
+test ring-resistor-outside {a diffusion resistor body beside the ring is outside} -body {
+    set text [case_verdict res_outside]
+    list [string match "FAIL, device at * outside every ring" $text] [found $text device]
+} -result [list 1 [expected res_outside device]]
+
+foreach case {two_rings_ab two_rings_ba} {
+    test ring-[string map {_ -} $case] "$case: the gate of the open ring and its break are found" -body {
+        set text [case_verdict $case]
+        list [string match "FAIL, device at *" $text] [found $text device] [found $text gap]
+    } -result [list 1 [expected $case device] [expected $case gap]]
+}
+
+test ring-gates-only {gates with no ring fail} -body {
+    case_verdict gates_only
+} -result {FAIL, no closed ring, no tap strapped by li}
+
+test ring-tap-without-li {a tap ring strapped by li on one side is open} -body {
+    set text [case_verdict tap_without_li]
+    list [string match "FAIL, no closed ring, *" $text] [found $text open]
+} -result [list 1 [expected tap_without_li open]]
+
+test ring-no-licon {a closed ring without a contact fails} -body {
+    set text [case_verdict no_licon]
+    list [string match "FAIL, loop at * holds no contact" $text] [found $text loop]
+} -result [list 1 [expected no_licon loop]]
+
+# inputs that are not a usable GDS
+
+set bad [file join $work bad]
+file mkdir $bad
+set handle [open [file join $bad garbled.gds] w]
+puts $handle "HEADER 600\nBGNLIB\nthis is text, not a stream"
+close $handle
+set handle [open [file join $bad truncated.gds] wb]
+puts -nonewline $handle [binary format H* 000600020258000a]
+close $handle
+if {$generated} {
+    file copy -force [file join $caseGds good.gds] [file join $bad renamed.gds]
+}
+
+test ring-missing {a missing GDS fails} -body {
+    verdict $bad absent
+} -match glob -result {FAIL, no GDS *absent.gds}
+
+test ring-garbled {a text file named .gds fails} -body {
+    verdict $bad garbled
+} -match glob -result {FAIL, *garbled.gds is not a GDS file}
+
+test ring-truncated {a GDS cut short after its header fails} -body {
+    verdict $bad truncated
+} -match glob -result {FAIL, cannot read *truncated.gds: *}
+
+test ring-other-top {a GDS whose top cell has another name fails} -body {
+    verdict $bad renamed
+} -match glob -result {FAIL, no top cell renamed in *renamed.gds (top cells: good)}
+
+test ring-case-unparsed {the case writer refuses a line it cannot read} -body {
+    set path [file join $bad unparsed.txt]
+    set handle [open $path w]
+    puts $handle "65/44 0 0 100"
+    close $handle
+    refusal {python [file join $ringCases to_gds.py] $bad $path}
+} -match glob -result {to_gds: *unparsed.txt line 1: unparsed '65/44 0 0 100'*}
+
+# exit status
+
+test ring-exit-pass {the script exits 0 when every cell passes} -body {
+    lindex [run_check $caseGds good gate_on_edge] 0
+} -result 0
+
+test ring-exit-fail {the script exits 1 when one cell fails, and judges every cell} -body {
+    lassign [run_check $caseGds gap_tap good] status output
+    list $status [regexp -all -line {^ring \S+: } $output]
+} -result {1 2}
+
+test ring-exit-usage {the script exits 2 without arguments} -body {
+    lindex [run_check] 0
+} -result 2
+
+test ring-exit-no-cell {the script exits 2 with a folder and no cell} -body {
+    lindex [run_check $caseGds] 0
+} -result 2
+
+# cells of the project, written to GDS by Magic
+
+# closed loops and devices of a cell as the package draws it
+proc drawn_counts {params} {
+    set layout [slabias::generate $params]
+    switch -- [dict get $params generator] {
+        abutment {
+            set loops 0
+            set devices 0
+            foreach instance [dict get $layout instances] {
+                set child [lindex $instance 0]
+                lassign [drawn_counts [dict get $layout children $child params]] childLoops childDevices
+                incr loops $childLoops
+                incr devices $childDevices
+            }
+            return [list $loops $devices]
+        }
+        tap_strip {
+            return {0 0}
+        }
+        default {
+            return [list 1 [llength [dict get $layout devices]]]
+        }
+    }
+}
+
+set ringed {}
+set strips {}
+foreach path [lsort [glob -directory [file join $root cells] *.dict]] {
+    set params [slabias::read_dict $path]
+    if {[dict get $params generator] eq "tap_strip"} {
+        lappend strips [dict get $params name]
+    } else {
+        lappend ringed [dict get $params name]
+    }
+}
+
+set cellGds [file join $work cells]
+set magic [list magic -dnull -noconsole -rcfile \
+    [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
+    [file join $root checks cell_views.tcl]]
+set env(SLABIAS_CELLS) [concat $ringed $strips]
+set env(SLABIAS_MAG) [file join $root build mag]
+set env(SLABIAS_GDS) $cellGds
+set written [expr {![catch {exec {*}$magic 2>@1} writeLog]}]
+
+set cellVerdicts {}
+set cellOutput ""
+if {$written && ![catch {run_check $cellGds {*}$ringed {*}$strips} cellOutput]} {
+    set cellOutput [lindex $cellOutput 1]
+    foreach line [split $cellOutput \n] {
+        if {[regexp {^ring (\S+): (.*)$} $line -> cell text]} {
+            dict set cellVerdicts $cell $text
+        }
+    }
+}
+
+proc cell_verdict {cell} {
+    if {!$::written} {
+        error "GDS not written: $::writeLog"
+    }
+    if {![dict exists $::cellVerdicts $cell]} {
+        error "no verdict on $cell: $::cellOutput"
+    }
+    return [dict get $::cellVerdicts $cell]
+}
+
+test ring-cells-found {the project has ring-bearing cells and tap strips to check} -body {
+    list [llength $ringed] [llength $strips]
+} -result {12 4}
+
+foreach cell $ringed {
+    test ring-cell-$cell "$cell passes with the loops and devices it is drawn with" -body {
+        counts [cell_verdict $cell]
+    } -result [drawn_counts [slabias::cell_params $cell]]
+}
+
+foreach cell $strips {
+    test ring-cell-$cell "the tap strip $cell is no closed ring" -body {
+        cell_verdict $cell
+    } -match glob -result {FAIL, no closed ring, open tap at *}
+}
+
+cleanupTests

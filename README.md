@@ -38,13 +38,31 @@ The kit is sky130A under `$PDK_ROOT`.
 
 A mirror pair places its two devices in one row as ABBA repeated, with a dummy finger at each end whose gate, drain and source are tied to the source. A ratio mirror spreads its input units symmetrically among m times as many output units, so both devices share one centroid. Every device cell sits inside its own closed guard ring, and its ports are labelled on metal in the top cell. The abutment cells place pairs of primitives edge to edge, as drawn and mirrored, to check that they can sit side by side.
 
-A dict holds the generator's keys and nothing else. Lengths are in micrometres on the 5 nm grid, W is at least 0.42 um, L at least 0.5 um and the ring's tap width at least 0.29 um. A dict that breaks any of these is refused with the cell and the key named, and nothing is written to build/.
+A mirror's dict names its matched devices by their drains (`matched {d1 d2}`). A dict holds the generator's keys and nothing else. Lengths are in micrometres on the 5 nm grid, W is at least 0.42 um, L at least 0.5 um and the ring's tap width at least 0.29 um. A dict that breaks any of these is refused with the cell and the key named, and nothing is written to build/.
+
+## Layout checks
+
+Two properties are checked on the layout by the project's own checks, because extraction cannot see them. Both run in `make test` (`make checks`) and print one line per cell.
+
+| Check | Cells | Rule |
+|---|---|---|
+| checks/centroid.tcl | every cell whose dict names `matched` drains | The fingers of each matched device, grouped by the drain net in Magic's extraction, have centroids within 5 nm of each other. |
+| checks/ring.py | every cell but the tap strips | The tap diffusion strapped by local interconnect forms closed loops, each with contacts, and every gate and resistor body lies inside a loop. |
+| checks/one_net.tcl | guard rings and tap strips | The cell extracts to exactly one net, named by its port, with no device. |
+
+The centroid check takes each gate from the lower left corner that Magic gives, with its length along x as every generator here draws it. The ring check reads the GDS that Magic writes, through KLayout's Python module, so `PYTHON_EXE` must name a Python that has it. checks/cell_views.tcl writes the extractions and GDS files that the checks read into build/checks/.
+
+Each check has a planted fault in signoff/primitives.toml, a patch under tests/faults/ that signoff applies to a copy of the project. finger_off_centroid trades the first input unit of the NMOS pair with its neighbour, which LVS cannot see, and ring_segment_deleted leaves out one side of every guard ring.
+
+## Symbols
+
+Every primitive cell gets an xschem symbol in build/xschem/, written from its dict with one pin for each port in the order of the subcircuit's ports.
 
 ## Sign-off
 
-`signoff run signoff/primitives.toml` judges the primitives: DRC, LVS, extraction and the specification's rows, with benches/mirrors.sp simulated on the extracted netlists at every corner. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is listed in signoff/pending with its reason. The specification's limits are locked in signoff/*.limits.toml and are not edited here.
+`signoff run signoff/primitives.toml` judges the primitives: DRC, LVS, extraction, the planted faults and the specification's rows, with benches/mirrors.sp simulated on the extracted netlists at every corner. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is listed in signoff/pending with its reason. The specification's limits are locked in signoff/*.limits.toml and are not edited here.
 
-signoff's LVS cannot judge a cell that holds no device, so the guard rings and tap strips are listed in signoff/pending. In `make test`, checks/extract.tcl extracts each such cell in Magic and checks/one_net.tcl stands in for LVS: it requires exactly one net, named by the cell's port, and no device.
+signoff's LVS cannot judge a cell that holds no device, so the guard rings and tap strips are listed in signoff/pending, and checks/one_net.tcl stands in for it.
 
 ## Tests
 
