@@ -19,7 +19,7 @@ Findings
      - High
      - R1, R2 and R3 are res_high_po or res_generic_nd, and res_xhigh_po is used only where its temperature coefficient does not matter. The fit compares every k_R with the model card and fails on disagreement, and reports res_xhigh_po as a kit and simulator defect. The study gives the res_xhigh_po cases as simulated and, as analysis only, with the card's coefficients. Kit models are not patched.
      - The fit's unit test (k_R of res_high_po and res_generic_nd within 5 % of the card, res_xhigh_po flagged), and the study report with both res_xhigh_po columns.
-     - Not built yet.
+     - Not built yet. tests/resistor.test already shows the missing coefficient, with a res_xhigh_po segment 0.49 % over the card's value at 27 C and equal to it at 25 C.
    * - With a 10 us ramp the loop starts from displacement current and leakage alone (settle 7.9 us at tt with no start-up circuit), so a cut start-up device passes the start-up row. A loop that stays dead ends near 11 pA, where the 1 % band lies inside solver noise, and a failed measure voids the run.
      - High
      - The start-up bench adds a held-off transient (5 V from t = 0, ``.ic`` of node A at ``vn`` and of the PMOS gate at ``vp``, ``uic``) whose settle time counts from the end of the ramp, and settle_us is the larger of the two. Node A and the PMOS gate are labelled in the top cell. settle_us is always printed, as 50 when I_t at 50 us is below 6 uA, with it_final_ua beside it. The fault is tried on the clean design first.
@@ -44,7 +44,7 @@ Findings
      - Medium
      - The nominal value is computed segment by segment from the kit's equations, written once in the package.
      - A unit test of the formula against one ngspice run of one segment per type, within 0.5 %. ``primitives:spec:resistor_value``.
-     - Not built yet.
+     - Built. tests/resistor.test compares one segment of each type with ngspice, and ``primitives:spec:resistor_value`` measures the four arrays after extraction.
    * - k_VTn and k_mu_n fitted on a long device move the zero of the slope formula by 15 mV, so at 0.8 R1 the predicted slope is 30 % high (100 % with a strong-inversion fit) and the 20 % agreement fails. Fitted on the 0.5/2 device of M1 at its own current, the errors were +7 % and -1 %.
      - Medium
      - The coefficients of M1 are fitted on its drawn W/L at its own drain current and drain voltage, over a stated V_GS window.

@@ -36,7 +36,7 @@ test ratio-worst-low {an error below the drawn ratio counts as much as one above
 
 test ratio-missing {a mirror named but not printed fails} -body {
     refusal {worst "mirror a 1 1.0" {a b}}
-} -result {slabias: no ratio for mirror b}
+} -result {slabias: no value for mirror b}
 
 test ratio-no-cells {naming no mirror fails} -body {
     refusal {worst "mirror a 1 1.0" {}}
@@ -62,7 +62,7 @@ test ratio-twice {a mirror printed twice fails} -body {
     refusal {worst "mirror a 1 1.0\nmirror a 1 1.1" a}
 } -result {slabias: mirror a is reported twice}
 
-set post [file join $root benches ratio_error.tcl]
+set post [file join $root benches error_pct.tcl]
 set mirrors {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4}
 
 # the post script reads the log under the name that signoff gives it
@@ -73,22 +73,22 @@ file copy [file join $cases bench_log mirrors.txt] [file join $postDir run.log]
 
 test post-log {the post script reads run.log in SIGNOFF_DIR and prints the worst} -body {
     set env(SIGNOFF_DIR) $postDir
-    exec tclsh $post {*}$mirrors
+    exec tclsh $post mirror {*}$mirrors
 } -result {ratio_error_pct = 2.5}
 
 test post-missing-log {the post script fails without run.log} -body {
     set env(SIGNOFF_DIR) [file join $cases absent]
-    list [catch {exec tclsh $post {*}$mirrors} output] [string match "*absent*" $output]
+    list [catch {exec tclsh $post mirror {*}$mirrors} output] [string match "*absent*" $output]
 } -result {1 1}
 
 test post-missing-dir {the post script fails without SIGNOFF_DIR} -body {
     unset -nocomplain env(SIGNOFF_DIR)
-    catch {exec tclsh $post {*}$mirrors}
+    catch {exec tclsh $post mirror {*}$mirrors}
 } -result 1
 
 test post-missing-cell {the post script fails when a named mirror is not in the log} -body {
     set env(SIGNOFF_DIR) $postDir
-    catch {exec tclsh $post {*}$mirrors nmos_ratio8}
+    catch {exec tclsh $post mirror {*}$mirrors nmos_ratio8}
 } -result 1
 
 # the bench deck itself, on stand-ins whose ratios are known: 1.02, 4.1,
@@ -128,5 +128,79 @@ test deck-pair-ratio {pair_ratio is the nmos pair's} -body {
     regexp {pair_ratio = (\S+)} $benchLog -> value
     format %.4f $value
 } -result 1.0200
+
+
+# resistor arrays against the formula at 27 C; by hand, res_high_4x10 is
+# 4 * (221.007 + 3309.280 * (1 - 3 * 0.514e-3 + 9 * 0.122e-5)) = 14100.88 ohms
+proc value_error {log cells} {
+    slabias::value_error_pct [slabias::bench_records $log resistor 1] $cells 27
+}
+
+test value-hand {14241.89 ohms measured against 14100.88 is 1 % off} -body {
+    format %.3f [value_error "resistor res_high_4x10 14241.889" res_high_4x10]
+} -result 1.000
+
+test value-worst-first {the worst of unequal errors is found when it comes first} -body {
+    format %.2f [value_error "resistor res_nd_4x20 9117.335\nresistor res_high_4x10 14241.889" {res_nd_4x20 res_high_4x10}]
+} -result 3.00
+
+test value-worst-last {the worst of unequal errors is found when it comes last} -body {
+    format %.2f [value_error "resistor res_high_4x10 14241.889\nresistor res_nd_4x20 9117.335" {res_high_4x10 res_nd_4x20}]
+} -result 3.00
+
+test value-missing {an array named but not printed fails} -body {
+    refusal {value_error "resistor res_high_4x10 14241.889" {res_high_4x10 res_nd_4x20}}
+} -result {slabias: no value for resistor res_nd_4x20}
+
+test value-garbled {a resistor line without its value fails} -body {
+    refusal {value_error "resistor res_high_4x10" res_high_4x10}
+} -result {slabias: garbled resistor line 'resistor res_high_4x10'}
+
+test value-nan {a resistor line whose value is nan fails} -body {
+    refusal {value_error "resistor res_high_4x10 nan" res_high_4x10}
+} -result {slabias: garbled resistor line 'resistor res_high_4x10 nan'}
+
+test value-unknown-cell {an array without a dict fails} -body {
+    refusal {value_error "resistor nokit_res 100" nokit_res}
+} -match glob -result {slabias: cell nokit_res: no parameter file *}
+
+file copy -force [file join $cases bench_log resistors.txt] [file join $postDir run.log]
+set arrays {res_xhigh_4x10 res_high_4x10 res_nd_4x20 res_high_r1}
+
+test post-resistors {the post script prints the worst array error at SIGNOFF_TEMP} -body {
+    set env(SIGNOFF_DIR) $postDir
+    set env(SIGNOFF_TEMP) 27
+    exec tclsh $post resistor {*}$arrays
+} -result {value_error_pct = 3}
+
+test post-no-temp {the post script fails without SIGNOFF_TEMP} -body {
+    set env(SIGNOFF_DIR) $postDir
+    unset -nocomplain env(SIGNOFF_TEMP)
+    catch {exec tclsh $post resistor {*}$arrays}
+} -result 1
+
+test post-kind {the post script fails on a kind it does not know} -body {
+    set env(SIGNOFF_DIR) $postDir
+    set env(SIGNOFF_TEMP) 27
+    catch {exec tclsh $post capacitor {*}$arrays}
+} -result 1
+
+# the resistor deck on stand-ins of known values
+set handle [open [file join $root benches resistors.sp] r]
+set lines [split [read $handle] \n]
+close $handle
+set deck [join [concat [lrange $lines 0 0] \
+    [list ".include [file join $cases bench ideal_resistors.spice]" ".param vdd=5"] \
+    [lrange $lines 1 end]] \n]
+set handle [open [file join $rundir resistors.sp] w]
+puts $handle $deck
+close $handle
+set resistorsRan [expr {![catch {exec ngspice -b [file join $rundir resistors.sp] 2>@1} resistorLog]}]
+
+test deck-resistors {the resistor deck reads each stand-in's value, positive} -body {
+    if {!$resistorsRan} {error $resistorLog}
+    set records [slabias::bench_records $resistorLog resistor 1]
+    lmap cell $arrays {format %.1f [lindex [dict get $records $cell] 0]}
+} -result {83000.0 14000.0 9400.0 230000.0}
 
 cleanupTests

@@ -98,4 +98,24 @@ test nets-script-missing {the check script exits 1 when an extraction is missing
     list $status [string match "*FAIL, slabias: no extraction*" $output]
 } -result {1 1}
 
+
+# signoff leaves out cells without devices, so each must be placed by an
+# abutment cell that it does judge
+test nets-judged-in-abutments {every ring and tap strip is placed by an abutment cell that signoff lists} -body {
+    set handle [open [file join $root signoff primitives.toml] r]
+    set toml [read $handle]
+    close $handle
+    regexp {cells = \[([^]]*)\]} $toml -> listed
+    set placed {}
+    foreach cell [regexp -all -inline {[a-z0-9_]+} $listed] {
+        set params [slabias::cell_params $cell]
+        if {[dict get $params generator] eq "abutment"} {
+            foreach pair [dict get $params pairs] {
+                lappend placed {*}$pair
+            }
+        }
+    }
+    lmap cell $deviceless {expr {$cell in $placed ? [continue] : $cell}}
+} -result {}
+
 cleanupTests

@@ -196,7 +196,7 @@ test symbol-pins-project {every primitive of the project has a pin for each port
         }
     }
     list [llength [primitives]] $bad
-} -result {12 {}}
+} -result {16 {}}
 
 test symbol-grid {every pin is centred on the 10-unit grid} -body {
     set bad {}

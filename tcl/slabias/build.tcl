@@ -2,8 +2,8 @@ namespace eval slabias {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     variable paint_order {
-        nwell mvndiff mvpdiff mvpsd mvnsd poly mvnfet mvpfet
-        mvndc mvpdc mvpsc mvnsc pc locali mcon metal1 via1 metal2
+        nwell mvndiff mvpdiff mvpsd mvnsd ndiff rdn poly xhrpoly uhrpoly mvnfet mvpfet
+        mvndc mvpdc mvpsc mvnsc ndc xpc pc locali mcon metal1 via1 metal2
     }
 
     # placements of an abutment cell, in nm
@@ -30,6 +30,9 @@ proc slabias::body {params} {
         mirror_pair - mirror_ratio {
             set type [expr {[dict get $params device] eq "nfet" ? "p" : "n"}]
             return [list [lindex [dict get $params ports] 4] $type]
+        }
+        resistor_array {
+            return [list [lindex [dict get $params ports] 2] p]
         }
         default {
             return [list [lindex [dict get $params ports] 0] [dict get $params type]]

@@ -17,13 +17,17 @@ namespace eval slabias {
         tap_strip {
             generator word type tap length length ring tapwidth ports ports
         }
+        resistor_array {
+            generator word type resistor W length squares number segments count
+            ring tapwidth ports ports
+        }
         abutment {
             generator word pairs pairs
         }
     }
 
     variable port_count {
-        mirror_pair 5 mirror_ratio 5 guard_ring 1 tap_strip 1
+        mirror_pair 5 mirror_ratio 5 guard_ring 1 tap_strip 1 resistor_array 3
     }
 }
 
@@ -94,6 +98,19 @@ proc slabias::check {cell params} {
                 }
                 set checked $value
             }
+            resistor {
+                variable resistor_types
+                if {![dict exists $resistor_types $value]} {
+                    fail $cell "key $key: '$value' is not one of [join [dict keys $resistor_types] {, }]"
+                }
+                set checked $value
+            }
+            number {
+                if {![string is double -strict $value] || $value <= 0} {
+                    fail $cell "key $key: '$value' is not a positive number"
+                }
+                set checked $value
+            }
             tap {
                 if {$value ni {p n}} {
                     fail $cell "key $key: '$value' is not p or n"
@@ -161,7 +178,11 @@ proc slabias::check {cell params} {
 }
 
 proc slabias::check_limits {cell params} {
-    set limits {W 420 L 500 ring 290 length 1000 width 1000 height 1000}
+    set generator [dict get $params generator]
+    set limits {L 500 ring 290 length 1000 width 1000 height 1000}
+    if {$generator in {mirror_pair mirror_ratio}} {
+        dict set limits W 420
+    }
     dict for {key least} $limits {
         if {[dict exists $params $key] && [dict get $params $key] < $least} {
             fail $cell "key $key: [um [dict get $params $key]] um is under the least [um $least] um"
@@ -176,7 +197,9 @@ proc slabias::check_limits {cell params} {
         }
     }
 
-    set generator [dict get $params generator]
+    if {$generator eq "resistor_array"} {
+        check_resistor $cell $params
+    }
     if {$generator eq "mirror_pair" && [dict get $params fingers] % 4 != 0} {
         fail $cell "key fingers: a common-centroid row needs a multiple of 4 fingers for each device"
     }
@@ -190,6 +213,29 @@ proc slabias::check_limits {cell params} {
         }
     }
     return $params
+}
+
+proc slabias::check_resistor {cell params} {
+    variable resistor_types
+    variable resistor_least_length
+    variable grid
+    set type [dict get $params type]
+    set W [dict get $params W]
+    set widths [dict get $resistor_types $type widths]
+    if {[llength $widths] && $W ni $widths} {
+        fail $cell "key W: $type comes in widths of [join [lmap width $widths {um $width}] {, }] um, not [um $W] um"
+    }
+    if {![llength $widths] && $W < 420} {
+        fail $cell "key W: [um $W] um is under the least 0.420 um of $type"
+    }
+    set length [expr {[dict get $params squares] * $W}]
+    if {abs($length - round($length)) > 1e-6 || round($length) % $grid != 0} {
+        fail $cell "key squares: [dict get $params squares] squares of [um $W] um give a length off the 5 nm grid"
+    }
+    set least [dict get $resistor_least_length $type]
+    if {round($length) < $least} {
+        fail $cell "key squares: a segment of [um [expr {round($length)}]] um is under the least [um $least] um of $type"
+    }
 }
 
 proc slabias::um {nm} {

@@ -36,6 +36,21 @@ proc slabias::netlist {params} {
                 lappend lines [device_line [incr index] $source $source $source $body $model $W $L]
             }
         }
+        resistor_array {
+            lassign $ports first last body
+            lassign [resistor_instance $params] model sizes
+            set count [dict get $params segments]
+            set index 0
+            for {set segment 1} {$segment <= $count} {incr segment} {
+                set from [expr {$segment == 1 ? $first : "j[expr {$segment - 1}]"}]
+                set to [expr {$segment == $count ? $last : "j$segment"}]
+                lappend lines "X[incr index] $from $to $body $model $sizes"
+            }
+            # dummies: both ends and the substrate on the ring's net
+            for {set dummy 0} {$dummy < 2} {incr dummy} {
+                lappend lines "X[incr index] $body $body $body $model $sizes"
+            }
+        }
         guard_ring - tap_strip {
         }
         default {

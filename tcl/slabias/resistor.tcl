@@ -1,0 +1,183 @@
+namespace eval slabias {
+    # per type: Magic layer of the body, the kit's subcircuit (poly types
+    # come in fixed widths, in nm), and the widths allowed
+    variable resistor_types {
+        xhigh_po {layer uhrpoly model sky130_fd_pr__res_xhigh_po widths {350 690 1410 2850 5730}}
+        high_po {layer xhrpoly model sky130_fd_pr__res_high_po widths {350 690 1410 2850 5730}}
+        generic_nd {layer rdn model sky130_fd_pr__res_generic_nd widths {}}
+    }
+
+    # Magic measures a poly body 0.16 um shorter than the model's l, and its
+    # contact head (xpc) runs 2.16 um past each end of the body
+    variable poly_length_delta 160
+    variable poly_head 2160
+    variable poly_spacing 480
+
+    # diffusion body: the head holds a contact 0.37 um from the body
+    variable diff_head 535
+    variable diff_spacing 440
+
+    # the least model length of each type, in nm
+    variable resistor_least_length {xhigh_po 500 high_po 500 generic_nd 2100}
+}
+
+# model length of one segment in nm: squares times the width
+proc slabias::segment_length {params} {
+    return [expr {round([dict get $params squares] * [dict get $params W])}]
+}
+
+# the kit's subcircuit for a segment and its size parameters
+proc slabias::resistor_instance {params} {
+    variable resistor_types
+    set type [dict get $params type]
+    set W [dict get $params W]
+    set l [segment_length $params]
+    set model [dict get $resistor_types $type model]
+    if {$type eq "generic_nd"} {
+        return [list $model "w=[um $W] l=[um $l]"]
+    }
+    set code [string map {. p} [format %.2f [expr {$W / 1000.0}]]]
+    return [list ${model}_$code "l=[um $l]"]
+}
+
+# Value of one segment in ohms, from the equations of the kit's model cards
+# at the typical corner, w and l in um (l as the model takes it), at temp C.
+# Each temperature coefficient is the card's, about the card's reference.
+proc slabias::segment_value {type w l {temp 27}} {
+    set crowding [expr {0.0672 * max(0.69 - $w, 0)}]
+    switch -- $type {
+        xhigh_po {
+            set weff [expr {$w - 0.056 - $crowding}]
+            set dt [expr {$temp - 25.0}]
+            set head [expr {188.2 / ($weff + 1.41) * (1 - 4.3e-4 * $dt - 1.3e-5 * $dt * $dt)}]
+            set body [expr {2000.0 * ($l - 0.0592) / $weff * (1 - 2.47e-3 * $dt + 2.7e-6 * $dt * $dt)}]
+            return [expr {2 * $head + $body}]
+        }
+        high_po {
+            set weff [expr {$w - 0.001 - $crowding}]
+            set dt [expr {$temp - 30.0}]
+            set head [expr {345.8312 / ($weff + 0.1558)}]
+            set body [expr {325.0 * ($l + 0.247) / $weff * (1 + 0.514e-3 * $dt + 0.122e-5 * $dt * $dt)}]
+            return [expr {$head + $body}]
+        }
+        generic_nd {
+            # the card narrows the width by -sw_activecd - nfom_dw / 2 at each
+            # edge, so 0.017 um is added to it
+            set dt [expr {$temp - 30.0}]
+            return [expr {120.0 * $l / ($w + 0.017) * (1 + 1.422e-3 * $dt + 6.569e-7 * $dt * $dt)}]
+        }
+        default {
+            error "slabias: no resistor type $type"
+        }
+    }
+}
+
+# nominal value of an array: its segments in series, dummies left out
+proc slabias::resistor_value {params {temp 27}} {
+    set w [expr {[dict get $params W] / 1000.0}]
+    set l [expr {[segment_length $params] / 1000.0}]
+    set segment [segment_value [dict get $params type] $w $l $temp]
+    return [expr {[dict get $params segments] * $segment}]
+}
+
+# A serpentine of equal vertical segments joined by metal1 at alternate
+# ends, a dummy segment at each end tied to the ring, inside a P+ ring
+proc slabias::resistor_array {params} {
+    variable resistor_types
+    variable poly_length_delta
+    variable poly_head
+    variable poly_spacing
+    variable diff_head
+    variable diff_spacing
+
+    set type [dict get $params type]
+    set W [dict get $params W]
+    set count [dict get $params segments]
+    lassign [dict get $params ports] portP portN portB
+    set layer [dict get $resistor_types $type layer]
+
+    if {$type eq "generic_nd"} {
+        set body [segment_length $params]
+        set head $diff_head
+        set pitch [expr {$W + $diff_spacing}]
+    } else {
+        set body [expr {[segment_length $params] - $poly_length_delta}]
+        set head $poly_head
+        set pitch [expr {$W + $poly_spacing}]
+    }
+
+    set layout [layout_new [dict get $params name]]
+    dict set layout ports [dict get $params ports]
+
+    # pads of metal1 over the contacts of each head, bottom and top
+    set mconBottom [list [expr {-$head + 100}] [expr {-$head + 100 + min(600, $head - 280)}]]
+    set mconTop [list [expr {$body + $head - 100 - min(600, $head - 280)}] [expr {$body + $head - 100}]]
+    set pads {}
+    for {set index -1} {$index <= $count} {incr index} {
+        set x [expr {($index + 1) * $pitch}]
+        set role [expr {$index < 0 || $index == $count ? "dummy" : "segment"}]
+        rect layout $layer $x 0 [expr {$x + $W}] $body
+        if {$type eq "generic_nd"} {
+            foreach {y1 y2} [list [expr {-$head}] 0 $body [expr {$body + $head}]] {
+                rect layout ndiff $x $y1 [expr {$x + $W}] $y2
+                rect layout locali $x $y1 [expr {$x + $W}] $y2
+            }
+            set cx1 [expr {$x + 60}]
+            set cx2 [expr {$x + $W - 60}]
+            rect layout ndc $cx1 [expr {-$head + 80}] $cx2 [expr {-$head + 250}]
+            rect layout ndc $cx1 [expr {$body + $head - 250}] $cx2 [expr {$body + $head - 80}]
+        } else {
+            foreach {y1 y2} [list [expr {-$head}] 0 $body [expr {$body + $head}]] {
+                rect layout xpc $x $y1 [expr {$x + $W}] $y2
+                rect layout locali $x $y1 [expr {$x + $W}] $y2
+            }
+        }
+
+        # mcon across the head, at least 0.17 um wide and centred
+        set inset [expr {min(90, ($W - 170) / 2)}]
+        foreach span [list $mconBottom $mconTop] {
+            lassign $span y1 y2
+            rect layout mcon [expr {$x + $inset}] $y1 [expr {$x + $W - $inset}] $y2
+            dict lappend pads $index [list [expr {$x + $inset - 30}] [expr {$y1 - 60}] \
+                [expr {$x + $W - $inset + 30}] [expr {$y2 + 60}]]
+        }
+        dict lappend layout devices [dict create role $role type $type \
+            box [list $x 0 [expr {$x + $W}] $body]]
+    }
+
+    # joins: tops of 0-1, 2-3, ..., bottoms of 1-2, 3-4, ...
+    for {set index 0} {$index < $count - 1} {incr index} {
+        set end [expr {$index % 2 == 0 ? 1 : 0}]
+        lassign [lindex [dict get $pads $index] $end] x1 y1
+        lassign [lindex [dict get $pads [expr {$index + 1}]] $end] - - x2 y2
+        rect layout metal1 $x1 $y1 $x2 $y2
+    }
+
+    # free ends carry the ports
+    rect layout metal1 {*}[lindex [dict get $pads 0] 0]
+    label layout $portP metal1 {*}[lindex [dict get $pads 0] 0]
+    set last [expr {$count - 1}]
+    set end [expr {$last % 2 == 0 ? 1 : 0}]
+    rect layout metal1 {*}[lindex [dict get $pads $last] $end]
+    label layout $portN metal1 {*}[lindex [dict get $pads $last] $end]
+
+    # ring, with both heads of each dummy strapped out to it
+    set clearance [expr {$type eq "generic_nd" ? 1000 : 600}]
+    set inner [grow [bbox $layout] $clearance]
+    lassign $inner ix1 iy1 ix2 iy2
+    foreach index [list -1 $count] edge [list $ix1 $ix2] {
+        foreach pad [dict get $pads $index] {
+            lassign $pad x1 y1 x2 y2
+            if {$index < 0} {
+                rect layout metal1 [expr {$edge - 100}] $y1 $x2 $y2
+            } else {
+                rect layout metal1 $x1 $y1 [expr {$edge + 100}] $y2
+            }
+        }
+    }
+    set tap [dict get $params ring]
+    lassign [ring layout p $inner $tap] ox1 oy1 ox2 oy2
+    label layout $portB metal1 [expr {$ox1 + $tap + 200}] $oy1 [expr {$ox1 + $tap + 400}] [expr {$oy1 + $tap}]
+    set_abox layout p
+    return $layout
+}

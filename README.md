@@ -1,6 +1,6 @@
 # slabias
 
-slabias is a Tcl library of Magic layout primitives for the 5 V devices of SKY130 (nfet_g5v0d10v5 and pfet_g5v0d10v5, and later the res_xhigh_po, res_high_po and res_generic_nd resistors). Each cell is described by a parameter dict under cells/, drawn by the package from Magic's abstract layers and written out as a SPICE subcircuit from the same dict, so that LVS compares two descriptions made apart. The library will be proved by a total-current Wilson-Widlar reference at 5 V with start-up and a bias distribution cell, which are not built yet.
+slabias is a Tcl library of Magic layout primitives for the 5 V analog devices of SKY130: nfet_g5v0d10v5 and pfet_g5v0d10v5 mirrors, and res_xhigh_po, res_high_po and res_generic_nd resistor arrays. Each cell is described by a parameter dict under cells/, drawn by the package from Magic's abstract layers and written out as a SPICE subcircuit from the same dict, so that LVS compares two descriptions made apart. The library will be proved by a total-current Wilson-Widlar reference at 5 V with start-up and a bias distribution cell, which are not built yet.
 
 ## Set-up
 
@@ -32,13 +32,14 @@ The kit is sky130A under `$PDK_ROOT`.
 |---|---|---|
 | mirror_pair | nmos_pair, pmos_pair | d1 d2 g s b |
 | mirror_ratio | nmos_ratio4, pmos_ratio4 | din dout g s b |
+| resistor_array | res_xhigh_4x10, res_high_4x10, res_nd_4x20, res_high_r1 | p n b |
 | guard_ring | ring_p_small, ring_p_large, ring_n_small, ring_n_large | b (P+) or w (N+) |
 | tap_strip | taps_p_short, taps_p_long, taps_n_short, taps_n_long | b or w |
-| abutment | abut_nmos_pair, abut_pmos_pair, abut_nmos_ratio4, abut_pmos_ratio4 | each child's ports |
+| abutment | abut_nmos_pair, abut_pmos_pair, abut_nmos_ratio4, abut_pmos_ratio4, abut_res_xhigh, abut_res_high, abut_res_nd, abut_res_r1 | each child's ports |
 
-A mirror pair places its two devices in one row as ABBA repeated, with a dummy finger at each end whose gate, drain and source are tied to the source. A ratio mirror spreads its input units symmetrically among m times as many output units, so both devices share one centroid. Every device cell sits inside its own closed guard ring, and its ports are labelled on metal in the top cell. The abutment cells place pairs of primitives edge to edge, as drawn and mirrored, to check that they can sit side by side.
+A mirror pair places its two devices in one row as ABBA repeated, with a dummy finger at each end whose gate, drain and source are tied to the source. A ratio mirror spreads its input units symmetrically among m times as many output units, so both devices share one centroid. A resistor array is a serpentine of equal segments with a dummy segment at each end, and its nominal value comes from the kit's model equations (doc/resistors.rst). res_high_r1 is sized like R1 of the reference, about 230 kOhm. Every device cell sits inside its own closed guard ring, and its ports are labelled on metal in the top cell. The abutment cells place pairs of primitives edge to edge, as drawn and mirrored, to check that they can sit side by side.
 
-A mirror's dict names its matched devices by their drains (`matched {d1 d2}`). A dict holds the generator's keys and nothing else. Lengths are in micrometres on the 5 nm grid, W is at least 0.42 um, L at least 0.5 um and the ring's tap width at least 0.29 um. A dict that breaks any of these is refused with the cell and the key named, and nothing is written to build/.
+A mirror's dict names its matched devices by their drains (`matched {d1 d2}`). A dict holds the generator's keys and nothing else. Lengths are in micrometres on the 5 nm grid. A MOS W is at least 0.42 um and L at least 0.5 um, a resistor takes the widths of its type, and the ring's tap width is at least 0.29 um. A dict that breaks any of these is refused with the cell and the key named, and nothing is written to build/.
 
 ## Layout checks
 
@@ -46,11 +47,11 @@ Two properties are checked on the layout by the project's own checks, because ex
 
 | Check | Cells | Rule |
 |---|---|---|
-| checks/centroid.tcl | every cell whose dict names `matched` drains | The fingers of each matched device, grouped by the drain net in Magic's extraction, have centroids within 5 nm of each other. |
+| checks/centroid.tcl | every mirror, the cells whose dict names `matched` drains | The fingers of each matched device, grouped by the drain net in Magic's extraction, have centroids within 5 nm of each other. |
 | checks/ring.py | every cell but the tap strips | The tap diffusion strapped by local interconnect forms closed loops, each with contacts, and every gate and resistor body lies inside a loop. |
 | checks/one_net.tcl | guard rings and tap strips | The cell extracts to exactly one net, named by its port, with no device. |
 
-The centroid check takes each gate from the lower left corner that Magic gives, with its length along x as every generator here draws it. The ring check reads the GDS that Magic writes, through KLayout's Python module, so `PYTHON_EXE` must name a Python that has it. checks/cell_views.tcl writes the extractions and GDS files that the checks read into build/checks/.
+A resistor array is one device with no matched partner, so the centroid check has nothing to compare in it. The centroid check takes each gate from the lower left corner that Magic gives, with its length along x as every generator here draws it. The ring check reads the GDS that Magic writes, through KLayout's Python module, so `PYTHON_EXE` must name a Python that has it. checks/cell_views.tcl writes the extractions and GDS files that the checks read into build/checks/.
 
 Each check has a planted fault in signoff/primitives.toml, a patch under tests/faults/ that signoff applies to a copy of the project. finger_off_centroid trades the first input unit of the NMOS pair with its neighbour, which LVS cannot see, and ring_segment_deleted leaves out one side of every guard ring.
 
@@ -60,9 +61,9 @@ Every primitive cell gets an xschem symbol in build/xschem/, written from its di
 
 ## Sign-off
 
-`signoff run signoff/primitives.toml` judges the primitives: DRC, LVS, extraction, the planted faults and the specification's rows, with benches/mirrors.sp simulated on the extracted netlists at every corner. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is listed in signoff/pending with its reason. The specification's limits are locked in signoff/*.limits.toml and are not edited here.
+`signoff run signoff/primitives.toml` judges the primitives: DRC, LVS, extraction, the planted faults and the specification's rows, with benches/mirrors.sp and benches/resistors.sp simulated on the extracted netlists at every corner. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is listed in signoff/pending with its reason. The specification's limits are locked in signoff/*.limits.toml and are not edited here.
 
-signoff's LVS cannot judge a cell that holds no device, so the guard rings and tap strips are listed in signoff/pending, and checks/one_net.tcl stands in for it.
+signoff refuses an analog cell that holds no device, so the guard rings and tap strips are not listed on their own. They are judged inside the abutment cells, which place every one of them (a test in tests/ring_nets.test keeps it so), and checks/one_net.tcl checks that each alone is one net named by its port.
 
 ## Tests
 
