@@ -130,8 +130,8 @@ test deck-pair-ratio {pair_ratio is the nmos pair's} -body {
 } -result 1.0200
 
 
-# resistor arrays against the formula at 27 C; by hand, res_high_4x10 is
-# 4 * (221.007 + 3309.280 * (1 - 3 * 0.514e-3 + 9 * 0.122e-5)) = 14100.88 ohms
+# resistor arrays against the formula at 27 C; the hand calculation of
+# res_high_4x10 gives 4 * (221.007 + 3309.280 * (1 - 3 * 0.514e-3 + 9 * 0.122e-5)) = 14100.88 ohms
 proc value_error {log cells} {
     slabias::value_error_pct [slabias::bench_records $log resistor 1] $cells 27
 }
