@@ -12,7 +12,7 @@ NET_CELLS = $(DEVICELESS)
 RING_CELLS = $(RINGED)
 CONFIGS = primitives
 
-.PHONY: all cells test unit checks centroid nets ring signoff clean
+.PHONY: all cells test unit checks centroid nets ring sizing study signoff clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -28,7 +28,7 @@ $(ABUTMENTS:%=build/mag/%.mag): $(PRIMITIVES:%=build/mag/%.mag)
 
 build/spice/%.spice build/xschem/%.sym: build/mag/%.mag ;
 
-test: unit checks signoff
+test: unit checks sizing signoff
 
 unit: cells
 	tclsh tests/all.tcl
@@ -58,6 +58,24 @@ ring: $(RING_CELLS:%=build/mag/%.mag)
 		$(MAGIC) checks/cell_views.tcl > build/checks/ring.log 2>&1 \
 		|| { tail -5 build/checks/ring.log; exit 1; }
 	@$(PYTHON_EXE) checks/ring.py build/checks/ring $(RING_CELLS)
+
+# sizing in ngspice: the reference's coefficients, relation (16) and the
+# slope check, and one case of the study; `make study` runs all of them
+SIZING = tclsh sizing/main.tcl
+STUDY_CASES = $(shell tclsh sizing/cases.tcl)
+STUDY_CI = case05
+
+sizing:
+	@mkdir -p build/sizing
+	$(SIZING) reference build/sizing/reference
+	$(SIZING) case $(STUDY_CI) build/sizing/ci
+
+study: $(STUDY_CASES:%=build/study/%.result)
+	$(SIZING) report build/study
+
+build/study/%.result: $(wildcard sizing/*.tcl) tcl/slabias/resistor.tcl
+	@mkdir -p build/study
+	$(SIZING) case $* build/study
 
 # every configuration runs whole, each in its own folder; a FAIL or ERROR
 # fails the target once all have run

@@ -19,7 +19,7 @@ Findings
      - High
      - R1, R2 and R3 are res_high_po or res_generic_nd, and res_xhigh_po is used only where its temperature coefficient does not matter. The fit compares every k_R with the model card and fails on disagreement, and reports res_xhigh_po as a kit and simulator defect. The study gives the res_xhigh_po cases as simulated and, as analysis only, with the card's coefficients. Kit models are not patched.
      - The fit's unit test (k_R of res_high_po and res_generic_nd within 5 % of the card, res_xhigh_po flagged), and the study report with both res_xhigh_po columns.
-     - Not built yet. tests/resistor.test already shows the missing coefficient, with a res_xhigh_po segment 0.49 % over the card's value at 27 C and equal to it at 25 C.
+     - Built. ``make test`` runs the fit (``sizing/main.tcl reference``), which holds res_high_po and res_generic_nd within 5 % of their cards and reports res_xhigh_po as the defect (about -7 ppm/K simulated at 50 C against -2475 ppm/K on its card). ``make study`` runs every res_xhigh_po case twice, as simulated and with the card's coefficients. tests/resistor.test shows the same defect on one segment, 0.49 % over the card's value at 27 C and equal to it at 25 C.
    * - With a 10 us ramp the loop starts from displacement current and leakage alone (settle 7.9 us at tt with no start-up circuit), so a cut start-up device passes the start-up row. A loop that stays dead ends near 11 pA, where the 1 % band lies inside solver noise, and a failed measure voids the run.
      - High
      - The start-up bench adds a held-off transient (5 V from t = 0, ``.ic`` of node A at ``vn`` and of the PMOS gate at ``vp``, ``uic``) whose settle time counts from the end of the ramp, and settle_us is the larger of the two. Node A and the PMOS gate are labelled in the top cell. settle_us is always printed, as 50 when I_t at 50 us is below 6 uA, with it_final_ua beside it. The fault is tried on the clean design first.
@@ -49,7 +49,7 @@ Findings
      - Medium
      - The coefficients of M1 are fitted on its drawn W/L at its own drain current and drain voltage, over a stated V_GS window.
      - The slope test at 0.8 and 1.25 R1 in ``make test``.
-     - Not built yet.
+     - Built. M1 is fitted at the bias of the solved core, over V_GS 0.1 V either side of its own, and the coefficients are taken from the sweep points within 20 C of 50 C. In a run of ``sizing/main.tcl reference`` with a parabola over five sweep points from 0 to 100 C instead, k_I of M1 came out about 6e-5 /K off and the 0.8 R1 point 27 % off. The PMOS mirror must run in strong inversion for relation (9) to hold: in the same kind of run with 8/4 devices in place of 2/8, the 0.8 R1 point was 106 % off. The figures of the last run are in the sizing study's report.
    * - The CI estimate assumed eight cores. Sign-off time is mostly independent DRC, LVS, extraction and fault copies, so on two cores it comes to about 85 minutes against the 60-minute limit.
      - Medium
      - ``make test`` pinned to two cores must end within 50 minutes. The start-up transient is 50 us, resistance extraction is used only where a row needs it, and each fault rebuilds only its own cell.

@@ -1,0 +1,130 @@
+namespace eval sizing {
+    # square-law fits span the operating V_GS by this much each way, in V
+    variable window 0.1
+    # resistor segments fitted over temperature: width in nm and squares
+    variable fit_segment {xhigh_po {1410 10} high_po {690 29} generic_nd {1000 20}}
+    variable iterations 8
+    # longest channel of the 5 V devices' model, in um
+    variable longest 20.0
+}
+
+# temperature coefficients of each resistor type, simulated and by the card
+proc sizing::resistor_fits {folder types} {
+    variable fit_segment
+    set fits {}
+    foreach type [lsort -unique $types] {
+        lassign [dict get $fit_segment $type] W squares
+        dict set fits $type [resistor_coefficients [file join $folder res_$type] $type $W $squares]
+    }
+    return $fits
+}
+
+# Coefficients of R1 and of R3 or R2 as the design builds them, fitted on one
+# segment of each chain at its own length, because the heads of res_high_po
+# carry no temperature coefficient and dilute the body's by the share they
+# have. An analysis run takes the card's for res_xhigh_po.
+proc sizing::chain_fits {folder design} {
+    set card [expr {[dict exists $design card] && [dict get $design card]}]
+    set counts [chain_counts $design]
+    set fits {}
+    foreach chain {r1 rw} {
+        lassign [dict get $design $chain] type W value
+        set l [chain_length $type $W $value [dict get $counts $chain]]
+        set fit [resistor_coefficients [file join $folder $chain] $type $W [expr {$l * 1000.0 / $W}]]
+        dict set fits $chain [dict get $fit [expr {$card && $type eq "xhigh_po" ? "card" : "simulated"}]]
+    }
+    return $fits
+}
+
+# M1 and the two PMOS devices fitted at their own bias in a solved core
+proc sizing::device_fits {folder design op} {
+    variable window
+    set vdd 5.0
+
+    # the device with the Widlar resistor has its source at vs
+    set normal [expr {[dict get $design form] eq "normal"}]
+    set source4 [expr {$normal ? $vdd : [dict get $op vs]}]
+    set source3 [expr {$normal ? [dict get $op vs] : $vdd}]
+    set vsg [expr {$source4 - [dict get $op vc]}]
+    set specs [list \
+        [list m1 nfet {*}[dict get $design m1] [format %.4f [dict get $op va]] [dict get $op vb] $window] \
+        [list m4 pfet {*}[dict get $design m4] [format %.4f $vsg] $vsg $window] \
+        [list m3 pfet {*}[dict get $design m3] [format %.4f [expr {$source3 - [dict get $op va]}]] \
+            [expr {$source3 - [dict get $op vc]}] $window]]
+    set fits [mos_fits $folder $specs]
+    set m3 [dict get $fits m3]
+    set m4 [dict get $fits m4]
+    return [dict merge $fits [dict create \
+        k_mu_p [expr {([dict get $m3 k_mu] + [dict get $m4 k_mu]) / 2}] \
+        kk_mu_p [expr {([dict get $m3 kk_mu] + [dict get $m4 kk_mu]) / 2}]]]
+}
+
+proc sizing::sigma {design} {
+    lassign [dict get $design m3] W3 L3
+    lassign [dict get $design m4] W4 L4
+    return [expr {($W3 / double($L3)) / ($W4 / double($L4))}]
+}
+
+# k_m and k_mm of the design's top mirror at ratio m
+proc sizing::mirror_coefficients {design m devices chains} {
+    set sigma [sigma $design]
+    set rw [dict get $chains rw]
+    set k_mu_p [dict get $devices k_mu_p]
+    set kk_mu_p [dict get $devices kk_mu_p]
+    if {[dict get $design form] eq "normal"} {
+        return [dict create k_m [k_m_normal $m $sigma $k_mu_p [dict get $rw k]] \
+            k_mm [k_mm_normal $m $sigma $k_mu_p $kk_mu_p [dict get $rw k] [dict get $rw kk]]]
+    }
+    return [dict create k_m [k_m_reverse $m $sigma $k_mu_p [dict get $rw k]] \
+        k_mm [k_mm_reverse $m $sigma $k_mu_p $kk_mu_p [dict get $rw k] [dict get $rw kk]]]
+}
+
+# Relation (16) for the design as simulated: m from the solved core, the
+# coefficients fitted at its bias. Returns R1 and the L of M1 that puts the
+# drop on R1 at the target current.
+proc sizing::first_order_step {folder design op it} {
+    variable longest
+    set devices [device_fits [file join $folder devices] $design $op]
+    set chains [chain_fits [file join $folder chains] $design]
+    set m [expr {[dict get $op i2] / [dict get $op i1]}]
+    set mirror [mirror_coefficients $design $m $devices $chains]
+    set m1 [dict get $devices m1]
+    set r1 [r1_first_order $m $it [dict get $m1 vt] [dict get $m1 k_mu] [dict get $m1 k_vt] \
+        [dict get $chains r1 k] [dict get $mirror k_m]]
+
+    # M1 must carry I_t / (1 + m) with V_GS1 = I_2 R1 on its gate
+    set i1 [expr {$it / (1.0 + $m)}]
+    set vgs [expr {$m * $i1 * $r1}]
+    lassign [dict get $design m1] W L
+    set overdrive [expr {$vgs - [dict get $m1 vt]}]
+    if {$overdrive <= 0} {
+        error "sizing: no design, relation (16) puts V_GS1 at [format %.3f $vgs] V, under the threshold of M1"
+    }
+    set length [expr {$L * [dict get $m1 beta] * $overdrive * $overdrive / (2 * $i1)}]
+
+    # half a step in the logarithm: near moderate inversion the square law
+    # overshoots, and full steps swing about the answer
+    set length [expr {round(sqrt($L * $length) * 200) / 200.0}]
+    if {$length > $longest} {
+        error "sizing: no design, M1 would need L over the $longest um that the kit's model covers"
+    }
+    return [dict create r1 $r1 l1 $length m $m devices $devices chains $chains mirror $mirror]
+}
+
+# Iterate relation (16) against the simulated core until R1 and the length
+# of M1 settle within 1 %, by a bounded number of steps
+proc sizing::first_order {folder design {it 10e-6}} {
+    variable iterations
+    for {set step 1} {$step <= $iterations} {incr step} {
+        set op [lindex [simulate [file join $folder core_$step] $design] 0]
+        set result [first_order_step [file join $folder fit_$step] $design $op $it]
+        lassign [dict get $design r1] type W r1
+        lassign [dict get $design m1] W1 L1
+        dict set design r1 [list $type $W [dict get $result r1]]
+        dict set design m1 [list $W1 [dict get $result l1]]
+        if {abs([dict get $result r1] / $r1 - 1) < 0.01 && abs([dict get $result l1] / $L1 - 1) < 0.01} {
+            return [dict create design $design result $result steps $step]
+        }
+    }
+    error "sizing: R1 and M1 did not settle within $iterations steps"
+}

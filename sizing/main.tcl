@@ -1,0 +1,37 @@
+# Sizing of the total-current reference in ngspice.
+#   tclsh sizing/main.tcl reference FOLDER   coefficients, relation (16) and the slope check
+#   tclsh sizing/main.tcl case NAME FOLDER   one case of the study into FOLDER/NAME.result
+#   tclsh sizing/main.tcl report FOLDER      the study's table from every case's result
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] tcl]
+package require slabias
+foreach file {ngspice fit model core design slope study report} {
+    source [file join $here $file.tcl]
+}
+
+proc usage {} {
+    puts stderr "usage: tclsh sizing/main.tcl reference FOLDER | case NAME FOLDER | report FOLDER"
+    exit 2
+}
+
+set status [catch {
+    switch -- [lindex $argv 0] {
+        reference {
+            if {[llength $argv] != 2} usage
+            exit [sizing::reference [file normalize [lindex $argv 1]]]
+        }
+        case {
+            if {[llength $argv] != 3} usage
+            sizing::study_case [lindex $argv 1] [file normalize [lindex $argv 2]]
+        }
+        report {
+            if {[llength $argv] != 2} usage
+            exit [sizing::study_report [file normalize [lindex $argv 1]]]
+        }
+        default usage
+    }
+} message options]
+if {$status == 1} {
+    puts stderr "sizing: stopped: $message"
+    exit 1
+}

@@ -1,0 +1,89 @@
+namespace eval sizing {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# the kit's combined library at a process corner
+proc sizing::library {{corner tt}} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "sizing: PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        error "sizing: no model library $path"
+    }
+    return ".lib $path $corner"
+}
+
+# Run a deck in its own folder with one thread. The control lines must write
+# their results with wrdata into files of the folder; returns the folder.
+proc sizing::run {folder title body control} {
+    file delete -force $folder
+    file mkdir $folder
+    set deck [join [list $title [library] $body ".control" "set num_threads=1" \
+        "set wr_singlescale" "set wr_vecnames" {*}$control ".endc" ".end"] \n]
+    set handle [open [file join $folder deck.sp] w]
+    puts $handle $deck
+    close $handle
+    if {[catch {exec sh -c {cd "$1" && exec ngspice -b deck.sp > run.log 2>&1} sh $folder}]} {
+        error "sizing: ngspice failed in $folder: [tail $folder]"
+    }
+    return $folder
+}
+
+proc sizing::tail {folder} {
+    set path [file join $folder run.log]
+    if {![file readable $path]} {
+        return "no log"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    return [join [lrange $lines end-4 end] " | "]
+}
+
+# columns of a wrdata file written with a header line: a dict of vector name
+# to its list of values; a missing, empty or garbled file fails
+proc sizing::read_table {path} {
+    if {![file readable $path]} {
+        error "sizing: no result file $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 2} {
+        error "sizing: result file $path holds no data"
+    }
+    set names [lindex $lines 0]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "sizing: result file $path has no header line"
+        }
+    }
+    set table [dict create]
+    foreach name $names {
+        dict set table $name {}
+    }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "sizing: result file $path line $number: [llength $values] values for [llength $names] names"
+        }
+        foreach name $names value $values {
+            if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+                error "sizing: result file $path line $number: '$value' is not a number"
+            }
+            dict lappend table $name $value
+        }
+    }
+    return $table
+}
+
+proc sizing::column {table name} {
+    if {![dict exists $table $name]} {
+        error "sizing: no column $name in the results"
+    }
+    return [dict get $table $name]
+}

@@ -1,0 +1,218 @@
+# the sizing library: fits, the paper's relations, the comparison and the
+# selections of the study, and the reading of ngspice's result files
+source [file join [file dirname [info script]] common.tcl]
+foreach file {ngspice fit model core design slope study report} {
+    source [file join $root sizing $file.tcl]
+}
+
+proc near {a b {tolerance 1e-9}} {
+    expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b), 1e-300)}
+}
+
+set work [file join $root build test sizing]
+file delete -force $work
+file mkdir $work
+proc table_file {name text} {
+    set path [file join $::work $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# fits
+test sizing-polyfit {a parabola is recovered exactly} -body {
+    set xs {-2 -1 0 1 2 3}
+    set ys [lmap x $xs {expr {3.0 - 2.0 * $x + 0.5 * $x * $x}}]
+    lmap c [sizing::polyfit $xs $ys 2] {format %.6f $c}
+} -result {3.000000 -2.000000 0.500000}
+
+test sizing-polyfit-line {a line fit leaves the square term at zero} -body {
+    lmap c [sizing::polyfit {0 1 2} {1 3 5} 1] {format %.6f $c}
+} -result {1.000000 2.000000 0.000000}
+
+test sizing-polyfit-few {a parabola through two points is refused} -body {
+    refusal {sizing::polyfit {0 1} {1 2} 2}
+} -result {sizing: a fit of degree 2 needs at least 3 points, not 2}
+
+# R(T) = 1000 (1 + 1e-3 x + 2e-6 x^2) about 50 C gives k = 1e-3 and
+# kk = 2 * 2e-6 - (1e-3)^2 = 3e-6
+test sizing-coefficients-hand {first and second-order coefficients equal the hand calculation} -body {
+    set temps {0 10 20 30 40 50 60 70 80 90 100}
+    set values [lmap t $temps {expr {1000.0 * (1 + 1e-3 * ($t - 50) + 2e-6 * ($t - 50) ** 2)}}]
+    set c [sizing::coefficients $temps $values]
+    list [format %.6g [dict get $c k]] [format %.6g [dict get $c kk]]
+} -result {0.001 3e-06}
+
+# the paper's relations by hand
+test sizing-k-m-normal {relation (9) at m = 3 and sigma = 1} -body {
+    # 0.7321 / (1.7321 + 0.7321 * 0.75) = 0.32092, times (-4e-3 + 2 * 1.5e-3)
+    format %.5g [sizing::k_m_normal 3 1 -4e-3 1.5e-3]
+} -result -0.00032092
+
+test sizing-k-m-reverse {relation (2) at m = 2 and sigma = 0.125} -body {
+    # sqrt(0.25) = 0.5: (1 - 0.5) / (0.5 - 2) = -1/3, times (-4e-3 + 2 * 1e-3)
+    format %.5g [sizing::k_m_reverse 2 0.125 -4e-3 1e-3]
+} -result 0.00066667
+
+test sizing-r1-hand {relation (16) without k_m} -body {
+    # 4/3 * 0.8 / 10 uA * (-4.6e-3 - 3.8e-3) / (-4.6e-3 + 1e-3) = 248888.9 ohm
+    format %.1f [sizing::r1_first_order 3 10e-6 0.8 -4.6e-3 -1.9e-3 0.5e-3 0.0]
+} -result 248888.9
+
+test sizing-r1-none {relation (16) refuses a negative R1} -body {
+    refusal {sizing::r1_first_order 3 10e-6 0.8 -4.6e-3 -1.9e-3 3e-3 0.0}
+} -match glob -result {sizing: relation (16) gives R1 = -*}
+
+test sizing-k-it-zero {k_It vanishes with the drop on R1 that relation (16) gives} -body {
+    set r1 [sizing::r1_first_order 3 10e-6 0.8 -4.6e-3 -1.9e-3 0.5e-3 -2e-4]
+    set v [expr {3 / 4.0 * 10e-6 * $r1}]
+    near [expr {1 + [sizing::k_it 3 0.8 $v -4.6e-3 -1.9e-3 0.5e-3 -2e-4]}] 1.0
+} -result 1
+
+# a smaller R1 carries more current, so M1 and the drop on R1 rise
+test sizing-k-it-sense {a larger drop on R1 makes I_t rise with temperature} -body {
+    set r1 [sizing::r1_first_order 3 10e-6 0.8 -4.6e-3 -1.9e-3 0.5e-3 -2e-4]
+    set v [expr {3 / 4.0 * 10e-6 * $r1 * 1.1}]
+    expr {[sizing::k_it 3 0.8 $v -4.6e-3 -1.9e-3 0.5e-3 -2e-4] > 0}
+} -result 1
+
+# the comparison of the slope check, relative to the simulated slope
+test sizing-agree-limit {a model 20 % off the simulation passes} -body {
+    sizing::agrees 1.2 1.0 0.2
+} -result 1
+
+test sizing-agree-past {a model just past 20 % off fails} -body {
+    sizing::agrees 1.2001 1.0 0.2
+} -result 0
+
+test sizing-agree-order {the same two values swapped are 16.7 % apart, against the other} -body {
+    list [format %.4f [sizing::disagreement 1.0 1.2]] [sizing::agrees 1.0 1.2 0.2]
+} -result {0.1667 1}
+
+test sizing-agree-sign {a model of the wrong sign never agrees} -body {
+    sizing::agrees -1.0 1.0 0.2
+} -result 0
+
+test sizing-agree-zero {a simulated slope of zero cannot be compared} -body {
+    refusal {sizing::agrees 1.0 0.0 0.2}
+} -result {sizing: the simulated value is zero}
+
+test sizing-agree-garbled {a word in place of a slope fails} -body {
+    catch {sizing::agrees nan 1.0 0.2}
+} -result 1
+
+# the study's selections
+test sizing-variation {max - min over I_t at 27 C, whichever end holds them} -body {
+    list [format %.3f [sizing::variation {0 25 30 100} {1.01 1.0 1.0 0.99}]] \
+        [format %.3f [sizing::variation {0 25 30 100} {0.99 1.0 1.0 1.01}]]
+} -result {2.000 2.000}
+
+test sizing-extrema {a sine over a period and a quarter has one maximum and one minimum inside} -body {
+    set values [lmap x {0 1 2 3 4 5 6 7 8 9 10} {expr {sin($x * 3.14159 * 2.5 / 10)}}]
+    sizing::extrema $values
+} -result {1 1}
+
+test sizing-extrema-ends {extrema at the ends of the range do not count} -body {
+    sizing::extrema {1 2 3 4 5}
+} -result {0 0}
+
+test sizing-second-order {second order needs both extrema and a third of the variation} -body {
+    set curve {0 1 0 -1 0}
+    list [sizing::second_order $curve 0.3 0.9] [sizing::second_order $curve 0.31 0.9] \
+        [sizing::second_order {0 1 2 1 0} 0.1 0.9]
+} -result {1 0 0}
+
+test sizing-least {the search keeps the least variation, in either order of the candidates} -body {
+    set rows [list [dict create rw 1 op {variation 0.5}] [dict create rw 2 op {variation 0.2}] \
+        [dict create rw 3 op {variation 0.9}]]
+    list [dict get [sizing::least_variation $rows] rw] [dict get [sizing::least_variation [lreverse $rows]] rw]
+} -result {2 2}
+
+test sizing-least-none {no candidate is no result} -body {
+    refusal {sizing::least_variation {}}
+} -result {sizing: no candidate to choose from}
+
+test sizing-cases {the study has 18 cases and an analysis run of each with res_xhigh_po} -body {
+    set cases [sizing::study_cases]
+    list [llength [lsearch -all -index 9 $cases 0]] [llength $cases] \
+        [llength [lsort -unique [lmap c $cases {sizing::case_name $c}]]]
+} -result {18 28 28}
+
+# result files of ngspice
+test sizing-table {a wrdata file reads into named columns} -body {
+    set path [table_file good.txt " temp-sweep      r\n 0.0e+00  2.5e+03\n 5.0e+01  2.6e+03\n"]
+    sizing::read_table $path
+} -result {temp-sweep {0.0e+00 5.0e+01} r {2.5e+03 2.6e+03}}
+
+test sizing-table-missing {a missing result file fails} -body {
+    refusal {sizing::read_table [file join $work absent.txt]}
+} -match glob -result {sizing: no result file *}
+
+test sizing-table-empty {an empty result file fails} -body {
+    refusal {sizing::read_table [table_file empty.txt ""]}
+} -match glob -result {sizing: result file * holds no data}
+
+test sizing-table-garbled {a value that is no number fails} -body {
+    refusal {sizing::read_table [table_file nan.txt " temp r\n 0 nan\n"]}
+} -match glob -result {sizing: result file * line 2: 'nan' is not a number}
+
+test sizing-table-short {a line with a value missing fails} -body {
+    refusal {sizing::read_table [table_file short.txt " temp r\n 0\n"]}
+} -match glob -result {sizing: result file * line 2: 1 values for 2 names}
+
+test sizing-table-header {a file without its header line fails} -body {
+    refusal {sizing::read_table [table_file bare.txt " 0 1\n 1 2\n"]}
+} -match glob -result {sizing: result file * has no header line}
+
+# resistor chains and the card's analysis
+test sizing-chain {a chain's segments add up to its value by the card at 27 C} -body {
+    lassign [sizing::chain_segments high_po 690 230e3] count l
+    set total [expr {$count * [slabias::segment_value high_po 0.69 $l]}]
+    list $count [expr {abs($total / 230e3 - 1) < 1e-3}]
+} -result {24 1}
+
+test sizing-chain-short {a value under one segment of the least length fails} -body {
+    refusal {sizing::chain_length generic_nd 1000 100 1}
+} -match glob -result {sizing: 100 ohm of generic_nd in 1 segments is under the least length}
+
+test sizing-card {the card's res_xhigh_po at 27 C equals the formula, moved from 25 C} -body {
+    set lines [sizing::card_lines x a b 1.41 10.0]
+    set total 0.0
+    foreach line $lines {
+        regexp {r=\{(.*)\}} $line -> value
+        set total [expr {$total + [expr [string map {x_l 10.0} $value]]}]
+    }
+    format %.3f [expr {$total / [slabias::segment_value xhigh_po 1.41 10.0 27] - 1}]
+} -result 0.000
+
+test sizing-card-tc {the card's body coefficient at 27 C is tc1 + 4 tc2 over the scale} -body {
+    regexp {tc1=(\S+)} [lindex [sizing::card_lines x a b 1.41 10.0] 1] -> tc1
+    format %.4g $tc1
+} -result -0.002471
+
+test sizing-form {a form other than normal or reverse is refused} -body {
+    set design $sizing::reference
+    dict set design form upside
+    refusal {sizing::core_netlist $design}
+} -result {sizing: form 'upside' is not normal or reverse}
+
+test sizing-card-verdict {a fit 5 % off the card passes, just past fails, res_xhigh_po is a defect} -body {
+    set card {k 1e-3 kk 1e-6}
+    list [lindex [sizing::card_verdict high_po [dict create simulated {k 1.05e-3 kk 1e-6} card $card]] 0] \
+        [lindex [sizing::card_verdict high_po [dict create simulated {k 1.0501e-3 kk 1e-6} card $card]] 0] \
+        [lindex [sizing::card_verdict xhigh_po [dict create simulated {k 1e-6 kk 1e-6} card $card]] 0]
+} -result {pass fail defect}
+
+test sizing-coefficients-local {the coefficients come from the points within 20 C of 50 C only} -body {
+    # a step outside 30 to 70 C leaves the fit untouched
+    set temps {0 10 20 30 40 50 60 70 80 90 100}
+    set values [lmap t $temps {expr {$t < 30 || $t > 70 ? 5000.0 : 1000.0 * (1 + 1e-3 * ($t - 50))}}]
+    format %.6g [dict get [sizing::coefficients $temps $values] k]
+} -result 0.001
+
+test sizing-coefficients-few {a sweep with fewer than three points near 50 C fails} -body {
+    refusal {sizing::coefficients {0 50 100} {1 2 3}}
+} -result {sizing: a fit of degree 2 needs at least 3 points, not 1}
+
+cleanupTests

@@ -6,7 +6,8 @@ slabias is a Tcl library of Magic layout primitives for the 5 V analog devices o
 
 ```
 make          # draws every cell into build/mag and writes its netlist into build/spice
-make test     # unit tests, own checks and signoff run on every configuration
+make test     # unit tests, own checks, sizing and signoff run on every configuration
+make study    # the full sizing study, its cases in parallel (make -j)
 ```
 
 The package loads with `package require slabias` in Magic and in tclsh once tcl/ is on `auto_path`. Every run writes under build/, which is never committed.
@@ -64,6 +65,12 @@ Every primitive cell gets an xschem symbol in build/xschem/, written from its di
 `signoff run signoff/primitives.toml` judges the primitives: DRC, LVS, extraction, the planted faults and the specification's rows, with benches/mirrors.sp and benches/resistors.sp simulated on the extracted netlists at every corner. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is listed in signoff/pending with its reason. The specification's limits are locked in signoff/*.limits.toml and are not edited here.
 
 signoff refuses an analog cell that holds no device, so the guard rings and tap strips are not listed on their own. They are judged inside the abutment cells, which place every one of them (a test in tests/ring_nets.test keeps it so), and checks/one_net.tcl checks that each alone is one net named by its port.
+
+## Sizing
+
+sizing/ sizes the total-current reference in ngspice, after the second variant of "Performances of CMOS Thermal-Compensation Total-Current References" (sections 2 and 4). `tclsh sizing/main.tcl reference FOLDER` fits the temperature coefficients of each resistor type and of M1, M3 and M4 at their own bias, sets R1 by relation (16) and M1's length for 10 uA, writes the core as FOLDER/core.spice, and compares the model's dI_t/dT at 50 C with simulation at 0.8 and 1.25 times R1 (within 20 %). `make study` runs the 18 cases of resistor types and Widlar forms, and the res_xhigh_po cases again with the card's coefficients, and prints the table that doc/sizing_study.rst reports. `make test` runs the reference and one case of the study.
+
+Each ngspice run has its own folder and one thread, and its results are read from the files that `wrdata` writes. A missing, empty or garbled result stops the script.
 
 ## Tests
 
