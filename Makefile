@@ -12,7 +12,7 @@ NET_CELLS = $(DEVICELESS)
 RING_CELLS = $(RINGED)
 CONFIGS = primitives
 
-.PHONY: all cells test unit checks centroid nets ring sizing study signoff clean
+.PHONY: all cells test unit checks centroid nets ring sizing sizing-reference sizing-case study signoff clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -65,9 +65,14 @@ SIZING = tclsh sizing/main.tcl
 STUDY_CASES = $(shell tclsh sizing/cases.tcl)
 STUDY_CI = case05
 
-sizing:
+sizing: sizing-reference sizing-case
+
+sizing-reference:
 	@mkdir -p build/sizing
 	$(SIZING) reference build/sizing/reference
+
+sizing-case:
+	@mkdir -p build/sizing/ci
 	$(SIZING) case $(STUDY_CI) build/sizing/ci
 
 study: $(STUDY_CASES:%=build/study/%.result)

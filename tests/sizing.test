@@ -215,4 +215,51 @@ test sizing-coefficients-few {a sweep with fewer than three points near 50 C fai
     refusal {sizing::coefficients {0 50 100} {1 2 3}}
 } -result {sizing: a fit of degree 2 needs at least 3 points, not 1}
 
+# the study's report
+set sample [dict create number 6 form normal r1 high_po rw generic_nd card 0 r1_ohm 262200.0 \
+    rw_ohm 59700.0 m 1.59 it27 9.82e-6 variation 0.601 plain 0.807 extrema {1 0} second_order 0]
+
+test sizing-row {a case's row gives its resistors, m, I_t, both variations and the verdict} -body {
+    sizing::case_row $sample
+} -result { 6 normal  R1 high_po         R3 generic_nd       R1   262.2 k  R   59.70 k  m  1.59  I_t   9.82 uA  var  0.601 %  plain  0.807 %  first order only}
+
+test sizing-row-card {an analysis run is marked as the card's, and a case without a design says why} -body {
+    set result [dict create number 1 form reverse r1 xhigh_po rw high_po card 1 \
+        failed "sizing: no design, M1 would need L over 20 um"]
+    sizing::case_row $result
+} -result { 1 reverse R1 xhigh_po (card) R2 high_po          no design: sizing: no design, M1 would need L over 20 um}
+
+test sizing-report-missing {a report without every case's result fails} -body {
+    file mkdir [file join $work report]
+    refusal {sizing::study_report [file join $work report]}
+} -match glob -result {sizing: no result of case01 in *}
+
+test sizing-report-garbled {a garbled result fails the report} -body {
+    set folder [file join $work report_garbled]
+    file mkdir $folder
+    foreach case [sizing::study_cases] {
+        set handle [open [file join $folder [sizing::case_name $case].result] w]
+        puts $handle [dict merge $sample $case]
+        close $handle
+    }
+    set handle [open [file join $folder case07.result] w]
+    puts $handle "number \{7"
+    close $handle
+    refusal {sizing::study_report $folder}
+} -match glob -result {sizing: garbled result *case07.result}
+
+test sizing-report-table {the report writes a table row for every case} -body {
+    set folder [file join $work report_garbled]
+    set handle [open [file join $folder case07.result] w]
+    puts $handle [dict merge $sample [lindex [sizing::study_cases] 6]]
+    close $handle
+    set handle [open [file join $folder table.rst] w]
+    close $handle
+    sizing::study_report $folder
+    set handle [open [file join $folder table.rst] r]
+    set text [read $handle]
+    close $handle
+    llength [regexp -all -inline -line {^   \* - \d+} $text]
+} -result 28
+
 cleanupTests
