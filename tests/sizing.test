@@ -44,7 +44,7 @@ test sizing-coefficients-hand {first and second-order coefficients equal the han
     list [format %.6g [dict get $c k]] [format %.6g [dict get $c kk]]
 } -result {0.001 3e-06}
 
-# the paper's relations by hand
+# the paper's relations against hand calculations
 test sizing-k-m-normal {relation (9) at m = 3 and sigma = 1} -body {
     # 0.7321 / (1.7321 + 0.7321 * 0.75) = 0.32092, times (-4e-3 + 2 * 1.5e-3)
     format %.5g [sizing::k_m_normal 3 1 -4e-3 1.5e-3]
