@@ -54,7 +54,7 @@ Findings
      - Medium
      - ``make test`` pinned to two cores must end within 50 minutes. The start-up transient is 50 us, resistance extraction is used only where a row needs it, and each fault rebuilds only its own cell.
      - ``make test`` pinned to two cores (``taskset -c 0,1``), with its time given in each closing note.
-     - Measured for the primitives only: 83 s on a clean clone pinned to two cores, with the layout checks and faults (run of 2026-12-25). The blocks are not built yet.
+     - Measured for the primitives and the sizing only, on a clean clone pinned to two cores (runs of 2026-12-25): 341 s for ``make test`` and 202 s for .ci/run, which runs it with two jobs. The blocks are not built yet.
    * - The load bench lifted ``vn``, which is also the substrate tie, so body effect and the substrate terms of the resistors did not move. This condition cannot occur on a die with a grounded substrate.
      - Low
      - The load bench sweeps a source between a fixed 5 V supply and ``vp``, with ``vn`` at ground.
