@@ -15,15 +15,10 @@ namespace eval sizing {
 proc sizing::chain_segments {type W value} {
     variable segment_max
     set w [expr {$W / 1000.0}]
-    set least [expr {[dict get $slabias::resistor_least_length $type] / 1000.0}]
     set offset [slabias::segment_value $type $w 0.0]
     set perUm [expr {[slabias::segment_value $type $w 1.0] - $offset}]
     set count [expr {max(1, int(ceil($value / ($offset + $perUm * $segment_max))))}]
-    set l [expr {round((($value / $count - $offset) / $perUm) * 200) / 200.0}]
-    if {$l < $least} {
-        error "sizing: [format %.4g $value] ohm of $type is under one segment of the least length"
-    }
-    return [list $count $l]
+    return [list $count [chain_length $type $W $value $count]]
 }
 
 # length of each of count segments for a value, in um on the 5 nm grid

@@ -79,6 +79,12 @@ proc sizing::mirror_coefficients {design m devices chains} {
         k_mm [k_mm_reverse $m $sigma $k_mu_p $kk_mu_p [dict get $rw k] [dict get $rw kk]]]
 }
 
+# relation (16) with M1's fit and R1's chain
+proc sizing::r1_of {m1 chains m it k_m} {
+    return [r1_first_order $m $it [dict get $m1 vt] [dict get $m1 k_mu] [dict get $m1 k_vt] \
+        [dict get $chains r1 k] $k_m]
+}
+
 # Relation (16) for the design as simulated: m from the solved core, the
 # coefficients fitted at its bias. Returns R1 and the L of M1 that puts the
 # drop on R1 at the target current.
@@ -89,8 +95,7 @@ proc sizing::first_order_step {folder design op it} {
     set m [expr {[dict get $op i2] / [dict get $op i1]}]
     set mirror [mirror_coefficients $design $m $devices $chains]
     set m1 [dict get $devices m1]
-    set r1 [r1_first_order $m $it [dict get $m1 vt] [dict get $m1 k_mu] [dict get $m1 k_vt] \
-        [dict get $chains r1 k] [dict get $mirror k_m]]
+    set r1 [r1_of $m1 $chains $m $it [dict get $mirror k_m]]
 
     # M1 must carry I_t / (1 + m) with V_GS1 = I_2 R1 on its gate
     set i1 [expr {$it / (1.0 + $m)}]

@@ -66,15 +66,12 @@ proc sizing::case_design {case} {
 proc sizing::candidates_r1 {folder design fit values} {
     set variants [lmap value $values {dict create rw $value r1 [lindex [dict get $design r1] 2]}]
     set ops [simulate $folder $design $variants]
-    set m1 [dict get $fit devices m1]
-    set k_r1 [dict get $fit chains r1 k]
-    set it [dict get $fit it]
     set r1s {}
     foreach op $ops {
         set m [expr {[dict get $op i2] / [dict get $op i1]}]
         set mirror [mirror_coefficients $design $m [dict get $fit devices] [dict get $fit chains]]
-        if {[catch {r1_first_order $m $it [dict get $m1 vt] [dict get $m1 k_mu] [dict get $m1 k_vt] \
-                $k_r1 [dict get $mirror k_m]} r1]} {
+        if {[catch {r1_of [dict get $fit devices m1] [dict get $fit chains] $m [dict get $fit it] \
+                [dict get $mirror k_m]} r1]} {
             # no positive R1 compensates this candidate
             set r1 {}
         }
@@ -182,9 +179,7 @@ proc sizing::plain_mirror {folder design fit} {
     set k_m [expr {[dict get $design form] eq "normal"
         ? [k_m_normal $m $sigma [dict get $devices k_mu_p] 0.0]
         : [k_m_reverse $m $sigma [dict get $devices k_mu_p] 0.0]}]
-    set m1 [dict get $devices m1]
-    set r1 [r1_first_order $m [dict get $fit it] [dict get $m1 vt] [dict get $m1 k_mu] [dict get $m1 k_vt] \
-        [dict get $fit chains r1 k] $k_m]
+    set r1 [r1_of [dict get $devices m1] [dict get $fit chains] $m [dict get $fit it] $k_m]
     return [lindex [simulate [file join $folder t] $design [list [dict create r1 $r1]]] 0]
 }
 
