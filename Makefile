@@ -76,7 +76,7 @@ sizing-case:
 	$(SIZING) case $(STUDY_CI) build/sizing/ci
 
 study: $(STUDY_CASES:%=build/study/%.result)
-	$(SIZING) report build/study
+	$(SIZING) report build/study doc/sizing_study.rst
 
 build/study/%.result: $(wildcard sizing/*.tcl) tcl/slabias/resistor.tcl
 	@mkdir -p build/study

@@ -49,7 +49,7 @@ Findings
      - Medium
      - The coefficients of M1 are fitted on its drawn W/L at its own drain current and drain voltage, over a stated V_GS window.
      - The slope test at 0.8 and 1.25 R1 in ``make test``.
-     - Built. M1 is fitted at the bias of the solved core, over V_GS 0.1 V either side of its own, and the coefficients are taken from the sweep points within 20 C of 50 C. In a run of ``sizing/main.tcl reference`` with a parabola over five sweep points from 0 to 100 C instead, k_I of M1 came out about 6e-5 /K off and the 0.8 R1 point 27 % off. The PMOS mirror must run in strong inversion for relation (9) to hold: in the same kind of run with 8/4 devices in place of 2/8, the 0.8 R1 point was 106 % off. The figures of the last run are in the sizing study's report.
+     - Built. M1 is fitted at the bias of the solved core, over V_GS 0.1 V either side of its own, and the coefficients are taken from the sweep points within 20 C of 50 C. In a run of ``sizing/main.tcl reference`` with a parabola over five sweep points from 0 to 100 C instead, k_I of M1 came out about 6e-5 /K off and the 0.8 R1 point 27 % off. The figures of the last run are in the sizing study's report.
    * - The CI estimate assumed eight cores. Sign-off time is mostly independent DRC, LVS, extraction and fault copies, so on two cores it comes to about 85 minutes against the 60-minute limit.
      - Medium
      - ``make test`` pinned to two cores must end within 50 minutes. The start-up transient is 50 us, resistance extraction is used only where a row needs it, and each fault rebuilds only its own cell.
@@ -90,6 +90,36 @@ Each case sets a rule that the part must follow when it is built.
      - The outputs bench adds a held-off transient of the series chain at each condition of the accuracy row. It prints a failing error_max_pct when I_t does not reach its DC started value.
      - ``bias:spec:output_accuracy`` at 4.5 and 5.0 V, 0, 27 and 100 C, every corner.
      - Not built yet. The rows stand in the pending list (``bias:spec:output_accuracy``, ``release:block:tcrs``, ``release:block:bias``).
+
+Cases of the review of the revised reference plan
+-------------------------------------------------
+
+The reference's form, headroom and sizing were revised after schematic runs showed that the study's reverse-form design (case 15) regulates only from about 4.6 V. One examiner with no part in the revision read the revised plan and worked its cases by hand calculation.
+
+.. list-table:: Cases of the review of the revised reference plan
+   :header-rows: 1
+   :widths: 30 8 28 22 12
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - The slope model took k_m from the weak-inversion Widlar form because M3 runs near weak inversion. At the starting point I_1 R3 = 1.07 uA x 184.1 kOhm = 0.197 V, while n U_T ln(sigma m) = 0.121 V for n = 1.35. M3 sits near an inversion coefficient of 0.5 and M4 near 16, so neither pure form holds, and their k_m (-2160 and -1680 ppm/K) differ by enough to move k_It by about 140 ppm/K against a slope of about 130 ppm/K at 0.8 R1.
+     - High
+     - k_m and k_mm also come from an all-region (EKV) law of the mirror fitted on M3 and M4 at their own bias. The law in use must give the drop on R3 at 27 C within 5 %, and the slopes are also printed at 0.6 and 1.6 R1.
+     - tests/mirror.test (the law's choice, the 5 % limit, a constructed core that neither law fits, and the EKV law on an ideal core). The slope check of ``sizing/main.tcl reference`` on the starting point.
+     - Built. The square law misses the starting point's drop by 88 % and the EKV law gives it within 0.1 %. The slope check on the starting point then agrees within 3.7 % and 0.2 % at 0.8 and 1.25 R1 (figures in the sizing study's report).
+   * - The study's plain-mirror baseline shorted R3. A normal-form design with sigma = 4 then has m = 0.25 and asks M1 for four times I_2 (about 36 uA at V_GS1 1.40 V), and the loop can balance only near 9 V, so the baseline curve is set by headroom.
+     - Medium
+     - The baseline has no R2 or R3 and its PMOS ratio set to the case's m, with R1 solved again at k_m = 0. Every case and its baseline report their least voltage.
+     - tests/study.test (least voltage and the plain design). The study's table, with the least voltage of each case and its baseline.
+     - Built. The least voltage stands in for a check of each device's saturation, which is not made.
+   * - The chain's headroom was sized at 100 C, but a PMOS input diode near threshold follows abs(V_Tp), which rises on cooling, so the chain needs 4.5 to 4.6 V at 0 C against the 4.4 V budget.
+     - Medium
+     - The budget holds at 0, 27 and 100 C at every corner, and the reference aims at a least voltage of at most 3.3 V.
+     - ``bias:spec:output_accuracy`` at 4.5 V and 0 C, and the crossings run.
+     - Not built yet.
 
 Notes without a row
 -------------------

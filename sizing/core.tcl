@@ -135,9 +135,11 @@ proc sizing::core_bench {design} {
         ".nodeset v(xc.a)=3 v(xc.b)=1.7 v(xc.c)=4.2"] \n]
 }
 
-# I_t over 0 to 100 C and the branch currents at 50 C, for each variant of
-# the design: a dict of r1 and rw values in ohms (the design's own when empty)
+# I_t and the nodes of the top mirror over 0 to 100 C, and the branch
+# currents at 50 C and 27 C, for each variant of the design: a dict of r1
+# and rw values in ohms (the design's own when empty)
 proc sizing::simulate {folder design {variants {{}}}} {
+    set saturation [saturation_vectors]
     set counts [chain_counts $design]
     set source [expr {[dict get $design form] eq "normal" ? "s3" : "s4"}]
     set control {}
@@ -151,11 +153,15 @@ proc sizing::simulate {folder design {variants {{}}}} {
                 lappend control "alterparam ${chain}_l=$l"
             }
         }
-        lappend control "reset" "option temp=50" "op" \
+        lappend control "reset" "option temp=27" "op" \
+            "let i1 = i(v.xc.vi1)" "let i2 = i(v.xc.vi2)" "let vs = v(xc.$source)" \
+            {*}[saturation_lines] "wrdata op27_$index.txt i1 i2 vs $saturation" \
+            "option temp=50" "op" \
             "let i1 = i(v.xc.vi1)" "let i2 = i(v.xc.vi2)" "let vb = v(xc.b)" "let va = v(xc.a)" \
             "let vc = v(xc.c)" "let vs = v(xc.$source)" "let it = -i(vdd)" \
             "wrdata op_$index.txt i1 i2 vb va vc vs it" \
-            "dc temp 0 100 5" "let it = -i(vdd)" "wrdata temp_$index.txt it"
+            "dc temp 0 100 5" "let it = -i(vdd)" "let va = v(xc.a)" "let vc = v(xc.c)" \
+            "let vs = v(xc.$source)" "wrdata temp_$index.txt it va vc vs"
     }
     run $folder "reference core over temperature" [core_bench $design] $control
 
@@ -166,6 +172,12 @@ proc sizing::simulate {folder design {variants {{}}}} {
         foreach name {i1 i2 vb va vc vs it} {
             dict set result $name [lindex [column $op $name] 0]
         }
+        set op27 [read_table [file join $folder op27_$i.txt]]
+        dict set result at27 [dict create]
+        foreach name {i1 i2 vs} {
+            dict set result at27 $name [lindex [column $op27 $name] 0]
+        }
+        dict set result at27 margins [saturation_margins $op27]
         set table [read_table [file join $folder temp_$i.txt]]
         set temps [column $table temp-sweep]
         set its [column $table it]
@@ -176,12 +188,62 @@ proc sizing::simulate {folder design {variants {{}}}} {
         }
         dict set result temps $temps
         dict set result its $its
+        dict set result track [dict create va [column $table va] vc [column $table vc] vs [column $table vs]]
         dict set result variation [variation $temps $its]
         dict set result it27 [interpolate $temps $its 27]
         dict set result slope [slope_at $temps $its 50]
+        dict set result curvature [curvature_at $temps $its 50]
         lappend results $result
     }
     return $results
+}
+
+# V_DS and V_DSsat of the four devices, as the model reports them
+namespace eval sizing {
+    variable core_devices {m1 {1 nfet} m2 {2 nfet} m3 {3 pfet} m4 {4 pfet}}
+}
+
+proc sizing::saturation_lines {} {
+    variable core_devices
+    variable models
+    set lines {}
+    dict for {name device} $core_devices {
+        lassign $device index kind
+        set instance "@m.xc.x$index.m[dict get $models $kind]"
+        lappend lines "let vds$index = $instance\[vds\]" "let vdsat$index = $instance\[vdsat\]"
+    }
+    return $lines
+}
+
+proc sizing::saturation_vectors {} {
+    variable core_devices
+    return [join [lmap {name device} $core_devices {set index [lindex $device 0]; list vds$index vdsat$index}]]
+}
+
+# abs(V_DS) - abs(V_DSsat) of each device from an operating point's table
+proc sizing::saturation_margins {table} {
+    variable core_devices
+    set margins {}
+    dict for {name device} $core_devices {
+        set index [lindex $device 0]
+        dict set margins $name [expr {abs([lindex [column $table vds$index] 0]) \
+            - abs([lindex [column $table vdsat$index] 0])}]
+    }
+    return $margins
+}
+
+# the device nearest its triode edge: {name margin}
+proc sizing::least_margin {margins} {
+    if {![dict size $margins]} {
+        error "sizing: no saturation margins"
+    }
+    set least {}
+    dict for {name margin} $margins {
+        if {$least eq "" || $margin < [lindex $least 1]} {
+            set least [list $name $margin]
+        }
+    }
+    return $least
 }
 
 # (max - min) / I_t(27 C) in percent
@@ -202,6 +264,16 @@ proc sizing::interpolate {xs ys x} {
 
 # derivative at x of a parabola through the points within 15 of x
 proc sizing::slope_at {xs ys x} {
+    return [lindex [local_parabola $xs $ys $x] 1]
+}
+
+# second derivative over the value, at x, of the same parabola
+proc sizing::curvature_at {xs ys x} {
+    lassign [local_parabola $xs $ys $x] c0 c1 c2
+    return [expr {2 * $c2 / $c0}]
+}
+
+proc sizing::local_parabola {xs ys x} {
     set near {}
     set values {}
     foreach xi $xs yi $ys {
@@ -210,5 +282,5 @@ proc sizing::slope_at {xs ys x} {
             lappend values $yi
         }
     }
-    return [lindex [polyfit $near $values 2] 1]
+    return [polyfit $near $values 2]
 }

@@ -1,6 +1,8 @@
 namespace eval sizing {
-    # square-law fits span the operating V_GS by this much each way, in V
+    # square-law fits span the operating V_GS by this much each way, and EKV
+    # fits the source voltage, in V
     variable window 0.1
+    variable ekv_window 0.02
     # resistor segments fitted over temperature: width in nm and squares
     variable fit_segment {xhigh_po {1410 10} high_po {690 29} generic_nd {1000 20}}
     variable iterations 8
@@ -36,9 +38,11 @@ proc sizing::chain_fits {folder design} {
     return $fits
 }
 
-# M1 and the two PMOS devices fitted at their own bias in a solved core
+# M1 and the two PMOS devices fitted at their own bias in a solved core, in
+# square law and, for M3 and M4, in EKV form
 proc sizing::device_fits {folder design op} {
     variable window
+    variable ekv_window
     set vdd 5.0
 
     # the device with the Widlar resistor has its source at vs
@@ -51,12 +55,39 @@ proc sizing::device_fits {folder design op} {
         [list m4 pfet {*}[dict get $design m4] [format %.4f $vsg] $vsg $window] \
         [list m3 pfet {*}[dict get $design m3] [format %.4f [expr {$source3 - [dict get $op va]}]] \
             [expr {$source3 - [dict get $op vc]}] $window]]
-    set fits [mos_fits $folder $specs]
+    set fits [mos_fits [file join $folder square] $specs]
+
+    set ekv [ekv_fits [file join $folder ekv] [list \
+        [list m4 {*}[dict get $design m4] [tracked_bias $op m4 $normal] $ekv_window] \
+        [list m3 {*}[dict get $design m3] [tracked_bias $op m3 $normal] $ekv_window]]]
+    foreach name {m3 m4} {
+        dict set fits $name is [dict get $ekv $name is]
+        dict set fits $name vp [dict get $ekv $name vp]
+    }
     set m3 [dict get $fits m3]
     set m4 [dict get $fits m4]
     return [dict merge $fits [dict create \
         k_mu_p [expr {([dict get $m3 k_mu] + [dict get $m4 k_mu]) / 2}] \
         kk_mu_p [expr {([dict get $m3 kk_mu] + [dict get $m4 kk_mu]) / 2}]]]
+}
+
+# {vg vd vs} of M3 or M4 below the supply at each temperature of the fits,
+# from the core's own sweep
+proc sizing::tracked_bias {op device normal} {
+    variable mos_temps
+    set vdd 5.0
+    set track [dict get $op track]
+    set bias {}
+    foreach t $mos_temps {
+        foreach name {va vc vs} {
+            set $name [interpolate [dict get $op temps] [dict get $track $name] $t]
+        }
+        set widlar [expr {($device eq "m3") == $normal}]
+        set source [expr {$widlar ? $vs : $vdd}]
+        set drain [expr {$device eq "m3" ? $va : $vc}]
+        dict set bias $t [list [expr {$vdd - $vc}] [expr {$vdd - $drain}] [expr {$vdd - $source}]]
+    }
+    return $bias
 }
 
 proc sizing::sigma {design} {
@@ -65,18 +96,30 @@ proc sizing::sigma {design} {
     return [expr {($W3 / double($L3)) / ($W4 / double($L4))}]
 }
 
-# k_m and k_mm of the design's top mirror at ratio m
-proc sizing::mirror_coefficients {design m devices chains} {
-    set sigma [sigma $design]
-    set rw [dict get $chains rw]
-    set k_mu_p [dict get $devices k_mu_p]
-    set kk_mu_p [dict get $devices kk_mu_p]
-    if {[dict get $design form] eq "normal"} {
-        return [dict create k_m [k_m_normal $m $sigma $k_mu_p [dict get $rw k]] \
-            k_mm [k_mm_normal $m $sigma $k_mu_p $kk_mu_p [dict get $rw k] [dict get $rw kk]]]
+# the top mirror's laws from the device fits: square law with the drawn
+# sigma and the fitted beta3, and the EKV form with each device's own
+# pinch-off voltage
+proc sizing::mirror_laws {design devices} {
+    set form [dict get $design form]
+    set m3 [dict get $devices m3]
+    set square [dict create kind square form $form sigma [sigma $design] beta3 [dict create \
+        value [dict get $m3 beta] k [dict get $devices k_mu_p] kk [dict get $devices kk_mu_p]]]
+    set m4 [dict get $devices m4]
+    lassign [expr {$form eq "normal" ? {m3 m4} : {m4 m3}}] widlar other
+    set offset {}
+    foreach key {value d dd} {
+        dict set offset $key [expr {[dict get $devices $widlar vp $key] - [dict get $devices $other vp $key]}]
     }
-    return [dict create k_m [k_m_reverse $m $sigma $k_mu_p [dict get $rw k]] \
-        k_mm [k_mm_reverse $m $sigma $k_mu_p $kk_mu_p [dict get $rw k] [dict get $rw kk]]]
+    set ekv [dict create kind ekv form $form is3 [dict get $m3 is] is4 [dict get $m4 is] offset $offset]
+    return [list $square $ekv]
+}
+
+# the law that gives the drop on R3 or R2 of the solved core at 27 C
+proc sizing::mirror_law {design devices op} {
+    set at27 [dict get $op at27]
+    set m [expr {[dict get $at27 i2] / [dict get $at27 i1]}]
+    return [choose_law [mirror_laws $design $devices] $m [dict get $at27 i1] \
+        [expr {5.0 - [dict get $at27 vs]}]]
 }
 
 # relation (16) with M1's fit and R1's chain
@@ -93,7 +136,8 @@ proc sizing::first_order_step {folder design op it} {
     set devices [device_fits [file join $folder devices] $design $op]
     set chains [chain_fits [file join $folder chains] $design]
     set m [expr {[dict get $op i2] / [dict get $op i1]}]
-    set mirror [mirror_coefficients $design $m $devices $chains]
+    set law [mirror_law $design $devices $op]
+    set mirror [mirror_coefficients $law [dict get $chains rw] $m [dict get $op it]]
     set m1 [dict get $devices m1]
     set r1 [r1_of $m1 $chains $m $it [dict get $mirror k_m]]
 
@@ -113,7 +157,7 @@ proc sizing::first_order_step {folder design op it} {
     if {$length > $longest} {
         error "sizing: no design, M1 would need L over the $longest um that the kit's model covers"
     }
-    return [dict create r1 $r1 l1 $length m $m devices $devices chains $chains mirror $mirror]
+    return [dict create r1 $r1 l1 $length m $m devices $devices chains $chains law $law mirror $mirror]
 }
 
 # Iterate relation (16) against the simulated core until R1 and the length

@@ -68,9 +68,9 @@ proc sizing::polyfit {xs ys degree} {
     return $result
 }
 
-# first and second-order coefficients of a quantity sampled over temperature:
-# k = (1/X) dX/dT and kk = dk/dT at t0
-proc sizing::coefficients {temps values} {
+# value, slope and second derivative at t0 of a quantity sampled over
+# temperature, from the points within span of t0
+proc sizing::derivatives {temps values} {
     variable t0
     variable span
     set xs {}
@@ -82,11 +82,21 @@ proc sizing::coefficients {temps values} {
         }
     }
     lassign [polyfit $xs $ys 2] c0 c1 c2
+    return [dict create value $c0 d $c1 dd [expr {2 * $c2}]]
+}
+
+# first and second-order coefficients of a quantity sampled over temperature:
+# k = (1/X) dX/dT and kk = dk/dT at t0
+proc sizing::coefficients {temps values} {
+    variable t0
+    set fit [derivatives $temps $values]
+    set c0 [dict get $fit value]
+    set c1 [dict get $fit d]
     if {$c0 == 0} {
         error "sizing: the quantity is zero at $t0 C"
     }
     return [dict create value $c0 k [expr {$c1 / $c0}] \
-        kk [expr {(2 * $c2 * $c0 - $c1 * $c1) / ($c0 * $c0)}]]
+        kk [expr {([dict get $fit dd] * $c0 - $c1 * $c1) / ($c0 * $c0)}]]
 }
 
 # one segment of a resistor type over temperature, in ngspice and by the
@@ -169,6 +179,103 @@ proc sizing::mos_fits {folder specs} {
             beta [expr {2 * pow([dict get $slope value], 2)}] k_mu [expr {2 * [dict get $slope k]}] \
             kk_mu [expr {2 * [dict get $slope kk]}] \
             window [list [format %.4f [expr {$vgs - $window}]] [format %.4f [expr {$vgs + $window}]]] vds $vds]
+    }
+    return $fits
+}
+
+# EKV specific current and pinch-off voltage {I_S V_P}: I_S makes
+# ln(exp(sqrt(I_D / I_S)) - 1) fall by 1 / (2 U_T) per volt of source
+# voltage, as the all-region form has it in saturation with the gate and bulk
+# held, and V_P is the voltage at which that line would reach zero. A device
+# whose current falls faster than in weak inversion has no fit.
+proc sizing::ekv_fit {sources currents ut} {
+    set low [expr {log([tcl::mathfunc::min {*}$currents]) - 20}]
+    set high [expr {log([tcl::mathfunc::max {*}$currents]) + 20}]
+    if {[specific_gap $sources $currents $ut $high] <= 0} {
+        error "sizing: the current falls faster with the source voltage than any EKV fit allows"
+    }
+    if {[specific_gap $sources $currents $ut $low] >= 0} {
+        error "sizing: no EKV fit below a specific current of [format %.3g [expr {exp($low)}]] A"
+    }
+    for {set step 0} {$step < 200 && $high - $low > 1e-12} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[specific_gap $sources $currents $ut $middle] < 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set is [expr {exp(0.5 * ($low + $high))}]
+    set sum 0.0
+    foreach source $sources current $currents {
+        set sum [expr {$sum + $source + 2 * $ut * [ekv_level [expr {$current / $is}]]}]
+    }
+    return [list $is [expr {$sum / [llength $sources]}]]
+}
+
+# the fitted slope times 2 U_T, plus one, at a specific current exp(x)
+proc sizing::specific_gap {sources currents ut x} {
+    set levels [lmap current $currents {ekv_level [expr {$current / exp($x)}]}]
+    lassign [polyfit $sources $levels 1] intercept slope
+    return [expr {$slope * 2 * $ut + 1}]
+}
+
+# EKV fits of PMOS devices at their own bias at each temperature, in one
+# run: the bulk at 5 V, gate and drain held, the source swept over vs +-
+# window, every voltage given below the bulk. specs holds
+# {name W L bias window} each, with bias a dict of temperature to
+# {vg vd vs}. The bias follows the core over temperature, because at a fixed
+# gate voltage a device near weak inversion moves far from its own
+# inversion level, where the EKV fit no longer holds.
+proc sizing::ekv_fits {folder specs} {
+    variable models
+    variable mos_temps
+    variable thermal
+    set model [dict get $models pfet]
+    set body {}
+    foreach spec $specs {
+        lassign $spec name W L bias window
+        lappend body "Vb_$name b_$name 0 5" "Vg_$name b_$name g_$name 0" "Vd_$name b_$name d_$name 0" \
+            "Vs_$name b_$name s_$name 0" "X$name d_$name g_$name s_$name b_$name $model w=$W l=$L"
+    }
+    set control {}
+    set ranges {}
+    foreach t $mos_temps {
+        lappend control "option temp=$t"
+        foreach spec $specs {
+            lassign $spec name W L bias window
+            if {![dict exists $bias $t]} {
+                error "sizing: no bias of $name at $t C"
+            }
+            lassign [dict get $bias $t] vg vd vs
+            set low [format %.4f [expr {$vs - $window}]]
+            set high [format %.4f [expr {$vs + $window}]]
+            dict set ranges $name $t [list $low $high]
+            lappend control [format "alter vg_%s dc = %.4f" $name $vg] [format "alter vd_%s dc = %.4f" $name $vd] \
+                "dc vs_$name $low $high 0.005" "let id = -i(vd_$name)" "wrdata ekv_${name}_$t.txt id"
+        }
+    }
+    run $folder "EKV source sweeps" [join $body \n] $control
+
+    set fits {}
+    foreach spec $specs {
+        set name [lindex $spec 0]
+        set specifics {}
+        set pinches {}
+        foreach t $mos_temps {
+            set table [read_table [file join $folder ekv_${name}_$t.txt]]
+            set ids [column $table id]
+            foreach id $ids {
+                if {$id <= 0} {
+                    error "sizing: current $id of $name at $t C is not positive"
+                }
+            }
+            lassign [ekv_fit [column $table v-sweep] $ids [expr {$thermal * ($t + 273.15)}]] is vp
+            lappend specifics $is
+            lappend pinches $vp
+        }
+        dict set fits $name [dict create is [coefficients $mos_temps $specifics] \
+            vp [derivatives $mos_temps $pinches] window [dict get $ranges $name 50]]
     }
     return $fits
 }

@@ -1,16 +1,17 @@
 # Sizing of the total-current reference in ngspice.
-#   tclsh sizing/main.tcl reference FOLDER   coefficients, relation (16) and the slope check
-#   tclsh sizing/main.tcl case NAME FOLDER   one case of the study into FOLDER/NAME.result
-#   tclsh sizing/main.tcl report FOLDER      the study's table from every case's result
+#   tclsh sizing/main.tcl reference FOLDER     coefficients, relation (16) and the slope check
+#   tclsh sizing/main.tcl case NAME FOLDER     one case of the study into FOLDER/NAME.result
+#   tclsh sizing/main.tcl report FOLDER [DOC]  the study's table from every case's result, also
+#                                              written into DOC between its markers
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] tcl]
 package require slabias
-foreach file {ngspice fit model core design slope study report} {
+foreach file {ngspice fit model mirror core design slope headroom study report reference} {
     source [file join $here $file.tcl]
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh sizing/main.tcl reference FOLDER | case NAME FOLDER | report FOLDER"
+    puts stderr "usage: tclsh sizing/main.tcl reference FOLDER | case NAME FOLDER | report FOLDER \[DOC\]"
     exit 2
 }
 
@@ -25,8 +26,9 @@ set status [catch {
             sizing::study_case [lindex $argv 1] [file normalize [lindex $argv 2]]
         }
         report {
-            if {[llength $argv] != 2} usage
-            exit [sizing::study_report [file normalize [lindex $argv 1]]]
+            if {[llength $argv] ni {2 3}} usage
+            set document [expr {[llength $argv] == 3 ? [file normalize [lindex $argv 2]] : ""}]
+            exit [sizing::study_report [file normalize [lindex $argv 1]] $document]
         }
         default usage
     }

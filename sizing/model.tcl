@@ -1,37 +1,74 @@
-# First-order model of the Wilson-Widlar total-current reference, after
-# "Performances of CMOS Thermal-Compensation Total-Current References",
-# sections 2 and 4. k_X is (1/X) dX/dT and k_XX is dk_X/dT, both at 50 C.
+# after "Performances of CMOS Thermal-Compensation Total-Current References",
+# sections 2 and 4; k_X is (1/X) dX/dT and k_XX is dk_X/dT, both at 50 C.
+# The top mirror's k_m is c (k_mu_p + 2 k_Rw + k_It). The paper's relations
+# take it at k_It = 0, and the slope model keeps the k_It term because the
+# slope check works away from the compensated point.
+
+proc sizing::mirror_root {m sigma} {
+    if {$m <= 0 || $sigma <= 0} {
+        error "sizing: no mirror at m = $m and sigma = $sigma"
+    }
+    return [expr {sqrt($sigma * $m)}]
+}
+
+# Prefactor c of k_m and its m dc/dm, in either form. Normal form, relation
+# (9): c = (s - 1) / (s + (s - 1) q). Reverse form, total-current:
+# c = (1 - s) / (s - 2 + (1 - s) q).
+proc sizing::mirror_prefactor {form m sigma} {
+    set s [mirror_root $m $sigma]
+    set q [expr {$m / (1.0 + $m)}]
+    set p [expr {$m / pow(1.0 + $m, 2)}]
+    switch -- $form {
+        normal {
+            set numerator [expr {$s - 1}]
+            set denominator [expr {$s + ($s - 1) * $q}]
+        }
+        reverse {
+            set numerator [expr {1 - $s}]
+            set denominator [expr {$s - 2 + (1 - $s) * $q}]
+        }
+        default {
+            error "sizing: form '$form' is not normal or reverse"
+        }
+    }
+    if {$denominator == 0} {
+        error "sizing: the $form mirror has no k_m at m = $m and sigma = $sigma"
+    }
+    set c [expr {$numerator / $denominator}]
+    set slope [expr {(0.5 * $s - pow($s - 1, 2) * $p) / pow($denominator, 2)}]
+    return [list $c $slope]
+}
 
 # k_m of a normal Widlar top mirror, R3 in the source of the output device,
 # relation (9)
 proc sizing::k_m_normal {m sigma k_mu_p k_r3} {
-    set root [expr {sqrt($sigma * $m)}]
-    return [expr {($root - 1) / ($root + ($root - 1) * $m / (1.0 + $m)) * ($k_mu_p + 2 * $k_r3)}]
+    lassign [mirror_prefactor normal $m $sigma] c
+    return [expr {$c * ($k_mu_p + 2 * $k_r3)}]
 }
 
-# k_m of a reverse Widlar top mirror, R2 in the source of the diode, relation (2)
+# k_m of a reverse Widlar top mirror, R2 in the source of the diode. Relation
+# (2) belongs to the branch reference, whose I_1 is constant; with
+# I_1 = I_t / (1 + m) the same derivation gives the extra (1 - s) q term.
 proc sizing::k_m_reverse {m sigma k_mu_p k_r2} {
-    set root [expr {sqrt($sigma * $m)}]
-    return [expr {(1 - $root) / ($root - 2) * ($k_mu_p + 2 * $k_r2)}]
+    lassign [mirror_prefactor reverse $m $sigma] c
+    return [expr {$c * ($k_mu_p + 2 * $k_r2)}]
 }
 
-# k_mm of the normal form, relation (10). The paper prints the last factor as
-# (k_mu_p + 2 k_R3R3); the term is of second order, so k_mu_p is taken as
-# k_mu_p_mu_p, as relation (6) has it.
+# k_mm at constant I_t: c m dc/dm (k_mu_p + 2 k_Rw)^2 + c (k_mu_pmu_p + 2 k_RwRw).
+# In the normal form this is relation (10), whose last factor the paper
+# prints as (k_mu_p + 2 k_R3R3); the term is of second order, so k_mu_pmu_p
+# stands there. In the reverse form it replaces relation (6) as above.
+proc sizing::k_mm_form {form m sigma k_mu_p kk_mu_p k_rw kk_rw} {
+    lassign [mirror_prefactor $form $m $sigma] c slope
+    return [expr {$c * $slope * pow($k_mu_p + 2 * $k_rw, 2) + $c * ($kk_mu_p + 2 * $kk_rw)}]
+}
+
 proc sizing::k_mm_normal {m sigma k_mu_p kk_mu_p k_r3 kk_r3} {
-    set root [expr {sqrt($sigma * $m)}]
-    set q [expr {$m / (1.0 + $m)}]
-    set denominator [expr {$root + ($root - 1) * $q}]
-    set first [expr {($root - 1) * (0.5 * $root - pow($root - 1, 2) * $m / pow(1.0 + $m, 2)) \
-        / pow($denominator, 3) * pow($k_mu_p + 2 * $k_r3, 2)}]
-    return [expr {$first + ($root - 1) / $denominator * ($kk_mu_p + 2 * $kk_r3)}]
+    return [k_mm_form normal $m $sigma $k_mu_p $kk_mu_p $k_r3 $kk_r3]
 }
 
-# k_mm of the reverse form, relation (6)
 proc sizing::k_mm_reverse {m sigma k_mu_p kk_mu_p k_r2 kk_r2} {
-    set root [expr {sqrt($sigma * $m)}]
-    set first [expr {2 * $root * (1 - $root) / pow($root - 2, 3) * pow(0.5 * $k_mu_p + $k_r2, 2)}]
-    return [expr {$first + (1 - $root) / ($root - 2) * ($kk_mu_p + 2 * $kk_r2)}]
+    return [k_mm_form reverse $m $sigma $k_mu_p $kk_mu_p $k_r2 $kk_r2]
 }
 
 # R1 of first-order compensation, relation (16)
@@ -48,24 +85,47 @@ proc sizing::r1_first_order {m it vtn k_mu_n k_vtn k_r1 k_m} {
     return $r1
 }
 
-# k_It of the total current, with I_2 R1 the voltage on R1
-proc sizing::k_it {m vtn v_r1 k_mu_n k_vtn k_r1 k_m} {
-    set a [expr {$k_mu_n + 2 * $k_vtn + $m / (1.0 + $m) * $k_m}]
-    set b [expr {$k_mu_n + 2 * $k_r1 + (2.0 + $m) / (1.0 + $m) * $k_m}]
-    return [expr {($vtn * $a - $v_r1 * $b) / ($v_r1 + $vtn)}]
+# Denominator of k_It with the top mirror closed on it:
+# I_2 R1 + V_Tn + c ((2 + m) / (1 + m) I_2 R1 - q V_Tn)
+proc sizing::k_it_denominator {m vtn v_r1 c} {
+    set q [expr {$m / (1.0 + $m)}]
+    set z [expr {(2.0 + $m) / (1.0 + $m)}]
+    set denominator [expr {$v_r1 + $vtn + $c * ($z * $v_r1 - $q * $vtn)}]
+    if {$denominator == 0} {
+        error "sizing: the slope model has a zero denominator"
+    }
+    return $denominator
 }
 
-# residual of the second-order condition, relation (17); zero where it holds.
-# The paper prints k_mu_n where a second-order term stands, taken as k_mu_n_mu_n.
-proc sizing::second_order_residual {m k_mu_n kk_mu_n k_vtn k_r1 kk_r1 k_m k_mm} {
+# k_It of the total current, with I_2 R1 the drop on R1, k_m the mirror's at
+# k_It = 0 and c its prefactor
+proc sizing::k_it {m vtn v_r1 k_mu_n k_vtn k_r1 k_m c} {
+    set a [expr {$k_mu_n + 2 * $k_vtn + $m / (1.0 + $m) * $k_m}]
+    set b [expr {$k_mu_n + 2 * $k_r1 + (2.0 + $m) / (1.0 + $m) * $k_m}]
+    return [expr {($vtn * $a - $v_r1 * $b) / [k_it_denominator $m $vtn $v_r1 $c]}]
+}
+
+# Residual of the second-order condition, relation (17), zero where it
+# holds. The paper prints k_mu_n where k_mu_nmu_n stands and leaves out the
+# 2 k_VTnVTn term of dA/dT, which is -2 k_VTn^2 for a linear V_T.
+proc sizing::second_order_residual {m k_mu_n kk_mu_n k_vtn kk_vtn k_r1 kk_r1 k_m k_mm} {
     set q [expr {$m / (1.0 + $m)}]
     set p [expr {$m / pow(1.0 + $m, 2)}]
     set z [expr {(2.0 + $m) / (1.0 + $m)}]
     set a [expr {$k_mu_n + 2 * $k_vtn + $q * $k_m}]
     set b [expr {$k_mu_n + 2 * $k_r1 + $z * $k_m}]
+    if {$b == 0} {
+        error "sizing: relation (17) has a zero denominator"
+    }
     set inner [expr {-$k_vtn + $k_r1 + $k_m / (1.0 + $m) \
         + ($kk_mu_n + 2 * $kk_r1 - $p * $k_m * $k_m + $z * $k_mm) / $b}]
-    return [expr {$kk_mu_n + $p * $k_m * $k_m + $q * $k_mm - $a * $inner}]
+    return [expr {$kk_mu_n + 2 * $kk_vtn + $p * $k_m * $k_m + $q * $k_mm - $a * $inner}]
+}
+
+# dk_It/dT where relation (16) holds: V_Tn times the residual of relation
+# (17) over the closed denominator
+proc sizing::k_it_curvature {m vtn v_r1 c residual} {
+    return [expr {$vtn * $residual / [k_it_denominator $m $vtn $v_r1 $c]}]
 }
 
 # relative disagreement of a predicted and a simulated value

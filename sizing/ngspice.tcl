@@ -17,10 +17,13 @@ proc sizing::library {{corner tt}} {
 
 # Run a deck in its own folder with one thread. The control lines must write
 # their results with wrdata into files of the folder; returns the folder.
+# The tolerances are tight because the slope check differentiates I_t, whose
+# steps at the default reltol reach 3e-5 between neighbouring temperatures.
 proc sizing::run {folder title body control} {
     file delete -force $folder
     file mkdir $folder
     set deck [join [list $title [library] $body ".control" "set num_threads=1" \
+        "option reltol=1e-7 abstol=1e-15 vntol=1e-9" \
         "set wr_singlescale" "set wr_vecnames" {*}$control ".endc" ".end"] \n]
     set handle [open [file join $folder deck.sp] w]
     puts $handle $deck

@@ -1,13 +1,16 @@
 namespace eval sizing {
-    # R1 against its first-order value, and the agreement asked of the model
+    # R1 against its first-order value: the slope check judges the first
+    # two factors and prints the others, where the slope is two to three
+    # times larger
     variable slope_factors {0.8 1.25}
+    variable slope_extra {0.6 1.6}
     variable slope_limit 0.20
 }
 
 # The model's dI_t/dT at 50 C against the simulated one, with R1 scaled by
 # each factor: the operating point (I_t, m, the drop on R1) is the solved
-# core's, and the coefficients are fitted at that point. Returns one dict a
-# factor: factor r1 it m predicted simulated disagreement.
+# core's, and the coefficients and the mirror's law are taken at that
+# point. Returns one dict a factor.
 proc sizing::slope_check {folder design factors} {
     lassign [dict get $design r1] r1Type W r1
     set variants [lmap factor $factors {dict create r1 [expr {$factor * $r1}]}]
@@ -19,14 +22,17 @@ proc sizing::slope_check {folder design factors} {
         set chains [chain_fits [file join $folder chains_$factor] $scaled]
         set devices [device_fits [file join $folder fit_$factor] $scaled $op]
         set m [expr {[dict get $op i2] / [dict get $op i1]}]
-        set mirror [mirror_coefficients $scaled $m $devices $chains]
+        set law [mirror_law $scaled $devices $op]
+        set mirror [mirror_coefficients $law [dict get $chains rw] $m [dict get $op it]]
         set m1 [dict get $devices m1]
         set k [k_it $m [dict get $m1 vt] [dict get $op vb] [dict get $m1 k_mu] [dict get $m1 k_vt] \
-            [dict get $chains r1 k] [dict get $mirror k_m]]
+            [dict get $chains r1 k] [dict get $mirror k_m] [dict get $mirror c]]
         set predicted [expr {[dict get $op it] * $k}]
         lappend rows [dict create factor $factor r1 [expr {$factor * $r1}] it [dict get $op it] m $m \
             predicted $predicted simulated [dict get $op slope] variation [dict get $op variation] \
-            k_m [dict get $mirror k_m] disagreement [disagreement $predicted [dict get $op slope]]]
+            law $law k_m [dict get $mirror k_m] c [dict get $mirror c] \
+            margin [least_margin [dict get $op at27 margins]] \
+            disagreement [disagreement $predicted [dict get $op slope]]]
     }
     return $rows
 }

@@ -61,44 +61,82 @@ proc sizing::case_design {case} {
     return $design
 }
 
-# R1 by relation (16) for each candidate of R3 or R2: one pass finds m with
-# the present R1, the next solves relation (16) at that m
+# R1 by relation (16) for each candidate of R3 or R2, and the residual of
+# relation (17) there: one pass finds m with the present R1, the next solves
+# relation (16) at that m. Returns {r1 residual} a candidate, empty where no
+# positive R1 compensates it.
 proc sizing::candidates_r1 {folder design fit values} {
     set variants [lmap value $values {dict create rw $value r1 [lindex [dict get $design r1] 2]}]
     set ops [simulate $folder $design $variants]
-    set r1s {}
+    set m1 [dict get $fit devices m1]
+    set chains [dict get $fit chains]
+    set candidates {}
     foreach op $ops {
         set m [expr {[dict get $op i2] / [dict get $op i1]}]
-        set mirror [mirror_coefficients $design $m [dict get $fit devices] [dict get $fit chains]]
-        if {[catch {r1_of [dict get $fit devices m1] [dict get $fit chains] $m [dict get $fit it] \
-                [dict get $mirror k_m]} r1]} {
-            # no positive R1 compensates this candidate
-            set r1 {}
+        set status [catch {
+            set mirror [mirror_coefficients [dict get $fit law] [dict get $chains rw] $m [dict get $op it]]
+            set r1 [r1_of $m1 $chains $m [dict get $fit it] [dict get $mirror k_m]]
+        } message]
+        if {$status} {
+            if {![string match "sizing: relation (16)*" $message] && ![string match "sizing: the * law puts no drop*" $message]} {
+                error $message
+            }
+            lappend candidates {}
+            continue
         }
-        lappend r1s $r1
+        set residual [second_order_residual $m [dict get $m1 k_mu] [dict get $m1 kk_mu] [dict get $m1 k_vt] \
+            [dict get $m1 kk_vt] [dict get $chains r1 k] [dict get $chains r1 kk] [dict get $mirror k_m] \
+            [dict get $mirror k_mm]]
+        lappend candidates [list $r1 $residual]
     }
-    return $r1s
+    return $candidates
 }
 
 # one scan of candidates: each with its own R1, simulated over temperature
 proc sizing::scan {folder design fit values} {
-    set r1s [candidates_r1 [file join $folder m] $design $fit $values]
+    set candidates [candidates_r1 [file join $folder m] $design $fit $values]
     set kept {}
     set variants {}
-    foreach value $values r1 $r1s {
+    foreach value $values candidate $candidates {
+        lassign $candidate r1 residual
         if {$r1 eq "" || $r1 > [dict get $design r1_max]} continue
-        lappend kept [list $value $r1]
+        lappend kept [list $value $r1 $residual]
         lappend variants [dict create rw $value r1 $r1]
     }
     if {![llength $variants]} {
         return {}
     }
     set rows {}
-    foreach pair $kept op [simulate [file join $folder t] $design $variants] {
-        lassign $pair value r1
-        lappend rows [dict create rw $value r1 $r1 op $op]
+    foreach candidate $kept op [simulate [file join $folder t] $design $variants] {
+        lassign $candidate value r1 residual
+        lappend rows [dict create rw $value r1 $r1 residual $residual op $op]
     }
     return $rows
+}
+
+# R3 or R2 where a quantity changes sign between two candidates, from
+# {rw value} pairs, interpolated in ln R; of several, the one nearest the
+# searched value; empty where it keeps its sign
+proc sizing::sign_change_rw {pairs searched} {
+    foreach pair $pairs {
+        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]]
+                || ![string is double -strict [lindex $pair 1]]} {
+            error "sizing: '$pair' is no candidate value of R and its quantity"
+        }
+    }
+    set points [lsort -real -index 0 $pairs]
+    set best {}
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a rwA valueA
+        lassign $b rwB valueB
+        if {$rwA == $rwB || ($valueA > 0) == ($valueB > 0)} continue
+        set x [expr {log($rwA) + (log($rwB) - log($rwA)) * $valueA / ($valueA - $valueB)}]
+        set rw [expr {exp($x)}]
+        if {$best eq "" || abs(log($rw / $searched)) < abs(log($best / $searched))} {
+            set best $rw
+        }
+    }
+    return $best
 }
 
 # Search R3 or R2 for the least variation from 0 to 100 C: a log scan of the
@@ -169,18 +207,30 @@ proc sizing::second_order {its variation plain} {
     return [expr {$maxima > 0 && $minima > 0 && $variation <= $plain / 3.0}]
 }
 
-# the core without R2 or R3, R1 by relation (16) at its m
-proc sizing::plain_mirror {folder design fit} {
+# The plain mirror of a case has no R2 or R3, and M4 is resized so that sigma
+# is 1/m at the case's m. Shorting R2 or R3 alone would keep sigma as drawn,
+# and at sigma = 4 the normal form would ask M1 for four times I_2 and could
+# balance only near 9 V.
+proc sizing::plain_design {design m} {
+    lassign [dict get $design m3] W3 L3
+    set L4 [lindex [dict get $design m4] 1]
+    dict set design m4 [list [expr {round($m * $W3 * $L4 / $L3 * 200) / 200.0}] $L4]
     dict set design rw_zero 1
-    set op [lindex [simulate [file join $folder m] $design] 0]
-    set m [expr {[dict get $op i2] / [dict get $op i1]}]
-    set devices [dict get $fit devices]
-    set sigma [sigma $design]
-    set k_m [expr {[dict get $design form] eq "normal"
-        ? [k_m_normal $m $sigma [dict get $devices k_mu_p] 0.0]
-        : [k_m_reverse $m $sigma [dict get $devices k_mu_p] 0.0]}]
-    set r1 [r1_of [dict get $devices m1] [dict get $fit chains] $m [dict get $fit it] $k_m]
-    return [lindex [simulate [file join $folder t] $design [list [dict create r1 $r1]]] 0]
+    return $design
+}
+
+proc sizing::plain_mirror {folder design fit m} {
+    set design [plain_design $design $m]
+
+    # R1 by relation (16) at k_m = 0
+    lassign [dict get $design r1] type W
+    set r1 [r1_of [dict get $fit devices m1] [dict get $fit chains] $m [dict get $fit it] 0.0]
+    dict set design r1 [list $type $W $r1]
+
+    set op [lindex [simulate [file join $folder t] $design] 0]
+    set least [measure_least_voltage [file join $folder supply] $design]
+    return [dict merge $op [dict create w4 [lindex [dict get $design m4] 0] r1 $r1 \
+        m [expr {[dict get $op i2] / [dict get $op i1]}] least_volts $least]]
 }
 
 # one case of the study: first-order R1 and M1, then the search
@@ -188,16 +238,40 @@ proc sizing::run_case {folder case} {
     set design [case_design $case]
     set first [first_order [file join $folder first] $design]
     set design [dict get $first design]
-    set fit [dict create devices [dict get $first result devices] chains [dict get $first result chains] it 10e-6]
+    set result [dict get $first result]
+    set fit [dict create devices [dict get $result devices] chains [dict get $result chains] \
+        law [dict get $result law] it 10e-6]
     set found [search_rw [file join $folder search] $design $fit]
     set best [dict get $found best]
-    set plain [plain_mirror [file join $folder plain] $design $fit]
     set op [dict get $best op]
+    set m [expr {[dict get $op i2] / [dict get $op i1]}]
+
+    # the best design as searched, over its supply
+    set sized $design
+    foreach chain {r1 rw} {
+        lassign [dict get $design $chain] type W
+        dict set sized $chain [list $type $W [dict get $best $chain]]
+    }
+    set least [measure_least_voltage [file join $folder supply] $sized]
+
+    set plain [plain_mirror [file join $folder plain] $design $fit $m]
     return [dict merge $case [dict create \
         r1_ohm [dict get $best r1] rw_ohm [dict get $best rw] \
-        m [expr {[dict get $op i2] / [dict get $op i1]}] it27 [dict get $op it27] \
+        m $m it27 [dict get $op it27] \
         variation [dict get $op variation] plain [dict get $plain variation] \
         extrema [extrema [dict get $op its]] \
         second_order [second_order [dict get $op its] [dict get $op variation] [dict get $plain variation]] \
+        least_volts $least headroom [within_headroom $least] \
+        margin [least_margin [dict get $op at27 margins]] \
+        plain_margin [least_margin [dict get $plain at27 margins]] \
+        relation17_ohm [sign_change_rw [lmap row [dict get $found all] {list [dict get $row rw] [dict get $row residual]}] \
+            [dict get $best rw]] \
+        curvature_ohm [sign_change_rw [lmap row [dict get $found all] {list [dict get $row rw] [dict get $row op curvature]}] \
+            [dict get $best rw]] \
+        law [dict get $result law kind] \
+        candidates [lmap row [dict get $found all] {list [dict get $row rw] [dict get $row r1] [dict get $row residual] \
+            [dict get $row op curvature] [dict get $row op variation]}] \
+        plain_least_volts [dict get $plain least_volts] plain_w4 [dict get $plain w4] \
+        plain_r1_ohm [dict get $plain r1] plain_m [dict get $plain m] \
         m1 [dict get $design m1] its [dict get $op its]]]
 }

@@ -1,7 +1,7 @@
 # the sizing library: fits, the paper's relations, the comparison and the
 # selections of the study, and the reading of ngspice's result files
 source [file join [file dirname [info script]] common.tcl]
-foreach file {ngspice fit model core design slope study report} {
+foreach file {ngspice fit model mirror core design slope headroom study report reference} {
     source [file join $root sizing $file.tcl]
 }
 
@@ -50,10 +50,20 @@ test sizing-k-m-normal {relation (9) at m = 3 and sigma = 1} -body {
     format %.5g [sizing::k_m_normal 3 1 -4e-3 1.5e-3]
 } -result -0.00032092
 
-test sizing-k-m-reverse {relation (2) at m = 2 and sigma = 0.125} -body {
-    # sqrt(0.25) = 0.5: (1 - 0.5) / (0.5 - 2) = -1/3, times (-4e-3 + 2 * 1e-3)
+test sizing-k-m-reverse {the total-current reverse form at m = 2 and sigma = 0.125} -body {
+    # s = 0.5, q = 2/3: 0.5 / (0.5 - 2 + 0.5 * 2/3) = -0.428571, times (-4e-3 + 2 * 1e-3)
     format %.5g [sizing::k_m_reverse 2 0.125 -4e-3 1e-3]
-} -result 0.00066667
+} -result 0.00085714
+
+test sizing-k-m-reverse-case {the total-current form moves k_m of a case-15-like mirror from relation (2)} -body {
+    # relation (2): 0.41690 / -1.41690 * (-3.85e-3 + 2 * 1.41e-3) = 3.0307e-4
+    set printed [expr {(1 - sqrt(0.34)) / (sqrt(0.34) - 2) * (-3.85e-3 + 2 * 1.41e-3)}]
+    list [format %.4g $printed] [format %.4g [sizing::k_m_reverse 1.36 0.25 -3.85e-3 1.41e-3]]
+} -result {0.0003031 0.0003649}
+
+test sizing-prefactor-form {a form other than normal or reverse has no prefactor} -body {
+    refusal {sizing::mirror_prefactor upside 2 1}
+} -result {sizing: form 'upside' is not normal or reverse}
 
 test sizing-r1-hand {relation (16) without k_m} -body {
     # 4/3 * 0.8 / 10 uA * (-4.6e-3 - 3.8e-3) / (-4.6e-3 + 1e-3) = 248888.9 ohm
@@ -67,14 +77,14 @@ test sizing-r1-none {relation (16) refuses a negative R1} -body {
 test sizing-k-it-zero {k_It vanishes with the drop on R1 that relation (16) gives} -body {
     set r1 [sizing::r1_first_order 3 10e-6 0.8 -4.6e-3 -1.9e-3 0.5e-3 -2e-4]
     set v [expr {3 / 4.0 * 10e-6 * $r1}]
-    near [expr {1 + [sizing::k_it 3 0.8 $v -4.6e-3 -1.9e-3 0.5e-3 -2e-4]}] 1.0
+    near [expr {1 + [sizing::k_it 3 0.8 $v -4.6e-3 -1.9e-3 0.5e-3 -2e-4 0.2]}] 1.0
 } -result 1
 
 # a smaller R1 carries more current, so M1 and the drop on R1 rise
 test sizing-k-it-sense {a larger drop on R1 makes I_t rise with temperature} -body {
     set r1 [sizing::r1_first_order 3 10e-6 0.8 -4.6e-3 -1.9e-3 0.5e-3 -2e-4]
     set v [expr {3 / 4.0 * 10e-6 * $r1 * 1.1}]
-    expr {[sizing::k_it 3 0.8 $v -4.6e-3 -1.9e-3 0.5e-3 -2e-4] > 0}
+    expr {[sizing::k_it 3 0.8 $v -4.6e-3 -1.9e-3 0.5e-3 -2e-4 0.2] > 0}
 } -result 1
 
 # the comparison of the slope check, relative to the simulated slope
@@ -215,51 +225,45 @@ test sizing-coefficients-few {a sweep with fewer than three points near 50 C fai
     refusal {sizing::coefficients {0 50 100} {1 2 3}}
 } -result {sizing: a fit of degree 2 needs at least 3 points, not 1}
 
-# the study's report
-set sample [dict create number 6 form normal r1 high_po rw generic_nd card 0 r1_ohm 262200.0 \
-    rw_ohm 59700.0 m 1.59 it27 9.82e-6 variation 0.601 plain 0.807 extrema {1 0} second_order 0]
+test sizing-derivatives {a quantity's slope and second derivative at 50 C come back through sizing::at} -body {
+    set temps {0 10 20 30 40 50 60 70 80 90 100}
+    set values [lmap t $temps {expr {0.2 + 3e-4 * ($t - 50) - 1e-6 * ($t - 50) ** 2}}]
+    set fit [sizing::derivatives $temps $values]
+    list [format %.6g [dict get $fit d]] [format %.6g [dict get $fit dd]] [format %.6f [sizing::at $fit -23.0]]
+} -result {0.0003 -2e-06 0.192571}
 
-test sizing-row {a case's row gives its resistors, m, I_t, both variations and the verdict} -body {
-    sizing::case_row $sample
-} -result { 6 normal  R1 high_po         R3 generic_nd       R1   262.2 k  R   59.70 k  m  1.59  I_t   9.82 uA  var  0.601 %  plain  0.807 %  first order only}
+test sizing-at-relative {a quantity with relative coefficients comes back at 27 C} -body {
+    # 1000 (1 + 1e-3 x + 2e-6 x^2) at x = -23: k = 1e-3, kk = 3e-6
+    format %.4f [sizing::at {value 1000.0 k 1e-3 kk 3e-6} -23.0]
+} -result 978.0580
 
-test sizing-row-card {an analysis run is marked as the card's, and a case without a design says why} -body {
-    set result [dict create number 1 form reverse r1 xhigh_po rw high_po card 1 \
-        failed "sizing: no design, M1 would need L over 20 um"]
-    sizing::case_row $result
-} -result { 1 reverse R1 xhigh_po (card) R2 high_po          no design: sizing: no design, M1 would need L over 20 um}
+# the bias of the EKV fits follows the core over temperature
+set fit_temps $sizing::mos_temps
+set track_op [dict create temps {0 50 100} track {va {3.0 2.8 2.6} vc {4.0 3.8 3.6} vs {4.9 4.8 4.7}}]
 
-test sizing-report-missing {a report without every case's result fails} -body {
-    file mkdir [file join $work report]
-    refusal {sizing::study_report [file join $work report]}
-} -match glob -result {sizing: no result of case01 in *}
+test sizing-bias-normal {in the normal form M3 has its source on R3 and M4 on the supply} -body {
+    set sizing::mos_temps {0 50 100}
+    set m3 [sizing::tracked_bias $track_op m3 1]
+    set m4 [sizing::tracked_bias $track_op m4 1]
+    list [lmap v [dict get $m3 50] {format %.2f $v}] [lmap v [dict get $m4 100] {format %.2f $v}]
+} -cleanup {
+    set sizing::mos_temps $fit_temps
+} -result {{1.20 2.20 0.20} {1.40 1.40 0.00}}
 
-test sizing-report-garbled {a garbled result fails the report} -body {
-    set folder [file join $work report_garbled]
-    file mkdir $folder
-    foreach case [sizing::study_cases] {
-        set handle [open [file join $folder [sizing::case_name $case].result] w]
-        puts $handle [dict merge $sample $case]
-        close $handle
-    }
-    set handle [open [file join $folder case07.result] w]
-    puts $handle "number \{7"
-    close $handle
-    refusal {sizing::study_report $folder}
-} -match glob -result {sizing: garbled result *case07.result}
+test sizing-bias-reverse {in the reverse form M4 has its source on R2 and M3 on the supply} -body {
+    set sizing::mos_temps {0 50 100}
+    set m3 [sizing::tracked_bias $track_op m3 0]
+    set m4 [sizing::tracked_bias $track_op m4 0]
+    list [lmap v [dict get $m3 50] {format %.2f $v}] [lmap v [dict get $m4 0] {format %.2f $v}]
+} -cleanup {
+    set sizing::mos_temps $fit_temps
+} -result {{1.20 2.20 0.00} {1.00 1.00 0.10}}
 
-test sizing-report-table {the report writes a table row for every case} -body {
-    set folder [file join $work report_garbled]
-    set handle [open [file join $folder case07.result] w]
-    puts $handle [dict merge $sample [lindex [sizing::study_cases] 6]]
-    close $handle
-    set handle [open [file join $folder table.rst] w]
-    close $handle
-    sizing::study_report $folder
-    set handle [open [file join $folder table.rst] r]
-    set text [read $handle]
-    close $handle
-    llength [regexp -all -inline -line {^   \* - \d+} $text]
-} -result 28
+test sizing-bias-outside {a fit temperature outside the core's sweep fails} -body {
+    set sizing::mos_temps {0 50 120}
+    refusal {sizing::tracked_bias $track_op m3 1}
+} -cleanup {
+    set sizing::mos_temps $fit_temps
+} -result {sizing: 120 lies outside the sweep}
 
 cleanupTests

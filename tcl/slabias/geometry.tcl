@@ -60,21 +60,6 @@ proc slabias::grow {box amount} {
         [expr {$x2 + $amount}] [expr {$y2 + $amount}]]
 }
 
-# contact column: cut layer over [x1,x2]x[y1,y2], with local interconnect,
-# mcon and metal1 over it
-proc slabias::contact_stack {layoutVar contact x1 y1 x2 y2 {horizontal 0}} {
-    upvar 1 $layoutVar layout
-    rect layout $contact $x1 $y1 $x2 $y2
-    rect layout mcon $x1 $y1 $x2 $y2
-    if {$horizontal} {
-        rect layout locali [expr {$x1 - 80}] $y1 [expr {$x2 + 80}] $y2
-        rect layout metal1 [expr {$x1 - 60}] [expr {$y1 - 30}] [expr {$x2 + 60}] [expr {$y2 + 30}]
-    } else {
-        rect layout locali $x1 [expr {$y1 - 80}] $x2 [expr {$y2 + 80}]
-        rect layout metal1 [expr {$x1 - 30}] [expr {$y1 - 60}] [expr {$x2 + 30}] [expr {$y2 + 60}]
-    }
-}
-
 # via1 of the drawn minimum, 0.26 um square, centred on (x, y)
 proc slabias::via1 {layoutVar x y} {
     upvar 1 $layoutVar layout

@@ -1,0 +1,82 @@
+namespace eval sizing {
+    # the line row starts at 4.0 V, so a core that needs more is out of headroom
+    variable headroom_limit 4.0
+    variable headroom_band 0.01
+
+    # supply sweep in V, from the nominal down
+    variable supply_nominal 5.0
+    variable supply_end 1.0
+    variable supply_step 0.01
+}
+
+# Least supply of a curve I(V): the lowest swept voltage from which every
+# point up to the nominal lies within the band of I at the nominal. The
+# points may come in either order.
+proc sizing::least_voltage {volts currents} {
+    variable headroom_band
+    variable supply_nominal
+    if {[llength $volts] != [llength $currents]} {
+        error "sizing: [llength $volts] supply voltages for [llength $currents] currents"
+    }
+    if {[llength $volts] < 2} {
+        error "sizing: a supply sweep of [llength $volts] points cannot give a least voltage"
+    }
+    set points {}
+    foreach volt $volts current $currents {
+        lappend points [list $volt $current]
+    }
+    set points [lsort -real -decreasing -index 0 $points]
+
+    # the nominal point, and only the points at or under it
+    set nominal {}
+    set below {}
+    foreach point $points {
+        lassign $point volt current
+        if {abs($volt - $supply_nominal) <= 1e-6} {
+            set nominal $current
+        } elseif {$volt < $supply_nominal} {
+            lappend below $point
+        }
+    }
+    if {$nominal eq ""} {
+        error "sizing: the supply sweep has no point at $supply_nominal V"
+    }
+    if {$nominal <= 0} {
+        error "sizing: the core is off at $supply_nominal V (I_t = $nominal A)"
+    }
+
+    # A margin of 1e-9 of the band keeps a point that lies exactly on its
+    # edge in decimal inside, where binary rounding would put it out.
+    set least $supply_nominal
+    foreach point $below {
+        lassign $point volt current
+        if {abs($current - $nominal) > $headroom_band * $nominal * (1 + 1e-9)} {
+            return $least
+        }
+        set least [expr {double($volt)}]
+    }
+    error "sizing: I_t stays within [expr {$headroom_band * 100}] % of its value at $supply_nominal V\
+        down to [lindex $points end 0] V, the end of the sweep, so its least voltage is not found"
+}
+
+# the core's supply swept down from the nominal at tt and 27 C; the sweep
+# follows the conducting state that the nodesets give its first point
+proc sizing::measure_least_voltage {folder design} {
+    variable supply_nominal
+    variable supply_end
+    variable supply_step
+    run $folder "reference core over its supply" [core_bench $design] \
+        [list "option temp=27" "dc vdd $supply_nominal $supply_end -$supply_step" \
+            "let it = -i(vdd)" "wrdata supply.txt it"]
+    return [read_least_voltage [file join $folder supply.txt]]
+}
+
+proc sizing::read_least_voltage {path} {
+    set table [read_table $path]
+    return [least_voltage [column $table v-sweep] [column $table it]]
+}
+
+proc sizing::within_headroom {volts} {
+    variable headroom_limit
+    return [expr {$volts <= $headroom_limit}]
+}

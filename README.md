@@ -68,9 +68,11 @@ signoff refuses an analog cell that holds no device, so the guard rings and tap 
 
 ## Sizing
 
-sizing/ sizes the total-current reference in ngspice, after the second variant of "Performances of CMOS Thermal-Compensation Total-Current References" (sections 2 and 4). `tclsh sizing/main.tcl reference FOLDER` fits the temperature coefficients of each resistor type and of M1, M3 and M4 at their own bias, sets R1 by relation (16) and M1's length for 10 uA, writes the core as FOLDER/core.spice, and compares the model's dI_t/dT at 50 C with simulation at 0.8 and 1.25 times R1 (within 20 %). `make study` runs the 18 cases of resistor types and Widlar forms, and the res_xhigh_po cases again with the card's coefficients, and prints the table that doc/sizing_study.rst reports. `make test` runs the reference and one case of the study.
+sizing/ sizes the total-current reference in ngspice, after the second variant of "Performances of CMOS Thermal-Compensation Total-Current References" (sections 2 and 4). `tclsh sizing/main.tcl reference FOLDER` fits the temperature coefficients of each resistor type, then takes two designs in turn: the sizing's own (both PMOS devices 2/8 um, R3 of res_generic_nd) and the reference's starting point (M3 128/4 um, M4 32/4 um, R1 and R3 of res_high_po). For each it fits M1, M3 and M4 at their own bias, sets R1 by relation (16) and M1's length for 10 uA, writes the core as FOLDER/NAME/core.spice, and compares the model's dI_t/dT at 50 C with simulation at 0.8 and 1.25 times R1 (within 20 %), printing 0.6 and 1.6 times R1 beside them. `make study` runs the 18 cases of resistor types and Widlar forms, and the res_xhigh_po cases again with the card's coefficients, and writes its table into doc/sizing_study.rst between the markers there. `make test` runs the reference and one case of the study.
 
-Each ngspice run has its own folder and one thread, and its results are read from the files that `wrdata` writes. A missing, empty or garbled result stops the script.
+The top mirror is described by one of two laws, and the sizing prints which one it uses. The square law gives the paper's relations (9) and (10) for the normal form and their total-current counterparts for the reverse form. The all-region (EKV) law takes a specific current and a pinch-off voltage of M3 and M4, fitted with the source swept at the bias each device has in the core at every temperature, and its k_m and k_mm come from numerical derivatives. The law used is the one closer to the drop on R3 or R2 of the solved core at 27 C, and a design where neither is within 5 % is refused.
+
+Each ngspice run has its own folder, one thread and tightened tolerances, and its results are read from the files that `wrdata` writes. A missing, empty or garbled result stops the script.
 
 ## Tests
 
