@@ -8,12 +8,25 @@ Method
 
 Each case starts from the same devices: M1 0.42 um wide, M2 10/2 um, and the PMOS mirror at 2/8 um for both devices in the normal form, or 2/8 um (M3) and 8/8 um (M4) in the reverse form. The resistor segments are 1.41 um wide for res_xhigh_po, 0.69 um for res_high_po and 1.0 um for res_generic_nd. Every run is at the typical corner and 5 V.
 
-1. R1 is set by relation (16) and the length of M1 so that I_t is 10 uA, iterated against the simulated core until both settle within 1 %. k_VTn and k_mu_n of M1 and k_mu_p of M3 and M4 are fitted at their own bias in the solved core, and k_R of each chain on one of its own segments. k_m comes from relation (9) for R3 and from relation (2) for R2.
+1. R1 is set by relation (16) and the length of M1 so that I_t is 10 uA, iterated against the simulated core until both settle within 1 %. k_VTn and k_mu_n of M1 are fitted at its own bias in the solved core, and k_R of each chain on one of its own segments. The top mirror's k_m and k_mm come from one of two laws, chosen as described below.
 2. R3 or R2 is searched for the least variation of I_t from 0 to 100 C (max - min over I_t at 27 C), by three log scans of nine values each, every candidate with R1 set again by relation (16) at its own m. M1 is not resized during the search, so I_t drifts from 10 uA.
-3. The variation without R3 or R2 (a plain mirror, R1 again by relation (16)) is the reference of the verdict. A case reaches second-order compensation when its best curve has a maximum and a minimum inside the range and its variation is at most a third of the plain mirror's.
-4. Cases with res_xhigh_po run once as ngspice simulates them (about -7 ppm/K) and once with the card's coefficients applied to an equal pair of plain resistors (marked "card"), as an analysis only.
+3. The plain mirror of a case has no R3 or R2 and its M4 widened so that sigma = 1/m at the case's m, with R1 solved again by relation (16) at k_m = 0. Its variation is the reference of the verdict. A case reaches second-order compensation when its best curve has a maximum and a minimum inside the range and its variation is at most a third of the plain mirror's.
+4. Each case and its plain mirror report their least voltage across the core and the device nearest its triode edge at 5 V and 27 C (abs(V_DS) - abs(V_DSsat) as the model gives them). A case whose least voltage is above 4.0 V is out of headroom, because the line row starts there.
+5. Relation (17) is evaluated at every candidate, and the table gives the R3 or R2 at which its residual changes sign beside the one at which the simulated curvature of I_t at 50 C does.
+6. Cases with res_xhigh_po run once as ngspice simulates them (about -7 ppm/K) and once with the card's coefficients applied to an equal pair of plain resistors (marked "card"), as an analysis only.
 
-A case has no design where relation (16) asks for more than the devices allow: a V_GS1 under the threshold of M1, or an M1 longer than the 20 um that the model covers.
+A case has no design where relation (16) asks for more than the devices allow (a V_GS1 under the threshold of M1, or an M1 longer than the 20 um that the model covers) or where neither law of the top mirror gives its drop.
+
+Laws of the top mirror
+----------------------
+
+The square law gives the paper's relation (9) for k_m and relation (10) for k_mm in the normal form. The paper's relations (2) and (6) for the reverse form belong to the branch reference, whose I_1 is held constant. With I_1 = I_t / (1 + m), as in the total-current reference, the same derivation gives k_m = c (k_mu_p + 2 k_R2) with c = (1 - s) / (s - 2 + (1 - s) q), where s = sqrt(sigma m) and q = m / (1 + m). Its second derivative gives k_mm = c m (dc/dm) (k_mu_p + 2 k_R2)^2 + c (k_mu_pmu_p + 2 k_R2R2), with m dc/dm = (s/2 - (1 - s)^2 m / (1 + m)^2) / (s - 2 + (1 - s) q)^2, which has the form of relation (10). At m = 1.36 and sigma = 0.25 (case 15 of the earlier study), relation (2) gives k_m = 3.03e-4 /K and the total-current form 3.65e-4 /K. Relation (17) as printed also lacks the 2 k_VTnVTn term of the derivative of its first bracket, which is -2 k_VTn^2 for a linear V_T, and prints k_mu_n where k_mu_nmu_n belongs.
+
+The all-region (EKV) law takes each of M3 and M4 as I_D = I_S (ln(1 + exp((V_P - V_S) / (2 U_T))))^2 with every voltage below the n-well. I_S and V_P of each device are fitted from a sweep of its source voltage 20 mV either side of its own, with its gate and drain at the voltages the core gives them at each temperature of the fit. Because both gates are on node C, the drop on the Widlar resistor is 2 U_T times the difference of the two devices' ln(exp(sqrt(I_D / I_S)) - 1), plus the difference of their fitted V_P. Its k_m, c and k_mm come from numerical derivatives of the balance of the mirror at constant I_t.
+
+Both laws are evaluated at the solved core at 27 C, and the one closer to its drop on R3 or R2 is used. A design where neither is within 5 % is refused.
+
+The slope model closes k_m on k_It, because away from the compensated point k_m = c (k_mu_p + 2 k_Rw + k_It). With k_m taken at k_It = 0, k_It = (V_Tn A - I_2 R1 B) / (I_2 R1 + V_Tn + c ((2 + m) / (1 + m) I_2 R1 - q V_Tn)), where A and B are the brackets of relation (16). tests/mirror.test solves an ideal square-law core and an ideal EKV core in Tcl and holds this model within 1 % of their dI_t/dT at 0.8 and 1.25 times R1. Without the closing term the same test finds the normal core more than 10 % high and the reverse core more than 20 % low at both points.
 
 Results
 -------
@@ -385,9 +398,9 @@ Two points remain open for the reference. The slope check proves the model only 
 Slope check
 -----------
 
-``make test`` runs ``sizing/main.tcl reference``, which sizes the normal form with R1 of res_high_po and R3 of res_generic_nd (60 kOhm) and compares the model's dI_t/dT at 50 C with simulation. In the run of 2026-12-25 at commit 6d45044:
+``make test`` runs ``sizing/main.tcl reference``, which sizes two normal-form designs by relation (16) and compares the model's dI_t/dT at 50 C with simulation. The sizing's own design has both PMOS devices at 2/8 um and R3 of 60 kOhm res_generic_nd. The reference's starting point has M3 at 128/4 um near weak inversion, M4 at 32/4 um, and R1 and R3 of res_high_po (R3 184.1 kOhm). The check judges 0.8 and 1.25 times the first-order R1 against the 20 % limit and prints 0.6 and 1.6 times R1 beside them. In the run of 2026-12-25 at commit f08bcab, the EKV law was used for both designs. The square law missed the drop on R3 at 27 C by 31.9 % and 87.7 %, and the EKV law was within 0.1 %.
 
-.. list-table::
+.. list-table:: Slope check, sizing's own design (R1 of 260.7 kOhm at first order, M1 0.42/3.04 um)
    :header-rows: 1
 
    * - R1
@@ -395,20 +408,74 @@ Slope check
      - Model (nA/K)
      - Simulation (nA/K)
      - Apart
-   * - 262.1 kOhm (first order)
-     - 9.827
-     - -0.147
-     - -0.043
-     - reported only
+     - Nearest the triode edge at 27 C (V)
+   * - 0.6 x
+     - 18.446
+     - -0.357
+     - -0.138
+     - 158.6 %, reported only
+     - M2 0.06
    * - 0.8 x
-     - 12.944
-     - 2.331
-     - 2.175
-     - 7.2 %
+     - 12.950
+     - 2.098
+     - 2.044
+     - 2.7 %
+     - M3 0.60
+   * - 1.0 x
+     - 9.835
+     - -0.112
+     - -0.140
+     - compensated point, reported only
+     - M3 0.95
    * - 1.25 x
-     - 7.488
-     - -1.519
-     - -1.327
-     - 14.5 %
+     - 7.496
+     - -1.385
+     - -1.398
+     - 0.9 %
+     - M4 1.21
+   * - 1.6 x
+     - 5.574
+     - -2.071
+     - -2.075
+     - 0.2 %, reported only
+     - M4 1.18
 
-Both points agree within the 20 % that the slope check allows. The fitted coefficients of that run were k_VTn = -2.06e-3 /K and k_mu_n = -4.83e-3 /K for M1 (0.42/3.085 um, fitted over V_GS 1.50 to 1.70 V at V_DS 2.99 V), k_mu_p = -3.92e-3 /K and -3.78e-3 /K for M3 and M4, and k_R = 5.34e-4 /K for res_high_po and 1.41e-3 /K for res_generic_nd, within 0.2 % of their cards. res_xhigh_po gave -7.0e-6 /K against -2.47e-3 /K on its card.
+.. list-table:: Slope check, the reference's starting point (R1 of 158.5 kOhm at first order, M1 0.42/6.07 um)
+   :header-rows: 1
+
+   * - R1
+     - I_t (uA)
+     - Model (nA/K)
+     - Simulation (nA/K)
+     - Apart
+   * - 0.6 x
+     - 16.883
+     - 1.626
+     - 1.593
+     - 2.0 %, reported only
+   * - 0.8 x
+     - 12.435
+     - 0.390
+     - 0.376
+     - 3.7 %
+   * - 1.0 x
+     - 9.857
+     - -0.062
+     - -0.069
+     - compensated point, reported only
+   * - 1.25 x
+     - 7.847
+     - -0.274
+     - -0.274
+     - 0.2 %
+   * - 1.6 x
+     - 6.129
+     - -0.349
+     - -0.346
+     - 0.9 %, reported only
+
+All four judged points agree within the 20 % that the slope check allows. At 0.6 times R1 the sizing's own design carries 18.4 uA, M2 is 0.06 V from its triode edge at 27 C, and the model no longer holds there. The starting point's slope is small at every factor (about 30 to 100 ppm/K), so its agreement rests on the EKV fits following the core's own bias over temperature. Two trial runs of the same check on 2026-12-25, with the code of commit f08bcab changed as stated and the default ngspice tolerances, show why. With the gates held at their 50 C voltage and a source window of 50 mV either side, the starting point was 59 % and 627 % apart at 0.8 and 1.25 times R1, because near weak inversion a fixed gate voltage moves M3 far from its own inversion level. With the bias following the core and the 50 mV window, it was 15.0 % and 25.9 % apart.
+
+The sizing runs ngspice with reltol 1e-7, abstol 1e-15 and vntol 1e-9. At the default tolerances I_t of the starting point stepped by about 3e-5 of its value between neighbouring temperatures of a 1 K sweep, as large as its slope over 1 K.
+
+The fitted coefficients of that run were k_VTn = -2.06e-3 /K and k_mu_n = -4.83e-3 /K for M1 of the sizing's own design, fitted over V_GS 1.49 to 1.69 V at V_DS 2.98 V, and k_R = 5.34e-4 /K for res_high_po and 1.41e-3 /K for res_generic_nd, within 0.2 % of their cards. res_xhigh_po gave -7.0e-6 /K against -2.47e-3 /K on its card.

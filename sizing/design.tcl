@@ -5,8 +5,11 @@ namespace eval sizing {
     variable ekv_window 0.02
     # resistor segments fitted over temperature: width in nm and squares
     variable fit_segment {xhigh_po {1410 10} high_po {690 29} generic_nd {1000 20}}
-    variable iterations 8
-    # longest channel of the 5 V devices' model, in um
+    # the half steps of M1's length close in slowly where relation (16)
+    # moves R1 little, as in case 7
+    variable iterations 16
+    # channel lengths that the 5 V devices' model covers, in um
+    variable shortest 0.5
     variable longest 20.0
 }
 
@@ -132,6 +135,7 @@ proc sizing::r1_of {m1 chains m it k_m} {
 # coefficients fitted at its bias. Returns R1 and the L of M1 that puts the
 # drop on R1 at the target current.
 proc sizing::first_order_step {folder design op it} {
+    variable shortest
     variable longest
     set devices [device_fits [file join $folder devices] $design $op]
     set chains [chain_fits [file join $folder chains] $design]
@@ -156,6 +160,9 @@ proc sizing::first_order_step {folder design op it} {
     set length [expr {round(sqrt($L * $length) * 200) / 200.0}]
     if {$length > $longest} {
         error "sizing: no design, M1 would need L over the $longest um that the kit's model covers"
+    }
+    if {$length < $shortest} {
+        error "sizing: no design, M1 would need L under the $shortest um that the kit's model covers"
     }
     return [dict create r1 $r1 l1 $length m $m devices $devices chains $chains law $law mirror $mirror]
 }
