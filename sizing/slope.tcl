@@ -1,7 +1,7 @@
 namespace eval sizing {
-    # R1 against its first-order value: the slope check judges the first
-    # two factors and prints the others, where the slope is two to three
-    # times larger
+    # R1 over its first-order value: the check judges slope_factors and
+    # prints slope_extra beside them, where the slope is two to three times
+    # larger
     variable slope_factors {0.8 1.25}
     variable slope_extra {0.6 1.6}
     variable slope_limit 0.20

@@ -296,4 +296,8 @@ test mirror-specific-steep {a current that falls faster than in weak inversion h
     refusal {sizing::ekv_fit $sources $currents $ut}
 } -result {sizing: the current falls faster with the source voltage than any EKV fit allows}
 
+test mirror-ekv-bias {an EKV fit without the device's bias at a temperature of the sweep fails before any run} -body {
+    refusal {sizing::ekv_fits [file join $root build test mirror_bias] [list [list m3 2 8 {50 {1.2 2.2 0.2}} 0.02]]}
+} -result {sizing: no bias of m3 at 0 C}
+
 cleanupTests
