@@ -149,8 +149,7 @@ proc sizing::mirror_coefficients {law rw m it} {
     set beta [dict get $law beta3]
     lassign [mirror_prefactor $form $m $sigma] c
     set k_rw [dict get $rw k]
-    return [dict create c $c \
-        k_m [expr {$c * ([dict get $beta k] + 2 * $k_rw)}] \
+    return [dict create c $c k_m [k_m_form $form $m $sigma [dict get $beta k] $k_rw] \
         k_mm [k_mm_form $form $m $sigma [dict get $beta k] [dict get $beta kk] $k_rw [dict get $rw kk]]]
 }
 

@@ -39,19 +39,14 @@ proc sizing::mirror_prefactor {form m sigma} {
     return [list $c $slope]
 }
 
-# k_m of a normal Widlar top mirror, R3 in the source of the output device,
-# relation (9)
-proc sizing::k_m_normal {m sigma k_mu_p k_r3} {
-    lassign [mirror_prefactor normal $m $sigma] c
-    return [expr {$c * ($k_mu_p + 2 * $k_r3)}]
-}
-
-# k_m of a reverse Widlar top mirror, R2 in the source of the diode. Relation
-# (2) belongs to the branch reference, whose I_1 is constant; with
-# I_1 = I_t / (1 + m) the same derivation gives the extra (1 - s) q term.
-proc sizing::k_m_reverse {m sigma k_mu_p k_r2} {
-    lassign [mirror_prefactor reverse $m $sigma] c
-    return [expr {$c * ($k_mu_p + 2 * $k_r2)}]
+# k_m at k_It = 0. In the normal form, R3 in the source of the output
+# device, this is relation (9). Relation (2) for the reverse form, R2 in the
+# source of the diode, belongs to the branch reference, whose I_1 is
+# constant; with I_1 = I_t / (1 + m) the same derivation gives the extra
+# (1 - s) q term of the prefactor.
+proc sizing::k_m_form {form m sigma k_mu_p k_rw} {
+    lassign [mirror_prefactor $form $m $sigma] c
+    return [expr {$c * ($k_mu_p + 2 * $k_rw)}]
 }
 
 # k_mm at constant I_t: c m dc/dm (k_mu_p + 2 k_Rw)^2 + c (k_mu_pmu_p + 2 k_RwRw).
@@ -61,14 +56,6 @@ proc sizing::k_m_reverse {m sigma k_mu_p k_r2} {
 proc sizing::k_mm_form {form m sigma k_mu_p kk_mu_p k_rw kk_rw} {
     lassign [mirror_prefactor $form $m $sigma] c slope
     return [expr {$c * $slope * pow($k_mu_p + 2 * $k_rw, 2) + $c * ($kk_mu_p + 2 * $kk_rw)}]
-}
-
-proc sizing::k_mm_normal {m sigma k_mu_p kk_mu_p k_r3 kk_r3} {
-    return [k_mm_form normal $m $sigma $k_mu_p $kk_mu_p $k_r3 $kk_r3]
-}
-
-proc sizing::k_mm_reverse {m sigma k_mu_p kk_mu_p k_r2 kk_r2} {
-    return [k_mm_form reverse $m $sigma $k_mu_p $kk_mu_p $k_r2 $kk_r2]
 }
 
 # R1 of first-order compensation, relation (16)

@@ -47,18 +47,18 @@ test sizing-coefficients-hand {first and second-order coefficients equal the han
 # the paper's relations against hand calculations
 test sizing-k-m-normal {relation (9) at m = 3 and sigma = 1} -body {
     # 0.7321 / (1.7321 + 0.7321 * 0.75) = 0.32092, times (-4e-3 + 2 * 1.5e-3)
-    format %.5g [sizing::k_m_normal 3 1 -4e-3 1.5e-3]
+    format %.5g [sizing::k_m_form normal 3 1 -4e-3 1.5e-3]
 } -result -0.00032092
 
 test sizing-k-m-reverse {the total-current reverse form at m = 2 and sigma = 0.125} -body {
     # s = 0.5, q = 2/3: 0.5 / (0.5 - 2 + 0.5 * 2/3) = -0.428571, times (-4e-3 + 2 * 1e-3)
-    format %.5g [sizing::k_m_reverse 2 0.125 -4e-3 1e-3]
+    format %.5g [sizing::k_m_form reverse 2 0.125 -4e-3 1e-3]
 } -result 0.00085714
 
 test sizing-k-m-reverse-case {the total-current form moves k_m of a case-15-like mirror from relation (2)} -body {
     # relation (2): 0.41690 / -1.41690 * (-3.85e-3 + 2 * 1.41e-3) = 3.0307e-4
     set printed [expr {(1 - sqrt(0.34)) / (sqrt(0.34) - 2) * (-3.85e-3 + 2 * 1.41e-3)}]
-    list [format %.4g $printed] [format %.4g [sizing::k_m_reverse 1.36 0.25 -3.85e-3 1.41e-3]]
+    list [format %.4g $printed] [format %.4g [sizing::k_m_form reverse 1.36 0.25 -3.85e-3 1.41e-3]]
 } -result {0.0003031 0.0003649}
 
 test sizing-prefactor-form {a form other than normal or reverse has no prefactor} -body {
