@@ -1,4 +1,5 @@
-MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 PACKAGE = $(wildcard tcl/slabias/*.tcl)
 PRIMITIVES = $(basename $(notdir $(shell grep -L '^generator abutment' cells/*.dict)))
 ABUTMENTS = $(basename $(notdir $(shell grep -l '^generator abutment' cells/*.dict)))
@@ -12,6 +13,17 @@ NET_CELLS = $(DEVICELESS)
 RING_CELLS = $(RINGED)
 CONFIGS = primitives
 
+# every target but clean needs the kit, and Magic without it loads a
+# default tech and fails on the first layer it does not know
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(MAGICRC)),)
+$(error $(if $(PDK_ROOT),PDK_ROOT=$(PDK_ROOT) holds no sky130A/libs.tech/magic/sky130A.magicrc,PDK_ROOT is not set); it must name the folder that holds the sky130A kit)
+endif
+endif
+
+# the line a Magic script marks "error:", or the tail of its log
+failure = { grep '^error: ' $(1) || tail -5 $(1); exit 1; }
+
 .PHONY: all cells test unit checks centroid nets ring sizing sizing-reference sizing-case study signoff clean
 .DELETE_ON_ERROR:
 
@@ -21,7 +33,8 @@ cells: $(PRIMITIVES:%=build/mag/%.mag) $(ABUTMENTS:%=build/mag/%.mag)
 
 build/mag/%.mag: cells/%.dict $(PACKAGE) layout/build_cell.tcl
 	@mkdir -p build/log
-	SLABIAS_CELL=$* $(MAGIC) layout/build_cell.tcl > build/log/$*.log 2>&1 || { tail -5 build/log/$*.log; exit 1; }
+	@echo "magic: $*"
+	@SLABIAS_CELL=$* $(MAGIC) layout/build_cell.tcl > build/log/$*.log 2>&1 || $(call failure,build/log/$*.log)
 
 # an abutment needs its primitives drawn first
 $(ABUTMENTS:%=build/mag/%.mag): $(PRIMITIVES:%=build/mag/%.mag)
@@ -37,7 +50,7 @@ unit: cells
 define extract
 	@rm -rf $(2) && mkdir -p $(2) build/log
 	@SLABIAS_CELLS="$(1)" SLABIAS_MAG=build/mag SLABIAS_EXT=$(2) $(MAGIC) checks/cell_views.tcl \
-		> $(2).log 2>&1 || { tail -5 $(2).log; exit 1; }
+		> $(2).log 2>&1 || $(call failure,$(2).log)
 endef
 
 # own checks; each prints a line per cell
@@ -56,7 +69,7 @@ ring: $(RING_CELLS:%=build/mag/%.mag)
 	@rm -rf build/checks/ring && mkdir -p build/checks/ring
 	@SLABIAS_CELLS="$(RING_CELLS)" SLABIAS_MAG=build/mag SLABIAS_GDS=build/checks/ring \
 		$(MAGIC) checks/cell_views.tcl > build/checks/ring.log 2>&1 \
-		|| { tail -5 build/checks/ring.log; exit 1; }
+		|| $(call failure,build/checks/ring.log)
 	@$(PYTHON_EXE) checks/ring.py build/checks/ring $(RING_CELLS)
 
 # sizing in ngspice: the reference's coefficients, relation (16) and the
@@ -73,7 +86,7 @@ sizing-reference:
 
 sizing-case:
 	@mkdir -p build/sizing/ci
-	$(SIZING) case $(STUDY_CI) build/sizing/ci
+	$(SIZING) check $(STUDY_CI) build/sizing/ci
 
 study: $(STUDY_CASES:%=build/study/%.result)
 	$(SIZING) report build/study doc/sizing_study.rst

@@ -1,27 +1,40 @@
-# worst error over the cells named on the command line, read from the deck's
-# log in $SIGNOFF_DIR: "mirror" cells against their drawn ratio, "resistor"
-# cells against their dict's value at $SIGNOFF_TEMP
 # usage: tclsh benches/error_pct.tcl mirror|resistor CELL...
+# signoff runs it in the project with the deck's log in $SIGNOFF_DIR/run.log;
+# mirrors are judged against the ratio their dicts draw, arrays against
+# their dicts' values at $SIGNOFF_TEMP
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require slabias
 
+proc setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "error_pct: $name is not set"
+    }
+    return $::env($name)
+}
+
 set status [catch {
     set cells [lassign $argv kind]
-    set handle [open [file join $env(SIGNOFF_DIR) run.log] r]
+    if {$kind ni {mirror resistor} || [llength $cells] == 0} {
+        error "usage: tclsh benches/error_pct.tcl mirror|resistor CELL..."
+    }
+    set params {}
+    foreach cell $cells {
+        dict set params $cell [slabias::cell_params [file join $root cells] $cell]
+    }
+    set path [file join [setting SIGNOFF_DIR] run.log]
+    if {[catch {open $path r} handle]} {
+        error "error_pct: no bench log $path"
+    }
     set log [read $handle]
     close $handle
-    switch -- $kind {
-        mirror {
-            puts "ratio_error_pct = [slabias::ratio_error_pct [slabias::mirror_records $log] $cells]"
-        }
-        resistor {
-            set records [slabias::bench_records $log resistor 1]
-            puts "value_error_pct = [slabias::value_error_pct $records $cells $env(SIGNOFF_TEMP)]"
-        }
-        default {
-            error "usage: tclsh benches/error_pct.tcl mirror|resistor CELL..."
-        }
+
+    if {$kind eq "mirror"} {
+        puts "ratio_error_pct = [slabias::ratio_error_pct [slabias::mirror_records $log] $params]"
+    } else {
+        set temp [setting SIGNOFF_TEMP]
+        set records [slabias::bench_records $log resistor 1]
+        puts "value_error_pct = [slabias::value_error_pct $records $params $temp]"
     }
 } message]
 if {$status} {

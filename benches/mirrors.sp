@@ -31,10 +31,10 @@ let np = -i(vnp) / 10u
 let nr = -i(vnr) / 10u
 let pp = i(vpp) / 10u
 let pr = i(vpr) / 10u
-echo "mirror nmos_pair 1 $&np"
-echo "mirror nmos_ratio4 4 $&nr"
-echo "mirror pmos_pair 1 $&pp"
-echo "mirror pmos_ratio4 4 $&pr"
+echo "mirror nmos_pair $&np"
+echo "mirror nmos_ratio4 $&nr"
+echo "mirror pmos_pair $&pp"
+echo "mirror pmos_ratio4 $&pr"
 echo "pair_ratio = $&np"
 .endc
 .end

@@ -1,7 +1,9 @@
-# Magic script: for each cell named in $SLABIAS_CELLS (read from
-# $SLABIAS_MAG), write its extraction into $SLABIAS_EXT and its GDS into
-# $SLABIAS_GDS, for whichever of the two folders is set
+# usage: SLABIAS_CELLS="NAME..." SLABIAS_MAG=DIR SLABIAS_EXT=DIR SLABIAS_GDS=DIR magic ... checks/cell_views.tcl
+# (either of SLABIAS_EXT and SLABIAS_GDS may be left out)
 set status [catch {
+    if {[tech name] ne "sky130A"} {
+        error "Magic runs the tech [tech name], not sky130A, so PDK_ROOT does not name the kit's folder"
+    }
     foreach name {SLABIAS_CELLS SLABIAS_MAG} {
         if {![info exists env($name)] || $env($name) eq ""} {
             error "cell_views: $name is not set"
@@ -35,7 +37,8 @@ set status [catch {
     }
 } message]
 if {$status} {
-    puts stderr $message
+    puts stderr $::errorInfo
+    puts stderr "error: $message"
     exit 1
 }
 quit -noprompt

@@ -1,5 +1,4 @@
-# Usage: tclsh checks/centroid.tcl EXTDIR CELL...
-# each cell's matched groups, named in its dict, must share one centroid
+# usage: tclsh checks/centroid.tcl EXTDIR CELL...
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require slabias
@@ -18,4 +17,4 @@ if {[llength $argv] < 2} {
     puts stderr "usage: tclsh checks/centroid.tcl EXTDIR CELL..."
     exit 2
 }
-exit [expr {[slabias::check_extractions centroid [lindex $argv 0] [lrange $argv 1 end] judge] > 0}]
+exit [expr {[slabias::check_extractions centroid [file join $root cells] [lindex $argv 0] [lrange $argv 1 end] judge] > 0}]

@@ -1,6 +1,5 @@
-# Stand-in for LVS of the cells that hold no device (guard rings and tap
-# strips), which signoff's LVS cannot judge: each must extract to one net,
-# named by its one port. Usage: tclsh checks/one_net.tcl EXTDIR CELL...
+# usage: tclsh checks/one_net.tcl EXTDIR CELL...
+# signoff's LVS refuses a cell without devices, so this stands in for it
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require slabias
@@ -21,4 +20,4 @@ if {[llength $argv] < 2} {
     puts stderr "usage: tclsh checks/one_net.tcl EXTDIR CELL..."
     exit 2
 }
-exit [expr {[slabias::check_extractions one_net [lindex $argv 0] [lrange $argv 1 end] judge] > 0}]
+exit [expr {[slabias::check_extractions one_net [file join $root cells] [lindex $argv 0] [lrange $argv 1 end] judge] > 0}]

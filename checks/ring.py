@@ -1,6 +1,4 @@
-# Guard ring check, which extraction cannot make: every device of a cell must
-# lie inside a closed ring of tap strapped by local interconnect, and every
-# ring must hold a contact. Usage: $PYTHON_EXE checks/ring.py GDSDIR CELL...
+# usage: $PYTHON_EXE checks/ring.py GDSDIR CELL...
 import sys
 from collections import Counter
 from pathlib import Path
@@ -19,6 +17,13 @@ POLY_RES = (66, 13)
 GAP_REACH = 0.5
 # boxes named in one reason before the rest are only counted
 LISTED = 3
+
+# least distance from a device to any tap, in um, as the DRC section of the
+# kit's Magic technology file (sky130A.tech) gives it. A gate is held to the
+# diffusion spacing, since a tap butting its diffusion must stay further off
+# (poly.6, 0.3 um).
+POLY_RES_SPACING = (0.48, "poly.9")
+DIFF_SPACING = (0.27, "diff/tap.3")
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 
@@ -119,12 +124,65 @@ def find_gaps(ring, reach):
     return gaps, joints
 
 
+def holes_region(loops):
+    holes = db.Region()
+    for loop in loops:
+        for hole in holes_of(loop):
+            holes.insert(hole)
+    return holes
+
+
+# a device with any area outside the holes is out, so an edge that touches
+# the inner edge of the ring is still inside
+def outside_of(loops, devices):
+    return by_place(devices.overlapping(devices - holes_region(loops)).each())
+
+
+# A device drawn across the ring cuts its tap, since Magic erases the tap
+# under it. Each poly or diffusion of a device that closes a loop of the ring
+# and its gaps is taken in, so that the device can be named.
+def mended_loops(ring, fills, extents):
+    mended = merged(ring + fills)
+    for extent in by_place(extents.interacting(mended).each()):
+        tried = merged(mended + db.Region(extent))
+        if hole_count(tried) > hole_count(mended):
+            mended = tried
+    return [polygon for polygon in mended.each() if polygon.holes() > 0]
+
+
+def spacing_of(device, poly_bodies):
+    if db.Region(device).interacting(poly_bodies).is_empty():
+        return DIFF_SPACING
+    return POLY_RES_SPACING
+
+
+# devices nearer to a tap than the kit allows, with their distance in dbu
+def too_close(devices, poly_bodies, tap, dbu):
+    # mode 5 keeps the corners of the sized tap square, so that it holds
+    # every point within reach of the tap
+    widest = round(max(POLY_RES_SPACING[0], DIFF_SPACING[0]) / dbu)
+    near = devices.interacting(tap.sized(widest, widest, 5))
+    found = []
+    for device in by_place(near.each()):
+        limit, rule = spacing_of(device, poly_bodies)
+        region = db.Region(device)
+        if not region.interacting(tap).is_empty():
+            distance = 0
+        else:
+            pairs = region.separation_check(tap, round(limit / dbu), False, db.Metrics.Euclidian)
+            distance = min((pair.distance() for pair in pairs.each()), default=None)
+        if distance is not None:
+            found.append((device, distance, limit, rule))
+    return found
+
+
 def judge(gds_dir, name):
     layout, top = read_top(gds_dir / f"{name}.gds", name)
     dbu = layout.dbu
 
     # ring and loops
-    ring = merged(layer_region(layout, top, TAP) & layer_region(layout, top, LI))
+    tap = layer_region(layout, top, TAP)
+    ring = merged(tap & layer_region(layout, top, LI))
     licon = layer_region(layout, top, LICON)
     loops = [polygon for polygon in ring.each() if polygon.holes() > 0]
 
@@ -132,12 +190,18 @@ def judge(gds_dir, name):
     poly = layer_region(layout, top, POLY)
     diff = layer_region(layout, top, DIFF)
     gates = poly & diff
-    bodies = (poly & layer_region(layout, top, POLY_RES)) + (diff & layer_region(layout, top, DIFF_RES))
+    poly_bodies = poly & layer_region(layout, top, POLY_RES)
+    bodies = poly_bodies + (diff & layer_region(layout, top, DIFF_RES))
     devices = merged(gates + bodies)
 
     reasons = []
-    broken = False
-    if not loops:
+    if loops:
+        for loop in by_place(loops):
+            if db.Region(loop).not_overlapping(licon).count():
+                reasons.append(f"loop at {box_text(loop.bbox(), dbu)} holds no contact")
+        outside = outside_of(loops, devices)
+        broken = bool(outside)
+    else:
         reasons.append("no closed ring")
         pieces = by_place(ring.each())
         if pieces:
@@ -146,29 +210,33 @@ def judge(gds_dir, name):
         else:
             reasons.append("no tap strapped by li")
         broken = True
-    else:
-        for loop in by_place(loops):
-            if db.Region(loop).not_overlapping(licon).count():
-                reasons.append(f"loop at {box_text(loop.bbox(), dbu)} holds no contact")
 
-        holes = db.Region()
-        for loop in loops:
-            for hole in holes_of(loop):
-                holes.insert(hole)
-        # a device with any area outside the holes is out, so an edge that
-        # touches the inner edge of the ring is still inside
-        outside = by_place(devices.overlapping(devices - holes).each())
-        if outside:
-            reasons += listed([f"device at {box_text(device.bbox(), dbu)} outside every ring"
-                               for device in outside], "devices outside")
-            broken = True
-
+    gaps, joints = [], []
     if broken:
         gaps, joints = find_gaps(ring, round(GAP_REACH / dbu))
-        reasons += listed([f"gap at {box_text(gap.bbox(), dbu)}" for gap in by_place(gaps)], "gaps")
-        reasons += listed([f"corner joint at ({um(joint.x, dbu)}, {um(joint.y, dbu)}) um"
-                           for joint in sorted(joints, key=lambda point: (point.x, point.y))],
-                          "corner joints")
+    if not loops:
+        fills = db.Region()
+        for gap in gaps:
+            fills.insert(gap)
+        for joint in joints:
+            fills.insert(db.Box(joint.x - 1, joint.y - 1, joint.x + 1, joint.y + 1))
+        extents = merged(poly.interacting(devices) + diff.interacting(devices)).hulls()
+        mended = mended_loops(ring, fills, extents)
+        outside = outside_of(mended, devices) if mended else []
+
+    reasons += listed([f"device at {box_text(device.bbox(), dbu)} outside every ring"
+                       for device in outside], "devices outside")
+
+    inside = devices.not_overlapping(db.Region(outside))
+    reasons += listed([f"device at {box_text(device.bbox(), dbu)} {um(distance, dbu)} um from tap, "
+                       f"less than the {limit} um of {rule}"
+                       for device, distance, limit, rule in too_close(inside, poly_bodies, tap, dbu)],
+                      "devices near a tap")
+
+    reasons += listed([f"gap at {box_text(gap.bbox(), dbu)}" for gap in by_place(gaps)], "gaps")
+    reasons += listed([f"corner joint at ({um(joint.x, dbu)}, {um(joint.y, dbu)}) um"
+                       for joint in sorted(joints, key=lambda point: (point.x, point.y))],
+                      "corner joints")
 
     if reasons:
         return False, "FAIL, " + ", ".join(reasons)

@@ -68,7 +68,7 @@ The value of an array is the number of segments times the value of one segment, 
    * - generic_nd
      - 120 * l / (w + 0.017) * (1 + 1.422e-3 dT + 6.569e-7 dT^2), with dT = T - 30
 
-Here c = 0.0672 * max(0.69 - w, 0) is the card's correction for current crowding in narrow poly. The formula is written once, as ``slabias::segment_value``. Squares times sheet resistance leaves out the heads and the width and length corrections, and is 4 to 16 % low, so it is not used.
+Here c = 0.0672 * max(0.69 - w, 0) is the card's correction for current crowding in narrow poly. The parameters of the three cards are written once, in ``slabias::resistor_cards``, and ``slabias::resistor_card`` gives the effective width, heads and body of one segment from them. ``slabias::segment_value`` evaluates the formula from these parts, and the sizing scripts build the res_xhigh_po card's two-resistor netlist from the same parts. Squares times sheet resistance leaves out the heads and the width and length corrections. It reads 4 to 16 % low for the poly types and 1.7 % high for res_generic_nd 1 um wide, so it is not used.
 
 The value is checked in two places. tests/resistor.test runs one segment of each type in ngspice and requires the formula within 0.5 % at 27 C. The ``resistors`` bench puts 1 V across each array after extraction, and ``primitives:spec:resistor_value`` bounds the worst error at 2 % at the typical corner.
 

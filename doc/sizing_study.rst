@@ -17,6 +17,8 @@ Each case starts from the same devices: M1 0.42 um wide, M2 10/2 um, and the PMO
 
 A case has no design where relation (16) asks for more than the devices allow (a V_GS1 under the threshold of M1, or an M1 longer than the 20 um that the model covers) or where neither law of the top mirror gives its drop.
 
+The run of a case ends with a verdict line, which passes when the case has a design whose variation is below that of its plain mirror and fails otherwise. ``make sizing-case`` runs case 5 and is judged by this line. The study writes the result of every case whatever its line says.
+
 Laws of the top mirror
 ----------------------
 

@@ -1,8 +1,14 @@
+# usage: SLABIAS_CELL=NAME magic -dnull -noconsole -rcfile SKY130A.MAGICRC layout/build_cell.tcl
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 set status [catch {
+    if {[tech name] ne "sky130A"} {
+        error "Magic runs the tech [tech name], not sky130A, so PDK_ROOT does not name the kit's folder"
+    }
+    if {![info exists env(SLABIAS_CELL)] || $env(SLABIAS_CELL) eq ""} {
+        error "build_cell: SLABIAS_CELL is not set"
+    }
     package require slabias
-    # SLABIAS_BUILD and SLABIAS_DICT point a test at its own folder and dict
     set build [file join $root build]
     if {[info exists env(SLABIAS_BUILD)]} {
         set build $env(SLABIAS_BUILD)
@@ -11,10 +17,13 @@ set status [catch {
     if {[info exists env(SLABIAS_DICT)]} {
         set dict $env(SLABIAS_DICT)
     }
-    slabias::build_cell $env(SLABIAS_CELL) $build $dict
+    slabias::build_cell $env(SLABIAS_CELL) [file join $root cells] $build $dict
 } message]
+
+# the stack goes to the log, and the line marked "error:" is what make shows
 if {$status} {
-    puts stderr "$message\n$::errorInfo"
+    puts stderr $::errorInfo
+    puts stderr "error: $message"
     exit 1
 }
 quit -noprompt

@@ -1,11 +1,9 @@
-# The reference core for sizing: M1, M2 and R1 in the lower mirror, M3 and
-# M4 with R3 (normal Widlar) or R2 (reverse Widlar) in the upper one.
-#
-# design keys: form (normal or reverse), m1 m2 m3 m4 ({W L} in um), r1 and
-# rw ({type W ohms} for R1 and for R3 or R2), card (1 to give res_xhigh_po
-# the temperature coefficients of its card)
-
 namespace eval sizing {
+    # supply of the core in V, and the total current that relation (16) sizes
+    # it for, in A
+    variable supply 5.0
+    variable target_current 10e-6
+
     # longest segment of a resistor chain, in um
     variable segment_max 20.0
 }
@@ -57,26 +55,29 @@ proc sizing::chain_lines {name from to sub resistor count card} {
 }
 
 # A res_xhigh_po segment as two plain resistors carrying the card's head and
-# body coefficients. ngspice takes them about 27 C and the card about 25 C,
-# so both are moved to 27 C. For the study's analysis only.
+# body coefficients. ngspice takes them about its own 27 C, so both are moved
+# there from the card's reference. For the study's analysis only.
 proc sizing::card_lines {name a b w length} {
-    set crowding [expr {0.0672 * max(0.69 - $w, 0)}]
-    set weff [expr {$w - 0.056 - $crowding}]
+    set card [slabias::resistor_card xhigh_po $w]
+    set shift [expr {27.0 - [dict get $card reference]}]
+    set body [dict get $card body]
     set lines {}
-    foreach {part value tc1 tc2 from to} [list \
-            head "[expr {2 * 188.2 / ($weff + 1.41)}]" -4.3e-4 -1.3e-5 $a ${name}_mid \
-            body "2000 * ($length - 0.0592) / $weff" -2.47e-3 2.7e-6 ${name}_mid $b] {
-        set scale [expr {1 + 2 * $tc1 + 4 * $tc2}]
+    foreach {part value from to} [list \
+            head [expr {[dict get $card heads] * [dict get $card head ohms]}] $a ${name}_mid \
+            body "[dict get $body sheet] * ($length - [expr {-[dict get $body dl]}]) / [dict get $card weff]" \
+                ${name}_mid $b] {
+        set tc1 [dict get $card $part tc1]
+        set tc2 [dict get $card $part tc2]
+        set scale [expr {1 + $tc1 * $shift + $tc2 * $shift * $shift}]
         lappend lines [format "R%s_%s %s %s r={%s * %.9g} tc1=%.6g tc2=%.6g" $name $part $from $to \
-            $value $scale [expr {($tc1 + 4 * $tc2) / $scale}] [expr {$tc2 / $scale}]]
+            $value $scale [expr {($tc1 + 2 * $tc2 * $shift) / $scale}] [expr {$tc2 / $scale}]]
     }
     return $lines
 }
 
 proc sizing::device_line {name d g s b device size} {
-    variable models
     lassign $size W L
-    return "X$name $d $g $s $b [dict get $models $device] w=$W l=$L"
+    return "X$name $d $g $s $b [dict get $slabias::models $device] w=$W l=$L"
 }
 
 # Segments of each chain, as many as the least value the design may take
@@ -94,8 +95,11 @@ proc sizing::chain_counts {design} {
     return $counts
 }
 
-# the core as a subcircuit, with 0 V sources that measure both branches; the
-# lengths of the resistor segments are the parameters r1_l and rw_l
+# The core as a subcircuit, with 0 V sources that measure both branches. The
+# lengths of the resistor segments are the parameters r1_l and rw_l. Design
+# keys: form (normal or reverse), m1 m2 m3 m4 ({W L} in um), r1 and rw
+# ({type W ohms} for R1 and for R3 or R2), card (1 to give res_xhigh_po the
+# temperature coefficients of its card).
 proc sizing::core_netlist {design} {
     set card [expr {[dict exists $design card] && [dict get $design card]}]
     set counts [chain_counts $design]
@@ -129,9 +133,11 @@ proc sizing::core_netlist {design} {
     return [join $lines \n]
 }
 
-# the core at 5 V from vp to vn, held in its conducting state by nodesets
+# the core on its supply from vp to vn, held in its conducting state by
+# nodesets
 proc sizing::core_bench {design} {
-    return [join [list [core_netlist $design] "Vdd vp 0 5" "Xc vp 0 tcrs_core" \
+    variable supply
+    return [join [list [core_netlist $design] "Vdd vp 0 $supply" "Xc vp 0 tcrs_core" \
         ".nodeset v(xc.a)=3 v(xc.b)=1.7 v(xc.c)=4.2"] \n]
 }
 
@@ -205,11 +211,10 @@ namespace eval sizing {
 
 proc sizing::saturation_lines {} {
     variable core_devices
-    variable models
     set lines {}
     dict for {name device} $core_devices {
         lassign $device index kind
-        set instance "@m.xc.x$index.m[dict get $models $kind]"
+        set instance "@m.xc.x$index.m[dict get $slabias::models $kind]"
         lappend lines "let vds$index = $instance\[vds\]" "let vdsat$index = $instance\[vdsat\]"
     }
     return $lines

@@ -46,12 +46,12 @@ proc sizing::chain_fits {folder design} {
 proc sizing::device_fits {folder design op} {
     variable window
     variable ekv_window
-    set vdd 5.0
+    variable supply
 
     # the device with the Widlar resistor has its source at vs
     set normal [expr {[dict get $design form] eq "normal"}]
-    set source4 [expr {$normal ? $vdd : [dict get $op vs]}]
-    set source3 [expr {$normal ? [dict get $op vs] : $vdd}]
+    set source4 [expr {$normal ? $supply : [dict get $op vs]}]
+    set source3 [expr {$normal ? [dict get $op vs] : $supply}]
     set vsg [expr {$source4 - [dict get $op vc]}]
     set specs [list \
         [list m1 nfet {*}[dict get $design m1] [format %.4f [dict get $op va]] [dict get $op vb] $window] \
@@ -78,7 +78,7 @@ proc sizing::device_fits {folder design op} {
 # from the core's own sweep
 proc sizing::tracked_bias {op device normal} {
     variable mos_temps
-    set vdd 5.0
+    variable supply
     set track [dict get $op track]
     set bias {}
     foreach t $mos_temps {
@@ -86,9 +86,9 @@ proc sizing::tracked_bias {op device normal} {
             set $name [interpolate [dict get $op temps] [dict get $track $name] $t]
         }
         set widlar [expr {($device eq "m3") == $normal}]
-        set source [expr {$widlar ? $vs : $vdd}]
+        set source [expr {$widlar ? $vs : $supply}]
         set drain [expr {$device eq "m3" ? $va : $vc}]
-        dict set bias $t [list [expr {$vdd - $vc}] [expr {$vdd - $drain}] [expr {$vdd - $source}]]
+        dict set bias $t [list [expr {$supply - $vc}] [expr {$supply - $drain}] [expr {$supply - $source}]]
     }
     return $bias
 }
@@ -119,10 +119,11 @@ proc sizing::mirror_laws {design devices} {
 
 # the law that gives the drop on R3 or R2 of the solved core at 27 C
 proc sizing::mirror_law {design devices op} {
+    variable supply
     set at27 [dict get $op at27]
     set m [expr {[dict get $at27 i2] / [dict get $at27 i1]}]
     return [choose_law [mirror_laws $design $devices] $m [dict get $at27 i1] \
-        [expr {5.0 - [dict get $at27 vs]}]]
+        [expr {$supply - [dict get $at27 vs]}]]
 }
 
 # relation (16) with M1's fit and R1's chain
@@ -169,11 +170,12 @@ proc sizing::first_order_step {folder design op it} {
 
 # Iterate relation (16) against the simulated core until R1 and the length
 # of M1 settle within 1 %, by a bounded number of steps
-proc sizing::first_order {folder design {it 10e-6}} {
+proc sizing::first_order {folder design} {
     variable iterations
+    variable target_current
     for {set step 1} {$step <= $iterations} {incr step} {
         set op [lindex [simulate [file join $folder core_$step] $design] 0]
-        set result [first_order_step [file join $folder fit_$step] $design $op $it]
+        set result [first_order_step [file join $folder fit_$step] $design $op $target_current]
         lassign [dict get $design r1] type W r1
         lassign [dict get $design m1] W1 L1
         dict set design r1 [list $type $W [dict get $result r1]]

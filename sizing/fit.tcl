@@ -6,10 +6,6 @@ namespace eval sizing {
     variable span 20.0
     variable resistor_temps {0 10 20 30 40 50 60 70 80 90 100}
     variable mos_temps {0 10 20 30 40 50 60 70 80 90 100}
-    variable models {
-        nfet sky130_fd_pr__nfet_g5v0d10v5
-        pfet sky130_fd_pr__pfet_g5v0d10v5
-    }
 }
 
 # least-squares polynomial of degree 1 or 2: {c0 c1 c2} of y = c0 + c1 x + c2 x^2
@@ -127,21 +123,22 @@ proc sizing::resistor_coefficients {folder type W squares} {
 # slope s, with beta = 2 s^2 (so k_mu = 2 dln s/dT), and the threshold where
 # the line crosses zero. specs holds {name device W L vds vgs window} each.
 proc sizing::mos_fits {folder specs} {
-    variable models
     variable mos_temps
+    variable supply
     set body {}
     set sweeps {}
     foreach spec $specs {
         lassign $spec name device W L vds vgs window
-        set model [dict get $models $device]
+        set model [dict get $slabias::models $device]
         set low [format %.4f [expr {$vgs - $window}]]
         set high [format %.4f [expr {$vgs + $window}]]
         if {$device eq "nfet"} {
             lappend body "Vd_$name d_$name 0 $vds" "Vg_$name g_$name 0 $low" \
                 "X$name d_$name g_$name 0 0 $model w=$W l=$L"
         } else {
-            # source and body at 5 V, so the sweep is of the source-gate voltage
-            lappend body "Vs_$name s_$name 0 5" "Vd_$name s_$name d_$name $vds" \
+            # source and body on the supply, so the sweep is of the source-gate
+            # voltage
+            lappend body "Vs_$name s_$name 0 $supply" "Vd_$name s_$name d_$name $vds" \
                 "Vg_$name s_$name g_$name $low" "X$name d_$name g_$name s_$name s_$name $model w=$W l=$L"
         }
         lappend sweeps $name $low $high
@@ -228,14 +225,14 @@ proc sizing::specific_gap {sources currents ut x} {
 # gate voltage a device near weak inversion moves far from its own
 # inversion level, where the EKV fit no longer holds.
 proc sizing::ekv_fits {folder specs} {
-    variable models
     variable mos_temps
     variable thermal
-    set model [dict get $models pfet]
+    variable supply
+    set model [dict get $slabias::models pfet]
     set body {}
     foreach spec $specs {
         lassign $spec name W L bias window
-        lappend body "Vb_$name b_$name 0 5" "Vg_$name b_$name g_$name 0" "Vd_$name b_$name d_$name 0" \
+        lappend body "Vb_$name b_$name 0 $supply" "Vg_$name b_$name g_$name 0" "Vd_$name b_$name d_$name 0" \
             "Vs_$name b_$name s_$name 0" "X$name d_$name g_$name s_$name b_$name $model w=$W l=$L"
     }
     set control {}

@@ -3,8 +3,7 @@ namespace eval sizing {
     variable headroom_limit 4.0
     variable headroom_band 0.01
 
-    # supply sweep in V, from the nominal down
-    variable supply_nominal 5.0
+    # the supply is swept down to supply_end, in V
     variable supply_end 1.0
     variable supply_step 0.01
 }
@@ -14,7 +13,7 @@ namespace eval sizing {
 # points may come in either order.
 proc sizing::least_voltage {volts currents} {
     variable headroom_band
-    variable supply_nominal
+    variable supply
     if {[llength $volts] != [llength $currents]} {
         error "sizing: [llength $volts] supply voltages for [llength $currents] currents"
     }
@@ -32,22 +31,22 @@ proc sizing::least_voltage {volts currents} {
     set below {}
     foreach point $points {
         lassign $point volt current
-        if {abs($volt - $supply_nominal) <= 1e-6} {
+        if {abs($volt - $supply) <= 1e-6} {
             set nominal $current
-        } elseif {$volt < $supply_nominal} {
+        } elseif {$volt < $supply} {
             lappend below $point
         }
     }
     if {$nominal eq ""} {
-        error "sizing: the supply sweep has no point at $supply_nominal V"
+        error "sizing: the supply sweep has no point at $supply V"
     }
     if {$nominal <= 0} {
-        error "sizing: the core is off at $supply_nominal V (I_t = $nominal A)"
+        error "sizing: the core is off at $supply V (I_t = $nominal A)"
     }
 
     # A margin of 1e-9 of the band keeps a point that lies exactly on its
     # edge in decimal inside, where binary rounding would put it out.
-    set least $supply_nominal
+    set least $supply
     foreach point $below {
         lassign $point volt current
         if {abs($current - $nominal) > $headroom_band * $nominal * (1 + 1e-9)} {
@@ -55,18 +54,18 @@ proc sizing::least_voltage {volts currents} {
         }
         set least [expr {double($volt)}]
     }
-    error "sizing: I_t stays within [expr {$headroom_band * 100}] % of its value at $supply_nominal V\
+    error "sizing: I_t stays within [expr {$headroom_band * 100}] % of its value at $supply V\
         down to [lindex $points end 0] V, the end of the sweep, so its least voltage is not found"
 }
 
 # the core's supply swept down from the nominal at tt and 27 C; the sweep
 # follows the conducting state that the nodesets give its first point
 proc sizing::measure_least_voltage {folder design} {
-    variable supply_nominal
+    variable supply
     variable supply_end
     variable supply_step
     run $folder "reference core over its supply" [core_bench $design] \
-        [list "option temp=27" "dc vdd $supply_nominal $supply_end -$supply_step" \
+        [list "option temp=27" "dc vdd $supply $supply_end -$supply_step" \
             "let it = -i(vdd)" "wrdata supply.txt it"]
     return [read_least_voltage [file join $folder supply.txt]]
 }

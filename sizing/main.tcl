@@ -1,6 +1,9 @@
 # Sizing of the total-current reference in ngspice.
 #   tclsh sizing/main.tcl reference FOLDER     coefficients, relation (16) and the slope check
-#   tclsh sizing/main.tcl case NAME FOLDER     one case of the study into FOLDER/NAME.result
+#   tclsh sizing/main.tcl case NAME FOLDER     one case of the study into FOLDER/NAME.result, and
+#                                              its verdict: pass when it has a design whose
+#                                              variation is below its plain mirror's
+#   tclsh sizing/main.tcl check NAME FOLDER    the same, exiting 1 when the verdict is FAIL
 #   tclsh sizing/main.tcl report FOLDER [DOC]  the study's table from every case's result, also
 #                                              written into DOC between its markers
 set here [file dirname [file normalize [info script]]]
@@ -11,7 +14,7 @@ foreach file {ngspice fit model mirror core design slope headroom study report r
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh sizing/main.tcl reference FOLDER | case NAME FOLDER | report FOLDER \[DOC\]"
+    puts stderr "usage: tclsh sizing/main.tcl reference FOLDER | case NAME FOLDER | check NAME FOLDER | report FOLDER \[DOC\]"
     exit 2
 }
 
@@ -21,9 +24,13 @@ set status [catch {
             if {[llength $argv] != 2} usage
             exit [sizing::reference [file normalize [lindex $argv 1]]]
         }
-        case {
+        case - check {
             if {[llength $argv] != 3} usage
-            sizing::study_case [lindex $argv 1] [file normalize [lindex $argv 2]]
+            set lines [sizing::study_case [lindex $argv 1] [file normalize [lindex $argv 2]]]
+            puts [join $lines \n]
+            if {[lindex $argv 0] eq "check" && ![string match "sizing case *: pass*" [lindex $lines end]]} {
+                exit 1
+            }
         }
         report {
             if {[llength $argv] ni {2 3}} usage

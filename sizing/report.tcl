@@ -16,7 +16,9 @@ proc sizing::find_case {name} {
     error "sizing: no study case $name"
 }
 
-# one case into FOLDER/NAME.result, written whole or not at all
+# One case into FOLDER/NAME.result, written whole or not at all. Returns the
+# case's row and its verdict line. A case without a design still writes its
+# result, so the study can report it.
 proc sizing::study_case {name folder} {
     set case [find_case $name]
     set work [file join $folder $name]
@@ -31,8 +33,35 @@ proc sizing::study_case {name folder} {
     puts $handle $result
     close $handle
     file rename -force [file join $folder $name.result.new] [file join $folder $name.result]
-    puts [case_row $result]
-    puts "sizing case $name: done"
+    return [list [case_row $result] "sizing case $name: [case_assertion $result]"]
+}
+
+# A case passes when it has a design whose variation is below that of its
+# plain mirror. Returns the verdict, pass or FAIL, with its figures or its
+# reason.
+proc sizing::case_assertion {result} {
+    if {[catch {dict size $result}]} {
+        return "FAIL, the result is garbled"
+    }
+    if {[dict exists $result failed]} {
+        return "FAIL, no design: [dict get $result failed]"
+    }
+    foreach key {variation plain} {
+        if {![dict exists $result $key]} {
+            return "FAIL, the result has no $key"
+        }
+        set value [dict get $result $key]
+        if {![string is double -strict $value] || [catch {expr {double($value)}}] || $value < 0
+                || $value == Inf} {
+            return "FAIL, the $key '$value' is no variation in percent"
+        }
+    }
+    set variation [dict get $result variation]
+    set plain [dict get $result plain]
+    if {$variation < $plain} {
+        return [format "pass, variation %.6g %% below the plain mirror's %.6g %%" $variation $plain]
+    }
+    return [format "FAIL, variation %.6g %% not below the plain mirror's %.6g %%" $variation $plain]
 }
 
 proc sizing::type_label {type card} {
@@ -151,7 +180,7 @@ proc sizing::run_sentence {} {
     variable root
     variable headroom_band
     variable headroom_limit
-    variable supply_nominal
+    variable supply
     if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
         error "sizing: the commit of the run is not known: $commit"
     }
@@ -164,7 +193,7 @@ proc sizing::run_sentence {} {
     }
     return [format "%s. The least voltage is the lowest supply at tt and 27 C from which I_t stays within %g %% of\
         its value at %.1f V, and a case whose least voltage is above %.1f V is out of headroom." \
-        $sentence [expr {$headroom_band * 100}] $supply_nominal $headroom_limit]
+        $sentence [expr {$headroom_band * 100}] $supply $headroom_limit]
 }
 
 # Replace the lines between the document's two markers with the block and

@@ -235,12 +235,13 @@ proc sizing::plain_mirror {folder design fit m} {
 
 # one case of the study: first-order R1 and M1, then the search
 proc sizing::run_case {folder case} {
+    variable target_current
     set design [case_design $case]
     set first [first_order [file join $folder first] $design]
     set design [dict get $first design]
     set result [dict get $first result]
     set fit [dict create devices [dict get $result devices] chains [dict get $result chains] \
-        law [dict get $result law] it 10e-6]
+        law [dict get $result law] it $target_current]
     set found [search_rw [file join $folder search] $design $fit]
     set best [dict get $found best]
     set op [dict get $best op]

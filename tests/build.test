@@ -1,5 +1,3 @@
-# building a cell in Magic: a good dict gives both views, a refused one
-# leaves nothing in the build folder
 source [file join [file dirname [info script]] common.tcl]
 
 set builddir [file join $root build test build]
@@ -50,5 +48,54 @@ test build-refused {a dict with a refused value fails with the cell and key, and
     list [build narrow] [string match "*cell narrow: key W*" $output] [left narrow]
 } -result {1 1 {}}
 
+test build-repeated-key {a dict that gives W twice fails with the cell and key, and leaves nothing} -body {
+    list [build repeated_key] [string match "*cell repeated_key: key W is given twice*" $output] [left repeated_key]
+} -result {1 1 {}}
+
+test build-error-line {a refused build ends its log with the message marked for make} -body {
+    build narrow
+    set lines [split [string trim $output] \n]
+    lindex [lsearch -all -inline -not -exact $lines "child process exited abnormally"] end
+} -result {error: slabias: cell narrow: key W: 0.415 um is under the least 0.420 um}
+
 unset -nocomplain env(SLABIAS_DICT) env(SLABIAS_BUILD)
+
+# make in a copy of the project whose cells/ holds case dicts
+set project [file join $builddir project]
+file mkdir $project
+foreach item {Makefile tcl layout} {
+    file copy [file join $root $item] $project
+}
+file mkdir [file join $project cells]
+foreach cell {narrow repeated_key} {
+    file copy [file join $cases cells $cell.dict] [file join $project cells]
+}
+
+proc make_in_copy {args} {
+    set status [catch {exec make -s -C $::project {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+test build-make-message {make shows a refused cell's message, not the stack under it} -body {
+    lassign [make_in_copy build/mag/narrow.mag] status output
+    list $status [regexp -line {^error: slabias: cell narrow: key W: 0.415 um is under the least 0.420 um$} $output] \
+        [string match "*while executing*" $output]
+} -result {1 1 0}
+
+test build-make-no-kit {make without PDK_ROOT stops before Magic runs, saying so} -body {
+    file delete -force [file join $project build]
+    set kit $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+    set result [make_in_copy build/mag/narrow.mag]
+    set env(PDK_ROOT) $kit
+    lassign $result status output
+    list $status [string match "*PDK_ROOT is not set; it must name the folder that holds the sky130A kit*" $output] \
+        [file exists [file join $project build]]
+} -result {1 1 0}
+
+test build-make-wrong-kit {make with PDK_ROOT at a folder without the kit stops, naming the folder} -body {
+    lassign [make_in_copy PDK_ROOT=[file join $project nokit] cells] status output
+    list $status [string match "*PDK_ROOT=*nokit holds no sky130A/libs.tech/magic/sky130A.magicrc*" $output]
+} -result {1 1}
+
 cleanupTests

@@ -17,3 +17,7 @@ proc refusal {script} {
     }
     return "no error"
 }
+
+proc project_params {name} {
+    return [slabias::cell_params [file join $::root cells] $name]
+}

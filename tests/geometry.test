@@ -79,7 +79,7 @@ test order-centroid-helper {the test's centroid helper tells an off-centre order
 } -result {0.0 2.0}
 
 foreach cell {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4} {
-    set params [slabias::cell_params $cell]
+    set params [project_params $cell]
     set layout [slabias::generate $params]
     set fingers [dict get $params fingers]
     set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]

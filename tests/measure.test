@@ -1,66 +1,98 @@
-# the ratio error reduction, the bench's post script, and the bench deck run
-# with stand-in mirrors of known ratios
 source [file join [file dirname [info script]] common.tcl]
 
-proc worst {log cells} {
-    slabias::ratio_error_pct [slabias::mirror_records $log] $cells
+# dicts of stand-in mirrors: a ratio of 1 is a pair, any other a ratio mirror
+proc mirror_params {ratios} {
+    set params {}
+    dict for {cell ratio} $ratios {
+        if {$ratio == 1} {
+            dict set params $cell [dict create name $cell generator mirror_pair]
+        } else {
+            dict set params $cell [dict create name $cell generator mirror_ratio m $ratio]
+        }
+    }
+    return $params
+}
+
+proc worst {log ratios} {
+    slabias::ratio_error_pct [slabias::mirror_records $log] [mirror_params $ratios]
 }
 
 test ratio-hand {41 uA out of a drawn 1:4 mirror at 10 uA in: |4.1 - 4| / 4 = 2.5 %} -body {
-    worst "mirror m4 4 4.1" m4
+    worst "mirror m4 4.1" {m4 4}
 } -result 2.5
 
 test ratio-just-over {1.0101 out of a drawn 1:1 is just past the 1 % limit} -body {
-    expr {[worst "mirror m1 1 1.0101" m1] > 1.0}
+    expr {[worst "mirror m1 1.0101" {m1 1}] > 1.0}
 } -result 1
 
 test ratio-just-over-low {0.9899 out of a drawn 1:1 is just past the 1 % limit from below} -body {
-    expr {[worst "mirror m1 1 0.9899" m1] > 1.0}
+    expr {[worst "mirror m1 0.9899" {m1 1}] > 1.0}
 } -result 1
 
 test ratio-just-under {1.0099 out of a drawn 1:1 is within the 1 % limit} -body {
-    expr {[worst "mirror m1 1 1.0099" m1] <= 1.0}
+    expr {[worst "mirror m1 1.0099" {m1 1}] <= 1.0}
 } -result 1
 
 test ratio-worst-first {the worst is found when it comes first} -body {
-    worst "mirror a 1 1.05\nmirror b 4 4.08" {a b}
+    worst "mirror a 1.05\nmirror b 4.08" {a 1 b 4}
 } -result 5
 
 test ratio-worst-last {the worst is found when it comes last} -body {
-    worst "mirror b 4 4.08\nmirror a 1 1.05" {b a}
+    worst "mirror b 4.08\nmirror a 1.05" {b 4 a 1}
 } -result 5
 
 test ratio-worst-low {an error below the drawn ratio counts as much as one above} -body {
-    worst "mirror a 1 1.02\nmirror b 4 3.8" {a b}
+    worst "mirror a 1.02\nmirror b 3.8" {a 1 b 4}
 } -result 5
 
 test ratio-missing {a mirror named but not printed fails} -body {
-    refusal {worst "mirror a 1 1.0" {a b}}
+    refusal {worst "mirror a 1.0" {a 1 b 1}}
 } -result {slabias: no value for mirror b}
 
 test ratio-no-cells {naming no mirror fails} -body {
-    refusal {worst "mirror a 1 1.0" {}}
+    refusal {worst "mirror a 1.0" {}}
 } -result {slabias: no mirror cells named}
 
-test ratio-garbled-short {a mirror line with a field missing fails} -body {
-    refusal {worst "mirror a 1" a}
-} -result {slabias: garbled mirror line 'mirror a 1'}
+test ratio-garbled-short {a mirror line without its value fails} -body {
+    refusal {worst "mirror a" {a 1}}
+} -result {slabias: garbled mirror line 'mirror a'}
+
+test ratio-garbled-long {a mirror line that still types the drawn ratio fails} -body {
+    refusal {worst "mirror a 1 1.0" {a 1}}
+} -result {slabias: garbled mirror line 'mirror a 1 1.0'}
 
 test ratio-garbled-nan {a mirror line whose value is nan fails} -body {
-    refusal {worst "mirror a 1 nan" a}
-} -result {slabias: garbled mirror line 'mirror a 1 nan'}
+    refusal {worst "mirror a nan" {a 1}}
+} -result {slabias: garbled mirror line 'mirror a nan'}
 
 test ratio-garbled-word {a mirror line whose value is a word fails} -body {
-    refusal {worst "mirror a 1 \$&np" a}
-} -result {slabias: garbled mirror line 'mirror a 1 $&np'}
+    refusal {worst "mirror a \$&np" {a 1}}
+} -result {slabias: garbled mirror line 'mirror a $&np'}
 
-test ratio-zero-drawn {a drawn ratio of 0 fails} -body {
-    refusal {worst "mirror a 0 1.0" a}
-} -result {slabias: garbled mirror line 'mirror a 0 1.0'}
+test ratio-zero-drawn {a dict that draws a ratio of 0 fails} -body {
+    refusal {worst "mirror a 1.0" {a 0}}
+} -result {slabias: mirror a expects 0, not a positive value}
 
 test ratio-twice {a mirror printed twice fails} -body {
-    refusal {worst "mirror a 1 1.0\nmirror a 1 1.1" a}
+    refusal {worst "mirror a 1.0\nmirror a 1.1" {a 1}}
 } -result {slabias: mirror a is reported twice}
+
+# the drawn ratio follows the dict, so a changed m is judged at once
+test ratio-from-dict {the project's ratio mirror draws its m, and m = 8 is judged against 8} -body {
+    set params [project_params nmos_ratio4]
+    set drawn [slabias::drawn_ratio $params]
+    dict set params m 8
+    list $drawn [slabias::ratio_error_pct [slabias::mirror_records "mirror nmos_ratio4 4.1"] \
+        [dict create nmos_ratio4 $params]]
+} -result {4 48.75}
+
+test ratio-pair-from-dict {the project's pair draws 1:1} -body {
+    slabias::drawn_ratio [project_params pmos_pair]
+} -result 1
+
+test ratio-not-mirror {a resistor array has no drawn ratio} -body {
+    refusal {slabias::drawn_ratio [project_params res_high_4x10]}
+} -result {slabias: cell res_high_4x10: a resistor_array is not a mirror}
 
 set post [file join $root benches error_pct.tcl]
 set mirrors {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4}
@@ -78,18 +110,33 @@ test post-log {the post script reads run.log in SIGNOFF_DIR and prints the worst
 
 test post-missing-log {the post script fails without run.log} -body {
     set env(SIGNOFF_DIR) [file join $cases absent]
-    list [catch {exec tclsh $post mirror {*}$mirrors} output] [string match "*absent*" $output]
-} -result {1 1}
+    refusal {exec tclsh $post mirror {*}$mirrors}
+} -match glob -result "error_pct: no bench log *[file join absent run.log]"
 
 test post-missing-dir {the post script fails without SIGNOFF_DIR} -body {
     unset -nocomplain env(SIGNOFF_DIR)
-    catch {exec tclsh $post mirror {*}$mirrors}
-} -result 1
+    refusal {exec tclsh $post mirror {*}$mirrors}
+} -result {error_pct: SIGNOFF_DIR is not set}
 
 test post-missing-cell {the post script fails when a named mirror is not in the log} -body {
+    set short [file join $postDir short]
+    file mkdir $short
+    set handle [open [file join $short run.log] w]
+    puts $handle "mirror nmos_pair 1.02\nmirror pmos_pair 0.99"
+    close $handle
+    set env(SIGNOFF_DIR) $short
+    refusal {exec tclsh $post mirror nmos_pair pmos_pair nmos_ratio4}
+} -result {slabias: no value for mirror nmos_ratio4}
+
+test post-unknown-cell {the post script fails on a mirror without a dict} -body {
     set env(SIGNOFF_DIR) $postDir
-    catch {exec tclsh $post mirror {*}$mirrors nmos_ratio8}
-} -result 1
+    refusal {exec tclsh $post mirror {*}$mirrors nokit_mirror}
+} -match glob -result {slabias: cell nokit_mirror: no parameter file *}
+
+test post-no-cells {the post script fails when no cell is named} -body {
+    set env(SIGNOFF_DIR) $postDir
+    refusal {exec tclsh $post mirror}
+} -result {usage: tclsh benches/error_pct.tcl mirror|resistor CELL...}
 
 # the bench deck itself, on stand-ins whose ratios are known: 1.02, 4.1,
 # 0.99 and 3.96 give errors of 2, 2.5, 1 and 1 %
@@ -111,15 +158,19 @@ test deck-runs {the bench deck runs in ngspice} -body {
     set ran
 } -result 1
 
-test deck-ratio {the deck's worst ratio error on the stand-ins is 2.5 %} -body {
-    worst $benchLog $mirrors
+test deck-ratio {the deck's worst ratio error on the stand-ins, against the project's dicts, is 2.5 %} -body {
+    set params {}
+    foreach cell $mirrors {
+        dict set params $cell [project_params $cell]
+    }
+    slabias::ratio_error_pct [slabias::mirror_records $benchLog] $params
 } -result 2.5
 
 test deck-each {the deck reads each stand-in's ratio with its sense} -body {
     set records [slabias::mirror_records $benchLog]
     set result {}
     foreach cell $mirrors {
-        lappend result [format %.4f [lindex [dict get $records $cell] 1]]
+        lappend result [format %.4f [lindex [dict get $records $cell] 0]]
     }
     set result
 } -result {1.0200 0.9900 4.1000 3.9600}
@@ -129,11 +180,14 @@ test deck-pair-ratio {pair_ratio is the nmos pair's} -body {
     format %.4f $value
 } -result 1.0200
 
-
 # resistor arrays against the formula at 27 C; the hand calculation of
 # res_high_4x10 gives 4 * (221.007 + 3309.280 * (1 - 3 * 0.514e-3 + 9 * 0.122e-5)) = 14100.88 ohms
 proc value_error {log cells} {
-    slabias::value_error_pct [slabias::bench_records $log resistor 1] $cells 27
+    set params {}
+    foreach cell $cells {
+        dict set params $cell [project_params $cell]
+    }
+    slabias::value_error_pct [slabias::bench_records $log resistor 1] $params 27
 }
 
 test value-hand {14241.89 ohms measured against 14100.88 is 1 % off} -body {
@@ -160,9 +214,12 @@ test value-nan {a resistor line whose value is nan fails} -body {
     refusal {value_error "resistor res_high_4x10 nan" res_high_4x10}
 } -result {slabias: garbled resistor line 'resistor res_high_4x10 nan'}
 
-test value-unknown-cell {an array without a dict fails} -body {
-    refusal {value_error "resistor nokit_res 100" nokit_res}
-} -match glob -result {slabias: cell nokit_res: no parameter file *}
+test value-other-dict {an array is judged against the dict it is given, not the project's} -body {
+    set params [project_params res_high_4x10]
+    dict set params segments 8
+    format %.3f [slabias::value_error_pct [slabias::bench_records "resistor res_high_4x10 14241.889" resistor 1] \
+        [dict create res_high_4x10 $params] 27]
+} -result 49.500
 
 file copy -force [file join $cases bench_log resistors.txt] [file join $postDir run.log]
 set arrays {res_xhigh_4x10 res_high_4x10 res_nd_4x20 res_high_r1}
@@ -176,14 +233,20 @@ test post-resistors {the post script prints the worst array error at SIGNOFF_TEM
 test post-no-temp {the post script fails without SIGNOFF_TEMP} -body {
     set env(SIGNOFF_DIR) $postDir
     unset -nocomplain env(SIGNOFF_TEMP)
-    catch {exec tclsh $post resistor {*}$arrays}
-} -result 1
+    refusal {exec tclsh $post resistor {*}$arrays}
+} -result {error_pct: SIGNOFF_TEMP is not set}
 
 test post-kind {the post script fails on a kind it does not know} -body {
     set env(SIGNOFF_DIR) $postDir
     set env(SIGNOFF_TEMP) 27
-    catch {exec tclsh $post capacitor {*}$arrays}
-} -result 1
+    refusal {exec tclsh $post capacitor {*}$arrays}
+} -result {usage: tclsh benches/error_pct.tcl mirror|resistor CELL...}
+
+test post-unknown-array {the post script fails on an array without a dict} -body {
+    set env(SIGNOFF_DIR) $postDir
+    set env(SIGNOFF_TEMP) 27
+    refusal {exec tclsh $post resistor {*}$arrays nokit_res}
+} -match glob -result {slabias: cell nokit_res: no parameter file *}
 
 # the resistor deck on stand-ins of known values
 set handle [open [file join $root benches resistors.sp] r]

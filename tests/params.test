@@ -82,6 +82,38 @@ test params-missing-file {a missing dict file is refused} -body {
     refusal {slabias::read_dict [file join $cases cells absent.dict]}
 } -match glob -result {slabias: cell absent: no parameter file *}
 
+test params-repeated-key {a dict file that gives W twice is refused with the cell and key} -body {
+    refusal {slabias::read_dict [file join $cases cells repeated_key.dict]}
+} -result {slabias: cell repeated_key: key W is given twice}
+
+test params-repeated-key-text {a dict given as text with a key twice is refused} -body {
+    refusal {slabias::check c1 "[with L 0.6] L 0.5"}
+} -result {slabias: cell c1: key L is given twice}
+
+# abutments read their children from the folder of dicts they are given
+set abutments [file join $cases cells]
+
+test params-abutment-children {an abutment gets the dict of each child once} -body {
+    set params [slabias::cell_params $abutments abut_good]
+    list [dict keys [dict get $params children]] [dict get $params children good_pair W]
+} -result {good_pair 420}
+
+test params-abutment-self {an abutment that holds itself is refused} -body {
+    refusal {slabias::cell_params $abutments abut_self}
+} -result {slabias: cell abut_self: key pairs: an abutment cannot hold itself}
+
+test params-abutment-nested {an abutment that holds an abutment is refused} -body {
+    refusal {slabias::cell_params $abutments abut_nested}
+} -result {slabias: cell abut_nested: key pairs: abut_good is an abutment, not a primitive}
+
+test params-abutment-absent {an abutment whose child has no dict is refused with the child} -body {
+    refusal {slabias::cell_params $abutments abut_absent}
+} -match glob -result {slabias: cell nokit_pair: no parameter file *nokit_pair.dict}
+
+test params-abutment-unloaded {an abutment read without its children cannot be drawn} -body {
+    refusal {slabias::generate [slabias::read_dict [file join $abutments abut_good.dict]]}
+} -result {slabias: cell abut_good: the dicts of its children are not loaded}
+
 test params-odd-ratio {an odd input with an odd ratio cannot share a centroid} -body {
     set params [plain [case_params good_ratio]]
     refusal {slabias::check c2 [dict set params m 3]}

@@ -66,13 +66,42 @@ test res-value-hand {the formula equals the hand calculation of a res_high_po se
 } -result 3530.286
 
 test res-value-array {an array is its segments in series, dummies left out} -body {
-    set params [slabias::cell_params res_high_4x10]
+    set params [project_params res_high_4x10]
     format %.2f [expr {[slabias::resistor_value $params 30] / 4}]
 } -result 3530.29
 
-test res-value-squares {squares times sheet resistance is more than 4 % under the formula} -body {
-    expr {(3530.286 - 10 * 325.0) / 3530.286 > 0.04}
-} -result 1
+# the shortcut leaves out the heads and the corrections of width and length
+test res-value-squares {squares times the card's sheet resistance is 4 % or more under the formula in poly, over it in diffusion} -body {
+    set shortfalls {}
+    foreach name {res_high_4x10 res_high_r1 res_xhigh_4x10 res_nd_4x20} {
+        set params [project_params $name]
+        set card [slabias::resistor_card [dict get $params type] [expr {[dict get $params W] / 1000.0}]]
+        set value [slabias::resistor_value $params [dict get $card reference]]
+        set estimate [expr {[dict get $params segments] * [dict get $params squares] * [dict get $card body sheet]}]
+        lappend shortfalls $name [format %.2f [expr {(1 - $estimate / $value) * 100}]]
+    }
+    set shortfalls
+} -result {res_high_4x10 7.94 res_high_r1 5.41 res_xhigh_4x10 4.20 res_nd_4x20 -1.70}
+
+# res_xhigh_po 1.41 um wide, 10 um long, at 25 C: weff = 1.41 - 0.056 =
+# 1.354, each head 188.2 / (1.354 + 1.41) = 68.090, the body
+# 2000 * 9.9408 / 1.354 = 14683.604, so 14819.784 ohms
+test res-card-parts {the card of a segment gives its effective width, heads and body} -body {
+    set card [slabias::resistor_card xhigh_po 1.41]
+    list [dict get $card reference] [format %.4f [dict get $card weff]] [dict get $card heads] \
+        [format %.3f [dict get $card head ohms]] [dict get $card body] \
+        [format %.3f [expr {[dict get $card heads] * [dict get $card head ohms] + [dict get $card body sheet] \
+            * (10.0 + [dict get $card body dl]) / [dict get $card weff]}]] \
+        [format %.3f [slabias::segment_value xhigh_po 1.41 10.0 25]]
+} -result {25.0 1.3540 2 68.090 {sheet 2000.0 dl -0.0592 tc1 -2.47e-3 tc2 2.7e-6} 14819.784 14819.784}
+
+test res-card-crowding {poly narrower than 0.69 um loses 0.0672 um per um under it, wider loses none} -body {
+    lmap w {0.68 0.69 0.70} {format %.6f [dict get [slabias::resistor_card high_po $w] weff]}
+} -result {0.678328 0.689000 0.699000}
+
+test res-card-type {an unknown type has no card} -body {
+    refusal {slabias::resistor_card nokit_po 1.41}
+} -result {slabias: no resistor type nokit_po}
 
 test res-value-type {an unknown type has no value} -body {
     refusal {slabias::segment_value nokit_po 1.41 14.1}
@@ -158,7 +187,7 @@ test res-ngspice-nd {ngspice reads res_generic_nd 0.43 % high, with its temperat
 } -result 0.43
 
 # the drawn serpentine and its netlist
-set params [slabias::cell_params res_nd_4x20]
+set params [project_params res_nd_4x20]
 set layout [slabias::generate $params]
 set netlist [slabias::netlist $params]
 
@@ -183,7 +212,7 @@ test res-netlist-model {each segment is the kit's subcircuit with the model leng
 } -result {sky130_fd_pr__res_generic_nd w=1.000 l=20.000}
 
 test res-netlist-poly {a poly segment takes the subcircuit of its width and the model length} -body {
-    slabias::resistor_instance [slabias::cell_params res_high_r1]
+    slabias::resistor_instance [project_params res_high_r1]
 } -result {sky130_fd_pr__res_high_po_0p69 l=20.010}
 
 test res-drawn-ports {p and n are labelled at the free ends of the chain, b on the ring} -body {

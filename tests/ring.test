@@ -1,5 +1,3 @@
-# The guard ring check of checks/ring.py: written cases turned into GDS, then
-# the GDS of every ring-bearing cell and tap strip of the project
 source [file join [file dirname [info script]] common.tcl]
 
 set ringCases [file join $cases ring]
@@ -68,6 +66,31 @@ proc found {text kind} {
     return $result
 }
 
+# devices named as too near a tap: box, distance and the rule's distance in
+# nm, and the rule's name
+proc near_tap {text} {
+    set number {(-?[0-9.]+)}
+    set pattern "device at \\($number, $number\\)-\\($number, $number\\) um $number um from tap,"
+    append pattern " less than the $number um of (\[^ ,\]+)"
+    set result {}
+    foreach {match x1 y1 x2 y2 distance limit rule} [regexp -all -inline $pattern $text] {
+        set values [lmap value [list $x1 $y1 $x2 $y2 $distance $limit] {expr {round($value * 1000)}}]
+        lappend result [linsert $values end $rule]
+    }
+    return $result
+}
+
+# a verdict that names only devices too near a tap, against a case's
+# "# expect near" lines
+proc near_only {text} {
+    list [string match "FAIL, device at *" $text] [regexp -all {device at} $text] [near_tap $text]
+}
+
+proc near_expected {case} {
+    set near [expected $case near]
+    list 1 [llength $near] $near
+}
+
 # what a case says of itself in its "# expect KIND ..." lines
 proc expected {case kind} {
     set handle [open [file join $::ringCases $case.txt] r]
@@ -130,10 +153,11 @@ test ring-gate-outside {a gate beside the ring is outside} -body {
 } -result [list 1 [expected gate_outside device]]
 
 # the boundary is strict on area only: a gate whose edge lies on the inner
-# edge of the ring has no area outside the hole, so it is inside
-test ring-gate-on-edge {gates whose edges touch the inner edge of the ring are inside} -body {
-    counts [case_verdict gate_on_edge]
-} -result [lindex [expected gate_on_edge pass] 0]
+# edge of the ring has no area outside the hole, so it is inside, and fails
+# on its distance from the tap alone
+test ring-gate-on-edge {gates whose edges touch the inner edge of the ring are inside it and too near the tap} -body {
+    near_only [case_verdict gate_on_edge]
+} -result [near_expected gate_on_edge]
 
 test ring-resistor-inside {a poly resistor body inside the ring is a device inside} -body {
     counts [case_verdict res_inside]
@@ -143,6 +167,47 @@ test ring-resistor-outside {a diffusion resistor body beside the ring is outside
     set text [case_verdict res_outside]
     list [string match "FAIL, device at * outside every ring" $text] [found $text device]
 } -result [list 1 [expected res_outside device]]
+
+# distance of a device from the tap
+
+test ring-gate-near-tap {a gate 0.265 um from the tap fails diff/tap.3} -body {
+    near_only [case_verdict gate_near_tap]
+} -result [near_expected gate_near_tap]
+
+test ring-gate-at-limit {a gate 0.27 um from the tap passes} -body {
+    counts [case_verdict gate_at_limit]
+} -result [lindex [expected gate_at_limit pass] 0]
+
+test ring-poly-res-near-tap {a poly resistor body 0.475 um from the tap fails poly.9} -body {
+    near_only [case_verdict poly_res_near_tap]
+} -result [near_expected poly_res_near_tap]
+
+test ring-poly-res-at-limit {a poly resistor body 0.48 um from the tap passes} -body {
+    counts [case_verdict poly_res_at_limit]
+} -result [lindex [expected poly_res_at_limit pass] 0]
+
+test ring-diff-res-near-tap {a diffusion resistor body 0.265 um from the tap fails diff/tap.3} -body {
+    near_only [case_verdict diff_res_near_tap]
+} -result [near_expected diff_res_near_tap]
+
+test ring-diff-res-at-limit {a diffusion resistor body 0.27 um from the tap passes} -body {
+    counts [case_verdict diff_res_at_limit]
+} -result [lindex [expected diff_res_at_limit pass] 0]
+
+# a device pushed into the ring, with the tap cut back around it as Magic
+# writes it, lies in the hole of a loop that is still closed
+test ring-res-in-notch {a poly resistor body in a notch of the tap fails poly.9} -body {
+    near_only [case_verdict res_in_notch]
+} -result [near_expected res_in_notch]
+
+test ring-gate-in-notch {a gate in a notch of the tap fails diff/tap.3, and the gates clear of the tap are not named} -body {
+    near_only [case_verdict gate_in_notch]
+} -result [near_expected gate_in_notch]
+
+test ring-res-across-ring {a diffusion resistor across the ring, which opens it, is named outside} -body {
+    set text [case_verdict res_across_ring]
+    list [string match "FAIL, no closed ring, open tap at *" $text] [found $text open] [found $text device]
+} -result [list 1 [expected res_across_ring open] [expected res_across_ring device]]
 
 foreach case {two_rings_ab two_rings_ba} {
     test ring-[string map {_ -} $case] "$case: the gate of the open ring and its break are found" -body {
@@ -206,7 +271,7 @@ test ring-case-unparsed {the case writer refuses a line it cannot read} -body {
 # exit status
 
 test ring-exit-pass {the script exits 0 when every cell passes} -body {
-    lindex [run_check $caseGds good gate_on_edge] 0
+    lindex [run_check $caseGds good gate_at_limit] 0
 } -result 0
 
 test ring-exit-fail {the script exits 1 when one cell fails, and judges every cell} -body {
@@ -261,12 +326,11 @@ foreach path [lsort [glob -directory [file join $root cells] *.dict]] {
 
 set cellGds [file join $work cells]
 set magic [list magic -dnull -noconsole -rcfile \
-    [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
-    [file join $root checks cell_views.tcl]]
+    [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]
 set env(SLABIAS_CELLS) [concat $ringed $strips]
 set env(SLABIAS_MAG) [file join $root build mag]
 set env(SLABIAS_GDS) $cellGds
-set written [expr {![catch {exec {*}$magic 2>@1} writeLog]}]
+set written [expr {![catch {exec {*}$magic [file join $root checks cell_views.tcl] 2>@1} writeLog]}]
 
 set cellVerdicts {}
 set cellOutput ""
@@ -296,7 +360,7 @@ test ring-cells-found {the project has ring-bearing cells and tap strips to chec
 foreach cell $ringed {
     test ring-cell-$cell "$cell passes with the loops and devices it is drawn with" -body {
         counts [cell_verdict $cell]
-    } -result [drawn_counts [slabias::cell_params $cell]]
+    } -result [drawn_counts [project_params $cell]]
 }
 
 foreach cell $strips {
@@ -304,5 +368,55 @@ foreach cell $strips {
         cell_verdict $cell
     } -match glob -result {FAIL, no closed ring, open tap at *}
 }
+
+# devices moved by the patches of tests/cases/ring_moves, each applied to a
+# copy of the project whose cell is then drawn and written to GDS by Magic
+
+proc moved_verdict {patch cell} {
+    set copy [file join $::work moves $patch]
+    file mkdir $copy
+    foreach folder {tcl cells layout checks} {
+        file copy [file join $::root $folder] $copy
+    }
+    exec patch -p1 -s -d $copy -i [file join $::cases ring_moves $patch.patch] 2>@1
+    exec env SLABIAS_CELL=$cell SLABIAS_BUILD=[file join $copy build] \
+        {*}$::magic [file join $copy layout build_cell.tcl] 2>@1
+    exec env SLABIAS_CELLS=$cell SLABIAS_MAG=[file join $copy build mag] SLABIAS_GDS=[file join $copy gds] \
+        {*}$::magic [file join $copy checks cell_views.tcl] 2>@1
+    return [verdict [file join $copy gds] $cell]
+}
+
+# 1 when the centre of every named box lies in the right dummy of the cell
+# as the package draws it, moved right by shift nm
+proc in_moved_dummy {boxes cell shift} {
+    set layout [slabias::generate [project_params $cell]]
+    lassign [dict get [lindex [dict get $layout devices] end] box] x1 y1 x2 y2
+    set inside [lmap box $boxes {
+        lassign $box bx1 by1 bx2 by2
+        set cx [expr {($bx1 + $bx2) / 2.0 - $shift}]
+        set cy [expr {($by1 + $by2) / 2.0}]
+        expr {$cx > $x1 && $cx < $x2 && $cy > $y1 && $cy < $y2}
+    }]
+    return [expr {[llength $inside] > 0 && 0 ni $inside}]
+}
+
+test ring-move-res-high-in-tap {the right dummy of res_high_4x10 moved 0.7 um into the tap fails poly.9} -body {
+    set text [moved_verdict res_high_dummy_in_tap res_high_4x10]
+    list [string match "FAIL, device at *" $text] [regexp -all {device at} $text] \
+        [lmap near [near_tap $text] {lrange $near 4 end}] [in_moved_dummy [found $text device] res_high_4x10 700]
+} -result {1 1 {{0 480 poly.9}} 1}
+
+test ring-move-res-nd-in-tap {the right dummy of res_nd_4x20 moved 1.2 um into the tap fails diff/tap.3} -body {
+    set text [moved_verdict res_nd_dummy_in_tap res_nd_4x20]
+    list [string match "FAIL, device at *" $text] [regexp -all {device at} $text] \
+        [lmap near [near_tap $text] {lrange $near 4 end}] [in_moved_dummy [found $text device] res_nd_4x20 1200]
+} -result {1 1 {{0 270 diff/tap.3}} 1}
+
+test ring-move-res-high-across {the right dummy of res_high_4x10 moved 1.5 um across the ring is named outside} -body {
+    set text [moved_verdict res_high_dummy_across_ring res_high_4x10]
+    list [string match "FAIL, no closed ring, open tap at *" $text] \
+        [expr {[regexp -all {device at} $text] == [regexp -all {outside every ring} $text]}] \
+        [in_moved_dummy [found $text device] res_high_4x10 1500]
+} -result {1 1 1}
 
 cleanupTests

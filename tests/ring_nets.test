@@ -81,7 +81,7 @@ foreach cell $deviceless {
         if {!$extracted} {
             error "extraction failed: $extractLog"
         }
-        set params [slabias::cell_params $cell]
+        set params [project_params $cell]
         lindex [slabias::one_net [slabias::read_ext [file join $extdir $cell.ext]] \
             [lindex [dict get $params ports] 0]] 0
     } -result pass
@@ -108,7 +108,7 @@ test nets-judged-in-abutments {every ring and tap strip is placed by an abutment
     regexp {cells = \[([^]]*)\]} $toml -> listed
     set placed {}
     foreach cell [regexp -all -inline {[a-z0-9_]+} $listed] {
-        set params [slabias::cell_params $cell]
+        set params [project_params $cell]
         if {[dict get $params generator] eq "abutment"} {
             foreach pair [dict get $params pairs] {
                 lappend placed {*}$pair

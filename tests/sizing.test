@@ -108,9 +108,13 @@ test sizing-agree-zero {a simulated slope of zero cannot be compared} -body {
     refusal {sizing::agrees 1.0 0.0 0.2}
 } -result {sizing: the simulated value is zero}
 
-test sizing-agree-garbled {a word in place of a slope fails} -body {
-    catch {sizing::agrees nan 1.0 0.2}
-} -result 1
+test sizing-agree-garbled {a word in place of a slope fails, predicted or simulated} -body {
+    list [refusal {sizing::agrees nan 1.0 0.2}] [refusal {sizing::agrees 1.0 slope 0.2}]
+} -result {{sizing: the predicted value 'nan' is no finite number} {sizing: the simulated value 'slope' is no finite number}}
+
+test sizing-agree-infinite {an infinite slope cannot be compared} -body {
+    refusal {sizing::agrees 1.0 -Inf 0.2}
+} -result {sizing: the simulated value '-Inf' is no finite number}
 
 # the study's selections
 test sizing-variation {max - min over I_t at 27 C, whichever end holds them} -body {
@@ -201,6 +205,22 @@ test sizing-card-tc {the card's body coefficient at 27 C is tc1 + 4 tc2 over the
     format %.4g $tc1
 } -result -0.002471
 
+test sizing-card-reference {the card's lines move its coefficients from the card's own reference to 27 C} -body {
+    set cards $slabias::resistor_cards
+    dict set slabias::resistor_cards xhigh_po reference 27.0
+    lmap line [sizing::card_lines x a b 1.41 10.0] {
+        regexp {\* (\S+)\} tc1=(\S+) tc2=(\S+)$} $line -> scale tc1 tc2
+        list $scale $tc1 $tc2
+    }
+} -cleanup {
+    set slabias::resistor_cards $cards
+} -result {{1 -0.00043 -1.3e-05} {1 -0.00247 2.7e-06}}
+
+test sizing-models {the core's devices take the package's 5 V models} -body {
+    list [sizing::device_line 1 a b c d nfet {0.42 3}] [sizing::device_line 3 a b c d pfet {2 8}] \
+        [info exists sizing::models]
+} -result {{X1 a b c d sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3} {X3 a b c d sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8} 0}
+
 test sizing-form {a form other than normal or reverse is refused} -body {
     set design $sizing::reference
     dict set design form upside
@@ -265,5 +285,17 @@ test sizing-bias-outside {a fit temperature outside the core's sweep fails} -bod
 } -cleanup {
     set sizing::mos_temps $fit_temps
 } -result {sizing: 120 lies outside the sweep}
+
+test sizing-supply {the bench, the PMOS bias and the supply sweep follow the one supply} -body {
+    set supply $sizing::supply
+    set sizing::supply 4.5
+    set sizing::mos_temps {0 50 100}
+    list [regexp -line {^Vdd vp 0 4\.5$} [sizing::core_bench $sizing::reference]] \
+        [lmap v [dict get [sizing::tracked_bias $track_op m4 1] 50] {format %.2f $v}] \
+        [refusal {sizing::least_voltage {5.0 4.0 3.0} {10.0 9.9 9.0}}]
+} -cleanup {
+    set sizing::supply $supply
+    set sizing::mos_temps $fit_temps
+} -result {1 {0.70 0.70 0.00} {sizing: the supply sweep has no point at 4.5 V}}
 
 cleanupTests

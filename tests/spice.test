@@ -44,14 +44,14 @@ test spice-subckt {the subcircuit carries the cell's name and its ports in order
 } -result {{.subckt good_ratio din dout g s w} {.ends good_ratio}}
 
 test spice-ring {a guard ring writes a subcircuit without devices} -body {
-    set netlist [slabias::netlist [slabias::cell_params ring_n_small]]
+    set netlist [slabias::netlist [project_params ring_n_small]]
     list [llength [device_lines $netlist]] [lindex [split $netlist \n] 1]
 } -result {0 {.subckt ring_n_small w}}
 
 test spice-no-m {no netlist of the project puts m= on an instance} -body {
     set bad {}
     foreach path [glob -directory [file join $root cells] *.dict] {
-        set params [slabias::read_dict $path]
+        set params [project_params [file rootname [file tail $path]]]
         set netlist [slabias::cell_netlist $params [slabias::generate $params]]
         if {[regexp -nocase {\sm\s*=} $netlist]} {
             lappend bad [dict get $params name]
@@ -62,7 +62,7 @@ test spice-no-m {no netlist of the project puts m= on an instance} -body {
 
 foreach cell {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4} {
     test spice-layout-$cell "the netlist of $cell holds the devices of its drawn row" -body {
-        set params [slabias::cell_params $cell]
+        set params [project_params $cell]
         set drawn {}
         foreach device [dict get [slabias::generate $params] devices] {
             lappend drawn [list [dict get $device d] [dict get $device g] [dict get $device s] \
@@ -74,7 +74,7 @@ foreach cell {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4} {
 }
 
 test spice-abutment {an abutment netlist holds each child's subcircuit once and an instance per placement} -body {
-    set params [slabias::cell_params abut_nmos_pair]
+    set params [project_params abut_nmos_pair]
     set netlist [slabias::cell_netlist $params [slabias::generate $params]]
     list [llength [regexp -all -inline {\n\.subckt nmos_pair } \n$netlist]] \
         [expr {[llength [regexp -all -line -inline {^X.* nmos_pair$} $netlist]] > 0}]

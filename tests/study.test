@@ -155,6 +155,67 @@ test sizing-row-card {an analysis run is marked as the card's, and a case withou
     sizing::case_row $result
 } -result { 1 reverse R1 xhigh_po (card) R2 high_po          no design: sizing: no design, M1 would need L over 20 um}
 
+# the assertion on the CI case
+test study-assert-below {a variation just below the plain mirror's passes} -body {
+    sizing::case_assertion [dict merge $sample {variation 0.806999 plain 0.807}]
+} -result {pass, variation 0.806999 % below the plain mirror's 0.807 %}
+
+test study-assert-limit {a variation equal to the plain mirror's or just above it fails} -body {
+    list [sizing::case_assertion [dict merge $sample {variation 0.807 plain 0.807}]] \
+        [sizing::case_assertion [dict merge $sample {variation 0.807001 plain 0.807}]]
+} -result {{FAIL, variation 0.807 % not below the plain mirror's 0.807 %} {FAIL, variation 0.807001 % not below the plain mirror's 0.807 %}}
+
+test study-assert-order {the same two variations swapped give the other verdict} -body {
+    list [lindex [split [sizing::case_assertion [dict merge $sample {variation 0.2 plain 0.9}]] ,] 0] \
+        [lindex [split [sizing::case_assertion [dict merge $sample {variation 0.9 plain 0.2}]] ,] 0]
+} -result {pass FAIL}
+
+test study-assert-no-design {a case without a design fails and says why} -body {
+    sizing::case_assertion [dict create number 5 form normal r1 high_po rw high_po card 0 \
+        failed "sizing: no design, M1 would need L over 20 um"]
+} -result {FAIL, no design: sizing: no design, M1 would need L over 20 um}
+
+test study-assert-missing {a result without its plain mirror's variation fails} -body {
+    sizing::case_assertion [dict remove $sample plain]
+} -result {FAIL, the result has no plain}
+
+test study-assert-garbled {a garbled result or a word or NaN in place of a variation fails} -body {
+    list [sizing::case_assertion "number \{5"] \
+        [sizing::case_assertion [dict merge $sample {variation low}]] \
+        [sizing::case_assertion [dict merge $sample {plain NaN}]] \
+        [sizing::case_assertion [dict merge $sample {variation -0.1}]]
+} -result {{FAIL, the result is garbled} {FAIL, the variation 'low' is no variation in percent} {FAIL, the plain 'NaN' is no variation in percent} {FAIL, the variation '-0.1' is no variation in percent}}
+
+# a case run with its simulation left out
+proc run_stubbed {name outcome} {
+    set folder [file join $::work cases]
+    file mkdir $folder
+    file delete [file join $folder $name.result]
+    rename sizing::run_case ::run_case_simulated
+    proc sizing::run_case {folder case} [format {
+        set outcome {%s}
+        if {[string match sizing:* $outcome]} {
+            error $outcome
+        }
+        return [dict merge $case $outcome]
+    } $outcome]
+    set status [catch {sizing::study_case $name $folder} lines]
+    rename sizing::run_case {}
+    rename ::run_case_simulated sizing::run_case
+    if {$status} {
+        error $lines
+    }
+    return [list [lindex $lines end] [file exists [file join $folder $name.result]]]
+}
+
+test study-case-pass {the CI case writes its result and ends with its verdict line} -body {
+    run_stubbed case05 [dict remove $sample number form r1 rw card]
+} -result {{sizing case case05: pass, variation 0.601 % below the plain mirror's 0.807 %} 1}
+
+test study-case-no-design {a case without a design still writes its result, and its verdict line fails} -body {
+    run_stubbed case03 "sizing: no design, M1 would need L over 20 um"
+} -result {{sizing case case03: FAIL, no design: sizing: no design, M1 would need L over 20 um} 1}
+
 test sizing-report-missing {a report without every case's result fails} -body {
     file mkdir [file join $work report]
     refusal {sizing::study_report [file join $work report]}

@@ -46,7 +46,7 @@ proc write_symbols {folder {texts {}}} {
         if {[dict exists $texts $cell]} {
             set text [dict get $texts $cell]
         } else {
-            set text [slabias::symbol [slabias::cell_params $cell]]
+            set text [slabias::symbol [project_params $cell]]
         }
         write_text [file join $dir $cell.sym] $text
     }
@@ -190,7 +190,7 @@ test symbol-pins-ratio {a ratio mirror's pins follow its ports} -body {
 test symbol-pins-project {every primitive of the project has a pin for each port, in order} -body {
     set bad {}
     foreach cell [primitives] {
-        set params [slabias::cell_params $cell]
+        set params [project_params $cell]
         if {[pin_names [slabias::symbol $params]] ne [dict get $params ports]} {
             lappend bad $cell
         }
@@ -201,7 +201,7 @@ test symbol-pins-project {every primitive of the project has a pin for each port
 test symbol-grid {every pin is centred on the 10-unit grid} -body {
     set bad {}
     foreach cell [primitives] {
-        set text [slabias::symbol [slabias::cell_params $cell]]
+        set text [slabias::symbol [project_params $cell]]
         foreach {all x1 y1 x2 y2} [regexp -all -line -inline {^B 5 (\S+) (\S+) (\S+) (\S+) } $text] {
             set x [expr {($x1 + $x2) / 2.0}]
             set y [expr {($y1 + $y2) / 2.0}]
@@ -223,7 +223,7 @@ test symbol-properties {a symbol is a subcircuit called by name, pin list and sy
 } -result {1 1 1 1 5}
 
 test symbol-abutment {an abutment has no symbol, and the refusal names the cell} -body {
-    refusal {slabias::symbol [slabias::cell_params abut_nmos_pair]}
+    refusal {slabias::symbol [project_params abut_nmos_pair]}
 } -result {slabias: cell abut_nmos_pair: no symbol for generator abutment}
 
 test symbol-garbled {a garbled dict fails before a symbol is written} -body {
@@ -271,14 +271,14 @@ test symbol-netlist-calls {the netlist calls both cells and defines neither} -bo
 } -result {2 0}
 
 test symbol-swapped-order {a symbol whose first two pin boxes are written in the wrong order is caught} -body {
-    set text [slabias::symbol [slabias::cell_params nmos_pair]]
+    set text [slabias::symbol [project_params nmos_pair]]
     set text [swap_lines $text "B 5 -82.5 -2.5 -77.5 2.5 {name=d1 dir=inout}" \
         "B 5 -82.5 17.5 -77.5 22.5 {name=d2 dir=inout}"]
     compare_calls [netlist [write_symbols swapped_order [dict create nmos_pair $text]]]
 } -result {fail {{xn: port d1 gets xn_d2} {xn: port d2 gets xn_d1}}}
 
 test symbol-swapped-place {a symbol with the pins of g and s in each other's place is caught} -body {
-    set text [slabias::symbol [slabias::cell_params pmos_ratio4]]
+    set text [slabias::symbol [project_params pmos_ratio4]]
     set text [replace_line $text "B 5 -82.5 37.5 -77.5 42.5 {name=g dir=inout}" \
         "B 5 -82.5 57.5 -77.5 62.5 {name=g dir=inout}"]
     set text [replace_line $text "B 5 -82.5 57.5 -77.5 62.5 {name=s dir=inout}" \

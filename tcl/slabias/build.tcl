@@ -1,6 +1,4 @@
 namespace eval slabias {
-    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-
     variable paint_order {
         nwell mvndiff mvpdiff mvpsd mvnsd ndiff rdn poly xhrpoly uhrpoly mvnfet mvpfet
         mvndc mvpdc mvpsc mvnsc ndc xpc pc locali mcon metal1 via1 metal2
@@ -11,9 +9,33 @@ namespace eval slabias {
     variable abutment_gap 5000
 }
 
-proc slabias::cell_params {name} {
-    variable root
-    return [read_dict [file join $root cells $name.dict]]
+# the dict of a cell in the folder of dicts; an abutment's dict gets the
+# dicts of its children under the key children
+proc slabias::cell_params {folder name} {
+    return [load_children $folder [read_dict [file join $folder $name.dict]]]
+}
+
+proc slabias::load_children {folder params} {
+    if {[dict get $params generator] ne "abutment"} {
+        return $params
+    }
+    set name [dict get $params name]
+    set children {}
+    foreach pair [dict get $params pairs] {
+        foreach child $pair {
+            if {[dict exists $children $child]} continue
+            if {$child eq $name} {
+                fail $name "key pairs: an abutment cannot hold itself"
+            }
+            set childParams [read_dict [file join $folder $child.dict]]
+            if {[dict get $childParams generator] eq "abutment"} {
+                fail $name "key pairs: $child is an abutment, not a primitive"
+            }
+            dict set children $child $childParams
+        }
+    }
+    dict set params children $children
+    return $params
 }
 
 proc slabias::generate {params} {
@@ -63,19 +85,12 @@ proc slabias::abutment {params} {
     variable abutment_row
     variable abutment_gap
     set name [dict get $params name]
+    if {![dict exists $params children]} {
+        fail $name "the dicts of its children are not loaded"
+    }
     set children {}
-    foreach pair [dict get $params pairs] {
-        foreach child $pair {
-            if {[dict exists $children $child]} continue
-            if {$child eq $name} {
-                fail $name "key pairs: an abutment cannot hold itself"
-            }
-            set childParams [cell_params $child]
-            if {[dict get $childParams generator] eq "abutment"} {
-                fail $name "key pairs: $child is an abutment, not a primitive"
-            }
-            dict set children $child [dict create params $childParams layout [generate $childParams]]
-        }
+    dict for {child childParams} [dict get $params children] {
+        dict set children $child [dict create params $childParams layout [generate $childParams]]
     }
 
     set layout [layout_new $name]
@@ -216,10 +231,10 @@ proc slabias::draw {layout} {
     }
 }
 
-# Magic text of an abutment: its children as placed, and a pad and port
-# label over every child port. It is written directly, because Magic rescales
-# its grid on reading the children and then misplaces them.
-proc slabias::abutment_mag {layout build} {
+# Magic text of an abutment, with the timestamp of each child's layout. It
+# is written directly, because Magic rescales its grid on reading the
+# children and then misplaces them.
+proc slabias::abutment_mag {layout stamps} {
     set lines [list magic "tech sky130A" "magscale 1 2" "timestamp 0"]
     set byLayer {}
     foreach shape [dict get $layout rects] {
@@ -245,7 +260,7 @@ proc slabias::abutment_mag {layout build} {
         lassign $transform a b c d e f
         dict incr count $child
         lappend lines "use $child  ${child}_[expr {[dict get $count $child] - 1}]" \
-            "timestamp [mag_timestamp [file join $build mag $child.mag]]" \
+            "timestamp [dict get $stamps $child]" \
             "transform $a $b [internal $c] $d $e [internal $f]" \
             "box [join [lmap value [bbox $childLayout] {internal $value}]]"
     }
@@ -279,14 +294,14 @@ proc slabias::write_file {path text} {
     close $handle
 }
 
-# build one cell into build/mag, build/spice and, for a primitive,
-# build/xschem, from cells/NAME.dict or from the dict file given; nothing is
-# left behind when any step fails
-proc slabias::build_cell {name build {path ""}} {
+# one cell from the folder of dicts, or from the dict file given, into the
+# mag, spice and xschem folders under build; nothing is left behind when a
+# step fails
+proc slabias::build_cell {name cells build {path ""}} {
     if {$path eq ""} {
-        set params [cell_params $name]
+        set params [cell_params $cells $name]
     } else {
-        set params [read_dict $path]
+        set params [load_children $cells [read_dict $path]]
         if {[dict get $params name] ne $name} {
             error "slabias: dict file $path is not of cell $name"
         }
@@ -299,7 +314,11 @@ proc slabias::build_cell {name build {path ""}} {
     file mkdir $scratch [file join $build mag] [file join $build spice] [file join $build xschem]
     set status [catch {
         if {[dict get $params generator] eq "abutment"} {
-            write_file [file join $scratch $name.mag] [abutment_mag $layout $build]
+            set stamps {}
+            foreach child [dict keys [dict get $layout children]] {
+                dict set stamps $child [mag_timestamp [file join $build mag $child.mag]]
+            }
+            write_file [file join $scratch $name.mag] [abutment_mag $layout $stamps]
         } else {
             # draw under a scratch name, so that an older copy of the cell on
             # the search path is never loaded and drawn over

@@ -131,15 +131,14 @@ proc slabias::one_net {ext port} {
     return [list pass $port]
 }
 
-# run a check on each cell's extraction in a folder: judge is called with the
-# cell's params and the path of its .ext and returns {pass TEXT} or {fail TEXT};
-# prints "CHECK CELL: pass, ..." or "CHECK CELL: FAIL, ..." and returns the
-# number of cells that failed
-proc slabias::check_extractions {check folder cells judge} {
+# judge each cell's extraction in a folder, given its dict from the folder of
+# dicts; judge returns {pass TEXT} or {fail TEXT}, and the count of cells
+# that failed is returned
+proc slabias::check_extractions {check dicts folder cells judge} {
     set failed 0
     foreach cell $cells {
         set status [catch {
-            {*}$judge [cell_params $cell] [file join $folder $cell.ext]
+            {*}$judge [cell_params $dicts $cell] [file join $folder $cell.ext]
         } result]
         if {$status} {
             set result [list fail $result]

@@ -1,5 +1,4 @@
-# lines of a bench log of the form "KEYWORD CELL VALUE...", each value a
-# finite number; returns a dict of cell to its values
+# bench log lines "KEYWORD CELL VALUE...", by cell
 proc slabias::bench_records {log keyword count} {
     set records {}
     foreach line [split $log \n] {
@@ -23,15 +22,20 @@ proc slabias::bench_records {log keyword count} {
     return $records
 }
 
-# mirror lines: "mirror CELL DRAWN MEASURED", the ratio drawn above zero
+# mirror lines: "mirror CELL MEASURED", the output current over the input
 proc slabias::mirror_records {log} {
-    set records [bench_records $log mirror 2]
-    dict for {cell values} $records {
-        if {[lindex $values 0] <= 0} {
-            error "slabias: garbled mirror line 'mirror $cell $values'"
+    return [bench_records $log mirror 1]
+}
+
+# output units per input unit, as the dict draws them
+proc slabias::drawn_ratio {params} {
+    switch -- [dict get $params generator] {
+        mirror_pair {return 1}
+        mirror_ratio {return [dict get $params m]}
+        default {
+            fail [dict get $params name] "a [dict get $params generator] is not a mirror"
         }
     }
-    return $records
 }
 
 # worst |measured - expected| / expected in percent over the cells that must
@@ -57,20 +61,27 @@ proc slabias::worst_error_pct {pairs cells what} {
     return [format %.6g $worst]
 }
 
-proc slabias::ratio_error_pct {records cells} {
-    return [worst_error_pct $records $cells mirror]
+# params holds the dict of each cell that must be there
+proc slabias::ratio_error_pct {records params} {
+    set pairs {}
+    dict for {cell values} $records {
+        if {[dict exists $params $cell]} {
+            dict set pairs $cell [list [drawn_ratio [dict get $params $cell]] [lindex $values 0]]
+        }
+    }
+    return [worst_error_pct $pairs [dict keys $params] mirror]
 }
 
 # resistor lines: "resistor CELL OHMS", against the value of each cell's dict
 # at the temperature given
-proc slabias::value_error_pct {records cells temp} {
+proc slabias::value_error_pct {records params temp} {
     set pairs {}
     dict for {cell values} $records {
-        if {$cell in $cells} {
-            dict set pairs $cell [list [resistor_value [cell_params $cell] $temp] [lindex $values 0]]
+        if {[dict exists $params $cell]} {
+            dict set pairs $cell [list [resistor_value [dict get $params $cell] $temp] [lindex $values 0]]
         }
     }
-    return [worst_error_pct $pairs $cells resistor]
+    return [worst_error_pct $pairs [dict keys $params] resistor]
 }
 
 proc slabias::finite {value} {

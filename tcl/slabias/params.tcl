@@ -65,6 +65,15 @@ proc slabias::check {cell params} {
     if {[catch {dict size $params}]} {
         fail $cell "garbled parameter dict"
     }
+
+    # a dict keeps the last of a repeated key, which would hide the first
+    set seen {}
+    foreach {key value} $params {
+        if {[dict exists $seen $key]} {
+            fail $cell "key $key is given twice"
+        }
+        dict set seen $key 1
+    }
     if {![dict exists $params generator]} {
         fail $cell "missing key generator"
     }

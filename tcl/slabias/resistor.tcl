@@ -19,6 +19,30 @@ namespace eval slabias {
 
     # the least model length of each type, in nm
     variable resistor_least_length {xhigh_po 500 high_po 500 generic_nd 2100}
+
+    # Model cards at the typical corner, lengths in um. The effective width
+    # is w + dw, less the crowding coefficient times the amount by which w
+    # falls short of the crowding width. Each part carries tc1 and tc2 about
+    # the reference in C. The diffusion card narrows the width by
+    # -sw_activecd - nfom_dw / 2 at each edge, which widens it by 0.017 um in
+    # all.
+    variable resistor_cards {
+        xhigh_po {
+            reference 25.0 dw -0.056 crowding {0.0672 0.69} heads 2
+            head {ohms 188.2 dw 1.41 tc1 -4.3e-4 tc2 -1.3e-5}
+            body {sheet 2000.0 dl -0.0592 tc1 -2.47e-3 tc2 2.7e-6}
+        }
+        high_po {
+            reference 30.0 dw -0.001 crowding {0.0672 0.69} heads 1
+            head {ohms 345.8312 dw 0.1558 tc1 0.0 tc2 0.0}
+            body {sheet 325.0 dl 0.247 tc1 0.514e-3 tc2 0.122e-5}
+        }
+        generic_nd {
+            reference 30.0 dw 0.017 crowding {0.0 0.0} heads 0
+            head {ohms 0.0 dw 0.0 tc1 0.0 tc2 0.0}
+            body {sheet 120.0 dl 0.0 tc1 1.422e-3 tc2 6.569e-7}
+        }
+    }
 }
 
 # model length of one segment in nm: squares times the width
@@ -40,36 +64,37 @@ proc slabias::resistor_instance {params} {
     return [list ${model}_$code "l=[um $l]"]
 }
 
-# Value of one segment in ohms, from the equations of the kit's model cards
-# at the typical corner, w and l in um (l as the model takes it), at temp C.
-# Each temperature coefficient is the card's, about the card's reference.
-proc slabias::segment_value {type w l {temp 27}} {
-    set crowding [expr {0.0672 * max(0.69 - $w, 0)}]
-    switch -- $type {
-        xhigh_po {
-            set weff [expr {$w - 0.056 - $crowding}]
-            set dt [expr {$temp - 25.0}]
-            set head [expr {188.2 / ($weff + 1.41) * (1 - 4.3e-4 * $dt - 1.3e-5 * $dt * $dt)}]
-            set body [expr {2000.0 * ($l - 0.0592) / $weff * (1 - 2.47e-3 * $dt + 2.7e-6 * $dt * $dt)}]
-            return [expr {2 * $head + $body}]
-        }
-        high_po {
-            set weff [expr {$w - 0.001 - $crowding}]
-            set dt [expr {$temp - 30.0}]
-            set head [expr {345.8312 / ($weff + 0.1558)}]
-            set body [expr {325.0 * ($l + 0.247) / $weff * (1 + 0.514e-3 * $dt + 0.122e-5 * $dt * $dt)}]
-            return [expr {$head + $body}]
-        }
-        generic_nd {
-            # the card narrows the width by -sw_activecd - nfom_dw / 2 at each
-            # edge, so 0.017 um is added to it
-            set dt [expr {$temp - 30.0}]
-            return [expr {120.0 * $l / ($w + 0.017) * (1 + 1.422e-3 * $dt + 6.569e-7 * $dt * $dt)}]
-        }
-        default {
-            error "slabias: no resistor type $type"
-        }
+# The parts of a segment w um wide by its type's card: the effective width
+# weff, the heads, each worth ohms at the card's reference, and the body,
+# worth sheet * (l + dl) / weff there. Each part keeps its tc1 and tc2.
+proc slabias::resistor_card {type w} {
+    variable resistor_cards
+    if {![dict exists $resistor_cards $type]} {
+        error "slabias: no resistor type $type"
     }
+    set card [dict get $resistor_cards $type]
+    lassign [dict get $card crowding] crowding crowded
+    set weff [expr {$w + [dict get $card dw] - $crowding * max($crowded - $w, 0)}]
+    set head [dict get $card head]
+    dict set head ohms [expr {[dict get $head ohms] / ($weff + [dict get $head dw])}]
+    return [dict create reference [dict get $card reference] weff $weff heads [dict get $card heads] \
+        head [dict remove $head dw] body [dict get $card body]]
+}
+
+proc slabias::temperature_factor {part dt} {
+    return [expr {1 + [dict get $part tc1] * $dt + [dict get $part tc2] * $dt * $dt}]
+}
+
+# value of one segment in ohms, w and l in um (l as the model takes it), at
+# temp C
+proc slabias::segment_value {type w l {temp 27}} {
+    set card [resistor_card $type $w]
+    set dt [expr {$temp - [dict get $card reference]}]
+    set head [expr {[dict get $card head ohms] * [temperature_factor [dict get $card head] $dt]}]
+    set body [dict get $card body]
+    set body [expr {[dict get $body sheet] * ($l + [dict get $body dl]) / [dict get $card weff] \
+        * [temperature_factor $body $dt]}]
+    return [expr {[dict get $card heads] * $head + $body}]
 }
 
 # nominal value of an array: its segments in series, dummies left out

@@ -4,13 +4,30 @@ slabias is a Tcl library of Magic layout primitives for the 5 V analog devices o
 
 ## Set-up
 
+`PDK_ROOT` must name the folder that holds the sky130A kit, and `PYTHON_EXE` a Python that has the klayout module, which the ring check uses. make stops at once with a message when the kit is missing.
+
 ```
 make          # draws every cell into build/mag and writes its netlist into build/spice
 make test     # unit tests, own checks, sizing and signoff run on every configuration
 make study    # the full sizing study, its cases in parallel (make -j)
 ```
 
-The package loads with `package require slabias` in Magic and in tclsh once tcl/ is on `auto_path`. Every run writes under build/, which is never committed.
+`make -j2 test` takes about TIME_J2 on two cores (RUN_J2). The package loads with `package require slabias` in Magic and in tclsh once tcl/ is on `auto_path`. Every run writes under build/, which is never committed.
+
+| Variable | Read by | Meaning |
+|---|---|---|
+| `PDK_ROOT` | Makefile, Magic (through the kit's magicrc), sizing/, tests | folder that holds sky130A |
+| `PYTHON_EXE` | Makefile (`ring`), tests/ring.test | Python with the klayout module |
+| `HOME` | xschem | holds the writable `.xschem` folder that xschem needs (.ci/run sets an empty HOME to build/home) |
+| `SLABIAS_CELL` | layout/build_cell.tcl | the cell to build |
+| `SLABIAS_DICT` | layout/build_cell.tcl | a dict file to build in place of cells/NAME.dict (tests) |
+| `SLABIAS_BUILD` | layout/build_cell.tcl | a build folder in place of build/ (tests) |
+| `SLABIAS_CELLS` | checks/cell_views.tcl | the cells whose extraction or GDS is written |
+| `SLABIAS_MAG` | checks/cell_views.tcl | the folder of the cells' .mag files |
+| `SLABIAS_EXT` | checks/cell_views.tcl | the folder for extractions |
+| `SLABIAS_GDS` | checks/cell_views.tcl | the folder for GDS files |
+| `SLABIAS_SYMBOLS` | tests/cases/xschem/xschemrc | the folder of symbols that tests/symbol.test gives xschem |
+| `SIGNOFF_DIR`, `SIGNOFF_TEMP` | benches/error_pct.tcl | set by signoff: the bench's folder and temperature |
 
 ## Tools
 
@@ -40,21 +57,41 @@ The kit is sky130A under `$PDK_ROOT`.
 
 A mirror pair places its two devices in one row as ABBA repeated, with a dummy finger at each end whose gate, drain and source are tied to the source. A ratio mirror spreads its input units symmetrically among m times as many output units, so both devices share one centroid. A resistor array is a serpentine of equal segments with a dummy segment at each end, and its nominal value comes from the kit's model equations (doc/resistors.rst). res_high_r1 is sized like R1 of the reference, about 230 kOhm. Every device cell sits inside its own closed guard ring, and its ports are labelled on metal in the top cell. The abutment cells place pairs of primitives edge to edge, as drawn and mirrored, to check that they can sit side by side.
 
-A mirror's dict names its matched devices by their drains (`matched {d1 d2}`). A dict holds the generator's keys and nothing else. Lengths are in micrometres on the 5 nm grid. A MOS W is at least 0.42 um and L at least 0.5 um, a resistor takes the widths of its type, and the ring's tap width is at least 0.29 um. A dict that breaks any of these is refused with the cell and the key named, and nothing is written to build/.
+A mirror's dict names its matched devices by their drains (`matched {d1 d2}`). A dict holds the generator's keys, each once, and nothing else. Lengths are in micrometres on the 5 nm grid. A MOS W is at least 0.42 um and L at least 0.5 um, a resistor takes the widths of its type, and the ring's tap width is at least 0.29 um. A dict that breaks any of these is refused with the cell and the key named. make then shows the refusal, and the cell's log under build/log holds the Tcl stack. No view of the cell is written.
+
+### Procedures that touch the disk
+
+The generators, the netlist and symbol writers and the checks' judges work on dicts and return text, so that tests can call them without files. The cells and build folders are passed in by the caller (the Makefile, layout/build_cell.tcl, checks/*.tcl and benches/error_pct.tcl), and only these procedures read or write files:
+
+| Procedure | Reads | Writes |
+|---|---|---|
+| `slabias::read_dict` | one dict file | |
+| `slabias::cell_params` | a cell's dict, and an abutment's children, in the folder given | |
+| `slabias::build_cell` | the dicts, and the children's layouts for an abutment | the cell's mag, spice and xschem views under the build folder given |
+| `slabias::read_ext` | one extraction | |
+| `slabias::check_extractions` | the dicts and extractions in the folders given | |
 
 ## Layout checks
 
-Two properties are checked on the layout by the project's own checks, because extraction cannot see them. Both run in `make test` (`make checks`) and print one line per cell.
+Three properties of the layout are checked by the project's own checks, because extraction cannot see them. All run in `make test` (`make checks`) and print one line per cell.
 
 | Check | Cells | Rule |
 |---|---|---|
 | checks/centroid.tcl | every mirror, the cells whose dict names `matched` drains | The fingers of each matched device, grouped by the drain net in Magic's extraction, have centroids within 5 nm of each other. |
-| checks/ring.py | every cell but the tap strips | The tap diffusion strapped by local interconnect forms closed loops, each with contacts, and every gate and resistor body lies inside a loop. |
+| checks/ring.py | every cell but the tap strips | The tap diffusion strapped by local interconnect forms closed loops, each with contacts. Every gate and resistor body lies inside a loop and keeps the kit's spacing from every tap: 0.48 um for a poly resistor body (poly.9) and 0.27 um for a gate or diffusion body (diff/tap.3). |
 | checks/one_net.tcl | guard rings and tap strips | The cell extracts to exactly one net, named by its port, with no device. |
 
-A resistor array is one device with no matched partner, so the centroid check has nothing to compare in it. The centroid check takes each gate from the lower left corner that Magic gives, with its length along x as every generator here draws it. The ring check reads the GDS that Magic writes, through KLayout's Python module, so `PYTHON_EXE` must name a Python that has it. checks/cell_views.tcl writes the extractions and GDS files that the checks read into build/checks/.
+A resistor array is one device with no matched partner, so the centroid check has nothing to compare in it. The centroid check takes each gate from the lower left corner that Magic gives, with its length along x as every generator here draws it.
 
-Each check has a planted fault in signoff/primitives.toml, a patch under tests/faults/ that signoff applies to a copy of the project. finger_off_centroid trades the first input unit of the NMOS pair with its neighbour, which LVS cannot see, and ring_segment_deleted leaves out one side of every guard ring.
+The ring check reads the GDS that Magic writes, through KLayout's Python module. It names the box of each device outside every loop or too near a tap. A device drawn into its ring is caught even though Magic erases the tap under it, because it then touches the tap. A device drawn across its ring opens the loop, and is named once its own poly or diffusion has been taken in to close the loop again. Three patches under tests/cases/ring_moves move a resistor dummy into and across its ring, and tests/ring.test runs the check on the cells that Magic builds from them. checks/cell_views.tcl writes the extractions and GDS files that the checks read into build/checks/.
+
+Each check has a planted fault in signoff/primitives.toml, a patch under tests/faults/ that signoff applies to a copy of the project:
+
+| Fault | Check | Patch |
+|---|---|---|
+| finger_off_centroid | centroid | trades the first input unit of the NMOS pair with its neighbour, which LVS cannot see |
+| ring_segment_deleted | ring | leaves out one side of every guard ring |
+| tap_strip_split | one_net | draws a tap strip as two pieces, each with its own well, so that taps_n_short extracts to two nets |
 
 ## Symbols
 
@@ -68,7 +105,7 @@ signoff refuses an analog cell that holds no device, so the guard rings and tap 
 
 ## Sizing
 
-sizing/ sizes the total-current reference in ngspice, after the second variant of "Performances of CMOS Thermal-Compensation Total-Current References" (sections 2 and 4). `tclsh sizing/main.tcl reference FOLDER` fits the temperature coefficients of each resistor type, then takes two designs in turn: the sizing's own (both PMOS devices 2/8 um, R3 of res_generic_nd) and the reference's starting point (M3 128/4 um, M4 32/4 um, R1 and R3 of res_high_po). For each it fits M1, M3 and M4 at their own bias, sets R1 by relation (16) and M1's length for 10 uA, writes the core as FOLDER/NAME/core.spice, and compares the model's dI_t/dT at 50 C with simulation at 0.8 and 1.25 times R1 (within 20 %), printing 0.6 and 1.6 times R1 beside them. `make study` runs the 18 cases of resistor types and Widlar forms, and the res_xhigh_po cases again with the card's coefficients, and writes its table into doc/sizing_study.rst between the markers there. `make test` runs the reference and one case of the study.
+sizing/ sizes the total-current reference in ngspice, after the second variant of "Performances of CMOS Thermal-Compensation Total-Current References" (sections 2 and 4). `tclsh sizing/main.tcl reference FOLDER` fits the temperature coefficients of each resistor type, then takes two designs in turn: the sizing's own (both PMOS devices 2/8 um, R3 of res_generic_nd) and the reference's starting point (M3 128/4 um, M4 32/4 um, R1 and R3 of res_high_po). For each it fits M1, M3 and M4 at their own bias, sets R1 by relation (16) and M1's length for 10 uA, writes the core as FOLDER/NAME/core.spice, and compares the model's dI_t/dT at 50 C with simulation at 0.8 and 1.25 times R1 (within 20 %), printing 0.6 and 1.6 times R1 beside them. `make study` runs the 18 cases of resistor types and Widlar forms, and the res_xhigh_po cases again with the card's coefficients, and writes its table into doc/sizing_study.rst between the markers there. `make test` runs the reference and one case of the study (case 5), which passes only when it has a design whose variation is below that of its plain mirror.
 
 The top mirror is described by one of two laws, and the sizing prints which one it uses. The square law gives the paper's relations (9) and (10) for the normal form and their total-current counterparts for the reverse form. The all-region (EKV) law takes a specific current and a pinch-off voltage of M3 and M4, fitted with the source swept at the bias each device has in the core at every temperature, and its k_m and k_mm come from numerical derivatives. The law used is the one closer to the drop on R3 or R2 of the solved core at 27 C, and a design where neither is within 5 % is refused.
 
