@@ -12,7 +12,7 @@ make test     # unit tests, own checks, sizing and signoff run on every configur
 make study    # the full sizing study, its cases in parallel (make -j)
 ```
 
-`make -j2 test` takes about TIME_J2 on two cores (RUN_J2). The package loads with `package require slabias` in Magic and in tclsh once tcl/ is on `auto_path`. Every run writes under build/, which is never committed.
+`make -j2 test` takes about six and a half minutes on two cores, as .ci/run took on a clean clone of commit ae40adc pinned to two cores. The package loads with `package require slabias` in Magic and in tclsh once tcl/ is on `auto_path`. Every run writes under build/, which is never committed.
 
 | Variable | Read by | Meaning |
 |---|---|---|
