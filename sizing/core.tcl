@@ -61,11 +61,11 @@ proc sizing::card_lines {name a b w length} {
     set card [slabias::resistor_card xhigh_po $w]
     set shift [expr {27.0 - [dict get $card reference]}]
     set body [dict get $card body]
+    set head [expr {[dict get $card heads] * [dict get $card head ohms]}]
     set lines {}
     foreach {part value from to} [list \
-            head [expr {[dict get $card heads] * [dict get $card head ohms]}] $a ${name}_mid \
-            body "[dict get $body sheet] * ($length - [expr {-[dict get $body dl]}]) / [dict get $card weff]" \
-                ${name}_mid $b] {
+            head $head $a ${name}_mid \
+            body "[dict get $body sheet] * ($length + ([dict get $body dl])) / [dict get $card weff]" ${name}_mid $b] {
         set tc1 [dict get $card $part tc1]
         set tc2 [dict get $card $part tc2]
         set scale [expr {1 + $tc1 * $shift + $tc2 * $shift * $shift}]

@@ -118,7 +118,7 @@ proc sizing::k_it_curvature {m vtn v_r1 c residual} {
 # relative disagreement of a predicted and a simulated value
 proc sizing::disagreement {predicted simulated} {
     foreach {name value} [list predicted $predicted simulated $simulated] {
-        if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+        if {![slabias::finite $value]} {
             error "sizing: the $name value '$value' is no finite number"
         }
     }

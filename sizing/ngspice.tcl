@@ -75,7 +75,7 @@ proc sizing::read_table {path} {
             error "sizing: result file $path line $number: [llength $values] values for [llength $names] names"
         }
         foreach name $names value $values {
-            if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+            if {![slabias::finite $value]} {
                 error "sizing: result file $path line $number: '$value' is not a number"
             }
             dict lappend table $name $value

@@ -51,8 +51,7 @@ proc sizing::case_assertion {result} {
             return "FAIL, the result has no $key"
         }
         set value [dict get $result $key]
-        if {![string is double -strict $value] || [catch {expr {double($value)}}] || $value < 0
-                || $value == Inf} {
+        if {![slabias::finite $value] || $value < 0} {
             return "FAIL, the $key '$value' is no variation in percent"
         }
     }
