@@ -6,12 +6,16 @@ ABUTMENTS = $(basename $(notdir $(shell grep -l '^generator abutment' cells/*.di
 DEVICELESS = $(basename $(notdir $(shell grep -l -E '^generator (guard_ring|tap_strip)' cells/*.dict)))
 MATCHED = $(basename $(notdir $(shell grep -l '^matched' cells/*.dict)))
 RINGED = $(basename $(notdir $(shell grep -L '^generator tap_strip' cells/*.dict)))
+BLOCKS = $(basename $(notdir $(wildcard xschem/*.sch)))
+
+# the primitives that a block schematic places
+placed = $(sort $(filter $(PRIMITIVES),$(shell sed -n 's/^C {\([^}]*\)\.sym}.*/\1/p' xschem/$(1).sch)))
 
 # a fault's command narrows these to the cell that it touches
 CENTROID_CELLS = $(MATCHED)
 NET_CELLS = $(DEVICELESS)
 RING_CELLS = $(RINGED)
-CONFIGS = primitives
+CONFIGS = primitives tcrs
 
 # every target but clean needs the kit, and Magic without it loads a
 # default tech and fails on the first layer it does not know
@@ -24,12 +28,14 @@ endif
 # the line a Magic script marks "error:", or the tail of its log
 failure = { grep '^error: ' $(1) || tail -5 $(1); exit 1; }
 
-.PHONY: all cells test unit checks centroid nets ring sizing sizing-reference sizing-case study signoff clean
+.PHONY: all cells blocks test unit checks centroid nets ring xhigh mc characterise doc-tcrs sizing sizing-reference sizing-case study signoff clean
 .DELETE_ON_ERROR:
 
-all: cells
+all: cells blocks
 
 cells: $(PRIMITIVES:%=build/mag/%.mag) $(ABUTMENTS:%=build/mag/%.mag)
+
+blocks: $(BLOCKS:%=build/spice/%.spice)
 
 build/mag/%.mag: cells/%.dict $(PACKAGE) layout/build_cell.tcl
 	@mkdir -p build/log
@@ -41,9 +47,23 @@ $(ABUTMENTS:%=build/mag/%.mag): $(PRIMITIVES:%=build/mag/%.mag)
 
 build/spice/%.spice build/xschem/%.sym: build/mag/%.mag ;
 
+# a block's netlist is xschem's subcircuit followed by those of the
+# primitives that it places; xschem can exit 0 without writing one
+.SECONDEXPANSION:
+$(BLOCKS:%=build/spice/%.spice): build/spice/%.spice: xschem/%.sch xschem/xschemrc \
+		$$(foreach cell,$$(call placed,$$*),build/mag/$$(cell).mag)
+	@mkdir -p build/log build/xschem/netlist $(HOME)/.xschem
+	@echo "xschem: $*"
+	@rm -f build/xschem/netlist/$*.spice
+	@xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+		-o build/xschem/netlist --netlist_filename $*.spice $< > build/log/$*.xschem.log 2>&1 \
+		|| $(call failure,build/log/$*.xschem.log)
+	@test -s build/xschem/netlist/$*.spice || { echo "xschem wrote no netlist for $*"; tail -5 build/log/$*.xschem.log; exit 1; }
+	@cat build/xschem/netlist/$*.spice $(foreach cell,$(call placed,$*),build/spice/$(cell).spice) > $@
+
 test: unit checks sizing signoff
 
-unit: cells
+unit: cells blocks
 	tclsh tests/all.tcl
 
 # extraction of the cells in $(1) into the folder $(2)
@@ -54,7 +74,7 @@ define extract
 endef
 
 # own checks; each prints a line per cell
-checks: centroid nets ring
+checks: centroid nets ring xhigh
 
 centroid: $(CENTROID_CELLS:%=build/mag/%.mag)
 	$(call extract,$(CENTROID_CELLS),build/checks/centroid)
@@ -71,6 +91,10 @@ ring: $(RING_CELLS:%=build/mag/%.mag)
 		$(MAGIC) checks/cell_views.tcl > build/checks/ring.log 2>&1 \
 		|| $(call failure,build/checks/ring.log)
 	@$(PYTHON_EXE) checks/ring.py build/checks/ring $(RING_CELLS)
+
+# no res_xhigh_po anywhere in the reference, start-up included
+xhigh: build/spice/tcrs.spice
+	@tclsh checks/no_xhigh.tcl build/spice/tcrs.spice tcrs
 
 # sizing in ngspice: the reference's coefficients, relation (16) and the
 # slope check, and one case of the study; `make study` runs all of them
@@ -97,12 +121,27 @@ build/study/%.result: $(wildcard sizing/*.tcl) tcl/slabias/resistor.tcl
 
 # every configuration runs whole, each in its own folder; a FAIL or ERROR
 # fails the target once all have run
-signoff: cells
+signoff: cells blocks
 	@mkdir -p build/results
 	@status=0; for config in $(CONFIGS); do \
 		signoff run signoff/$$config.toml > build/results/$$config.txt 2>&1 || status=1; \
 		cat build/results/$$config.txt; \
 	done; exit $$status
+
+# the reference's schematic at tt with 300 mismatch samples, and the
+# figures of its manual that no row holds
+mc: blocks
+	signoff sim signoff/tcrs.toml temp --corner tt --samples 300 -j 2
+
+characterise: blocks
+	signoff sim benches/characterise/tcrs.toml operating_point --schematic --samples 0 -j 2 --at temp=0,27,100
+	signoff sim benches/characterise/tcrs.toml startup_current --schematic --samples 0 -j 2 --at temp=0,27,100
+
+# the corner table of doc/tcrs.rst from the last signoff run of the
+# reference, naming the commit that it ran on
+doc-tcrs:
+	tclsh doc/corner_table.tcl build/signoff/tcrs/spec/values.csv signoff/tcrs.limits.toml \
+		doc/tcrs.rst $$(git rev-parse --short HEAD) $$(date +%F)
 
 clean:
 	rm -rf build

@@ -24,6 +24,12 @@ Xpr pr_in pr_out pr_in vdd vdd pmos_ratio4
 Epr pr_hold 0 pr_in 0 1
 Vpr pr_out pr_hold 0
 
+* the reference's split-source mirror, both sources on the supply
+Ism sm_in 0 10u
+Xsm sm_in sm_out sm_in vdd vdd vdd tcrs_m34
+Esm sm_hold 0 sm_in 0 1
+Vsm sm_out sm_hold 0
+
 .control
 set num_threads=1
 op
@@ -31,10 +37,12 @@ let np = -i(vnp) / 10u
 let nr = -i(vnr) / 10u
 let pp = i(vpp) / 10u
 let pr = i(vpr) / 10u
+let sm = i(vsm) / 10u
 echo "mirror nmos_pair $&np"
 echo "mirror nmos_ratio4 $&nr"
 echo "mirror pmos_pair $&pp"
 echo "mirror pmos_ratio4 $&pr"
+echo "mirror tcrs_m34 $&sm"
 echo "pair_ratio = $&np"
 .endc
 .end

@@ -75,17 +75,51 @@ proc sizing::card_lines {name a b w length} {
     return $lines
 }
 
+# A device of {W L} or {W L fingers} in um, one instance a finger as the
+# cells place them. The kit's models are binned by the width of a finger, so
+# a single instance of the whole width would take another bin.
 proc sizing::device_line {name d g s b device size} {
     lassign $size W L
-    return "X$name $d $g $s $b [dict get $slabias::models $device] w=$W l=$L"
+    set model [dict get $slabias::models $device]
+    set lines [list "X$name $d $g $s $b $model w=$W l=$L"]
+    for {set finger 2} {$finger <= [fingers $size]} {incr finger} {
+        lappend lines "X${name}_$finger $d $g $s $b $model w=$W l=$L"
+    }
+    return [join $lines \n]
+}
+
+proc sizing::fingers {size} {
+    if {[llength $size] < 3} {
+        return 1
+    }
+    set count [lindex $size 2]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "sizing: '$count' in the size '$size' is no count of fingers"
+    }
+    return $count
+}
+
+# drawn width of all fingers together, in um
+proc sizing::total_width {size} {
+    return [expr {[lindex $size 0] * [fingers $size]}]
+}
+
+# W/L of the whole device, as sigma takes it
+proc sizing::aspect {size} {
+    return [expr {[total_width $size] / double([lindex $size 1])}]
 }
 
 # Segments of each chain, as many as the least value the design may take
 # (r1_min, rw_min) allows, so that one netlist serves every value above it;
-# larger values only lengthen the segments.
+# larger values only lengthen the segments. A design as built gives its own
+# counts (r1_segments, rw_segments).
 proc sizing::chain_counts {design} {
     set counts {}
     foreach chain {r1 rw} {
+        if {[dict exists $design ${chain}_segments]} {
+            dict set counts $chain [dict get $design ${chain}_segments]
+            continue
+        }
         lassign [dict get $design $chain] type W value
         if {[dict exists $design ${chain}_min]} {
             set value [expr {min($value, [dict get $design ${chain}_min])}]
@@ -97,9 +131,9 @@ proc sizing::chain_counts {design} {
 
 # The core as a subcircuit, with 0 V sources that measure both branches. The
 # lengths of the resistor segments are the parameters r1_l and rw_l. Design
-# keys: form (normal or reverse), m1 m2 m3 m4 ({W L} in um), r1 and rw
-# ({type W ohms} for R1 and for R3 or R2), card (1 to give res_xhigh_po the
-# temperature coefficients of its card).
+# keys: form (normal or reverse), m1 m2 m3 m4 ({W L} or {W L fingers} in
+# um, W a finger's), r1 and rw ({type W ohms} for R1 and for R3 or R2),
+# card (1 to give res_xhigh_po the temperature coefficients of its card).
 proc sizing::core_netlist {design} {
     set card [expr {[dict exists $design card] && [dict get $design card]}]
     set counts [chain_counts $design]
@@ -160,8 +194,8 @@ proc sizing::simulate {folder design {variants {{}}}} {
             }
         }
         lappend control "reset" "option temp=27" "op" \
-            "let i1 = i(v.xc.vi1)" "let i2 = i(v.xc.vi2)" "let vs = v(xc.$source)" \
-            {*}[saturation_lines] "wrdata op27_$index.txt i1 i2 vs $saturation" \
+            "let i1 = i(v.xc.vi1)" "let i2 = i(v.xc.vi2)" "let vs = v(xc.$source)" "let it = -i(vdd)" \
+            {*}[saturation_lines] "wrdata op27_$index.txt i1 i2 vs it $saturation" \
             "option temp=50" "op" \
             "let i1 = i(v.xc.vi1)" "let i2 = i(v.xc.vi2)" "let vb = v(xc.b)" "let va = v(xc.a)" \
             "let vc = v(xc.c)" "let vs = v(xc.$source)" "let it = -i(vdd)" \
@@ -180,7 +214,7 @@ proc sizing::simulate {folder design {variants {{}}}} {
         }
         set op27 [read_table [file join $folder op27_$i.txt]]
         dict set result at27 [dict create]
-        foreach name {i1 i2 vs} {
+        foreach name {i1 i2 vs it} {
             dict set result at27 $name [lindex [column $op27 $name] 0]
         }
         dict set result at27 margins [saturation_margins $op27]

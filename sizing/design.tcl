@@ -53,16 +53,20 @@ proc sizing::device_fits {folder design op} {
     set source4 [expr {$normal ? $supply : [dict get $op vs]}]
     set source3 [expr {$normal ? [dict get $op vs] : $supply}]
     set vsg [expr {$source4 - [dict get $op vc]}]
+    set size1 [dict get $design m1]
+    set size3 [dict get $design m3]
+    set size4 [dict get $design m4]
     set specs [list \
-        [list m1 nfet {*}[dict get $design m1] [format %.4f [dict get $op va]] [dict get $op vb] $window] \
-        [list m4 pfet {*}[dict get $design m4] [format %.4f $vsg] $vsg $window] \
-        [list m3 pfet {*}[dict get $design m3] [format %.4f [expr {$source3 - [dict get $op va]}]] \
-            [expr {$source3 - [dict get $op vc]}] $window]]
+        [list m1 nfet {*}[lrange $size1 0 1] [format %.4f [dict get $op va]] [dict get $op vb] $window \
+            [fingers $size1]] \
+        [list m4 pfet {*}[lrange $size4 0 1] [format %.4f $vsg] $vsg $window [fingers $size4]] \
+        [list m3 pfet {*}[lrange $size3 0 1] [format %.4f [expr {$source3 - [dict get $op va]}]] \
+            [expr {$source3 - [dict get $op vc]}] $window [fingers $size3]]]
     set fits [mos_fits [file join $folder square] $specs]
 
     set ekv [ekv_fits [file join $folder ekv] [list \
-        [list m4 {*}[dict get $design m4] [tracked_bias $op m4 $normal] $ekv_window] \
-        [list m3 {*}[dict get $design m3] [tracked_bias $op m3 $normal] $ekv_window]]]
+        [list m4 {*}[lrange $size4 0 1] [tracked_bias $op m4 $normal] $ekv_window [fingers $size4]] \
+        [list m3 {*}[lrange $size3 0 1] [tracked_bias $op m3 $normal] $ekv_window [fingers $size3]]]]
     foreach name {m3 m4} {
         dict set fits $name is [dict get $ekv $name is]
         dict set fits $name vp [dict get $ekv $name vp]
@@ -94,9 +98,7 @@ proc sizing::tracked_bias {op device normal} {
 }
 
 proc sizing::sigma {design} {
-    lassign [dict get $design m3] W3 L3
-    lassign [dict get $design m4] W4 L4
-    return [expr {($W3 / double($L3)) / ($W4 / double($L4))}]
+    return [expr {[aspect [dict get $design m3]] / [aspect [dict get $design m4]]}]
 }
 
 # the top mirror's laws from the device fits: square law with the drawn
@@ -133,18 +135,26 @@ proc sizing::r1_of {m1 chains m it k_m} {
 }
 
 # Relation (16) for the design as simulated: m from the solved core, the
-# coefficients fitted at its bias. Returns R1 and the L of M1 that puts the
-# drop on R1 at the target current.
-proc sizing::first_order_step {folder design op it} {
-    variable shortest
-    variable longest
+# coefficients fitted at its bias. Returns R1 with the fits it came from.
+proc sizing::relation16 {folder design op it} {
     set devices [device_fits [file join $folder devices] $design $op]
     set chains [chain_fits [file join $folder chains] $design]
     set m [expr {[dict get $op i2] / [dict get $op i1]}]
     set law [mirror_law $design $devices $op]
     set mirror [mirror_coefficients $law [dict get $chains rw] $m [dict get $op it]]
-    set m1 [dict get $devices m1]
-    set r1 [r1_of $m1 $chains $m $it [dict get $mirror k_m]]
+    set r1 [r1_of [dict get $devices m1] $chains $m $it [dict get $mirror k_m]]
+    return [dict create r1 $r1 m $m devices $devices chains $chains law $law mirror $mirror]
+}
+
+# Relation (16) and the L of M1 that puts the drop on R1 at the target
+# current
+proc sizing::first_order_step {folder design op it} {
+    variable shortest
+    variable longest
+    set result [relation16 $folder $design $op $it]
+    set r1 [dict get $result r1]
+    set m [dict get $result m]
+    set m1 [dict get $result devices m1]
 
     # M1 must carry I_t / (1 + m) with V_GS1 = I_2 R1 on its gate
     set i1 [expr {$it / (1.0 + $m)}]
@@ -165,7 +175,7 @@ proc sizing::first_order_step {folder design op it} {
     if {$length < $shortest} {
         error "sizing: no design, M1 would need L under the $shortest um that the kit's model covers"
     }
-    return [dict create r1 $r1 l1 $length m $m devices $devices chains $chains law $law mirror $mirror]
+    return [dict merge $result [dict create l1 $length]]
 }
 
 # Iterate relation (16) against the simulated core until R1 and the length

@@ -121,25 +121,26 @@ proc sizing::resistor_coefficients {folder type W squares} {
 # Square-law fits of MOS devices at their own size and bias, all in one run:
 # sqrt(I_D) against V_GS over vgs +- window at each temperature gives the
 # slope s, with beta = 2 s^2 (so k_mu = 2 dln s/dT), and the threshold where
-# the line crosses zero. specs holds {name device W L vds vgs window} each.
+# the line crosses zero. specs holds {name device W L vds vgs window} each,
+# and a count of fingers after them where the device has more than one.
 proc sizing::mos_fits {folder specs} {
     variable mos_temps
     variable supply
     set body {}
     set sweeps {}
     foreach spec $specs {
-        lassign $spec name device W L vds vgs window
-        set model [dict get $slabias::models $device]
+        lassign $spec name device W L vds vgs window count
+        set size [list $W $L [expr {$count eq "" ? 1 : $count}]]
         set low [format %.4f [expr {$vgs - $window}]]
         set high [format %.4f [expr {$vgs + $window}]]
         if {$device eq "nfet"} {
             lappend body "Vd_$name d_$name 0 $vds" "Vg_$name g_$name 0 $low" \
-                "X$name d_$name g_$name 0 0 $model w=$W l=$L"
+                [device_line $name d_$name g_$name 0 0 $device $size]
         } else {
             # source and body on the supply, so the sweep is of the source-gate
             # voltage
             lappend body "Vs_$name s_$name 0 $supply" "Vd_$name s_$name d_$name $vds" \
-                "Vg_$name s_$name g_$name $low" "X$name d_$name g_$name s_$name s_$name $model w=$W l=$L"
+                "Vg_$name s_$name g_$name $low" [device_line $name d_$name g_$name s_$name s_$name $device $size]
         }
         lappend sweeps $name $low $high
     }
@@ -221,19 +222,20 @@ proc sizing::specific_gap {sources currents ut x} {
 # run: the bulk at 5 V, gate and drain held, the source swept over vs +-
 # window, every voltage given below the bulk. specs holds
 # {name W L bias window} each, with bias a dict of temperature to
-# {vg vd vs}. The bias follows the core over temperature, because at a fixed
+# {vg vd vs}, and a count of fingers after them where the device has more
+# than one. The bias follows the core over temperature, because at a fixed
 # gate voltage a device near weak inversion moves far from its own
 # inversion level, where the EKV fit no longer holds.
 proc sizing::ekv_fits {folder specs} {
     variable mos_temps
     variable thermal
     variable supply
-    set model [dict get $slabias::models pfet]
     set body {}
     foreach spec $specs {
-        lassign $spec name W L bias window
+        lassign $spec name W L bias window count
+        set size [list $W $L [expr {$count eq "" ? 1 : $count}]]
         lappend body "Vb_$name b_$name 0 $supply" "Vg_$name b_$name g_$name 0" "Vd_$name b_$name d_$name 0" \
-            "Vs_$name b_$name s_$name 0" "X$name d_$name g_$name s_$name b_$name $model w=$W l=$L"
+            "Vs_$name b_$name s_$name 0" [device_line $name d_$name g_$name s_$name b_$name pfet $size]
     }
     set control {}
     set ranges {}

@@ -2,19 +2,18 @@ namespace eval sizing {
     # fitted resistor coefficients must lie this close to the card's
     variable card_limit 0.05
 
-    # Designs that relation (16) completes and the slope check proves: the
-    # sizing's own, with both PMOS devices in strong inversion, and the
-    # reference's starting point, whose M3 runs near weak inversion
+    # The sizing's own design, which relation (16) completes, with both PMOS
+    # devices in strong inversion
     variable reference {
         form normal m1 {0.42 3} m2 {10 2} m3 {2 8} m4 {2 8}
         r1 {high_po 690 230e3} rw {generic_nd 1000 60e3}
         r1_min 50e3 rw_min 10e3
     }
-    variable starting_point {
-        form normal m1 {0.42 6.085} m2 {10 2} m3 {128 4} m4 {32 4}
-        r1 {high_po 690 156.5e3} rw {high_po 690 184.1e3}
-        r1_min 50e3 rw_min 100e3
-    }
+
+    # the core of the reference as built, a cell each, named after the
+    # reference; the start-up stack is no part of it
+    variable built_reference tcrs
+    variable built_cells {m1 _m1 m2 _m2 mirror _m34 r1 _r1 r3 _r3}
 }
 
 # fitted coefficients against the card: {verdict text}; res_xhigh_po is the
@@ -39,9 +38,68 @@ proc sizing::card_verdict {type fit} {
     return [list fail $text]
 }
 
+# The core of the reference as its cells build it: M1 and M2 from their
+# device rows, M4 (din) and M3 (dout, m times the fingers) from the split
+# mirror, and R1 and R3 at their nominal values by the kit's equations at
+# 27 C, heads included. The design keeps the cells it came from.
+proc sizing::built_design {folder name} {
+    variable built_cells
+    set cells {}
+    set params {}
+    dict for {role suffix} $built_cells {
+        set cell $name$suffix
+        if {![file readable [file join $folder $cell.dict]]} {
+            error "sizing: the reference as built needs the cell $cell, and $folder holds no $cell.dict"
+        }
+        dict set cells $role $cell
+        dict set params $role [slabias::cell_params $folder $cell]
+    }
+
+    foreach {role generator device label} {
+        m1 device_row nfet M1 m2 device_row nfet M2 mirror mirror_split pfet "M3 and M4"
+        r1 resistor_array {} R1 r3 resistor_array {} R3
+    } {
+        set cell [dict get $cells $role]
+        set found [dict get $params $role generator]
+        if {$found ne $generator} {
+            error "sizing: cell $cell is a $found, and $label must be a $generator"
+        }
+        if {$device ne "" && [dict get $params $role device] ne $device} {
+            error "sizing: cell $cell holds [dict get $params $role device] devices, and $label must be $device"
+        }
+    }
+
+    set design [dict create name $name cells $cells form normal]
+    foreach role {m1 m2} {
+        set cell [dict get $params $role]
+        dict set design $role [list [expr {[dict get $cell W] / 1000.0}] [expr {[dict get $cell L] / 1000.0}] \
+            [dict get $cell fingers]]
+    }
+    set mirror [dict get $params mirror]
+    set W [expr {[dict get $mirror W] / 1000.0}]
+    set L [expr {[dict get $mirror L] / 1000.0}]
+    dict set design m4 [list $W $L [dict get $mirror fingers]]
+    dict set design m3 [list $W $L [expr {[dict get $mirror fingers] * [dict get $mirror m]}]]
+    foreach {role chain} {r1 r1 r3 rw} {
+        set cell [dict get $params $role]
+        dict set design $chain [list [dict get $cell type] [dict get $cell W] [slabias::resistor_value $cell 27]]
+        dict set design ${chain}_segments [dict get $cell segments]
+    }
+    return $design
+}
+
+proc sizing::size_text {size} {
+    set text [join [lrange $size 0 1] /]
+    if {[fingers $size] > 1} {
+        return "[fingers $size] x $text"
+    }
+    return $text
+}
+
 proc sizing::reference {folder} {
     variable reference
-    variable starting_point
+    variable built_reference
+    variable root
     set failed 0
 
     puts "resistor coefficients at 50 C, one segment over 0 to 100 C"
@@ -54,43 +112,68 @@ proc sizing::reference {folder} {
         }
     }
 
-    foreach {name design} [list sizing $reference starting_point $starting_point] {
-        incr failed [reference_design [file join $folder $name] $name $design]
-    }
+    set sized [first_order [file join $folder sizing first] $reference]
+    puts "design sizing, first order after [dict get $sized steps] steps"
+    incr failed [reference_design [file join $folder sizing] [dict get $sized design] [dict get $sized result]]
+
+    # the reference as built keeps its own R1 and M1
+    set name $built_reference
+    set design [built_design [file join $root cells] $name]
+    puts "design $name, as built from the cells [join [dict values [dict get $design cells]] {, }]"
+    puts [format "  M1 %s um, M2 %s um, M3 %s um, M4 %s um, R1 %d and R3 %d segments" \
+        [size_text [dict get $design m1]] [size_text [dict get $design m2]] [size_text [dict get $design m3]] \
+        [size_text [dict get $design m4]] [dict get $design r1_segments] [dict get $design rw_segments]]
+    set op [lindex [simulate [file join $folder $name core] $design] 0]
+    set result [relation16 [file join $folder $name fit] $design $op [dict get $op it]]
+    dict set result op $op
+    incr failed [reference_design [file join $folder $name] $design $result 1]
+
     puts "sizing reference: [expr {$failed ? "FAIL" : "pass"}]"
     return [expr {$failed > 0}]
 }
 
-# one design: relation (16), its netlist and the slope check; returns the
-# number of failures
-proc sizing::reference_design {folder name design} {
+# One design's fits, its netlist and the slope check; returns the number of
+# failures. A design as built keeps its R1 at factor 1.0, and relation (16)'s
+# R1 at its own I_t is printed beside it.
+proc sizing::reference_design {folder design result {built 0}} {
     variable slope_factors
     variable slope_extra
     variable slope_limit
     set failed 0
 
-    set first [first_order [file join $folder first] $design]
-    set design [dict get $first design]
-    set result [dict get $first result]
     set devices [dict get $result devices]
     set m1 [dict get $devices m1]
-    puts "design [string map {_ " "} $name], first order after [dict get $first steps] steps"
     puts [format "  M1 %s um: V_T %.4f V, k_VTn %.4g /K, k_mu_n %.4g /K, fitted over V_GS %s V at V_DS %s V" \
-        [join [dict get $design m1] /] [dict get $m1 vt] [dict get $m1 k_vt] [dict get $m1 k_mu] \
+        [size_text [dict get $design m1]] [dict get $m1 vt] [dict get $m1 k_vt] [dict get $m1 k_mu] \
         [join [dict get $m1 window] { to }] [dict get $m1 vds]]
     foreach device {m3 m4} {
         set fit [dict get $devices $device]
         puts [format "  %s %s um: k_mu_p %.4g /K over V_SG %s V, EKV I_S %.4g A, k_IS %.4g /K" \
-            [string toupper $device] [join [dict get $design $device] /] [dict get $fit k_mu] \
+            [string toupper $device] [size_text [dict get $design $device]] [dict get $fit k_mu] \
             [join [dict get $fit window] { to }] [dict get $fit is value] [dict get $fit is k]]
     }
     puts "  [law_text [dict get $result law]]"
     set mirror [dict get $result mirror]
     puts [format "  m %.3f, sigma %.3f, k_m %.4g /K, c %.4f, k_mm %.4g /K2" [dict get $result m] [sigma $design] \
         [dict get $mirror k_m] [dict get $mirror c] [dict get $mirror k_mm]]
-    puts [format "  R1 %.1f kOhm of %s, %s %.1f kOhm of %s" [expr {[lindex [dict get $design r1] 2] / 1e3}] \
-        [lindex [dict get $design r1] 0] [expr {[dict get $design form] eq "normal" ? "R3" : "R2"}] \
-        [expr {[lindex [dict get $design rw] 2] / 1e3}] [lindex [dict get $design rw] 0]]
+    lassign [dict get $design r1] r1Type - r1
+    lassign [dict get $design rw] rwType - rw
+    set widlar [expr {[dict get $design form] eq "normal" ? "R3" : "R2"}]
+    if {$built} {
+        set op [dict get $result op]
+        set relation [dict get $result r1]
+        puts [format "  R1 %.1f kOhm of %s in %d segments as built, relation (16) %.1f kOhm at I_t %.3f uA (50 C)" \
+            [expr {$r1 / 1e3}] $r1Type [dict get $design r1_segments] [expr {$relation / 1e3}] \
+            [expr {[dict get $op it] * 1e6}]]
+        puts [format "  %s %.1f kOhm of %s in %d segments as built" $widlar [expr {$rw / 1e3}] $rwType \
+            [dict get $design rw_segments]]
+        puts [format "  I_t of the core alone at 27 C %.4f uA" [expr {[dict get $op at27 it] * 1e6}]]
+        set centre [format "(R1 as built, relation (16) gives %.1f kOhm, reported only)" [expr {$relation / 1e3}]]
+    } else {
+        puts [format "  R1 %.1f kOhm of %s, %s %.1f kOhm of %s" [expr {$r1 / 1e3}] $r1Type $widlar \
+            [expr {$rw / 1e3}] $rwType]
+        set centre "(compensated point, reported only)"
+    }
 
     set path [file join $folder core.spice]
     set handle [open $path w]
@@ -108,7 +191,7 @@ proc sizing::reference_design {folder name design} {
             [expr {[dict get $row predicted] * 1e9}] [expr {[dict get $row simulated] * 1e9}]]
         set apart [format "%.1f %% apart" [expr {[dict get $row disagreement] * 100}]]
         if {$factor == 1.0} {
-            puts "$line  (compensated point, reported only)"
+            puts "$line  $centre"
         } elseif {$factor ni $slope_factors} {
             puts "$line  $apart, reported only"
         } elseif {[agrees [dict get $row predicted] [dict get $row simulated] $slope_limit]} {

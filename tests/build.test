@@ -58,6 +58,16 @@ test build-error-line {a refused build ends its log with the message marked for 
     lindex [lsearch -all -inline -not -exact $lines "child process exited abnormally"] end
 } -result {error: slabias: cell narrow: key W: 0.415 um is under the least 0.420 um}
 
+foreach cell {good_row_single good_split} {
+    test build-good-$cell "the case $cell builds its three views and leaves no scratch" -body {
+        list [build $cell] [left $cell]
+    } -result [list 0 [list mag/$cell.mag spice/$cell.spice xschem/$cell.sym]]
+}
+
+test build-refused-split {a split mirror whose output units cannot be halved fails with the cell and key, and leaves nothing} -body {
+    list [build split_uneven] [string match "*cell split_uneven: key m: 3 output units*" $output] [left split_uneven]
+} -result {1 1 {}}
+
 unset -nocomplain env(SLABIAS_DICT) env(SLABIAS_BUILD)
 
 # make in a copy of the project whose cells/ holds case dicts

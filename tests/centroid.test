@@ -105,9 +105,9 @@ set extracted [expr {![catch {exec magic -dnull -noconsole -rcfile \
     [file join $root checks cell_views.tcl] 2>@1} extractLog]}]
 set script [file join $root checks centroid.tcl]
 
-test centroid-cells-found {the four mirror cells name matched devices} -body {
+test centroid-cells-found {the four mirror cells and the reference's split mirror name matched devices} -body {
     lsort $matchedCells
-} -result {nmos_pair nmos_ratio4 pmos_pair pmos_ratio4}
+} -result {nmos_pair nmos_ratio4 pmos_pair pmos_ratio4 tcrs_m34}
 
 foreach cell $matchedCells {
     test centroid-cell-$cell "the matched devices of $cell share one centroid" -body {
@@ -124,6 +124,13 @@ foreach cell $matchedCells {
 test centroid-cell-row {the nmos pair's centroid is the middle of its row} -body {
     exec tclsh $script $extdir nmos_pair
 } -match glob -result {centroid nmos_pair: pass, d1 12 fingers at (160.3200, 0.5000) um, d2 12 fingers at (160.3200, 0.5000) um, *}
+
+# M4 is gates 6 and 7 of 14 at a pitch of 4.32 um from x = 0.32 um, and M3
+# gates 1 to 4 and 9 to 12, so both sit at x = 0.32 + 6.5 * 4.32 + 2 um, y = 8 um;
+# the off fingers between them are on neither drain
+test centroid-cell-split {the split mirror's centroid is the middle of its row, its off fingers left out} -body {
+    exec tclsh $script $extdir tcrs_m34
+} -result {centroid tcrs_m34: pass, din 2 fingers at (30.4000, 8.0000) um, dout 8 fingers at (30.4000, 8.0000) um, offset 0.0 nm}
 
 test centroid-script-fails {the script exits 1 on a cell without matched devices} -body {
     set status [catch {exec tclsh $script $extdir ring_p_small} output]

@@ -116,4 +116,119 @@ foreach cell {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4} {
     } -result {}
 }
 
+# device rows and split mirrors, from the project and from case dicts
+proc row_params {cell} {
+    if {[file exists [file join $::root cells $cell.dict]]} {
+        return [project_params $cell]
+    }
+    return [case_params $cell]
+}
+
+# roles along the row as {role count ...}, one entry per run
+proc runs {layout} {
+    set result {}
+    foreach device [dict get $layout devices] {
+        set role [dict get $device role]
+        if {[llength $result] && [lindex $result end-1] eq $role} {
+            lset result end [expr {[lindex $result end] + 1}]
+        } else {
+            lappend result $role 1
+        }
+    }
+    return $result
+}
+
+proc terminals {device} {
+    list [dict get $device d] [dict get $device g] [dict get $device s]
+}
+
+# the first dummy past the last finger: on the drain at an odd count, with
+# its gate and outer strip on the source, or on the body for a pfet
+foreach {cell ends} {
+    tcrs_m1 {d s s} tcrs_m2 {s s s} tcrs_su {d s s}
+    good_row {d s s} good_row_even {s s s} good_row_single {d w w}
+} {
+    set params [row_params $cell]
+    set layout [slabias::generate $params]
+    set fingers [dict get $params fingers]
+    set dummies [dict get $params dummies]
+
+    test row-runs-$cell "$cell draws its fingers between its dummies" -body {
+        runs $layout
+    } -result [list dummy $dummies a $fingers dummy $dummies]
+
+    test row-ends-$cell "the dummy beside the last finger of $cell is $ends" -body {
+        terminals [lindex [dict get $layout devices] [expr {$dummies + $fingers}]]
+    } -result $ends
+
+    test row-fingers-$cell "every finger of $cell sits between d and s with its gate on g" -body {
+        lsort -unique [lmap device [dict get $layout devices] {
+            if {[dict get $device role] eq "dummy"} continue
+            terminals $device
+        }]
+    } -result {{d g s}}
+}
+
+foreach {cell order fingers} {
+    tcrs_m34 {dummy 1 b 4 dummy 1 a 2 dummy 1 b 4 dummy 1} {2 8}
+    good_split {dummy 1 b 6 dummy 1 a 4 dummy 1 b 6 dummy 1} {4 12}
+} {
+    set params [row_params $cell]
+    set layout [slabias::generate $params]
+
+    test split-runs-$cell "$cell puts its input in the middle and half of its output on each side" -body {
+        runs $layout
+    } -result $order
+
+    test split-centroid-$cell "the input and output fingers of $cell share one centroid" -body {
+        set centroids [gate_centroids $layout]
+        lassign [dict get $centroids a] ax ay
+        lassign [dict get $centroids b] bx by
+        list [expr {abs($ax - $bx)}] [expr {abs($ay - $by)}]
+    } -result {0.0 0.0}
+
+    test split-sources-$cell "only the off fingers of $cell, gated by the body, lie between sin and sout" -body {
+        set seen {}
+        foreach device [dict get $layout devices] {
+            dict incr seen "[dict get $device role] [terminals $device]"
+        }
+        lsort -stride 2 $seen
+    } -result [list {a din g sin} [lindex $fingers 0] {b dout g sout} [lindex $fingers 1] \
+        {dummy sout b sin} 2 {dummy sout sout sout} 2]
+}
+
+# gate centres of tcrs_m34: 14 gates at a pitch of 4.32 um from x = 0.32 um,
+# input gates 6 and 7 and output gates 1 to 4 and 9 to 12, both at a mean
+# index of 6.5, so x = 0.32 + 6.5 * 4.32 + 2 = 30.4 um and y = 8 um
+test split-centroid-hand {the centroid of tcrs_m34 equals the hand calculation} -body {
+    gate_centroids [slabias::generate [project_params tcrs_m34]]
+} -result {a {30400.0 8000.0} b {30400.0 8000.0}}
+
+# plans that a row cannot draw
+set rowParams [case_params good_row]
+
+test row-plan-strips {a plan with a strip too few fails} -body {
+    refusal {slabias::row_layout $rowParams {s d} {{a d g s bus} {a d g s bus}} {s d}}
+} -result {slabias: cell good_row: 2 gates need 3 strips, not 2}
+
+test row-plan-between {a gate whose terminals are not the strips beside it fails} -body {
+    refusal {slabias::row_layout $rowParams {s d s} {{a d g s bus} {a d g x bus}} {s d}}
+} -result {slabias: cell good_row: gate 1 lies between d and s, not d and x}
+
+test row-plan-bus {a gate bus that would join two nets fails} -body {
+    refusal {slabias::row_layout $rowParams {s d s} {{a d g s bus} {a d h s bus}} {s d}}
+} -result {slabias: cell good_row: the gate bus would join 2 nets}
+
+test row-plan-end {an end dummy whose gate is not on its outer strip fails} -body {
+    refusal {slabias::row_layout $rowParams {s d s s} {{a d g s bus} {a d g s bus} {dummy s d s end}} {s d}}
+} -result {slabias: cell good_row: gate 2 on d cannot reach the outer strip on s}
+
+test row-plan-ring {a gate strapped to the ring on another net than the body fails} -body {
+    refusal {slabias::row_layout $rowParams {s d s} {{a d g s bus} {dummy d s s ring}} {s d}}
+} -result {slabias: cell good_row: gate 1 on s cannot reach the ring on b}
+
+test row-plan-track {a strip off the body without a track fails} -body {
+    refusal {slabias::row_layout $rowParams {s d s} {{a d g s bus} {a d g s bus}} {s}}
+} -result {slabias: cell good_row: strip net d has no track}
+
 cleanupTests

@@ -90,6 +90,10 @@ test ratio-pair-from-dict {the project's pair draws 1:1} -body {
     slabias::drawn_ratio [project_params pmos_pair]
 } -result 1
 
+test ratio-split-from-dict {the reference's split-source mirror draws its m} -body {
+    slabias::drawn_ratio [project_params tcrs_m34]
+} -result 4
+
 test ratio-not-mirror {a resistor array has no drawn ratio} -body {
     refusal {slabias::drawn_ratio [project_params res_high_4x10]}
 } -result {slabias: cell res_high_4x10: a resistor_array is not a mirror}
@@ -139,7 +143,8 @@ test post-no-cells {the post script fails when no cell is named} -body {
 } -result {usage: tclsh benches/error_pct.tcl mirror|resistor CELL...}
 
 # the bench deck itself, on stand-ins whose ratios are known: 1.02, 4.1,
-# 0.99 and 3.96 give errors of 2, 2.5, 1 and 1 %
+# 0.99, 3.96 and 3.98 give errors of 2, 2.5, 1, 1 and 0.5 %
+lappend mirrors tcrs_m34
 set rundir [file join $root build test measure]
 file delete -force $rundir
 file mkdir $rundir
@@ -173,7 +178,7 @@ test deck-each {the deck reads each stand-in's ratio with its sense} -body {
         lappend result [format %.4f [lindex [dict get $records $cell] 0]]
     }
     set result
-} -result {1.0200 0.9900 4.1000 3.9600}
+} -result {1.0200 0.9900 4.1000 3.9600 3.9800}
 
 test deck-pair-ratio {pair_ratio is the nmos pair's} -body {
     regexp {pair_ratio = (\S+)} $benchLog -> value

@@ -145,4 +145,107 @@ test params-matched-missing {a mirror without its matched set is refused} -body 
     refusal {slabias::check c1 [without matched]}
 } -result {slabias: cell c1: missing key matched}
 
+# the single-device row and the split mirror, each from a case dict
+proc plain_case {name} {
+    set params [case_params $name]
+    foreach key {W L ring} {
+        dict set params $key [slabias::um [dict get $params $key]]
+    }
+    return [dict remove $params name]
+}
+proc with_case {name args} {
+    set params [plain_case $name]
+    foreach {key value} $args {
+        dict set params $key $value
+    }
+    return $params
+}
+
+foreach {name other fewer} {good_row matched {d g s} good_split type {din dout g sin b}} {
+    set generator [dict get [case_params $name] generator]
+
+    test params-$generator-good "a $generator dict reads with lengths in nanometres" -body {
+        set params [case_params $name]
+        list [dict get $params W] [dict get $params L] [dict get $params ring]
+    } -result [dict get {good_row {420 500 290} good_split {1000 500 290}} $name]
+
+    test params-$generator-unknown-key "a $generator dict with a key of another generator is refused" -body {
+        refusal {slabias::check c3 [with_case $name $other 1]}
+    } -result "slabias: cell c3: unknown key $other"
+
+    test params-$generator-missing-key "a $generator dict without fingers is refused" -body {
+        refusal {slabias::check c3 [dict remove [plain_case $name] fingers]}
+    } -result {slabias: cell c3: missing key fingers}
+
+    test params-$generator-repeated-key "a $generator dict given as text with a key twice is refused" -body {
+        refusal {slabias::check c3 "[plain_case $name] dummies 2"}
+    } -result {slabias: cell c3: key dummies is given twice}
+
+    test params-$generator-off-grid "a $generator W off the 5 nm grid is refused" -body {
+        refusal {slabias::check c3 [with_case $name W 1.002]}
+    } -result {slabias: cell c3: key W: 1.002 um is off the 5 nm grid}
+
+    test params-$generator-ports "a $generator with a port too few is refused" -body {
+        refusal {slabias::check c3 [with_case $name ports $fewer]}
+    } -result "slabias: cell c3: key ports: $generator takes [expr {[llength $fewer] + 1}] port names, not [llength $fewer]"
+
+    test params-$generator-width-just-under "a $generator W one grid step under 0.42 um is refused" -body {
+        refusal {slabias::check c3 [with_case $name W 0.415]}
+    } -result {slabias: cell c3: key W: 0.415 um is under the least 0.420 um}
+
+    test params-$generator-length-just-under "a $generator L one grid step under 0.5 um is refused" -body {
+        refusal {slabias::check c3 [with_case $name L 0.495]}
+    } -result {slabias: cell c3: key L: 0.495 um is under the least 0.500 um}
+
+    test params-$generator-least-values "a $generator takes W 0.42 and L 0.5" -body {
+        set params [slabias::check c3 [with_case $name W 0.42 L 0.5]]
+        list [dict get $params W] [dict get $params L]
+    } -result {420 500}
+
+    test params-$generator-no-dummies "a $generator without dummies is refused" -body {
+        refusal {slabias::check c3 [with_case $name dummies 0]}
+    } -result {slabias: cell c3: key dummies: '0' is not a whole number of at least 1}
+}
+
+test params-row-one-finger {a device row of a single finger is taken} -body {
+    dict get [slabias::check c3 [with_case good_row fingers 1]] fingers
+} -result 1
+
+test params-row-no-finger {a device row of no finger is refused} -body {
+    refusal {slabias::check c3 [with_case good_row fingers 0]}
+} -result {slabias: cell c3: key fingers: '0' is not a whole number of at least 1}
+
+test params-row-repeated-key-file {a device row file that gives L twice is refused with the cell and key} -body {
+    refusal {slabias::read_dict [file join $cases cells row_repeated_key.dict]}
+} -result {slabias: cell row_repeated_key: key L is given twice}
+
+test params-split-repeated-key-file {a split mirror file that gives m twice is refused with the cell and key} -body {
+    refusal {slabias::read_dict [file join $cases cells split_repeated_key.dict]}
+} -result {slabias: cell split_repeated_key: key m is given twice}
+
+test params-split-odd-fingers {a split mirror of an odd count of input fingers is refused} -body {
+    refusal {slabias::check c3 [with_case good_split fingers 3]}
+} -result {slabias: cell c3: key fingers: the unit is a pair of fingers around one drain, so fingers must be even}
+
+test params-split-uneven {three output units cannot sit half on each side of the input} -body {
+    refusal {slabias::read_dict [file join $cases cells split_uneven.dict]}
+} -result {slabias: cell split_uneven: key m: 3 output units cannot be split evenly on both sides of the input}
+
+test params-split-uneven-fingers {three input units at m = 1 are refused as well} -body {
+    refusal {slabias::check c3 [with_case good_split fingers 6 m 1]}
+} -result {slabias: cell c3: key m: 3 output units cannot be split evenly on both sides of the input}
+
+test params-split-even {one input unit at m = 2 and two input units at m = 1 are taken} -body {
+    list [dict get [slabias::check c3 [with_case good_split fingers 2 m 2]] m] \
+        [dict get [slabias::check c3 [with_case good_split fingers 4 m 1]] m]
+} -result {2 1}
+
+test params-split-matched {a split mirror without its matched set is refused} -body {
+    refusal {slabias::check c3 [dict remove [plain_case good_split] matched]}
+} -result {slabias: cell c3: missing key matched}
+
+test params-split-matched-port {a split mirror's matched name must be a port} -body {
+    refusal {slabias::check c3 [with_case good_split matched {din d}]}
+} -result {slabias: cell c3: key matched: 'd' is not one of the ports}
+
 cleanupTests

@@ -99,23 +99,57 @@ test nets-script-missing {the check script exits 1 when an extraction is missing
 } -result {1 1}
 
 
+# the cells that signoff judges, and the pairs that its abutment cells place
+proc listed_cells {} {
+    set handle [open [file join $::root signoff primitives.toml] r]
+    set toml [read $handle]
+    close $handle
+    if {![regexp {cells = \[([^]]*)\]} $toml -> listed]} {
+        error "slabias test: no cells list in signoff/primitives.toml"
+    }
+    return [regexp -all -inline {[a-z0-9_]+} $listed]
+}
+
+proc listed_pairs {} {
+    set pairs {}
+    foreach cell [listed_cells] {
+        set params [project_params $cell]
+        if {[dict get $params generator] eq "abutment"} {
+            lappend pairs {*}[dict get $params pairs]
+        }
+    }
+    return $pairs
+}
+
 # signoff leaves out cells without devices, so each must be placed by an
 # abutment cell that it does judge
 test nets-judged-in-abutments {every ring and tap strip is placed by an abutment cell that signoff lists} -body {
-    set handle [open [file join $root signoff primitives.toml] r]
-    set toml [read $handle]
-    close $handle
-    regexp {cells = \[([^]]*)\]} $toml -> listed
-    set placed {}
-    foreach cell [regexp -all -inline {[a-z0-9_]+} $listed] {
-        set params [project_params $cell]
-        if {[dict get $params generator] eq "abutment"} {
-            foreach pair [dict get $params pairs] {
-                lappend placed {*}$pair
-            }
+    set placed [concat {*}[listed_pairs]]
+    lmap cell $deviceless {expr {$cell in $placed ? [continue] : $cell}}
+} -result {}
+
+test nets-listed {every cell of the project but the rings and tap strips is listed for signoff} -body {
+    set listed [listed_cells]
+    set missing {}
+    foreach path [lsort [glob -directory [file join $root cells] *.dict]] {
+        set params [slabias::read_dict $path]
+        set cell [dict get $params name]
+        if {[dict get $params generator] ni {guard_ring tap_strip} && $cell ni $listed} {
+            lappend missing $cell
         }
     }
-    lmap cell $deviceless {expr {$cell in $placed ? [continue] : $cell}}
+    set missing
+} -result {}
+
+test nets-beside-itself {every listed cell with devices is placed beside itself by a listed abutment cell} -body {
+    set pairs [listed_pairs]
+    set alone {}
+    foreach cell [listed_cells] {
+        if {[dict get [project_params $cell] generator] ne "abutment" && [list $cell $cell] ni $pairs} {
+            lappend alone $cell
+        }
+    }
+    set alone
 } -result {}
 
 cleanupTests

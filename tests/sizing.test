@@ -298,4 +298,91 @@ test sizing-supply {the bench, the PMOS bias and the supply sweep follow the one
     set sizing::mos_temps $fit_temps
 } -result {1 {0.70 0.70 0.00} {sizing: the supply sweep has no point at 4.5 V}}
 
+# the reference as built, from its cells
+proc cell_copy {folder {skip ""}} {
+    set path [file join $::work $folder]
+    file delete -force $path
+    file mkdir $path
+    foreach suffix {_m1 _m2 _m34 _r1 _r3} {
+        if {"tcrs$suffix" ne $skip} {
+            file copy [file join $::root cells tcrs$suffix.dict] $path
+        }
+    }
+    return $path
+}
+
+proc cell_edit {folder cell from to} {
+    set path [file join $folder $cell.dict]
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {[string first $from $text] < 0} {
+        error "no '$from' in $path"
+    }
+    table_file [file join [file tail $folder] $cell.dict] [string map [list $from $to] $text]
+}
+
+set built [sizing::built_design [file join $root cells] tcrs]
+
+test sizing-built-sizes {the design as built takes every size and count from the cells' dicts} -body {
+    list [dict get $built form] [dict get $built m1] [dict get $built m2] [dict get $built m3] [dict get $built m4] \
+        [lrange [dict get $built r1] 0 1] [dict get $built r1_segments] \
+        [lrange [dict get $built rw] 0 1] [dict get $built rw_segments] [sizing::sigma $built]
+} -result {normal {0.42 6.085 1} {10.0 1.0 8} {16.0 4.0 8} {16.0 4.0 2} {high_po 690} 12 {high_po 690} 8 4.0}
+
+# a segment of 0.69 um res_high_po at 27 C: weff 0.689 um, the head
+# 345.8312 / (0.689 + 0.1558) = 409.365 ohm, the body
+# 325 (l + 0.247) / 0.689 (1 - 3 * 0.514e-3 + 9 * 0.122e-5); R1 is 12 of
+# l = 26.22 um, 12 * (409.365 + 12465.31) = 154496 ohm, and R3 8 of
+# l = 48.3 um, 8 * (409.365 + 22864.47) = 186191 ohm
+test sizing-built-values {R1 and R3 as built equal the hand calculation with heads, not squares times the sheet} -body {
+    list [format %.0f [lindex [dict get $built r1] 2]] [format %.0f [lindex [dict get $built rw] 2]]
+} -result {154496 186191}
+
+test sizing-built-netlist {the core as built has a device a finger and every resistor segment at its drawn length} -body {
+    set netlist [sizing::core_netlist $built]
+    list [llength [regexp -all -line -inline {^X2(?:_\d+)? c1 a b vn \S+nfet\S+ w=10\.0 l=1\.0$} $netlist]] \
+        [llength [regexp -all -line -inline {^X3(?:_\d+)? a c s3 vp \S+pfet\S+ w=16\.0 l=4\.0$} $netlist]] \
+        [llength [regexp -all -line -inline {^X4(?:_\d+)? c c vp vp \S+pfet\S+ w=16\.0 l=4\.0$} $netlist]] \
+        [llength [regexp -all -line -inline {^Xr1\d+ .* l=\{r1_l\}$} $netlist]] \
+        [llength [regexp -all -line -inline {^Xrw\d+ .* l=\{rw_l\}$} $netlist]] \
+        [regexp -line {^\.param r1_l=26\.22$} $netlist] [regexp -line {^\.param rw_l=48\.3$} $netlist]
+} -result {8 8 2 12 8 1 1}
+
+test sizing-built-missing {a missing dict of the core fails and names it} -body {
+    set folder [cell_copy cells_missing tcrs_r3]
+    refusal {sizing::built_design $folder tcrs}
+} -match glob -result {sizing: the reference as built needs the cell tcrs_r3, and * holds no tcrs_r3.dict}
+
+test sizing-built-garbled {a garbled dict of the core fails} -body {
+    set folder [cell_copy cells_garbled]
+    cell_edit $folder tcrs_m2 "L 1.0" "L \{1.0"
+    refusal {sizing::built_design $folder tcrs}
+} -match glob -result {slabias: cell tcrs_m2: garbled parameter dict in *}
+
+test sizing-built-kind {a cell of the wrong device or generator fails, whichever it is} -body {
+    set folder [cell_copy cells_kind]
+    cell_edit $folder tcrs_m1 "device nfet" "device pfet"
+    set first [refusal {sizing::built_design $folder tcrs}]
+    set folder [cell_copy cells_generator]
+    file copy -force [file join $folder tcrs_m1.dict] [file join $folder tcrs_m34.dict]
+    list $first [refusal {sizing::built_design $folder tcrs}]
+} -result {{sizing: cell tcrs_m1 holds pfet devices, and M1 must be nfet} {sizing: cell tcrs_m34 is a device_row, and M3 and M4 must be a mirror_split}}
+
+test sizing-fingers {a size without a count is one finger, and a count below one fails} -body {
+    list [sizing::device_line 3 a c s3 vp pfet {16.0 4.0 2}] [sizing::aspect {2 8}] [sizing::aspect {16.0 4.0 8}] \
+        [refusal {sizing::device_line 3 a c s3 vp pfet {16.0 4.0 0}}]
+} -result {{X3 a c s3 vp sky130_fd_pr__pfet_g5v0d10v5 w=16.0 l=4.0
+X3_2 a c s3 vp sky130_fd_pr__pfet_g5v0d10v5 w=16.0 l=4.0} 0.25 32.0 {sizing: '0' in the size '16.0 4.0 0' is no count of fingers}}
+
+# I_t at 27 C from the operating point against the branches of the same
+# point and the temperature sweep, an analysis of its own
+test sizing-built-current {I_t of the core as built at 27 C is the sum of its branches and lies on the sweep} -body {
+    set op [lindex [sizing::simulate [file join $work built_core] $built] 0]
+    set it [dict get $op at27 it]
+    list [expr {$it > 5e-6 && $it < 20e-6}] \
+        [expr {abs($it / ([dict get $op at27 i1] + [dict get $op at27 i2]) - 1) < 1e-6}] \
+        [expr {abs($it / [dict get $op it27] - 1) < 1e-4}]
+} -result {1 1 1}
+
 cleanupTests

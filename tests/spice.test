@@ -60,9 +60,61 @@ test spice-no-m {no netlist of the project puts m= on an instance} -body {
     set bad
 } -result {}
 
-foreach cell {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4} {
+# the lines of a netlist as {terminals count}, terminals without the model
+proc terminal_counts {netlist} {
+    set counts {}
+    foreach line [device_lines $netlist] {
+        dict incr counts [lrange $line 1 4]
+    }
+    return [lsort -index 0 -stride 2 $counts]
+}
+
+test spice-row-odd {an nmos row of 3 fingers ends on its drain, whose first dummy is off on the source} -body {
+    terminal_counts [slabias::netlist [case_params good_row]]
+} -result {{d g s b} 3 {d s s b} 1 {s s s b} 3}
+
+test spice-row-even {a pmos row of 4 fingers has sources at both ends and shorted dummies} -body {
+    terminal_counts [slabias::netlist [case_params good_row_even]]
+} -result {{d g s w} 4 {s s s w} 2}
+
+test spice-row-single {a single pmos finger holds its drain end's dummies on the well} -body {
+    terminal_counts [slabias::netlist [case_params good_row_single]]
+} -result {{d g s w} 1 {d w w w} 1 {s s s w} 2 {w w w w} 1}
+
+test spice-row-subckt {a device row's subcircuit carries its four ports in order} -body {
+    lindex [split [slabias::netlist [case_params good_row]] \n] 1
+} -result {.subckt good_row d g s b}
+
+test spice-split {a split mirror of 4 input fingers and m = 3 keeps each device on its own source} -body {
+    terminal_counts [slabias::netlist [case_params good_split]]
+} -result {{din g sin b} 4 {dout g sout b} 12 {sout b sin b} 2 {sout sout sout b} 2}
+
+test spice-split-subckt {a split mirror's subcircuit carries its six ports in order} -body {
+    lindex [split [slabias::netlist [case_params good_split]] \n] 1
+} -result {.subckt good_split din dout g sin sout b}
+
+test spice-reference-m1 {M1 of the reference is one finger with a shorted dummy and an off one on its drain} -body {
+    terminal_counts [slabias::netlist [project_params tcrs_m1]]
+} -result {{d g s b} 1 {d s s b} 1 {s s s b} 1}
+
+test spice-reference-m34 {M3 and M4 of the reference are 8 and 2 fingers of 16/4 um} -body {
+    set netlist [slabias::netlist [project_params tcrs_m34]]
+    list [terminal_counts $netlist] [lsort -unique [lmap line [device_lines $netlist] {lrange $line 5 end}]]
+} -result {{{din g sin b} 2 {dout g sout b} 8 {sout b sin b} 2 {sout sout sout b} 2} {{sky130_fd_pr__pfet_g5v0d10v5 w=16.000 l=4.000}}}
+
+# the drawn rows of the project's mirrors and device cells, and of the case
+# dicts that draw what the project does not
+proc row_params {cell} {
+    if {[file exists [file join $::root cells $cell.dict]]} {
+        return [project_params $cell]
+    }
+    return [case_params $cell]
+}
+
+foreach cell {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4 tcrs_m1 tcrs_m2 tcrs_su tcrs_m34
+        good_row good_row_even good_row_single good_split} {
     test spice-layout-$cell "the netlist of $cell holds the devices of its drawn row" -body {
-        set params [project_params $cell]
+        set params [row_params $cell]
         set drawn {}
         foreach device [dict get [slabias::generate $params] devices] {
             lappend drawn [list [dict get $device d] [dict get $device g] [dict get $device s] \

@@ -187,6 +187,14 @@ test symbol-pins-ratio {a ratio mirror's pins follow its ports} -body {
     pin_names [slabias::symbol [case_params good_ratio]]
 } -result {din dout g s w}
 
+test symbol-pins-row {a device row's pins follow its ports} -body {
+    pin_names [slabias::symbol [case_params good_row_single]]
+} -result {d g s w}
+
+test symbol-pins-split {a split mirror's pins follow its ports} -body {
+    pin_names [slabias::symbol [case_params good_split]]
+} -result {din dout g sin sout b}
+
 test symbol-pins-project {every primitive of the project has a pin for each port, in order} -body {
     set bad {}
     foreach cell [primitives] {
@@ -196,7 +204,7 @@ test symbol-pins-project {every primitive of the project has a pin for each port
         }
     }
     list [llength [primitives]] $bad
-} -result {16 {}}
+} -result {22 {}}
 
 test symbol-grid {every pin is centred on the 10-unit grid} -body {
     set bad {}

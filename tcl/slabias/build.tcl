@@ -49,9 +49,9 @@ proc slabias::generate {params} {
 # body port of a primitive and the tap kind under it
 proc slabias::body {params} {
     switch -- [dict get $params generator] {
-        mirror_pair - mirror_ratio {
+        mirror_pair - mirror_ratio - device_row - mirror_split {
             set type [expr {[dict get $params device] eq "nfet" ? "p" : "n"}]
-            return [list [lindex [dict get $params ports] 4] $type]
+            return [list [lindex [dict get $params ports] end] $type]
         }
         resistor_array {
             return [list [lindex [dict get $params ports] 2] p]

@@ -31,7 +31,7 @@ proc slabias::mirror_records {log} {
 proc slabias::drawn_ratio {params} {
     switch -- [dict get $params generator] {
         mirror_pair {return 1}
-        mirror_ratio {return [dict get $params m]}
+        mirror_ratio - mirror_split {return [dict get $params m]}
         default {
             fail [dict get $params name] "a [dict get $params generator] is not a mirror"
         }

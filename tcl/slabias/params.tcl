@@ -11,6 +11,14 @@ namespace eval slabias {
             generator word device device W length L length fingers count
             m count dummies count ring tapwidth ports ports matched matched
         }
+        device_row {
+            generator word device device W length L length fingers count
+            dummies count ring tapwidth ports ports
+        }
+        mirror_split {
+            generator word device device W length L length fingers count
+            m count dummies count ring tapwidth ports ports matched matched
+        }
         guard_ring {
             generator word type tap width length height length ring tapwidth ports ports
         }
@@ -27,7 +35,8 @@ namespace eval slabias {
     }
 
     variable port_count {
-        mirror_pair 5 mirror_ratio 5 guard_ring 1 tap_strip 1 resistor_array 3
+        mirror_pair 5 mirror_ratio 5 device_row 4 mirror_split 6
+        guard_ring 1 tap_strip 1 resistor_array 3
     }
 }
 
@@ -189,7 +198,7 @@ proc slabias::check {cell params} {
 proc slabias::check_limits {cell params} {
     set generator [dict get $params generator]
     set limits {L 500 ring 290 length 1000 width 1000 height 1000}
-    if {$generator in {mirror_pair mirror_ratio}} {
+    if {$generator in {mirror_pair mirror_ratio device_row mirror_split}} {
         dict set limits W 420
     }
     dict for {key least} $limits {
@@ -212,13 +221,16 @@ proc slabias::check_limits {cell params} {
     if {$generator eq "mirror_pair" && [dict get $params fingers] % 4 != 0} {
         fail $cell "key fingers: a common-centroid row needs a multiple of 4 fingers for each device"
     }
-    if {$generator eq "mirror_ratio"} {
+    if {$generator in {mirror_ratio mirror_split}} {
         if {[dict get $params fingers] % 2 != 0} {
             fail $cell "key fingers: the unit is a pair of fingers around one drain, so fingers must be even"
         }
         set units [expr {[dict get $params fingers] / 2}]
         if {$units % 2 == 1 && [dict get $params m] % 2 == 1} {
-            fail $cell "key m: an odd number of input units needs an even m to share a centroid"
+            if {$generator eq "mirror_ratio"} {
+                fail $cell "key m: an odd number of input units needs an even m to share a centroid"
+            }
+            fail $cell "key m: [expr {$units * [dict get $params m]}] output units cannot be split evenly on both sides of the input"
         }
     }
     return $params

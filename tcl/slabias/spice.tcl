@@ -36,6 +36,57 @@ proc slabias::netlist {params} {
                 lappend lines [device_line [incr index] $source $source $source $body $model $W $L]
             }
         }
+        device_row {
+            lassign $ports drain gate source body
+            set model [dict get $models [dict get $params device]]
+            set W [dict get $params W]
+            set L [dict get $params L]
+            set dummies [dict get $params dummies]
+            set index 0
+            for {set i 0} {$i < [dict get $params fingers]} {incr i} {
+                lappend lines [device_line [incr index] $drain $gate $source $body $model $W $L]
+            }
+
+            # dummies at the source end: every terminal but the body on the source
+            for {set i 0} {$i < $dummies} {incr i} {
+                lappend lines [device_line [incr index] $source $source $source $body $model $W $L]
+            }
+
+            # at an odd count the first dummy of the other end is an off
+            # device from the drain to its outer strip, which with its gate is
+            # on the source, or on the body for a pfet
+            set odd [expr {[dict get $params fingers] % 2 == 1}]
+            set off [expr {$odd && [dict get $params device] eq "pfet" ? $body : $source}]
+            set inner [expr {$odd ? $drain : $off}]
+            lappend lines [device_line [incr index] $inner $off $off $body $model $W $L]
+            for {set i 1} {$i < $dummies} {incr i} {
+                lappend lines [device_line [incr index] $off $off $off $body $model $W $L]
+            }
+        }
+        mirror_split {
+            lassign $ports drainA drainB gate sourceA sourceB body
+            set model [dict get $models [dict get $params device]]
+            set W [dict get $params W]
+            set L [dict get $params L]
+            set fingers [dict get $params fingers]
+            set index 0
+            for {set i 0} {$i < $fingers} {incr i} {
+                lappend lines [device_line [incr index] $drainA $gate $sourceA $body $model $W $L]
+            }
+            for {set i 0} {$i < $fingers * [dict get $params m]} {incr i} {
+                lappend lines [device_line [incr index] $drainB $gate $sourceB $body $model $W $L]
+            }
+
+            # dummies at both ends on the output's source
+            for {set i 0} {$i < 2 * [dict get $params dummies]} {incr i} {
+                lappend lines [device_line [incr index] $sourceB $sourceB $sourceB $body $model $W $L]
+            }
+
+            # the fingers between the groups, off with the gate on the body
+            for {set i 0} {$i < 2} {incr i} {
+                lappend lines [device_line [incr index] $sourceB $body $sourceA $body $model $W $L]
+            }
+        }
         resistor_array {
             lassign $ports first last body
             lassign [resistor_instance $params] model sizes

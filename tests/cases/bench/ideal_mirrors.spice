@@ -1,4 +1,4 @@
-* Test stand-ins for the four mirror cells of benches/mirrors.sp: a resistor
+* Test stand-ins for the mirror cells of benches/mirrors.sp: a resistor
 * for the input diode and a current-controlled current source for the output,
 * with ratios set apart from the drawn ones so that a test can tell each
 * mirror, the sense of each current and the input from the output.
@@ -27,3 +27,9 @@ Vin s x 0
 R1 x din 100k
 F1 s dout Vin 3.96
 .ends pmos_ratio4
+
+.subckt tcrs_m34 din dout g sin sout b
+Vin sin x 0
+R1 x din 100k
+F1 sout dout Vin 3.98
+.ends tcrs_m34

@@ -1,0 +1,417 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set waveforms [file join $cases waveform]
+set post [file join $root benches tcrs.tcl]
+
+# constructed waveforms are written in uA and us
+proc micro {values} {
+    lmap value $values {expr {$value / 1e6}}
+}
+
+proc temp_case {temps currents} {
+    slabias::temp_figures $temps [micro $currents]
+}
+
+proc line_case {volts currents} {
+    slabias::line_figures $volts [micro $currents]
+}
+
+proc load_case {volts currents} {
+    slabias::load_figures $volts [micro $currents]
+}
+
+proc startup_case {times ramp held} {
+    slabias::startup_figures [micro $times] [micro $ramp] [micro $held]
+}
+
+proc figure {figures name} {
+    dict get $figures $name
+}
+
+# reading the waveform
+
+set startupColumns {time i(vitr) i(vith)}
+
+test read-columns {the columns come back by name, in the file's units} -body {
+    set waveform [slabias::read_waveform [file join $waveforms startup.dat] $startupColumns]
+    list [dict keys $waveform] [lindex [dict get $waveform time] end] [lindex [dict get $waveform i(vitr)] 2]
+} -result {{time i(vitr) i(vith)} 5e-5 9.5e-6}
+
+test read-missing {a missing waveform file fails} -body {
+    refusal {slabias::read_waveform [file join $waveforms absent.dat] $startupColumns}
+} -match glob -result {slabias: no waveform file *absent.dat}
+
+test read-empty {an empty waveform file fails} -body {
+    refusal {slabias::read_waveform [file join $waveforms empty.dat] $startupColumns}
+} -match glob -result {slabias: waveform *empty.dat is empty}
+
+test read-header-only {a waveform file without data fails} -body {
+    refusal {slabias::read_waveform [file join $waveforms header_only.dat] $startupColumns}
+} -match glob -result {slabias: waveform *header_only.dat holds fewer than two points}
+
+test read-named {a waveform file with another current's column fails} -body {
+    refusal {slabias::read_waveform [file join $waveforms named.dat] $startupColumns}
+} -match glob -result {slabias: waveform *named.dat has columns 'time i(vitr) i(vdd)', not 'time i(vitr) i(vith)'}
+
+test read-order {columns in another order fail} -body {
+    refusal {slabias::read_waveform [file join $waveforms startup.dat] {time i(vith) i(vitr)}}
+} -match glob -result {slabias: waveform *startup.dat has columns *}
+
+test read-garbled {a value that is not a number fails} -body {
+    refusal {slabias::read_waveform [file join $waveforms garbled.dat] $startupColumns}
+} -match glob -result {slabias: waveform *garbled.dat line 4: garbled *}
+
+test read-nan {a nan value fails} -body {
+    refusal {slabias::read_waveform [file join $waveforms nan.dat] $startupColumns}
+} -match glob -result {slabias: waveform *nan.dat line 4: garbled *}
+
+test read-short-row {a row without its last column fails} -body {
+    refusal {slabias::read_waveform [file join $waveforms short_row.dat] $startupColumns}
+} -match glob -result {slabias: waveform *short_row.dat line 4: garbled *}
+
+test read-long-row {a row with a column too many fails} -body {
+    refusal {slabias::read_waveform [file join $waveforms long_row.dat] $startupColumns}
+} -match glob -result {slabias: waveform *long_row.dat line 4: garbled *}
+
+test read-truncated {a file cut off inside a row fails} -body {
+    refusal {slabias::read_waveform [file join $waveforms truncated.dat] $startupColumns}
+} -match glob -result {slabias: waveform *truncated.dat line 3: garbled *}
+
+test read-falling {a scale that goes back fails} -body {
+    refusal {slabias::read_waveform [file join $waveforms falling.dat] $startupColumns}
+} -match glob -result {slabias: waveform *falling.dat line 4: the scale does not rise}
+
+# interpolation
+
+test value-between {a value between samples lies on the line between them} -body {
+    slabias::value_at {0 1 2} {0 10 30} 1.5
+} -result 20.0
+
+test value-ends {a value at either end of the sweep is its sample} -body {
+    list [slabias::value_at {0 1 2} {0 10 30} 0] [slabias::value_at {0 1 2} {0 10 30} 2]
+} -result {0.0 30}
+
+test value-outside {a value past the end of the sweep fails} -body {
+    refusal {slabias::value_at {0 1 2} {0 10 30} 2.5}
+} -result {slabias: 2.5 lies outside the sweep from 0 to 2}
+
+# temperature: 27 C lies 7/10 of the way from 20 to 30 C, so
+# I(27) = 10.01 - 0.7 * 0.02 = 9.996 uA and the variation is
+# (10.05 - 9.98) / 9.996 * 100 = 0.700280 %
+
+test temp-hand {the temperature figures of a constructed curve} -body {
+    temp_case {0 20 30 100} {10.05 10.01 9.99 9.98}
+} -result {it27_ua 9.996 it_var_pct 0.70028 it_max_ua 10.05 it_min_ua 9.98}
+
+test temp-var-just-over {a spread of 0.1501 uA at 10 uA is just past 1.5 %} -body {
+    expr {[figure [temp_case {0 27 100} {10.1501 10 10}] it_var_pct] > 1.5}
+} -result 1
+
+test temp-var-just-under {a spread of 0.1499 uA at 10 uA is within 1.5 %} -body {
+    expr {[figure [temp_case {0 27 100} {10 10 9.8501}] it_var_pct] <= 1.5}
+} -result 1
+
+test temp-it27-low {8.999 uA at 27 C is just below 9 uA} -body {
+    expr {[figure [temp_case {0 27 100} {9 8.999 9}] it27_ua] < 9.0}
+} -result 1
+
+test temp-it27-high {11.001 uA at 27 C is just above 11 uA} -body {
+    expr {[figure [temp_case {0 27 100} {11 11.001 11}] it27_ua] > 11.0}
+} -result 1
+
+test temp-max-just-over {14.001 uA anywhere on the curve is just above 14 uA} -body {
+    expr {[figure [temp_case {0 27 100} {10 10 14.001}] it_max_ua] > 14.0}
+} -result 1
+
+test temp-min-just-under {5.999 uA anywhere on the curve is just below 6 uA} -body {
+    expr {[figure [temp_case {0 27 100} {5.999 10 10}] it_min_ua] < 6.0}
+} -result 1
+
+test temp-falling {a falling curve gives its highest and lowest current} -body {
+    set figures [temp_case {0 27 60 100} {10.2 10 9.9 9.95}]
+    list [figure $figures it_max_ua] [figure $figures it_min_ua] [figure $figures it_var_pct]
+} -result {10.2 9.9 3}
+
+test temp-rising {a rising curve gives its highest and lowest current} -body {
+    set figures [temp_case {0 27 60 100} {9.95 10 9.9 10.2}]
+    list [figure $figures it_max_ua] [figure $figures it_min_ua] [figure $figures it_var_pct]
+} -result {10.2 9.9 3}
+
+test temp-off {a cell with no current at 27 C fails its variation row} -body {
+    figure [temp_case {0 27 100} {0 0 0}] it_var_pct
+} -result 1e+06
+
+test temp-short-sweep {a sweep that misses 27 C fails} -body {
+    refusal {temp_case {30 100} {10 10}}
+} -result {slabias: 27 lies outside the sweep from 30 to 100}
+
+# line: I(5) = 10, I(4) = 9.99 and I(3.6) = 9.95 uA give 0.01 / 10 * 1e6 =
+# 1000 ppm/V and 0.05 / 10 * 100 = 0.5 %; the band from 9.9 to 10.1 uA is
+# left last below, from 3 V (9.8 uA) to 3.6 V (9.95 uA), at
+# 3 + 0.6 * (9.9 - 9.8) / (9.95 - 9.8) = 3.4 V
+
+set lineVolts {2 3 3.6 4 5}
+
+test line-hand {the line figures of a constructed sweep} -body {
+    line_case $lineVolts {5 9.8 9.95 9.99 10}
+} -result {line_ppm_v 1000 low_supply_pct 0.5 vmin_v 3.4}
+
+test line-just-over {0.100010 uA from 4 to 5 V at 10 uA is just past 10000 ppm/V} -body {
+    expr {[figure [line_case $lineVolts {9.5 9.6 9.8 9.89999 10}] line_ppm_v] > 10000}
+} -result 1
+
+test line-just-over-falling {a current that falls as the voltage rises is judged the same} -body {
+    expr {[figure [line_case $lineVolts {10.5 10.4 10.2 10.10001 10}] line_ppm_v] > 10000}
+} -result 1
+
+test line-just-under {0.09999 uA from 4 to 5 V at 10 uA is within 10000 ppm/V} -body {
+    expr {[figure [line_case $lineVolts {9.5 9.6 9.95 9.90001 10}] line_ppm_v] <= 10000}
+} -result 1
+
+test low-supply-just-over {0.1001 uA from 3.6 to 5 V at 10 uA is just past 1 %} -body {
+    expr {[figure [line_case $lineVolts {9.5 9.6 9.8999 9.95 10}] low_supply_pct] > 1.0}
+} -result 1
+
+test low-supply-just-over-high {a current 1.001 % above its 5 V value at 3.6 V is just past 1 %} -body {
+    expr {[figure [line_case $lineVolts {10.5 10.4 10.1001 10.05 10}] low_supply_pct] > 1.0}
+} -result 1
+
+test vmin-above {a band left last above is crossed at its upper edge} -body {
+    figure [line_case $lineVolts {12 10.2 10.05 10.01 10}] vmin_v
+} -result 3.4
+
+test vmin-last-above {the last excursion counts when it lies above an earlier one below} -body {
+    figure [line_case $lineVolts {9.8 10.2 10.05 10.01 10}] vmin_v
+} -result 3.4
+
+test vmin-last-below {the last excursion counts when it lies below an earlier one above} -body {
+    figure [line_case $lineVolts {10.2 9.8 9.95 9.99 10}] vmin_v
+} -result 3.4
+
+test vmin-inside {a current that never leaves its band gives the start of the sweep} -body {
+    figure [line_case $lineVolts {9.95 9.98 9.99 9.995 10}] vmin_v
+} -result 2
+
+test line-off {a cell with no current at 5 V fails its line rows} -body {
+    set figures [line_case $lineVolts {0 0 0 0 0}]
+    list [figure $figures line_ppm_v] [figure $figures low_supply_pct]
+} -result {1e+06 1e+06}
+
+test line-short-sweep {a sweep that stops below 5 V fails} -body {
+    refusal {line_case {2 3 4 4.9} {10 10 10 10}}
+} -result {slabias: 5 lies outside the sweep from 2 to 4.9}
+
+# load: I(0) = 10 and I(1.5) = 9.985 uA give 0.015 / 10 / 1.5 * 1e6 = 1000 ppm/V
+
+test load-hand {the load figure of a constructed sweep} -body {
+    load_case {0 0.5 1.5} {10 9.995 9.985}
+} -result {load_ppm_v 1000}
+
+test load-just-over {0.150015 uA over 1.5 V at 10 uA is just past 10000 ppm/V} -body {
+    expr {[figure [load_case {0 0.5 1.5} {10 9.95 9.849985}] load_ppm_v] > 10000}
+} -result 1
+
+test load-just-over-rising {a current that rises with the series voltage is judged the same} -body {
+    expr {[figure [load_case {0 0.5 1.5} {10 10.05 10.150015}] load_ppm_v] > 10000}
+} -result 1
+
+test load-just-under {0.149985 uA over 1.5 V at 10 uA is within 10000 ppm/V} -body {
+    expr {[figure [load_case {0 0.5 1.5} {10 9.95 9.850015}] load_ppm_v] <= 10000}
+} -result 1
+
+test load-off {a cell with no current fails its load row} -body {
+    figure [load_case {0 1.5} {0 0}] load_ppm_v
+} -result 1e+06
+
+# start-up: the ramp run leaves 9.9 uA last at 10 us (9.5 uA) on its way to
+# 10.05 uA at 20 us, so it settles at 10 + 10 * 0.4 / 0.55 = 17.2727 us; the
+# held-off run crosses 9.9 uA between 9 uA at 0 and 9.95 uA at 5 us, at
+# 5 * 0.9 / 0.95 = 4.73684 us, which counts as 14.7368 us from the ramp
+
+set times {0 5 10 20 50}
+
+test startup-hand {the start-up figures of constructed runs} -body {
+    startup_case $times {0 5 9.5 10.05 10} {9 9.95 10 10 10}
+} -result {settle_us 17.2727 settle_ramp_us 17.2727 settle_held_us 4.73684 it_final_ua 10}
+
+test startup-held-larger {the held-off run sets the figure when it settles later} -body {
+    set figures [startup_case $times {0 9.95 10 10 10} {0 9.5 10 10 10}]
+    list [figure $figures settle_ramp_us] [figure $figures settle_held_us] [figure $figures settle_us]
+} -result {4.97487 9 19}
+
+test startup-ramp-larger {the ramp run sets the figure when it settles later} -body {
+    set figures [startup_case $times {0 5 9.5 9.95 10} {9 9.95 10 10 10}]
+    list [figure $figures settle_ramp_us] [figure $figures settle_held_us] [figure $figures settle_us]
+} -result {18.8889 4.73684 18.8889}
+
+test startup-ramp-just-over {a ramp run that settles at 20.001 us is just past 20 us} -body {
+    expr {[figure [startup_case {0 10 20 20.002 50} {0 9 9.8 10 10} {10 10 10 10 10}] settle_us] > 20.0}
+} -result 1
+
+test startup-held-just-over {a held-off run that settles at 10.001 us is just past 20 us} -body {
+    expr {[figure [startup_case {0 10 10.002 50} {10 10 10 10} {0 9.8 10 10}] settle_us] > 20.0}
+} -result 1
+
+test startup-held-just-under {a held-off run that settles at 9.999 us is within 20 us} -body {
+    expr {[figure [startup_case {0 9.998 10 50} {10 10 10 10} {0 9.8 10 10}] settle_us] <= 20.0}
+} -result 1
+
+test startup-last-above {an overshoot after an undershoot is the last excursion} -body {
+    figure [startup_case $times {0 9.5 10.3 10 10} {10 10 10 10 10}] settle_ramp_us
+} -result 16.6667
+
+test startup-last-below {an undershoot after an overshoot is the last excursion} -body {
+    figure [startup_case $times {0 10.5 9.7 10 10} {10 10 10 10 10}] settle_ramp_us
+} -result 16.6667
+
+test startup-held-off {a held-off run that ends at 5.999 uA has not started, and the figure is 50 us} -body {
+    set figures [startup_case $times {0 9.5 10 10 10} {0 0 1 3 5.999}]
+    list [figure $figures settle_held_us] [figure $figures settle_us] [figure $figures it_final_ua]
+} -result {50 50 5.999}
+
+test startup-held-at-floor {a held-off run that ends at 6.0001 uA is measured} -body {
+    format %.4f [figure [startup_case $times {0 9.5 10 10 10} {0 6.0001 6.0001 6.0001 6.0001}] settle_held_us]
+} -result 4.9500
+
+test startup-ramp-off {a ramp run that ends below 6 uA counts as 50 us} -body {
+    set figures [startup_case $times {0 1 2 3 5.9} {0 9.5 10 10 10}]
+    list [figure $figures settle_ramp_us] [figure $figures settle_us]
+} -result {50 50}
+
+test startup-short {a run that stops before 50 us fails} -body {
+    refusal {startup_case {0 5 10 20} {0 5 10 10} {0 10 10 10}}
+} -match glob -result {slabias: 5e-05 lies outside the sweep from 0 to 2e-05}
+
+# the post script, on files in a folder that stands in for SIGNOFF_DIR
+
+set postDir [file join $root build test waveform_post]
+file delete -force $postDir
+file mkdir $postDir
+
+proc post_folder {name files} {
+    set folder [file join $::postDir $name]
+    file mkdir $folder
+    dict for {source target} $files {
+        file copy -force [file join $::waveforms $source] [file join $folder $target]
+    }
+    return $folder
+}
+
+proc run_post {folder bench} {
+    set ::env(SIGNOFF_DIR) $folder
+    exec tclsh $::post $bench
+}
+
+set good [post_folder good {temp.dat temp.dat line.dat line.dat load.dat load.dat startup.dat startup.dat}]
+
+test post-temp {the post script prints the temperature figures} -body {
+    run_post $good temp
+} -result "it27_ua = 9.996\nit_var_pct = 0.70028\nit_max_ua = 10.05\nit_min_ua = 9.98"
+
+test post-line {the post script prints the line figures} -body {
+    run_post $good line
+} -result "line_ppm_v = 1000\nlow_supply_pct = 0.5\nvmin_v = 3.4"
+
+test post-load {the post script prints the load figure} -body {
+    run_post $good load
+} -result "load_ppm_v = 1000"
+
+test post-startup {the post script prints the start-up figures} -body {
+    run_post $good startup
+} -result "settle_us = 17.2727\nsettle_ramp_us = 17.2727\nsettle_held_us = 4.73684\nit_final_ua = 10"
+
+test post-missing {the post script fails without its waveform file} -body {
+    refusal {run_post [post_folder missing {}] startup}
+} -match glob -result {slabias: no waveform file *startup.dat}
+
+test post-empty {the post script fails on an empty waveform file} -body {
+    refusal {run_post [post_folder empty {empty.dat startup.dat}] startup}
+} -match glob -result {slabias: waveform *startup.dat is empty}
+
+test post-garbled {the post script fails on a garbled waveform file} -body {
+    refusal {run_post [post_folder garbled {garbled.dat startup.dat}] startup}
+} -match glob -result {slabias: waveform *startup.dat line 4: garbled *}
+
+test post-named {the post script fails on a waveform of other columns} -body {
+    refusal {run_post [post_folder named {named.dat startup.dat}] startup}
+} -match glob -result {slabias: waveform *startup.dat has columns *}
+
+test post-other-bench {the post script fails on another bench's waveform} -body {
+    refusal {run_post [post_folder other {line.dat temp.dat}] temp}
+} -match glob -result {slabias: waveform *temp.dat has columns 'v-sweep i(vit)', not 'temp-sweep i(vit)'}
+
+test post-short-run {the post script fails on a run that stops early} -body {
+    refusal {run_post [post_folder short {short_run.dat startup.dat}] startup}
+} -match glob -result {slabias: 5e-05 lies outside the sweep *}
+
+test post-no-dir {the post script fails without SIGNOFF_DIR} -body {
+    unset -nocomplain env(SIGNOFF_DIR)
+    refusal {exec tclsh $post startup}
+} -result {tcrs: SIGNOFF_DIR is not set}
+
+test post-bench {the post script fails on a bench it does not know} -body {
+    refusal {run_post $good mirrors}
+} -result {usage: tclsh benches/tcrs.tcl temp|line|load|startup}
+
+# the four decks in plain ngspice on a stand-in of 1 MOhm (1e-3 per K) and a
+# current that rises from 0 to 5 uA in 3 us, through the same post script:
+#   temp     I(T) = 5 / (1 + 1e-3 (T - 27)) uA, so I(0) = 5.13875,
+#            I(100) = 4.65983 and the variation is 9.57828 %
+#   line     I(V) = V uA, so 200000 ppm/V, 28 % at 3.6 V and 4.95 V
+#   load     I = 5 - V uA, so 1.5 / 5 / 1.5 * 1e6 = 200000 ppm/V
+#   startup  the held-off run is 5 uA plus the rising current and reaches
+#            9.9 uA at 2.94 us; the ramp run is 0.5 uA per us plus 5 uA
+#            after 3 us and reaches 9.9 uA at 9.8 us
+
+set deckDir [file join $root build test waveform_decks]
+file delete -force $deckDir
+
+proc run_deck {bench} {
+    set folder [file join $::deckDir $bench]
+    file mkdir $folder
+    set handle [open [file join $::root benches $bench.sp] r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set deck [join [concat [lrange $lines 0 0] \
+        [list ".include [file join $::waveforms tcrs_standin.spice]" ".param vdd=5"] \
+        [lrange $lines 1 end]] \n]
+    set handle [open [file join $folder run.sp] w]
+    puts $handle $deck
+    close $handle
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $bench: $message"
+    }
+    return [run_post $folder $bench]
+}
+
+# name = value lines as a dict of values rounded to the digits given
+proc rounded {output digits} {
+    set result {}
+    foreach line [split $output \n] {
+        lassign [split $line =] name value
+        lappend result [string trim $name] [format %.${digits}g [string trim $value]]
+    }
+    return $result
+}
+
+test deck-temp {the temperature deck on the stand-in} -body {
+    rounded [run_deck temp] 5
+} -result {it27_ua 5 it_var_pct 9.5783 it_max_ua 5.1387 it_min_ua 4.6598}
+
+test deck-line {the line deck on the stand-in} -body {
+    rounded [run_deck line] 5
+} -result {line_ppm_v 2e+05 low_supply_pct 28 vmin_v 4.95}
+
+test deck-load {the load deck on the stand-in} -body {
+    rounded [run_deck load] 5
+} -result {load_ppm_v 2e+05}
+
+test deck-startup {the start-up deck on the stand-in} -body {
+    rounded [run_deck startup] 4
+} -result {settle_us 12.94 settle_ramp_us 9.8 settle_held_us 2.94 it_final_ua 10}
+
+cleanupTests

@@ -1,15 +1,18 @@
 # slabias
 
-slabias is a Tcl library of Magic layout primitives for the 5 V analog devices of SKY130: nfet_g5v0d10v5 and pfet_g5v0d10v5 mirrors, and res_xhigh_po, res_high_po and res_generic_nd resistor arrays. Each cell is described by a parameter dict under cells/, drawn by the package from Magic's abstract layers and written out as a SPICE subcircuit from the same dict, so that LVS compares two descriptions made apart. The library will be proved by a total-current Wilson-Widlar reference at 5 V with start-up and a bias distribution cell, which are not built yet.
+slabias is a Tcl library of Magic layout primitives for the 5 V analog devices of SKY130: nfet_g5v0d10v5 and pfet_g5v0d10v5 mirrors, and res_xhigh_po, res_high_po and res_generic_nd resistor arrays. Each cell is described by a parameter dict under cells/, drawn by the package from Magic's abstract layers and written out as a SPICE subcircuit from the same dict, so that LVS compares two descriptions made apart. The library is proved by a total-current Wilson-Widlar reference at 5 V with start-up (tcrs), drawn as an xschem schematic of the primitives and described in doc/tcrs.rst, and by a bias distribution cell. The reference's layout and the bias cell are not built yet.
 
 ## Set-up
 
 `PDK_ROOT` must name the folder that holds the sky130A kit, and `PYTHON_EXE` a Python that has the klayout module, which the ring check uses. make stops at once with a message when the kit is missing.
 
 ```
-make          # draws every cell into build/mag and writes its netlist into build/spice
-make test     # unit tests, own checks, sizing and signoff run on every configuration
-make study    # the full sizing study, its cases in parallel (make -j)
+make               # draws every cell into build/mag and writes its netlist into build/spice,
+                   # and netlists the block schematics under xschem/ into build/spice
+make test          # unit tests, own checks, sizing and signoff run on every configuration
+make study         # the full sizing study, its cases in parallel (make -j)
+make mc            # the reference's temperature testbench at tt over 300 mismatch samples
+make characterise  # the reference's operating point and start-up currents for doc/tcrs.rst
 ```
 
 `make -j2 test` takes about six and a half minutes on two cores, as .ci/run took on a clean clone of commit ae40adc pinned to two cores. The package loads with `package require slabias` in Magic and in tclsh once tcl/ is on `auto_path`. Every run writes under build/, which is never committed.
@@ -27,7 +30,7 @@ make study    # the full sizing study, its cases in parallel (make -j)
 | `SLABIAS_EXT` | checks/cell_views.tcl | the folder for extractions |
 | `SLABIAS_GDS` | checks/cell_views.tcl | the folder for GDS files |
 | `SLABIAS_SYMBOLS` | tests/cases/xschem/xschemrc | the folder of symbols that tests/symbol.test gives xschem |
-| `SIGNOFF_DIR`, `SIGNOFF_TEMP` | benches/error_pct.tcl | set by signoff: the bench's folder and temperature |
+| `SIGNOFF_DIR`, `SIGNOFF_TEMP` | benches/error_pct.tcl, benches/tcrs.tcl | set by signoff: the bench's folder and temperature |
 
 ## Tools
 
@@ -50,12 +53,22 @@ The kit is sky130A under `$PDK_ROOT`.
 |---|---|---|
 | mirror_pair | nmos_pair, pmos_pair | d1 d2 g s b |
 | mirror_ratio | nmos_ratio4, pmos_ratio4 | din dout g s b |
-| resistor_array | res_xhigh_4x10, res_high_4x10, res_nd_4x20, res_high_r1 | p n b |
+| mirror_split | tcrs_m34 | din dout g sin sout b |
+| device_row | tcrs_m1, tcrs_m2, tcrs_su | d g s b |
+| resistor_array | res_xhigh_4x10, res_high_4x10, res_nd_4x20, res_high_r1, tcrs_r1, tcrs_r3 | p n b |
 | guard_ring | ring_p_small, ring_p_large, ring_n_small, ring_n_large | b (P+) or w (N+) |
 | tap_strip | taps_p_short, taps_p_long, taps_n_short, taps_n_long | b or w |
-| abutment | abut_nmos_pair, abut_pmos_pair, abut_nmos_ratio4, abut_pmos_ratio4, abut_res_xhigh, abut_res_high, abut_res_nd, abut_res_r1 | each child's ports |
+| abutment | abut_nmos_pair, abut_pmos_pair, abut_nmos_ratio4, abut_pmos_ratio4, abut_res_xhigh, abut_res_high, abut_res_nd, abut_res_r1, abut_tcrs_m1, abut_tcrs_m2, abut_tcrs_su, abut_tcrs_m34, abut_tcrs_r1, abut_tcrs_r3 | each child's ports |
 
-A mirror pair places its two devices in one row as ABBA repeated, with a dummy finger at each end whose gate, drain and source are tied to the source. A ratio mirror spreads its input units symmetrically among m times as many output units, so both devices share one centroid. A resistor array is a serpentine of equal segments with a dummy segment at each end, and its nominal value comes from the kit's model equations (doc/resistors.rst). res_high_r1 is sized like R1 of the reference, about 230 kOhm. Every device cell sits inside its own closed guard ring, and its ports are labelled on metal in the top cell. The abutment cells place pairs of primitives edge to edge, as drawn and mirrored, to check that they can sit side by side.
+A mirror pair places its two devices in one row as ABBA repeated, with a dummy finger at each end whose gate, drain and source are tied to the source. A ratio mirror spreads its input units symmetrically among m times as many output units, so both devices share one centroid.
+
+A split mirror is a ratio mirror whose input and output keep their own sources, sin and sout. Its input units sit together in the middle of the row, with half of the output units on each side to keep one centroid, and the output must therefore have an even number of units. An off finger with its gate on the body stands between the input and each group of output units, so that no strip is shared by the two sources, and the netlist holds both off fingers as drawn. The dummies at the ends are tied to sout.
+
+A device row draws a single device as a row of parallel fingers with its dummies at each end. An even count puts sources at both ends, as in a mirror. An odd count, one included, ends on a drain. The dummy beside that drain is then an off device whose gate and outer strip are on the source, or on the body for a pfet, and the netlist holds it as drawn. Any further dummy at that end is shorted on the same net.
+
+A resistor array is a serpentine of equal segments with a dummy segment at each end, and its nominal value comes from the kit's model equations (doc/resistors.rst). res_high_r1 is sized like R1 of the reference, about 230 kOhm. Every device cell sits inside its own closed guard ring, and its ports are labelled on metal in the top cell. The abutment cells place pairs of primitives edge to edge, as drawn and mirrored, to check that they can sit side by side.
+
+The tcrs cells are the devices of the total-current reference: M1, M2 and one start-up diode as device rows, M4 (din) with M3 (dout) as a split mirror, and R1 and R3 as resistor arrays.
 
 A mirror's dict names its matched devices by their drains (`matched {d1 d2}`). A dict holds the generator's keys, each once, and nothing else. Lengths are in micrometres on the 5 nm grid. A MOS W is at least 0.42 um and L at least 0.5 um, a resistor takes the widths of its type, and the ring's tap width is at least 0.29 um. A dict that breaks any of these is refused with the cell and the key named. make then shows the refusal, and the cell's log under build/log holds the Tcl stack. No view of the cell is written.
 
@@ -73,13 +86,16 @@ The generators, the netlist and symbol writers and the checks' judges work on di
 
 ## Layout checks
 
-Three properties of the layout are checked by the project's own checks, because extraction cannot see them. All run in `make test` (`make checks`) and print one line per cell.
+Three properties of the layout are checked by the project's own checks, because extraction cannot see them, and a fourth check reads the reference's netlist. All run in `make test` (`make checks`) and print one line per cell.
 
 | Check | Cells | Rule |
 |---|---|---|
 | checks/centroid.tcl | every mirror, the cells whose dict names `matched` drains | The fingers of each matched device, grouped by the drain net in Magic's extraction, have centroids within 5 nm of each other. |
 | checks/ring.py | every cell but the tap strips | The tap diffusion strapped by local interconnect forms closed loops, each with contacts. Every gate and resistor body lies inside a loop and keeps the kit's spacing from every tap: 0.48 um for a poly resistor body (poly.9) and 0.27 um for a gate or diffusion body (diff/tap.3). |
 | checks/one_net.tcl | guard rings and tap strips | The cell extracts to exactly one net, named by its port, with no device. |
+| checks/no_xhigh.tcl | the reference's netlist | No instance under the subcircuit tcrs, at any depth, is a res_xhigh_po. |
+
+ngspice applies no temperature coefficient to the body of res_xhigh_po, so a reference that held one would drift on silicon by an amount that no simulation shows. checks/no_xhigh.tcl follows every X instance from the subcircuit tcrs down, and fails on a res_xhigh_po, on a subcircuit that is neither defined in the netlist nor a kit device, and on a missing netlist or subcircuit.
 
 A resistor array is one device with no matched partner, so the centroid check has nothing to compare in it. The centroid check takes each gate from the lower left corner that Magic gives, with its length along x as every generator here draws it.
 
@@ -97,15 +113,30 @@ Each check has a planted fault in signoff/primitives.toml, a patch under tests/f
 
 Every primitive cell gets an xschem symbol in build/xschem/, written from its dict with one pin for each port in the order of the subcircuit's ports.
 
+## Reference
+
+The total-current reference is a two-terminal cell with ports `vp` and `vn`, whose supply current is the reference current. xschem/tcrs.sch places the primitive cells' symbols, and xschem/tcrs_sch.tcl writes it. make netlists it with xschem/xschemrc as the subcircuit tcrs and appends the subcircuits of the primitives that it places, which gives build/spice/tcrs.spice. The inner nets `a` (node A) and `c` (node C) keep their names, so that a testbench can hold the loop off with `.ic`. The circuit, its operating point, headroom and start-up, and its figures at every corner are in doc/tcrs.rst.
+
+| Testbench | Analysis | Figures |
+|---|---|---|
+| benches/temp.sp | I_t from 0 to 100 C at 5 V | it27_ua, it_var_pct, it_max_ua, it_min_ua |
+| benches/line.sp | I_t against the voltage across the cell, 2 to 5 V | line_ppm_v (4.0 to 5.0 V), low_supply_pct (3.6 V), vmin_v |
+| benches/load.sp | a source between a fixed 5 V supply and `vp`, 0 to 1.5 V | load_ppm_v |
+| benches/startup.sp | a 10 us ramp, and the supply at 5 V from t = 0 with the loop held off | settle_us, settle_ramp_us, settle_held_us, it_final_ua |
+
+Each testbench writes its waveform with `wrdata` into the run folder (BENCH.dat), and benches/tcrs.tcl reduces it with the procedures of tcl/slabias/waveform.tcl. A missing, empty or garbled waveform makes the post script exit with an error. A percentage or ppm figure whose reference current is not positive is printed as 1e6, which fails its row. vmin_v is the lowest voltage above which I_t stays within 1 % of its 5.0 V value, and it is the sweep's start when the current never leaves that band. A settle time is the last time that I_t lies outside 1 % of its value at 50 us. settle_us is the larger of the ramp's settle time and 10 us plus the held-off run's, and it is 50 when either run ends below 6 uA, because the loop has then not started.
+
 ## Sign-off
 
 `signoff run signoff/primitives.toml` judges the primitives: DRC, LVS, extraction, the planted faults and the specification's rows, with benches/mirrors.sp and benches/resistors.sp simulated on the extracted netlists at every corner. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is listed in signoff/pending with its reason. The specification's limits are locked in signoff/*.limits.toml and are not edited here.
+
+`signoff run signoff/tcrs.toml` judges the reference. Its layout is not drawn yet, so each row holds the schematic (item ROW/schematic) and its layout item stands in signoff/pending. The four testbenches run at the nine corners, the line and start-up testbenches at 0, 27 and 100 C, and the temperature testbench also over 40 mismatch samples at tt. Its planted fault, r2_resized, resizes R3 (the specification's "R2 resized", because in the normal Widlar form the resistor in the output device's source is R3) from 70 to 50 squares a segment, and `spec:temp_variation` fails on it.
 
 signoff refuses an analog cell that holds no device, so the guard rings and tap strips are not listed on their own. They are judged inside the abutment cells, which place every one of them (a test in tests/ring_nets.test keeps it so), and checks/one_net.tcl checks that each alone is one net named by its port.
 
 ## Sizing
 
-sizing/ sizes the total-current reference in ngspice, after the second variant of "Performances of CMOS Thermal-Compensation Total-Current References" (sections 2 and 4). `tclsh sizing/main.tcl reference FOLDER` fits the temperature coefficients of each resistor type, then takes two designs in turn: the sizing's own (both PMOS devices 2/8 um, R3 of res_generic_nd) and the reference's starting point (M3 128/4 um, M4 32/4 um, R1 and R3 of res_high_po). For each it fits M1, M3 and M4 at their own bias, sets R1 by relation (16) and M1's length for 10 uA, writes the core as FOLDER/NAME/core.spice, and compares the model's dI_t/dT at 50 C with simulation at 0.8 and 1.25 times R1 (within 20 %), printing 0.6 and 1.6 times R1 beside them. `make study` runs the 18 cases of resistor types and Widlar forms, and the res_xhigh_po cases again with the card's coefficients, and writes its table into doc/sizing_study.rst between the markers there. `make test` runs the reference and one case of the study (case 5), which passes only when it has a design whose variation is below that of its plain mirror.
+sizing/ sizes the total-current reference in ngspice, after the second variant of "Performances of CMOS Thermal-Compensation Total-Current References" (sections 2 and 4). `tclsh sizing/main.tcl reference FOLDER` fits the temperature coefficients of each resistor type, then takes two designs in turn. The sizing's own design (both PMOS devices 2/8 um, R3 of res_generic_nd) has R1 set by relation (16) and M1's length set for 10 uA. The design tcrs is the core of the reference as its cells build it: M1 and M2 from tcrs_m1 and tcrs_m2, M4 and M3 from the split mirror tcrs_m34 (M3 with m times the fingers of M4), and R1 and R3 from tcrs_r1 and tcrs_r3 with their type, width and segment count. Each resistor takes its nominal value by the kit's equations at 27 C, heads included. Every finger is a separate device in the netlist, because the kit's models are binned by the width of a finger, and the start-up stack is left out. For each design the sizing fits M1, M3 and M4 at their own bias, writes the core as FOLDER/NAME/core.spice, and compares the model's dI_t/dT at 50 C with simulation at 0.8 and 1.25 times R1 (within 20 %), printing 0.6 and 1.6 times R1 beside them. For tcrs, R1 at factor 1.0 is the built R1, and relation (16)'s R1 at the core's I_t is printed beside it, together with I_t of the core alone at 27 C for comparison with the reference's temperature testbench. `make study` runs the 18 cases of resistor types and Widlar forms, and the res_xhigh_po cases again with the card's coefficients, and writes its table into doc/sizing_study.rst between the markers there. `make test` runs the reference and one case of the study (case 5), which passes only when it has a design whose variation is below that of its plain mirror.
 
 The top mirror is described by one of two laws, and the sizing prints which one it uses. The square law gives the paper's relations (9) and (10) for the normal form and their total-current counterparts for the reverse form. The all-region (EKV) law takes a specific current and a pinch-off voltage of M3 and M4, fitted with the source swept at the bias each device has in the core at every temperature, and its k_m and k_mm come from numerical derivatives. The law used is the one closer to the drop on R3 or R2 of the solved core at 27 C, and a design where neither is within 5 % is refused.
 
@@ -113,4 +144,4 @@ Each ngspice run has its own folder, one thread and tightened tolerances, and it
 
 ## Tests
 
-tests/all.tcl runs every tests/*.test file and counts every case. A failing case named in tests/misses is printed as a listed miss and does not fail the run. Inputs written for the tests are in tests/cases/.
+tests/all.tcl runs every tests/*.test file and counts every case. tests/startup.test removes the start-up stack (the instances xsu1 to xsu3) from build/spice/tcrs.spice and runs `signoff sim` on tests/cases/startup/startup.toml, to show that the held-off loop then stays off at tt, 27 C and at ss, 0 C. A failing case named in tests/misses is printed as a listed miss and does not fail the run. Inputs written for the tests are in tests/cases/.
