@@ -2,14 +2,12 @@
 # no res_xhigh_po of any width may sit anywhere under the reference; tests
 # source this file for its procedures
 
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require slabias
+
 proc read_netlist {path} {
-    if {![file readable $path]} {
-        error "no netlist $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return [parse_netlist $text $path]
+    return [parse_netlist [slabias::read_text $path netlist] $path]
 }
 
 # dict of each subcircuit's instances, each as {name target}: an X line's

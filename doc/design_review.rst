@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slabias library and its blocks was examined before design work by three examiners with no part in it. Concrete cases of headroom, range, start-up, budgets and corners were worked by reading, hand calculation and short ngspice runs on stand-in circuits, and the plan was then fixed. A later second examination of the fixed plan, by reading only and with nothing simulated, added three cases.
+The plan of the slabias library and its blocks was examined before design work by three examiners with no part in it. Concrete cases of headroom, range, start-up, budgets and corners were worked by reading, hand calculation and short ngspice runs on stand-in circuits, and the plan was then fixed. A later second examination of the fixed plan, by reading only and with nothing simulated, added three cases. The revised reference plan and the bias cell plan were each examined again in the same way, by one examiner working by hand calculation, and each examination added three more cases.
 
 Findings
 --------
@@ -24,7 +24,7 @@ Findings
      - High
      - The start-up bench adds a held-off transient (5 V from t = 0, ``.ic`` of node A at ``vn`` and of the PMOS gate at ``vp``, ``uic``) whose settle time counts from the end of the ramp, and settle_us is the larger of the two. Node A and the PMOS gate are labelled in the top cell. settle_us is always printed, as 50 when I_t at 50 us is below 6 uA, with it_final_ua beside it. The fault is tried on the clean design first.
      - ``tcrs:spec:startup`` catches the start-up fault at every corner. The start-up bench test with the start-up device removed from the schematic prints settle_us = 50.
-     - Not built yet.
+     - Built on the schematic. benches/startup.sp runs both transients in one deck, and benches/tcrs.tcl prints settle_us, as 50 when either run ends below 6 uA (tests/waveform.test). tests/startup.test removes the start-up stack from the schematic netlist and the held-off run stays off at tt, 27 C and at ss, 0 C. The start-up fault needs the layout and is not built yet.
    * - Two cascaded simple mirrors in the bias cell add V_DS errors of the same sign (internal PMOS branch +4.3 %, sink +5.2 % at tt), and 12 of 15 corner and temperature points exceed 5 %. Longer channels give 5.5 to 5.9 % at L = 10, and wide PMOS devices give 7.9 %.
      - High
      - The outputs and the internal branch are cascoded, or the V_SD of the internal branch is held at that of the diode. Each stage is budgeted at most 2 %.
@@ -34,12 +34,12 @@ Findings
      - Medium
      - The headroom table includes node A, and M2 may sit in an isolated p-well tied to node B. The chain is specified at 4.5 and 5.0 V. The reference alone keeps its line row from 4.0 to 5.0 V at every corner and temperature.
      - ``tcrs:spec:line_regulation`` at every corner, 0 and 100 C. ``bias:spec:output_accuracy`` at 4.5 V. The crossings run at 4.0 V.
-     - Not built yet.
+     - The reference is built as a schematic, and ``tcrs:spec:line_regulation`` holds it at every corner and at 0, 27 and 100 C (at most 2745 ppm/V). M2 is drawn wide (8 fingers of 10/1 um) in place of an isolated p-well, and the least voltage across the cell is at most 3.18 V (doc/tcrs.rst). The bias cell and the crossings run are not built yet.
    * - The five locked corners pair slow transistors with high resistance and fast with low, so the resistor shift cancels. The spread is 27 % there and 43 to 58 % when passives move against the transistors. The 5 V NMOS V_GS extremes fall at sf and fs (1.156 and 1.337 V at 2.6 uA), not at ss and ff.
      - High
      - Four crossing corners (ss_low_r, fs_low_r, ff_high_r, sf_high_r) are added to every configuration, and the start-up and line rows bind there. The crossing spread is a second goal at the same 40 % and stands in the pending list as unmet until the trimmed R1 of the next release.
      - ``tcrs:goals:spread_pct`` and ``tcrs:goals:spread_crossings_pct`` in every CI run.
-     - Not built yet.
+     - Measured on the schematic in every CI run. The goals take the figures after extraction, so both stand in the pending list until the layout is drawn. On the schematic the five-corner spread is 23.7 % and the nine-corner spread 58.4 %.
    * - Squares times sheet resistance misses the width and length corrections of the kit and the heads of every segment. Seven 10-square segments at 1.41 um read 146.1 kOhm in res_xhigh_po (+4.4 %) and 24.68 kOhm in res_high_po (+8.5 %), and the error reaches 16 % at 0.69 um, so the 2 % resistor row fails.
      - Medium
      - The nominal value is computed segment by segment from the kit's equations, written once in the package.
@@ -54,12 +54,12 @@ Findings
      - Medium
      - ``make test`` pinned to two cores must end within 50 minutes. The start-up transient is 50 us, resistance extraction is used only where a row needs it, and each fault rebuilds only its own cell.
      - ``make test`` pinned to two cores (``taskset -c 0,1``), with its time given in each closing note.
-     - Measured for the primitives and the sizing only, on a clean clone pinned to two cores (runs of 2026-12-25): 341 s for ``make test`` and 202 s for .ci/run, which runs it with two jobs. The blocks are not built yet.
+     - Measured on a clean clone of commit 95503b4 pinned to two cores (run of 2026-12-25): .ci/run, which runs ``make test`` with two jobs, took 11 min 48 s with the primitives, the sizing and the reference's schematic sign-off. The layout of the reference and the bias cell are not built yet.
    * - The load bench lifted ``vn``, which is also the substrate tie, so body effect and the substrate terms of the resistors did not move. This condition cannot occur on a die with a grounded substrate.
      - Low
      - The load bench sweeps a source between a fixed 5 V supply and ``vp``, with ``vn`` at ground.
      - ``tcrs:spec:load_regulation`` (stretch row).
-     - Not built yet.
+     - Built. benches/load.sp lowers ``vp`` through a source from the fixed supply, with ``vn`` at ground, and the schematic gives at most 2582 ppm/V.
 
 Cases of the second examination
 -------------------------------
@@ -84,7 +84,7 @@ Each case sets a rule that the part must follow when it is built.
      - Medium
      - No res_xhigh_po is placed in a start-up path that conducts once the loop has started. Such a path uses a long-channel MOS device or res_high_po.
      - ``tcrs:spec:temp_variation`` at tt, ss and ff, with the start-up circuit of the reference netlist checked against this rule.
-     - Not built yet. The rows stand in the pending list (``tcrs:spec:temp_variation``, ``release:block:tcrs``).
+     - Built. The start-up stack is three NMOS diodes with no resistor, and checks/no_xhigh.tcl fails the build's netlist if a res_xhigh_po sits anywhere under tcrs (``make checks``, tests/no_xhigh.test with planted netlists).
    * - Start-up is not tested with the bias cell in series, where the reference sees over 1 V less. At VDD 4.5 V with the loop off the reference sees about 3.4 to 3.7 V. The start-up bench always takes ``vp`` to 5 V, and the outputs bench is DC only, where the solver can return the started state of a two-state loop. A start-up branch that needs 4 V across the cell passes at 5 V while all eight outputs stay dead in the real chain.
      - High
      - The outputs bench adds a held-off transient of the series chain at each condition of the accuracy row. It prints a failing error_max_pct when I_t does not reach its DC started value.
@@ -108,8 +108,8 @@ The reference's form, headroom and sizing were revised after schematic runs show
    * - The slope model took k_m from the weak-inversion Widlar form because M3 runs near weak inversion. At the starting point I_1 R3 = 1.07 uA x 184.1 kOhm = 0.197 V, while n U_T ln(sigma m) = 0.121 V for n = 1.35. M3 sits near an inversion coefficient of 0.5 and M4 near 16, so neither pure form holds, and their k_m (-2160 and -1680 ppm/K) differ by enough to move k_It by about 140 ppm/K against a slope of about 130 ppm/K at 0.8 R1.
      - High
      - k_m and k_mm also come from an all-region (EKV) law of the mirror fitted on M3 and M4 at their own bias. The law in use must give the drop on R3 at 27 C within 5 %, and the slopes are also printed at 0.6 and 1.6 R1.
-     - tests/mirror.test (the law's choice, the 5 % limit, a constructed core that neither law fits, and the EKV law on an ideal core). The slope check of ``sizing/main.tcl reference`` on the starting point.
-     - Built. The square law misses the starting point's drop by 88 % and the EKV law gives it within 0.1 %. The slope check on the starting point then agrees within 3.7 % and 0.2 % at 0.8 and 1.25 R1 (figures in the sizing study's report).
+     - tests/mirror.test (the law's choice, the 5 % limit, a constructed core that neither law fits, and the EKV law on an ideal core). The slope check of ``sizing/main.tcl reference`` on the reference's own design.
+     - Built. The slope check now takes the reference's devices and resistors from its cells' dicts (design tcrs). The square law misses its drop on R3 by 86 % and the EKV law gives it within 0.1 %, and the check agrees within 1.3 % and 1.4 % at 0.8 and 1.25 R1 (figures in the sizing study's report).
    * - The study's plain-mirror baseline shorted R3. A normal-form design with sigma = 4 then has m = 0.25 and asks M1 for four times I_2 (about 36 uA at V_GS1 1.40 V), and the loop can balance only near 9 V, so the baseline curve is set by headroom.
      - Medium
      - The baseline has no R2 or R3 and its PMOS ratio set to the case's m, with R1 solved again at k_m = 0. Every case and its baseline report their least voltage.
@@ -119,7 +119,39 @@ The reference's form, headroom and sizing were revised after schematic runs show
      - Medium
      - The budget holds at 0, 27 and 100 C at every corner, and the reference aims at a least voltage of at most 3.3 V.
      - ``bias:spec:output_accuracy`` at 4.5 V and 0 C, and the crossings run.
+     - The reference meets its part: the line testbench prints its least voltage, at most 3.18 V at every corner and at 0, 27 and 100 C (doc/tcrs.rst). The bias cell and the crossings run are not built yet.
+
+Cases of the review of the bias cell plan
+-----------------------------------------
+
+The bias cell and the reference's start-up were planned from schematic runs of the chain. One examiner with no part in that plan read it and worked its cases by hand calculation.
+
+.. list-table:: Cases of the review of the bias cell plan
+   :header-rows: 1
+   :widths: 30 8 28 22 12
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - The copy that feeds the ``vbn`` diode was among the PMOS devices cascoded on ``vbp``. With both loops off, ``vbp`` sits a leakage-level V_SG below the supply, so every path from the supply passes a cascode that carries pA. A start-up that pulls ``iref`` down turns on the mirror devices but not their cascodes, and the chain escapes only through the bias loop's gain at leakage current (about 3 ms for 1 pF at 10 pA). Under ``uic`` the held-off run starts ``vbp`` at 0 V, where the cascodes are fully on, so the testbench would not see it.
+     - High
+     - The copy that feeds ``vbn`` has no cascode. ``vbp`` and ``vbn`` are labelled, the chain's held-off run sets ``vbp`` to the supply and ``vbn`` to ground, and the chain's 10 us ramp runs once per corner at 0 C.
+     - ``bias:spec:output_accuracy`` with the held-off chain transient at every corner. The crossings run.
      - Not built yet.
+   * - error_max_pct as the larger of the mirror error and the series current's drop hides errors of the same sign. Outputs 2.8 % below the series current and a series current 2.8 % below the reference alone give 5.5 % in use, while the figure reads 2.8 % and the 5 % row passes. Both parts are worst together, at low supply and cold.
+     - Medium
+     - The figure is the worst abs(I_k / I_alone - 1) x 100 over the outputs, and both parts are printed under their own names.
+     - Post-script tests: (+3 %, +3 %) gives 6.09 % and (+3 %, -3 %) gives 0.09 %, each in both orders.
+     - Not built yet.
+   * - The start-up current was derived from a pulse that started the loop within 300 us, but the start-up row leaves the held-off loop 10 us. Scaled inversely with current, tens of nA settle in about 30 us, so settle_us would be about 40 us against 20.
+     - Medium
+     - The start-up is sized on the held-off run at 0 C and every corner: the least current that settles within 10 us, doubled, turning off by 10:1 to 100:1, with its residual recorded at 3.2, 4.0 and 5.0 V.
+     - ``tcrs:spec:startup`` at every corner and at 0, 27 and 100 C.
+     - Built on the schematic. The least stack that settles within 10 us at fs and 0 C carries 53.5 nA at 3.8 V, and the drawn stack 117.5 nA. Once started it carries 1.8 to 31.2 pA at 3.2, 4.0 and 5.0 V (``make characterise``, doc/tcrs.rst), and ``tcrs:spec:startup`` holds the schematic to at most 16.5 us.
+
+The examiner found no fault with an output shorted to either rail or left open, because each output is limited by its own cascode stack and nothing feeds back into ``iref``. An isolated p-well for M2 was estimated at about 200 um2 plus keep-out. The reference does not use one (doc/tcrs.rst).
 
 Notes without a row
 -------------------
@@ -127,3 +159,5 @@ Notes without a row
 The quick simulation of a first-order compensated lower mirror in the plan (0.3 %) was an artefact of the missing temperature coefficient of res_xhigh_po in the first finding, and is removed.
 
 Supplying a corrected res_xhigh_po model through ``[spice] include`` was rejected, because the kit models are never replaced.
+
+The review of the revised reference plan also noted that a held-off run under ``uic`` may start ``vp`` at 0 V, so that the supply's step reaches node A through the drain-to-well capacitance of M3 and starts the loop without the start-up circuit. benches/startup.sp sets ``vp`` and the held-off supply to the supply in its ``.ic``, and tests/startup.test shows that the loop then stays off without its start-up stack.

@@ -629,12 +629,12 @@ Where relation (17) and the simulated curvature both change sign within the rang
 Choice for the reference
 ------------------------
 
-The reference uses the normal form with R1 and R3 of res_high_po, as the plan's starting point has it. Both resistor types have temperature coefficients that ngspice applies, so the result holds on silicon, and case 5 regulates from 3.88 V with 0.66 % over 0 to 100 C at tt. The reverse form needs over 4.2 V with R1 of res_high_po in every case of this run, so it is not used for the binding design. The slope check below proves the model on the starting point itself, whose M3 runs near weak inversion.
+The reference uses the normal form with R1 and R3 of res_high_po, as the plan's starting point has it. Both resistor types have temperature coefficients that ngspice applies, so the result holds on silicon, and case 5 regulates from 3.88 V with 0.66 % over 0 to 100 C at tt. The reverse form needs over 4.2 V with R1 of res_high_po in every case of this run, so it is not used for the binding design. The slope check below proves the model on the reference as its cells build it (doc/tcrs.rst), whose M3 runs near weak inversion.
 
 Slope check
 -----------
 
-``make test`` runs ``sizing/main.tcl reference``, which sizes two normal-form designs by relation (16) and compares the model's dI_t/dT at 50 C with simulation. The sizing's own design has both PMOS devices at 2/8 um and R3 of 60 kOhm res_generic_nd. The reference's starting point has M3 at 128/4 um near weak inversion, M4 at 32/4 um, and R1 and R3 of res_high_po (R3 184.1 kOhm). The check judges 0.8 and 1.25 times the first-order R1 against the 20 % limit and prints 0.6 and 1.6 times R1 beside them. In the run of 2026-12-25 at commit f08bcab, the EKV law was used for both designs. The square law missed the drop on R3 at 27 C by 31.9 % and 87.7 %, and the EKV law was within 0.1 %.
+``make test`` runs ``sizing/main.tcl reference``, which compares the model's dI_t/dT at 50 C with simulation on two normal-form designs. The sizing's own design has both PMOS devices at 2/8 um and R3 of 60 kOhm res_generic_nd, and relation (16) sets its R1. The design tcrs is the reference's core as its cells build it: M1 0.42/6.085 um, M2 8 fingers of 10/1 um, M3 8 and M4 2 fingers of 16/4 um, R1 of 154.5 kOhm and R3 of 186.2 kOhm in res_high_po, each finger a device of its own because the kit bins its models by the width of a finger. Its R1 is the built one, and relation (16) gives 156.2 kOhm at the core's current, 1.1 % higher. The check judges 0.8 and 1.25 times R1 against the 20 % limit and prints 0.6 and 1.6 times R1 beside them. In the CI run of 2026-12-25 on commit 95503b4, the EKV law was used for both designs. The square law missed the drop on R3 at 27 C by 31.9 % and 86.3 %, and the EKV law was within 0.1 %. I_t of the tcrs core alone at 27 C was 10.0975 uA, equal to the reference's temperature testbench at tt.
 
 .. list-table:: Slope check, sizing's own design (R1 of 260.7 kOhm at first order, M1 0.42/3.04 um)
    :header-rows: 1
@@ -676,7 +676,7 @@ Slope check
      - 0.2 %, reported only
      - M4 1.18
 
-.. list-table:: Slope check, the reference's starting point (R1 of 158.5 kOhm at first order, M1 0.42/6.07 um)
+.. list-table:: Slope check, design tcrs as built (R1 of 154.5 kOhm, M1 0.42/6.085 um)
    :header-rows: 1
 
    * - R1
@@ -685,32 +685,32 @@ Slope check
      - Simulation (nA/K)
      - Apart
    * - 0.6 x
-     - 16.883
-     - 1.626
-     - 1.593
-     - 2.0 %, reported only
+     - 17.329
+     - 1.979
+     - 1.955
+     - 1.2 %, reported only
    * - 0.8 x
-     - 12.435
-     - 0.390
-     - 0.376
-     - 3.7 %
+     - 12.754
+     - 0.554
+     - 0.547
+     - 1.3 %
    * - 1.0 x
-     - 9.857
-     - -0.062
-     - -0.069
-     - compensated point, reported only
+     - 10.106
+     - 0.023
+     - 0.022
+     - as built, reported only
    * - 1.25 x
-     - 7.847
-     - -0.274
-     - -0.274
-     - 0.2 %
+     - 8.041
+     - -0.234
+     - -0.231
+     - 1.4 %
    * - 1.6 x
-     - 6.129
-     - -0.349
-     - -0.346
-     - 0.9 %, reported only
+     - 6.277
+     - -0.337
+     - -0.331
+     - 1.9 %, reported only
 
-All four judged points agree within the 20 % that the slope check allows. At 0.6 times R1 the sizing's own design carries 18.4 uA, M2 is 0.06 V from its triode edge at 27 C, and the model no longer holds there. The starting point's slope is small at every factor (about 30 to 100 ppm/K), so its agreement rests on the EKV fits following the core's own bias over temperature. Two trial runs of the same check on 2026-12-25, with the code of commit f08bcab changed as stated and the default ngspice tolerances, show why. With the gates held at their 50 C voltage and a source window of 50 mV either side, the starting point was 59 % and 627 % apart at 0.8 and 1.25 times R1, because near weak inversion a fixed gate voltage moves M3 far from its own inversion level. With the bias following the core and the 50 mV window, it was 15.0 % and 25.9 % apart.
+All four judged points agree within the 20 % that the slope check allows. At 0.6 times R1 the sizing's own design carries 18.4 uA, M2 is 0.06 V from its triode edge at 27 C, and the model no longer holds there. The slope of tcrs is small at every factor (about 30 to 115 ppm/K away from the built R1), so its agreement rests on the EKV fits following the core's own bias over temperature. Two trial runs of the same check on 2026-12-25, on the plan's starting point (M3 128/4 um as one device, R3 184.1 kOhm) with the code of commit f08bcab changed as stated and the default ngspice tolerances, show why. With the gates held at their 50 C voltage and a source window of 50 mV either side, the starting point was 59 % and 627 % apart at 0.8 and 1.25 times R1, because near weak inversion a fixed gate voltage moves M3 far from its own inversion level. With the bias following the core and the 50 mV window, it was 15.0 % and 25.9 % apart.
 
 The sizing runs ngspice with reltol 1e-7, abstol 1e-15 and vntol 1e-9. At the default tolerances I_t of the starting point stepped by about 3e-5 of its value between neighbouring temperatures of a 1 K sweep, as large as its slope over 1 K.
 

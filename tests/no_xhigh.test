@@ -43,7 +43,7 @@ test unreachable-cell {the same netlist fails when the array itself is judged} -
 
 test missing-file {a missing netlist fails} -body {
     judge absent.spice
-} -match glob -result {no_xhigh tcrs: FAIL, no netlist *absent.spice}
+} -match glob -result {no_xhigh tcrs: FAIL, slabias: no netlist *absent.spice}
 
 test missing-cell {a netlist without the cell's .subckt fails} -body {
     judge clean.spice tcrs_absent

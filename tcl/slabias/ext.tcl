@@ -9,13 +9,7 @@ namespace eval slabias {
 }
 
 proc slabias::read_ext {path} {
-    if {![file readable $path]} {
-        error "slabias: no extraction $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return [parse_ext $text $path]
+    return [parse_ext [read_text $path extraction] $path]
 }
 
 # dict with: ports (names), nodes (names), substrate (name or {}), equivs

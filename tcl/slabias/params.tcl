@@ -44,6 +44,17 @@ proc slabias::fail {cell message} {
     return -code error -errorcode {SLABIAS PARAM} "slabias: cell $cell: $message"
 }
 
+# whole text of a file, or an error naming what it should have held
+proc slabias::read_text {path what} {
+    if {![file readable $path]} {
+        error "slabias: no $what $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc slabias::read_dict {path} {
     set cell [file rootname [file tail $path]]
     if {![file readable $path]} {

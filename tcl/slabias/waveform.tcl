@@ -8,12 +8,7 @@ namespace eval slabias {
 # dict of each named column as a list; the header must hold exactly the
 # names given, the scale first, and the scale must rise
 proc slabias::read_waveform {path names} {
-    if {![file readable $path]} {
-        error "slabias: no waveform file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path "waveform file"]
 
     set header {}
     set rows {}
