@@ -35,10 +35,7 @@ proc without_startup {text} {
 }
 
 proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [slabias::read_text $path "test file"]
 }
 
 proc write_text {path text} {
@@ -56,15 +53,27 @@ test remove-none {a netlist without start-up instances fails} -body {
     refusal {without_startup [read_text [file join $cases startup without_startup.spice]]}
 } -result {startup: the netlist holds no start-up instance (xsu*)}
 
-# the held-off run of the start-up bench, with the start-up kept or removed
+# the held-off run of the start-up bench, with the start-up kept or removed;
+# one corner, or every corner of the specification when corner is empty
 
-proc held_off {variant corner temp} {
-    set command [list signoff sim $::config startup -D variant=$variant --corner $corner \
+proc held_off_output {variant corner temp {vdd ""}} {
+    set command [list signoff sim $::config startup -D variant=$variant \
         --at temp=$temp --samples 0 -j 1 --out [file join build test startup signoff_$variant]]
+    if {$corner ne ""} {
+        lappend command --corner $corner
+    }
+    if {$vdd ne ""} {
+        lappend command --at vdd=$vdd
+    }
     set here [pwd]
     cd $::root
     catch {exec {*}$command 2>@1} output
     cd $here
+    return $output
+}
+
+proc held_off {variant corner temp} {
+    set output [held_off_output $variant $corner $temp]
     set figures {}
     foreach name {settle_us settle_held_us it_final_ua} {
         if {![regexp "$name=(\[^,\\s\]+)" $output -> value]} {
@@ -74,6 +83,83 @@ proc held_off {variant corner temp} {
     }
     return $figures
 }
+
+# the corner names of the specification, in its order
+proc spec_corners {} {
+    set text [read_text [file join $::root signoff tcrs.limits.toml]]
+    set names [regexp -all -inline -line {^name = "([^"]+)"\s*\n(?=process)} $text]
+    set corners {}
+    foreach {line name} $names {
+        lappend corners $name
+    }
+    if {[llength $corners] == 0} {
+        error "startup: no corner in signoff/tcrs.limits.toml"
+    }
+    return $corners
+}
+
+# settle_held_us and it_final_ua of each corner from the lines
+# "startup CORNER temp=T vdd=V: ..." of signoff sim; a corner without its
+# line, or a figure that is not a number, fails
+proc held_off_table {output corners} {
+    set table {}
+    foreach corner $corners {
+        if {![regexp -line "^startup [string map {. \\.} $corner] temp=\\S+ vdd=\\S+: (.*)\$" $output -> rest]} {
+            error "startup: no line for corner $corner"
+        }
+        foreach name {settle_held_us it_final_ua} {
+            if {![regexp "(?:^|\\s)$name=(\[^,\\s\]+)" $rest -> value] || ![slabias::finite $value]} {
+                error "startup: no number $name for corner $corner"
+            }
+            dict set table $corner $name $value
+        }
+    }
+    return $table
+}
+
+# corners whose held-off loop did not settle within the limit or whose final
+# current is that of the off state, slowest first
+proc held_off_misses {table limit_us} {
+    set misses {}
+    dict for {corner figures} $table {
+        set held [dict get $figures settle_held_us]
+        if {$held > $limit_us || [dict get $figures it_final_ua] < 6} {
+            lappend misses [list $corner $held]
+        }
+    }
+    return [lsort -real -decreasing -index 1 $misses]
+}
+
+test table-read {each corner's figures are read from its own line} -body {
+    held_off_table "startup b temp=0.0 vdd=3.8: settle_us=12, settle_held_us=2.5, it_final_ua=9.5
+startup a temp=0.0 vdd=3.8: settle_us=16, settle_held_us=6.25, it_final_ua=10.5" {a b}
+} -result {a {settle_held_us 6.25 it_final_ua 10.5} b {settle_held_us 2.5 it_final_ua 9.5}}
+
+test table-missing {a corner without its line fails} -body {
+    refusal {held_off_table "startup a temp=0.0 vdd=3.8: settle_held_us=6.25, it_final_ua=10.5" {a b}}
+} -result {startup: no line for corner b}
+
+test table-garbled {a figure that is not a number fails} -body {
+    refusal {held_off_table "startup a temp=0.0 vdd=3.8: settle_held_us=nan, it_final_ua=10.5" {a}}
+} -result {startup: no number settle_held_us for corner a}
+
+test table-prefix {a corner whose name begins another's is read from its own line} -body {
+    held_off_table "startup ss_low_r temp=0.0 vdd=3.8: settle_held_us=5, it_final_ua=13
+startup ss temp=0.0 vdd=3.8: settle_held_us=4, it_final_ua=9" {ss}
+} -result {ss {settle_held_us 4 it_final_ua 9}}
+
+test misses-limit {a held-off settle just past 10 us is a miss, just within is not} -body {
+    held_off_misses {a {settle_held_us 10.001 it_final_ua 10} b {settle_held_us 9.999 it_final_ua 10}} 10
+} -result {{a 10.001}}
+
+test misses-order {misses come slowest first whichever corner is listed first} -body {
+    list [held_off_misses {a {settle_held_us 12 it_final_ua 10} b {settle_held_us 40 it_final_ua 10}} 10] \
+        [held_off_misses {b {settle_held_us 40 it_final_ua 10} a {settle_held_us 12 it_final_ua 10}} 10]
+} -result {{{b 40} {a 12}} {{b 40} {a 12}}}
+
+test misses-off {a corner that settles in time but to the off state is a miss} -body {
+    held_off_misses {a {settle_held_us 3 it_final_ua 5.9}} 10
+} -result {{a 3}}
 
 if {[testConstraint tcrsSchematic]} {
     file delete -force $work
@@ -98,5 +184,12 @@ test removed-ss-cold {without its start-up the held-off run stays off at ss, 0 C
     set figures [held_off removed ss 0]
     list [dict get $figures settle_held_us] [dict get $figures settle_us] [expr {[dict get $figures it_final_ua] < 6}]
 } -result {50 50 1}
+
+# the sizing condition of the start-up: 3.8 V across the cell is the least the
+# cell sees while off in the chain at 4.5 V, and 0 C is the coldest temperature
+test kept-cold-low-every-corner {with its start-up the held-off run at 3.8 V, 0 C settles within 10 us at every corner} -constraints tcrsSchematic -body {
+    set corners [spec_corners]
+    list [llength $corners] [held_off_misses [held_off_table [held_off_output kept "" 0 3.8] $corners] 10]
+} -result {9 {}}
 
 cleanupTests

@@ -7,8 +7,7 @@ set instances {
     xr1  tcrs_r1  400 0   {b vn vn}
     xr3  tcrs_r3  400 200 {vp s3 vn}
     xsu1 tcrs_su  800 0   {c c k1 vn}
-    xsu2 tcrs_su  800 200 {k1 k1 k2 vn}
-    xsu3 tcrs_su  800 400 {k2 k2 a vn}
+    xsu2 tcrs_su  800 200 {k1 k1 a vn}
 }
 
 set lines {

@@ -11,8 +11,7 @@ Xdut vp 0 tcrs
 Vstack top 0 5.0
 Vis top stack_top 0
 Xsu1 stack_top stack_top k1 0 tcrs_su
-Xsu2 k1 k1 k2 0 tcrs_su
-Xsu3 k2 k2 0 0 tcrs_su
+Xsu2 k1 k1 0 0 tcrs_su
 
 .options reltol=1e-5
 
