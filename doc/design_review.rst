@@ -79,17 +79,17 @@ Each case sets a rule that the part must follow when it is built.
      - High
      - The outputs bench also runs the reference alone at 5 V at the same corner and temperature. It prints error_max_pct as the larger of the mirror error and the deviation of the series current from that run.
      - ``bias:spec:output_accuracy`` at 4.5 and 5.0 V, 0, 27 and 100 C, every corner.
-     - Not built yet. The rows stand in the pending list (``bias:spec:output_accuracy``, ``release:block:tcrs``, ``release:block:bias``).
+     - Not built yet. The rows stand in the pending list (``bias:spec:output_accuracy``, ``release:block:tcrs``, ``release:block:bias``). The reference alone is started at 3.8 V across the cell, the least it sees while off in the chain: tests/startup.test holds its held-off run at 3.8 V and 0 C to 10 us at every corner.
    * - A res_xhigh_po in the start-up circuit adds a temperature drift to I_t that ngspice cannot show. 12.5 MOhm from ``vp`` draws 0.4 uA at 5 V, and on silicon its -2470 ppm/K moves this current by about 25 % from 0 to 100 C (0.1 uA, or 1 % of I_t), while ngspice applies about -2 ppm/K. A reference simulated at 1.2 % variation can reach 2.2 % on silicon.
      - Medium
      - No res_xhigh_po is placed in a start-up path that conducts once the loop has started. Such a path uses a long-channel MOS device or res_high_po.
      - ``tcrs:spec:temp_variation`` at tt, ss and ff, with the start-up circuit of the reference netlist checked against this rule.
-     - Built. The start-up stack is three NMOS diodes with no resistor, and checks/no_xhigh.tcl fails the build's netlist if a res_xhigh_po sits anywhere under tcrs (``make checks``, tests/no_xhigh.test with planted netlists).
+     - Built. The start-up stack is two NMOS diodes with no resistor, and checks/no_xhigh.tcl fails the build's netlist if a res_xhigh_po sits anywhere under tcrs (``make checks``, tests/no_xhigh.test with planted netlists).
    * - Start-up is not tested with the bias cell in series, where the reference sees over 1 V less. At VDD 4.5 V with the loop off the reference sees about 3.4 to 3.7 V. The start-up bench always takes ``vp`` to 5 V, and the outputs bench is DC only, where the solver can return the started state of a two-state loop. A start-up branch that needs 4 V across the cell passes at 5 V while all eight outputs stay dead in the real chain.
      - High
      - The outputs bench adds a held-off transient of the series chain at each condition of the accuracy row. It prints a failing error_max_pct when I_t does not reach its DC started value.
      - ``bias:spec:output_accuracy`` at 4.5 and 5.0 V, 0, 27 and 100 C, every corner.
-     - Not built yet. The rows stand in the pending list (``bias:spec:output_accuracy``, ``release:block:tcrs``, ``release:block:bias``).
+     - Not built yet. The rows stand in the pending list (``bias:spec:output_accuracy``, ``release:block:tcrs``, ``release:block:bias``). The reference alone is started at 3.8 V across the cell, the least it sees while off in the chain: tests/startup.test holds its held-off run at 3.8 V and 0 C to 10 us at every corner.
 
 Cases of the review of the revised reference plan
 -------------------------------------------------
@@ -149,7 +149,7 @@ The bias cell and the reference's start-up were planned from schematic runs of t
      - Medium
      - The start-up is sized on the held-off run at 0 C and every corner: the least current that settles within 10 us, doubled, turning off by 10:1 to 100:1, with its residual recorded at 3.2, 4.0 and 5.0 V.
      - ``tcrs:spec:startup`` at every corner and at 0, 27 and 100 C.
-     - Built on the schematic. The least stack that settles within 10 us at fs and 0 C carries 53.5 nA at 3.8 V, and the drawn stack 117.5 nA. Once started it carries 1.8 to 31.2 pA at 3.2, 4.0 and 5.0 V (``make characterise``, doc/tcrs.rst), and ``tcrs:spec:startup`` holds the schematic to at most 16.5 us.
+     - Built on the schematic, sized with 3.8 V across the cell. The least stack that settles within 10 us at fs and 0 C carries 279.8 nA at 3.8 V, and the drawn stack 581.4 nA. Once started it carries at most 16.8 pA at 3.2, 4.0 and 5.0 V (``make characterise``, doc/tcrs.rst), and ``tcrs:spec:startup`` holds the schematic to at most 11.33 us (ss, 0 C).
 
 The examiner found no fault with an output shorted to either rail or left open, because each output is limited by its own cascode stack and nothing feeds back into ``iref``. An isolated p-well for M2 was estimated at about 200 um2 plus keep-out. The reference does not use one (doc/tcrs.rst).
 

@@ -144,4 +144,4 @@ Each ngspice run has its own folder, one thread and tightened tolerances, and it
 
 ## Tests
 
-tests/all.tcl runs every tests/*.test file and counts every case. tests/startup.test removes the start-up stack (the instances xsu1 to xsu3) from build/spice/tcrs.spice and runs `signoff sim` on tests/cases/startup/startup.toml, to show that the held-off loop then stays off at tt, 27 C and at ss, 0 C. A failing case named in tests/misses is printed as a listed miss and does not fail the run. Inputs written for the tests are in tests/cases/.
+tests/all.tcl runs every tests/*.test file and counts every case. tests/startup.test removes the start-up stack (the instances xsu1 and xsu2) from build/spice/tcrs.spice and runs `signoff sim` on tests/cases/startup/startup.toml, to show that the held-off loop then stays off at tt, 27 C and at ss, 0 C. With the stack kept, it runs the held-off loop at every corner with 3.8 V across the cell at 0 C and holds each to 10 us. A failing case named in tests/misses is printed as a listed miss and does not fail the run. Inputs written for the tests are in tests/cases/.
