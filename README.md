@@ -15,7 +15,7 @@ make mc            # the reference's temperature testbench at tt over 300 mismat
 make characterise  # the reference's operating point and start-up currents for doc/tcrs.rst
 ```
 
-`make -j2 test` takes about twelve minutes on two cores, as .ci/run took (11 min 48 s) on a clean clone of commit 95503b4 pinned to two cores. The package loads with `package require slabias` in Magic and in tclsh once tcl/ is on `auto_path`. Every run writes under build/, which is never committed.
+`make -j2 test` takes about ten minutes on two cores, as .ci/run took (9 min 36 s) on a clean clone of commit 810e7b3 pinned to two cores. The package loads with `package require slabias` in Magic and in tclsh once tcl/ is on `auto_path`. Every run writes under build/, which is never committed.
 
 | Variable | Read by | Meaning |
 |---|---|---|
