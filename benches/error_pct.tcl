@@ -23,11 +23,7 @@ set status [catch {
         dict set params $cell [slabias::cell_params [file join $root cells] $cell]
     }
     set path [file join [setting SIGNOFF_DIR] run.log]
-    if {[catch {open $path r} handle]} {
-        error "error_pct: no bench log $path"
-    }
-    set log [read $handle]
-    close $handle
+    set log [slabias::read_text $path "bench log"]
 
     if {$kind eq "mirror"} {
         puts "ratio_error_pct = [slabias::ratio_error_pct [slabias::mirror_records $log] $params]"

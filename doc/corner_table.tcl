@@ -1,21 +1,12 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require slabias
+
 namespace eval corner_table {
     variable usage "usage: tclsh doc/corner_table.tcl VALUES.CSV LIMITS.TOML PAGE.RST COMMIT DATE"
     variable table_start ".. corner table start"
     variable table_end ".. corner table end"
     variable header {row where value unit netlist}
     variable netlists {schematic "the schematic" extracted "the extracted netlist"}
-}
-
-# file reading
-
-proc corner_table::read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "corner table: no file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # A quoted field can hold commas, doubled quotes and line breaks. A stray or
@@ -47,14 +38,6 @@ proc corner_table::csv_records {text {name CSV}} {
     return $records
 }
 
-# a finite decimal number, because string is double also takes hex, spaces, nan and inf
-proc corner_table::is_number {text} {
-    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]} {
-        return 0
-    }
-    return [expr {abs(double($text)) < Inf}]
-}
-
 # Only the corners' names and the rows' name, min, max, unit and stretch are
 # read. Any other key's value is passed over unread, but a line that is not
 # a table header or a key and value on one line is refused.
@@ -63,7 +46,7 @@ proc corner_table::read_limits {path} {
     set kind ""
     set table {}
     set number 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [slabias::read_text $path "corner table input"] \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
@@ -178,7 +161,7 @@ proc corner_table::place {where} {
 proc corner_table::read_values {path limits} {
     variable header
     variable netlists
-    set records [csv_records [read_text $path] $path]
+    set records [csv_records [slabias::read_text $path "corner table input"] $path]
     if {[llength $records] == 0 || [lindex $records 0 1] ne $header} {
         error "corner table: $path does not begin with the line [join $header ,]"
     }
@@ -204,7 +187,7 @@ proc corner_table::read_values {path limits} {
         if {$corner ni $corners} {
             error "corner table: $path line $line: the corner $corner is not in the limits file"
         }
-        if {![is_number $value]} {
+        if {![slabias::finite $value]} {
             error "corner table: $path line $line: the value '$value' of $row is not a number"
         }
         if {$unit ne [dict get $specs $row unit]} {
@@ -384,7 +367,7 @@ proc corner_table::write_page {values_path limits_path page commit date} {
     set measured [read_values $values_path $limits]
     set block [block $measured $limits $commit $date]
 
-    set lines [split [read_text $page] \n]
+    set lines [split [slabias::read_text $page "corner table page"] \n]
     set trimmed [lmap line $lines {string trimright $line}]
     set starts [lsearch -all -exact $trimmed $table_start]
     set ends [lsearch -all -exact $trimmed $table_end]

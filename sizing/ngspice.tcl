@@ -39,21 +39,14 @@ proc sizing::tail {folder} {
     if {![file readable $path]} {
         return "no log"
     }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
+    set lines [split [string trim [slabias::read_text $path log]] \n]
     return [join [lrange $lines end-4 end] " | "]
 }
 
 # columns of a wrdata file written with a header line: a dict of vector name
 # to its list of values; a missing, empty or garbled file fails
 proc sizing::read_table {path} {
-    if {![file readable $path]} {
-        error "sizing: no result file $path"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
+    set lines [split [string trim [slabias::read_text $path "result file"]] \n]
     if {[llength $lines] < 2} {
         error "sizing: result file $path holds no data"
     }

@@ -128,9 +128,7 @@ namespace eval sizing {
 proc sizing::read_result {path} {
     variable result_keys
     variable failed_keys
-    set handle [open $path r]
-    set result [string trim [read $handle]]
-    close $handle
+    set result [string trim [slabias::read_text $path "result file"]]
     if {[catch {dict size $result}] || ![dict exists $result number]} {
         error "sizing: garbled result $path"
     }
@@ -201,12 +199,7 @@ proc sizing::run_sentence {} {
 proc sizing::write_generated {document block} {
     variable generated_begin
     variable generated_end
-    if {![file readable $document]} {
-        error "sizing: no document $document"
-    }
-    set handle [open $document r]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [slabias::read_text $document document] \n]
     set begins [lsearch -all -exact [lmap line $lines {string trimright $line}] $generated_begin]
     set ends [lsearch -all -exact [lmap line $lines {string trimright $line}] $generated_end]
     if {[llength $begins] != 1 || [llength $ends] != 1} {

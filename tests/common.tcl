@@ -10,6 +10,10 @@ proc case_params {name} {
     return [slabias::read_dict [file join $::cases cells $name.dict]]
 }
 
+proc read_file {path} {
+    return [slabias::read_text $path file]
+}
+
 # message of a call expected to fail, or "no error"
 proc refusal {script} {
     if {[catch {uplevel 1 $script} message]} {

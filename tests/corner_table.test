@@ -13,13 +13,6 @@ proc spec {name} {
     return [dict get $::limits specs $name]
 }
 
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Runs the script on a copy of a case page, with inputs named relative to
 # the case folder. Returns the exit status, the script's stderr, and 1 when
 # the page was left as it was (or left absent).
@@ -117,10 +110,6 @@ test corner_table-csv-quotes {a quoted field keeps its commas, doubled quotes an
     corner_table::csv_records "a,\"b, \"\"c\"\"\",d\ne,\"f\ng\",h\ni,,\n"
 } -result {{1 {a {b, "c"} d}} {2 {e {f
 g} h}} {4 {i {} {}}}}
-
-test corner_table-numbers {only finite decimal numbers are values} -body {
-    lmap text {10.8 -2.5e-3 .5 7. nan inf -Inf 0x10 { 1.5} 1e400 {} 1_000} {corner_table::is_number $text}
-} -result {1 1 1 1 0 0 0 0 0 0 0 0}
 
 test corner_table-places {a place is a corner with conditions, or a mismatch statistic or sample} -body {
     lmap where {tt {ss temp=0} {ff vdd=4.5 temp=100} {tt, sigma/mean of 40 samples} {tt sample 18}} {
@@ -256,15 +245,15 @@ test corner_table-end-first {a page whose end marker comes before its start fail
 } -result {1 1 1}
 
 test corner_table-missing-values {a missing values file fails} -body {
-    refused "corner table: no file *absent.csv" absent.csv
+    refused "slabias: no corner table input *absent.csv" absent.csv
 } -result {1 1 1}
 
 test corner_table-missing-limits {a missing limits file fails} -body {
-    refused "corner table: no file *absent.toml" values.csv absent.toml
+    refused "slabias: no corner table input *absent.toml" values.csv absent.toml
 } -result {1 1 1}
 
 test corner_table-missing-page {a missing page fails and is not created} -body {
-    refused "corner table: no file *page.rst" values.csv limits.toml absent.rst
+    refused "slabias: no corner table page *page.rst" values.csv limits.toml absent.rst
 } -result {1 1 1}
 
 test corner_table-empty-commit {an empty commit or date fails before any file is read} -body {

@@ -17,6 +17,10 @@ proc worst {log ratios} {
     slabias::ratio_error_pct [slabias::mirror_records $log] [mirror_params $ratios]
 }
 
+test finite-numbers {only finite decimal numbers are values} -body {
+    lmap text {10.8 -2.5e-3 .5 7. 1.2e+05 nan inf -Inf 0x10 { 1.5} 1e400 {} 1_000 1e300} {slabias::finite $text}
+} -result {1 1 1 1 1 0 0 0 0 0 0 0 0 0}
+
 test ratio-hand {41 uA out of a drawn 1:4 mirror at 10 uA in: |4.1 - 4| / 4 = 2.5 %} -body {
     worst "mirror m4 4.1" {m4 4}
 } -result 2.5
@@ -115,7 +119,7 @@ test post-log {the post script reads run.log in SIGNOFF_DIR and prints the worst
 test post-missing-log {the post script fails without run.log} -body {
     set env(SIGNOFF_DIR) [file join $cases absent]
     refusal {exec tclsh $post mirror {*}$mirrors}
-} -match glob -result "error_pct: no bench log *[file join absent run.log]"
+} -match glob -result "slabias: no bench log *[file join absent run.log]"
 
 test post-missing-dir {the post script fails without SIGNOFF_DIR} -body {
     unset -nocomplain env(SIGNOFF_DIR)

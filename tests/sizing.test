@@ -161,7 +161,7 @@ test sizing-table {a wrdata file reads into named columns} -body {
 
 test sizing-table-missing {a missing result file fails} -body {
     refusal {sizing::read_table [file join $work absent.txt]}
-} -match glob -result {sizing: no result file *}
+} -match glob -result {slabias: no result file *}
 
 test sizing-table-empty {an empty result file fails} -body {
     refusal {sizing::read_table [table_file empty.txt ""]}
@@ -313,9 +313,7 @@ proc cell_copy {folder {skip ""}} {
 
 proc cell_edit {folder cell from to} {
     set path [file join $folder $cell.dict]
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_file $path]
     if {[string first $from $text] < 0} {
         error "no '$from' in $path"
     }

@@ -34,10 +34,6 @@ proc without_startup {text} {
     return [join $kept \n]
 }
 
-proc read_text {path} {
-    return [slabias::read_text $path "test file"]
-}
-
 proc write_text {path text} {
     file mkdir [file dirname $path]
     set handle [open $path w]
@@ -46,11 +42,11 @@ proc write_text {path text} {
 }
 
 test remove-instances {the xsu instances and their continuation lines go, the rest stays} -body {
-    without_startup [read_text [file join $cases startup with_startup.spice]]
-} -result [read_text [file join $cases startup without_startup.spice]]
+    without_startup [read_file [file join $cases startup with_startup.spice]]
+} -result [read_file [file join $cases startup without_startup.spice]]
 
 test remove-none {a netlist without start-up instances fails} -body {
-    refusal {without_startup [read_text [file join $cases startup without_startup.spice]]}
+    refusal {without_startup [read_file [file join $cases startup without_startup.spice]]}
 } -result {startup: the netlist holds no start-up instance (xsu*)}
 
 # the held-off run of the start-up bench, with the start-up kept or removed;
@@ -86,7 +82,7 @@ proc held_off {variant corner temp} {
 
 # the corner names of the specification, in its order
 proc spec_corners {} {
-    set text [read_text [file join $::root signoff tcrs.limits.toml]]
+    set text [read_file [file join $::root signoff tcrs.limits.toml]]
     set names [regexp -all -inline -line {^name = "([^"]+)"\s*\n(?=process)} $text]
     set corners {}
     foreach {line name} $names {
@@ -163,7 +159,7 @@ test misses-off {a corner that settles in time but to the off state is a miss} -
 
 if {[testConstraint tcrsSchematic]} {
     file delete -force $work
-    set netlist [read_text $schematic]
+    set netlist [read_file $schematic]
     write_text [file join $work kept tcrs.spice] $netlist
     if {[catch {write_text [file join $work removed tcrs.spice] [without_startup $netlist]} message]} {
         puts "---- $message"

@@ -15,13 +15,6 @@ proc write_file {path text} {
     return $path
 }
 
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # a sweep from 5 V down in 10 mV steps, I(5.0) = 10 uA, flat to the knee
 proc sweep {knee {below 0.98}} {
     set volts {}
@@ -103,7 +96,7 @@ test study-least-file {a supply sweep as ngspice writes it reads into its least 
 
 test study-least-file-missing {a missing supply sweep fails} -body {
     refusal {sizing::read_least_voltage [file join $work absent.txt]}
-} -match glob -result {sizing: no result file *}
+} -match glob -result {slabias: no result file *}
 
 test study-least-file-garbled {a garbled supply sweep fails} -body {
     refusal {sizing::read_least_voltage [write_file [file join $work garbled.txt] " v-sweep it\n 5.0 nan\n"]}
@@ -302,7 +295,7 @@ test study-document-twice {a document with two blocks fails} -body {
 
 test study-document-missing {a missing document fails} -body {
     refusal {sizing::write_generated [file join $work absent.rst] "new table"}
-} -match glob -result {sizing: no document *}
+} -match glob -result {slabias: no document *}
 
 test study-sentence {the sentence names the run's commit and the limits of the least voltage} -body {
     regexp {^The table below was made by ``make study`` at commit [0-9a-f]+(, with uncommitted changes to the sizing scripts)?\. The least voltage is the lowest supply at tt and 27 C from which I_t stays within 1 % of its value at 5\.0 V, and a case whose least voltage is above 4\.0 V is out of headroom\.$} \

@@ -112,20 +112,12 @@ proc netlist {symbols {sch ""}} {
     if {$status} {
         error "slabias test: xschem failed: $output"
     }
-    set handle [open $out r]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [read_file $out]
 }
 
 proc subckt_ports {cell} {
     set path [file join $::root build spice $cell.spice]
-    if {![file readable $path]} {
-        error "slabias test: no built netlist $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [slabias::read_text $path "built netlist"]
     if {![regexp -line "^\\.subckt $cell (.*)\$" $text -> ports]} {
         error "slabias test: no .subckt line for $cell in $path"
     }
@@ -255,10 +247,7 @@ test symbol-built {build/xschem holds the symbol of every primitive and none of 
         } elseif {![file exists $sym]} {
             lappend bad "$cell has no symbol"
         } else {
-            set handle [open $sym r]
-            set text [read $handle]
-            close $handle
-            if {$text ne "[slabias::symbol $params]\n"} {
+            if {[read_file $sym] ne "[slabias::symbol $params]\n"} {
                 lappend bad "$cell symbol is out of date"
             }
         }

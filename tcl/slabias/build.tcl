@@ -277,11 +277,7 @@ proc slabias::abutment_mag {layout stamps} {
 }
 
 proc slabias::mag_timestamp {path} {
-    if {[catch {open $path r} handle]} {
-        error "slabias: no built cell $path"
-    }
-    set text [read $handle]
-    close $handle
+    set text [read_text $path "built cell"]
     if {![regexp {\ntimestamp (\d+)\n} $text -> stamp]} {
         error "slabias: no timestamp in $path"
     }
@@ -349,9 +345,7 @@ proc slabias::build_cell {name cells build {path ""}} {
 # Magic leaves the scale line out of a new cell, and a reader then takes the
 # 5 nm internal units for 10 nm lambda and doubles every size
 proc slabias::add_scale {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path "written cell"]
     if {[string first "\nmagscale 1 2\n" $text] >= 0} {
         return
     }

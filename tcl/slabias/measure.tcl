@@ -84,9 +84,11 @@ proc slabias::value_error_pct {records params temp} {
     return [worst_error_pct $pairs [dict keys $params] resistor]
 }
 
+# a finite decimal number, because string is double also takes hex, spaces,
+# nan and inf
 proc slabias::finite {value} {
-    if {![string is double -strict $value]} {
+    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
         return 0
     }
-    return [expr {$value == $value && abs($value) < 1e300}]
+    return [expr {abs(double($value)) < 1e300}]
 }

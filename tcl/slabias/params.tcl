@@ -60,9 +60,7 @@ proc slabias::read_dict {path} {
     if {![file readable $path]} {
         fail $cell "no parameter file $path"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path "parameter file"]
 
     # comment lines are allowed in the file
     set body {}
