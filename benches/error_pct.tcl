@@ -1,16 +1,24 @@
-# usage: tclsh benches/error_pct.tcl mirror|resistor CELL...
-# signoff runs it in the project with the deck's log in $SIGNOFF_DIR/run.log;
-# mirrors are judged against the ratio their dicts draw, arrays against
-# their dicts' values at $SIGNOFF_TEMP
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require slabias
+
+# lowest and highest corner temperature of the kit, in C
+set kit_temps {-40 125}
 
 proc setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "error_pct: $name is not set"
     }
     return $::env($name)
+}
+
+proc temperature {name} {
+    lassign $::kit_temps lowest highest
+    set value [setting $name]
+    if {![slabias::finite $value] || $value < $lowest || $value > $highest} {
+        error "error_pct: $name is '$value', not a decimal temperature from $lowest to $highest C"
+    }
+    return $value
 }
 
 set status [catch {
@@ -28,7 +36,7 @@ set status [catch {
     if {$kind eq "mirror"} {
         puts "ratio_error_pct = [slabias::ratio_error_pct [slabias::mirror_records $log] $params]"
     } else {
-        set temp [setting SIGNOFF_TEMP]
+        set temp [temperature SIGNOFF_TEMP]
         set records [slabias::bench_records $log resistor 1]
         puts "value_error_pct = [slabias::value_error_pct $records $params $temp]"
     }

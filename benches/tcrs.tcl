@@ -1,9 +1,7 @@
-# usage: tclsh benches/tcrs.tcl temp|line|load|startup
-# signoff runs it in the project after each run of the reference's bench,
-# which leaves its waveform as BENCH.dat in $SIGNOFF_DIR
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require slabias
+source [file join $root benches tcrs_figures.tcl]
 
 set columns {
     temp {temp-sweep i(vit)}
@@ -23,7 +21,7 @@ set status [catch {
     set path [file join $env(SIGNOFF_DIR) $bench.dat]
     set waveform [slabias::read_waveform $path [dict get $columns $bench]]
 
-    set figures [slabias::${bench}_figures {*}[dict values $waveform]]
+    set figures [tcrs::${bench}_figures {*}[dict values $waveform]]
     dict for {name value} $figures {
         puts "$name = $value"
     }

@@ -1,8 +1,7 @@
-# the reference's corner table, written from signoff's values into a page
 source [file join [file dirname [info script]] common.tcl]
-source [file join $root doc corner_table.tcl]
+source [file join $root benches corner_table.tcl]
 
-set script [file join $root doc corner_table.tcl]
+set script [file join $root benches corner_table.tcl]
 set inputs [file join $cases corner_table]
 set work [file join $root build test corner_table]
 file delete -force $work
@@ -13,9 +12,7 @@ proc spec {name} {
     return [dict get $::limits specs $name]
 }
 
-# Runs the script on a copy of a case page, with inputs named relative to
-# the case folder. Returns the exit status, the script's stderr, and 1 when
-# the page was left as it was (or left absent).
+# status, stderr and whether the page is unchanged
 proc run_table {values {limits limits.toml} {page page.rst}} {
     set copy [file join $::work page.rst]
     file delete -force $copy $copy.new [file join $::work stderr]
@@ -29,14 +26,11 @@ proc run_table {values {limits limits.toml} {page page.rst}} {
     return [list $status [string trim [read_file [file join $::work stderr]]] [expr {$before eq $after}]]
 }
 
-# whether a failed run exited 1 with a message matching the pattern and
-# left the page as it was
 proc refused {pattern args} {
     lassign [run_table {*}$args] status message unchanged
     return [list $status [string match $pattern $message] $unchanged]
 }
 
-# the cells of the table row that begins with name, from a written page
 proc table_row {text name} {
     set cells {}
     foreach line [split $text \n] {
@@ -112,15 +106,70 @@ test corner_table-csv-quotes {a quoted field keeps its commas, doubled quotes an
 g} h}} {4 {i {} {}}}}
 
 test corner_table-places {a place is a corner with conditions, or a mismatch statistic or sample} -body {
-    lmap where {tt {ss temp=0} {ff vdd=4.5 temp=100} {tt, sigma/mean of 40 samples} {tt sample 18}} {
-        corner_table::place $where
+    lmap where {tt {ss temp=0} {ff temp=100 vdd=4.5} {tt, sigma/mean of 40 samples} {tt sample 18}
+            {tt temp=0 sample 7} {tt temp=0, sigma of 5 samples}} {
+        set place [corner_table::place $where]
+        list [dict get $place kind] [dict get $place corner] [dict get $place conditions] \
+            [dict get $place sample] [dict get $place statistic] [dict get $place count]
     }
-} -result {{corner tt} {corner ss} {corner ff} {sample tt} {sample tt}}
+} -result {{corner tt {} {} {} {}} {corner ss {temp 0} {} {} {}} {corner ff {temp 100 vdd 4.5} {} {} {}}\
+    {sample tt {} {} sigma/mean 40} {sample tt {} 18 {} {}} {sample tt {temp 0} 7 {} {}}\
+    {sample tt {temp 0} {} sigma 5}}
 
-test corner_table-limits {the limits file gives its corners in order and each row's bounds, unit and stretch} -body {
-    list [dict get $limits corners] [dict keys [dict get $limits specs]] [spec it_nominal] [spec mismatch]
+test corner_table-limits {the limits file gives its corners in order and each row's bounds, unit, stretch and places} -body {
+    list [dict keys [dict get $limits corners]] [dict keys [dict get $limits specs]] [spec it_nominal] [spec mismatch]
 } -result {{tt ss ff} {it_nominal temp_variation it_lowest core_area mismatch temp_variation_mismatch}\
-    {name it_nominal unit uA stretch 0 min 9.0 max 11.0} {name mismatch unit {} stretch 1 max 0.015}}
+    {name it_nominal unit uA stretch 0 at {temp {0 100}} corners {} samples 0 statistic worst min 9.0 max 11.0}\
+    {name mismatch unit {} stretch 1 at {} corners {} samples 3 statistic sigma/mean max 0.015}}
+
+# points of each row
+proc points {name} {
+    dict values [corner_table::row_points $::limits [spec $name]]
+}
+
+test corner_table-points {a row has every combination of its at at each of its corners} -body {
+    list [points it_nominal] [points temp_variation] [points core_area] [points mismatch]
+} -result {{{tt temp=0} {tt temp=100} {ss temp=0} {ss temp=100} {ff temp=0} {ff temp=100}}\
+    {{tt vdd=4.5} {tt vdd=5.0} {ss vdd=4.5} {ss vdd=5.0}} {tt ss ff} tt}
+
+test corner_table-points-keys {several at keys are combined in sorted order, lower case} -body {
+    dict values [corner_table::row_points $limits [dict create at {temp {0 100} vdd 4.5} corners tt samples 0]]
+} -result {{tt temp=0 vdd=4.5} {tt temp=100 vdd=4.5}}
+
+test corner_table-point-numbers {a condition is the same point however its number is written} -body {
+    list [corner_table::point_key tt {temp 0}] [corner_table::point_key tt {temp 0.0}] \
+        [corner_table::point_key tt {cload 1p}]
+} -result {{tt temp=0.0} {tt temp=0.0} {tt cload=1p}}
+
+test corner_table-typical {a row with samples and no corners takes the first tt corner with typical passives} -body {
+    set corners {ss {process ss res high cap high hbt typ} tt_high {process tt res high cap high hbt typ}
+        tt {process tt res typ cap typ hbt typ} tt2 {process tt res typ cap typ hbt typ}}
+    list [corner_table::row_corners [dict create corners $corners] {corners {} samples 3}] \
+        [corner_table::row_corners [dict create corners [lrange $corners 0 3]] {corners {} samples 3}] \
+        [corner_table::row_corners [dict create corners $corners] {corners {ss} samples 3}]
+} -result {tt ss ss}
+
+test corner_table-reference-points {the reference's limits give the places of its run} -body {
+    set reference [corner_table::read_limits [file join $root signoff tcrs.limits.toml]]
+    lmap name {it_nominal temp_variation line_regulation startup it_highest_crossings mismatch temp_variation_mismatch} {
+        set spec [dict get $reference specs $name]
+        list $name [dict size [corner_table::row_points $reference $spec]] [dict get $spec samples]
+    }
+} -result {{it_nominal 1 0} {temp_variation 3 0} {line_regulation 27 0} {startup 27 0}\
+    {it_highest_crossings 9 0} {mismatch 1 40} {temp_variation_mismatch 1 40}}
+
+test corner_table-toml {strings, numbers, booleans, arrays and inline tables are read, with a comment after} -body {
+    lmap text {{"a # b" # c} {1_000} {-2.5e-3} {true} {[0, 27, 100]} {["tt", "ss",]} {{temp = [0, 100], vdd = 4.5}} {{}}} {
+        corner_table::toml_value $text
+    }
+} -result {{string {a # b}} {number 1000} {number -2.5e-3} {boolean 1} {array {{number 0} {number 27} {number 100}}}\
+    {array {{string tt} {string ss}}} {table {temp {array {{number 0} {number 100}}} vdd {number 4.5}}} {table {}}}
+
+test corner_table-toml-garbled {an unclosed array or table, a stray word or a non-ASCII digit fails} -body {
+    lmap text [list {[0, 27} "\{temp = 0" "\{temp = 0,\}" {0 1} "1\u0665"] {
+        catch {corner_table::toml_value $text}
+    }
+} -result {1 1 1 1 1}
 
 # the page
 lassign [run_table values.csv] status message unchanged
@@ -134,7 +183,7 @@ test corner_table-sentence {the sentence above the tables names the run, its net
     lsearch -inline [split $written \n] Figures*
 } -result {Figures of ``signoff run signoff/tcrs.toml`` on the schematic, commit COMMIT, DATE.}
 
-test corner_table-row-max {a max row gives the greatest value at each corner, an empty cell where none} -body {
+test corner_table-row-max {a max row gives the greatest value at each of its corners, an empty cell elsewhere} -body {
     table_row $written temp_variation
 } -result {temp_variation {at most 1.5 %} 0.4000 0.4000 {} met}
 
@@ -156,7 +205,85 @@ test corner_table-unmeasured {a row with no values is left out of the tables and
     list [table_row $written core_area] [lsearch -inline [split $written \n] "*not measured*"]
 } -result {{} {The row core_area is not measured.}}
 
-# refused inputs, each failing with exit status 1 and the page untouched
+# edited copies of values.csv
+proc edited_values {name drop {add {}}} {
+    set lines [split [string trimright [read_file [file join $::inputs values.csv]] \n] \n]
+    set kept [lsearch -all -inline -not -regexp $lines $drop]
+    set path [file join $::work $name]
+    set handle [open $path w]
+    puts $handle [join [concat $kept $add] \n]
+    close $handle
+    return $path
+}
+
+test corner_table-missing-point {a row without one of its points fails and names it} -body {
+    refused "*no_point.csv lacks values of it_nominal at tt temp=100" \
+        [edited_values no_point.csv {^it_nominal,tt temp=100,}]
+} -result {1 1 1}
+
+test corner_table-missing-corner {values without a whole corner fail and name each row's missing points} -body {
+    refused "*no_corner.csv lacks values of it_nominal at ss temp=0 and ss temp=100,\
+        of temp_variation at ss vdd=4.5 and ss vdd=5.0, of it_lowest at ss temp=0 and ss temp=100" \
+        [edited_values no_corner.csv {^[a-z_]+,ss[ ,]}]
+} -result {1 1 1}
+
+test corner_table-missing-sample {a row without one of its samples fails} -body {
+    refused "*no_sample.csv lacks values of temp_variation_mismatch at tt (2 of 3 samples)" \
+        [edited_values no_sample.csv {tt sample 2,}]
+} -result {1 1 1}
+
+test corner_table-other-point {a value at a point that its row does not have fails} -body {
+    list [refused "*line 22: 'ff vdd=4.5' is not a place of temp_variation in the limits file" \
+            [edited_values other_corner.csv {^$} {{temp_variation,ff vdd=4.5,0.3,%,schematic}}]] \
+        [refused "*line 22: 'tt temp=50' is not a place of it_nominal in the limits file" \
+            [edited_values other_temp.csv {^$} {{it_nominal,tt temp=50,10.0,uA,schematic}}]] \
+        [refused "*line 21: 'tt, sigma/mean of 4 samples' is not a place of mismatch in the limits file" \
+            [edited_values other_count.csv {^mismatch,} {{mismatch,"tt, sigma/mean of 4 samples",0.005,,schematic}}]]
+} -result {{1 1 1} {1 1 1} {1 1 1}}
+
+test corner_table-same-point {one point written as 0 and as 0.0 is given twice} -body {
+    refused "*line 22: it_nominal at 'tt temp=0.0' is given twice" \
+        [edited_values same_point.csv {^$} {{it_nominal,tt temp=0.0,10.0,uA,schematic}}]
+} -result {1 1 1}
+
+test corner_table-whole-row {a row with no value at all is named as not measured, as core_area is} -body {
+    lassign [run_table [edited_values no_mismatch.csv {^mismatch,}]] status message
+    list $status [lsearch -inline [split [read_file [file join $work page.rst]] \n] "*not measured*"]
+} -result {0 {The rows core_area and mismatch are not measured.}}
+
+test corner_table-reference-complete {the values of the reference's run are complete} -body {
+    lassign [run_table tcrs_values.csv [file join $root signoff tcrs.limits.toml]] status message
+    list $status $message [table_row [read_file [file join $work page.rst]] line_regulation]
+} -result {0 {} {line_regulation {at most 10000 ppm/V} 2552 2568 2539 2677 2464 2530 2688 2741 2446 met}}
+
+test corner_table-reference-missing {the reference's run without line_regulation at tt, 100 C fails} -body {
+    set lines [split [read_file [file join $inputs tcrs_values.csv]] \n]
+    set path [file join $work tcrs_no_point.csv]
+    set handle [open $path w]
+    puts -nonewline $handle [join [lsearch -all -inline -not -exact $lines "line_regulation,tt temp=100,2552.45,ppm/V,schematic"] \n]
+    close $handle
+    refused "*tcrs_no_point.csv lacks values of line_regulation at tt temp=100" $path [file join $root signoff tcrs.limits.toml]
+} -result {1 1 1}
+
+test corner_table-unknown-row-corner {a row naming a corner that the limits file does not give fails} -body {
+    set text [string map {{corners = ["tt", "ss"]} {corners = ["tt", "nokit"]}} [read_file [file join $inputs limits.toml]]]
+    set path [file join $work unknown_row_corner.toml]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    refused "*row temp_variation in *unknown_row_corner.toml names the corner nokit, which is not a \\\[\\\[corner\\\]\\\]" values.csv $path
+} -result {1 1 1}
+
+test corner_table-three-sigma {a statistic that gives two values at one place fails} -body {
+    set text [string map {{statistic = "sigma/mean"} {statistic = "3sigma"}} [read_file [file join $inputs limits.toml]]]
+    set path [file join $work three_sigma.toml]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    refused "*the statistic of row mismatch in *three_sigma.toml is not one of worst, mean, sigma, sigma/mean" values.csv $path
+} -result {1 1 1}
+
+# refused inputs
 test corner_table-short-line {a line with a field missing fails} -body {
     refused "*short_line.csv line 3 is garbled, it has 4 fields*" short_line.csv
 } -result {1 1 1}
@@ -207,21 +334,21 @@ test corner_table-repeated-place {a row given twice at the same place fails} -bo
     refused "*repeated_place.csv line 3: it_nominal at 'tt temp=0' is given twice" repeated_place.csv
 } -result {1 1 1}
 
-test corner_table-mixed-kinds {a row with values both at corners and over samples fails} -body {
-    refused "*mixed_kinds.csv line 3: it_nominal has values both at corners and over mismatch samples" mixed_kinds.csv
+test corner_table-mixed-kinds {a sample of a row without samples fails} -body {
+    refused "*mixed_kinds.csv line 3: 'tt sample 1' is not a place of it_nominal in the limits file" mixed_kinds.csv
 } -result {1 1 1}
 
 test corner_table-garbled-place {a place that is neither a corner with conditions nor a sample fails} -body {
     refused "*garbled_place.csv line 3: the place 'tt; temp=100' is neither*" garbled_place.csv
 } -result {1 1 1}
 
-test corner_table-garbled-limits {a limits value that is not a string, number or boolean fails} -body {
-    refused "*garbled_limits.toml line 31: the value temp_variation is not a string, number or boolean" \
+test corner_table-garbled-limits {a limits value that is not a string, number, boolean, array or table fails} -body {
+    refused "*garbled_limits.toml line 30: the value temp_variation is not a string, number, boolean, array or inline table" \
         values.csv garbled_limits.toml
 } -result {1 1 1}
 
 test corner_table-multiline-limits {a value over two lines, which this reader does not read, fails} -body {
-    refused "*multiline_limits.toml line 36 is not a table header or a key and value" values.csv multiline_limits.toml
+    refused "*multiline_limits.toml line 34: the value ?\"tt\", is not a string*" values.csv multiline_limits.toml
 } -result {1 1 1}
 
 test corner_table-unbounded-limits {a row with neither min nor max fails} -body {

@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# dicts of stand-in mirrors: a ratio of 1 is a pair, any other a ratio mirror
+# stand-in mirror dicts
 proc mirror_params {ratios} {
     set params {}
     dict for {cell ratio} $ratios {
@@ -20,6 +20,10 @@ proc worst {log ratios} {
 test finite-numbers {only finite decimal numbers are values} -body {
     lmap text {10.8 -2.5e-3 .5 7. 1.2e+05 nan inf -Inf 0x10 { 1.5} 1e400 {} 1_000 1e300} {slabias::finite $text}
 } -result {1 1 1 1 1 0 0 0 0 0 0 0 0 0}
+
+test finite-ascii {a digit of another script is not a digit, in the exponent or the mantissa} -body {
+    lmap text [list 1.0e-05 1.0e-0\u0665 \u0665.0 1\u0665 1.0e-0\uff15] {slabias::finite $text}
+} -result {1 0 0 0 0}
 
 test ratio-hand {41 uA out of a drawn 1:4 mirror at 10 uA in: |4.1 - 4| / 4 = 2.5 %} -body {
     worst "mirror m4 4.1" {m4 4}
@@ -81,7 +85,6 @@ test ratio-twice {a mirror printed twice fails} -body {
     refusal {worst "mirror a 1.0\nmirror a 1.1" {a 1}}
 } -result {slabias: mirror a is reported twice}
 
-# the drawn ratio follows the dict, so a changed m is judged at once
 test ratio-from-dict {the project's ratio mirror draws its m, and m = 8 is judged against 8} -body {
     set params [project_params nmos_ratio4]
     set drawn [slabias::drawn_ratio $params]
@@ -105,14 +108,14 @@ test ratio-not-mirror {a resistor array has no drawn ratio} -body {
 set post [file join $root benches error_pct.tcl]
 set mirrors {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4}
 
-# the post script reads the log under the name that signoff gives it
-set postDir [file join $root build test measure_post]
-file delete -force $postDir
-file mkdir $postDir
-file copy [file join $cases bench_log mirrors.txt] [file join $postDir run.log]
+# post script
+set post_dir [file join $root build test measure_post]
+file delete -force $post_dir
+file mkdir $post_dir
+file copy [file join $cases bench_log mirrors.txt] [file join $post_dir run.log]
 
 test post-log {the post script reads run.log in SIGNOFF_DIR and prints the worst} -body {
-    set env(SIGNOFF_DIR) $postDir
+    set env(SIGNOFF_DIR) $post_dir
     exec tclsh $post mirror {*}$mirrors
 } -result {ratio_error_pct = 2.5}
 
@@ -127,7 +130,7 @@ test post-missing-dir {the post script fails without SIGNOFF_DIR} -body {
 } -result {error_pct: SIGNOFF_DIR is not set}
 
 test post-missing-cell {the post script fails when a named mirror is not in the log} -body {
-    set short [file join $postDir short]
+    set short [file join $post_dir short]
     file mkdir $short
     set handle [open [file join $short run.log] w]
     puts $handle "mirror nmos_pair 1.02\nmirror pmos_pair 0.99"
@@ -137,17 +140,17 @@ test post-missing-cell {the post script fails when a named mirror is not in the 
 } -result {slabias: no value for mirror nmos_ratio4}
 
 test post-unknown-cell {the post script fails on a mirror without a dict} -body {
-    set env(SIGNOFF_DIR) $postDir
+    set env(SIGNOFF_DIR) $post_dir
     refusal {exec tclsh $post mirror {*}$mirrors nokit_mirror}
 } -match glob -result {slabias: cell nokit_mirror: no parameter file *}
 
 test post-no-cells {the post script fails when no cell is named} -body {
-    set env(SIGNOFF_DIR) $postDir
+    set env(SIGNOFF_DIR) $post_dir
     refusal {exec tclsh $post mirror}
 } -result {usage: tclsh benches/error_pct.tcl mirror|resistor CELL...}
 
-# the bench deck itself, on stand-ins whose ratios are known: 1.02, 4.1,
-# 0.99, 3.96 and 3.98 give errors of 2, 2.5, 1, 1 and 0.5 %
+# mirror deck on the stand-ins
+# 1.02, 4.1, 0.99, 3.96 and 3.98 are 2, 2.5, 1, 1 and 0.5 % off
 lappend mirrors tcrs_m34
 set rundir [file join $root build test measure]
 file delete -force $rundir
@@ -161,7 +164,7 @@ set deck [join [concat [lrange $lines 0 0] \
 set handle [open [file join $rundir deck.sp] w]
 puts $handle $deck
 close $handle
-set ran [expr {![catch {exec ngspice -b [file join $rundir deck.sp] 2>@1} benchLog]}]
+set ran [expr {![catch {exec ngspice -b [file join $rundir deck.sp] 2>@1} bench_log]}]
 
 test deck-runs {the bench deck runs in ngspice} -body {
     set ran
@@ -172,11 +175,11 @@ test deck-ratio {the deck's worst ratio error on the stand-ins, against the proj
     foreach cell $mirrors {
         dict set params $cell [project_params $cell]
     }
-    slabias::ratio_error_pct [slabias::mirror_records $benchLog] $params
+    slabias::ratio_error_pct [slabias::mirror_records $bench_log] $params
 } -result 2.5
 
 test deck-each {the deck reads each stand-in's ratio with its sense} -body {
-    set records [slabias::mirror_records $benchLog]
+    set records [slabias::mirror_records $bench_log]
     set result {}
     foreach cell $mirrors {
         lappend result [format %.4f [lindex [dict get $records $cell] 0]]
@@ -185,12 +188,12 @@ test deck-each {the deck reads each stand-in's ratio with its sense} -body {
 } -result {1.0200 0.9900 4.1000 3.9600 3.9800}
 
 test deck-pair-ratio {pair_ratio is the nmos pair's} -body {
-    regexp {pair_ratio = (\S+)} $benchLog -> value
+    regexp {pair_ratio = (\S+)} $bench_log -> value
     format %.4f $value
 } -result 1.0200
 
-# resistor arrays against the formula at 27 C; the hand calculation of
-# res_high_4x10 gives 4 * (221.007 + 3309.280 * (1 - 3 * 0.514e-3 + 9 * 0.122e-5)) = 14100.88 ohms
+# arrays against their dicts at 27 C
+# res_high_4x10 is 4 * (221.007 + 3309.280 * (1 - 3 * 0.514e-3 + 9 * 0.122e-5)) = 14100.88 ohms
 proc value_error {log cells} {
     set params {}
     foreach cell $cells {
@@ -230,34 +233,57 @@ test value-other-dict {an array is judged against the dict it is given, not the 
         [dict create res_high_4x10 $params] 27]
 } -result 49.500
 
-file copy -force [file join $cases bench_log resistors.txt] [file join $postDir run.log]
+file copy -force [file join $cases bench_log resistors.txt] [file join $post_dir run.log]
 set arrays {res_xhigh_4x10 res_high_4x10 res_nd_4x20 res_high_r1}
 
 test post-resistors {the post script prints the worst array error at SIGNOFF_TEMP} -body {
-    set env(SIGNOFF_DIR) $postDir
+    set env(SIGNOFF_DIR) $post_dir
     set env(SIGNOFF_TEMP) 27
     exec tclsh $post resistor {*}$arrays
 } -result {value_error_pct = 3}
 
 test post-no-temp {the post script fails without SIGNOFF_TEMP} -body {
-    set env(SIGNOFF_DIR) $postDir
+    set env(SIGNOFF_DIR) $post_dir
     unset -nocomplain env(SIGNOFF_TEMP)
     refusal {exec tclsh $post resistor {*}$arrays}
 } -result {error_pct: SIGNOFF_TEMP is not set}
 
+proc post_at {temp} {
+    set ::env(SIGNOFF_DIR) $::post_dir
+    set ::env(SIGNOFF_TEMP) $temp
+    catch {exec tclsh $::post resistor {*}$::arrays} output
+    return $output
+}
+
+test post-temp-bounds {SIGNOFF_TEMP at the kit's -40 and 125 C is taken} -body {
+    list [post_at -40] [post_at 125] [post_at 27.0]
+} -match glob -result {{value_error_pct = *} {value_error_pct = *} {value_error_pct = 3}}
+
+test post-temp-outside {SIGNOFF_TEMP just past -40 or 125 C, or far past, fails} -body {
+    lmap temp {-40.001 125.001 -300 1e6} {post_at $temp}
+} -result [lmap temp {-40.001 125.001 -300 1e6} {
+    string cat "error_pct: SIGNOFF_TEMP is '$temp', not a decimal temperature from -40 to 125 C"
+}]
+
+test post-temp-garbled {SIGNOFF_TEMP that is not a decimal number fails} -body {
+    lmap temp [list 0x1b abc 27C { 27} nan 2\u0667] {post_at $temp}
+} -result [lmap temp [list 0x1b abc 27C { 27} nan 2\u0667] {
+    string cat "error_pct: SIGNOFF_TEMP is '$temp', not a decimal temperature from -40 to 125 C"
+}]
+
 test post-kind {the post script fails on a kind it does not know} -body {
-    set env(SIGNOFF_DIR) $postDir
+    set env(SIGNOFF_DIR) $post_dir
     set env(SIGNOFF_TEMP) 27
     refusal {exec tclsh $post capacitor {*}$arrays}
 } -result {usage: tclsh benches/error_pct.tcl mirror|resistor CELL...}
 
 test post-unknown-array {the post script fails on an array without a dict} -body {
-    set env(SIGNOFF_DIR) $postDir
+    set env(SIGNOFF_DIR) $post_dir
     set env(SIGNOFF_TEMP) 27
     refusal {exec tclsh $post resistor {*}$arrays nokit_res}
 } -match glob -result {slabias: cell nokit_res: no parameter file *}
 
-# the resistor deck on stand-ins of known values
+# resistor deck on the stand-ins
 set handle [open [file join $root benches resistors.sp] r]
 set lines [split [read $handle] \n]
 close $handle
@@ -267,11 +293,11 @@ set deck [join [concat [lrange $lines 0 0] \
 set handle [open [file join $rundir resistors.sp] w]
 puts $handle $deck
 close $handle
-set resistorsRan [expr {![catch {exec ngspice -b [file join $rundir resistors.sp] 2>@1} resistorLog]}]
+set resistors_ran [expr {![catch {exec ngspice -b [file join $rundir resistors.sp] 2>@1} resistor_log]}]
 
 test deck-resistors {the resistor deck reads each stand-in's value, positive} -body {
-    if {!$resistorsRan} {error $resistorLog}
-    set records [slabias::bench_records $resistorLog resistor 1]
+    if {!$resistors_ran} {error $resistor_log}
+    set records [slabias::bench_records $resistor_log resistor 1]
     lmap cell $arrays {format %.1f [lindex [dict get $records $cell] 0]}
 } -result {83000.0 14000.0 9400.0 230000.0}
 

@@ -4,12 +4,15 @@ set schematic [file join $root build spice tcrs.spice]
 set config [file join tests cases startup startup.toml]
 set work [file join $root build test startup]
 
-testConstraint tcrsSchematic [file exists $schematic]
-if {![testConstraint tcrsSchematic]} {
+# below this the loop is off
+set off_ua 6
+
+testConstraint tcrs_schematic [file exists $schematic]
+if {![testConstraint tcrs_schematic]} {
     puts "---- skipped: build/spice/tcrs.spice is absent, so the reference is not simulated without its start-up"
 }
 
-# the netlist without the instances named xsu*, with their continuation lines
+# netlist without the xsu instances
 proc without_startup {text} {
     set kept {}
     set removed 0
@@ -34,13 +37,6 @@ proc without_startup {text} {
     return [join $kept \n]
 }
 
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 test remove-instances {the xsu instances and their continuation lines go, the rest stays} -body {
     without_startup [read_file [file join $cases startup with_startup.spice]]
 } -result [read_file [file join $cases startup without_startup.spice]]
@@ -49,8 +45,7 @@ test remove-none {a netlist without start-up instances fails} -body {
     refusal {without_startup [read_file [file join $cases startup without_startup.spice]]}
 } -result {startup: the netlist holds no start-up instance (xsu*)}
 
-# the held-off run of the start-up bench, with the start-up kept or removed;
-# one corner, or every corner of the specification when corner is empty
+# held-off run, at one corner or all
 
 proc held_off_output {variant corner temp {vdd ""}} {
     set command [list signoff sim $::config startup -D variant=$variant \
@@ -80,7 +75,7 @@ proc held_off {variant corner temp} {
     return $figures
 }
 
-# the corner names of the specification, in its order
+# corners of the specification
 proc spec_corners {} {
     set text [read_file [file join $::root signoff tcrs.limits.toml]]
     set names [regexp -all -inline -line {^name = "([^"]+)"\s*\n(?=process)} $text]
@@ -94,9 +89,7 @@ proc spec_corners {} {
     return $corners
 }
 
-# settle_held_us and it_final_ua of each corner from the lines
-# "startup CORNER temp=T vdd=V: ..." of signoff sim; a corner without its
-# line, or a figure that is not a number, fails
+# figures of each corner
 proc held_off_table {output corners} {
     set table {}
     foreach corner $corners {
@@ -113,13 +106,12 @@ proc held_off_table {output corners} {
     return $table
 }
 
-# corners whose held-off loop did not settle within the limit or whose final
-# current is that of the off state, slowest first
+# late or unstarted corners, slowest first
 proc held_off_misses {table limit_us} {
     set misses {}
     dict for {corner figures} $table {
         set held [dict get $figures settle_held_us]
-        if {$held > $limit_us || [dict get $figures it_final_ua] < 6} {
+        if {$held > $limit_us || [dict get $figures it_final_ua] < $::off_ua} {
             lappend misses [list $corner $held]
         }
     }
@@ -157,7 +149,7 @@ test misses-off {a corner that settles in time but to the off state is a miss} -
     held_off_misses {a {settle_held_us 3 it_final_ua 5.9}} 10
 } -result {{a 3}}
 
-if {[testConstraint tcrsSchematic]} {
+if {[testConstraint tcrs_schematic]} {
     file delete -force $work
     set netlist [read_file $schematic]
     write_text [file join $work kept tcrs.spice] $netlist
@@ -166,24 +158,24 @@ if {[testConstraint tcrsSchematic]} {
     }
 }
 
-test kept-starts {with its start-up the held-off run settles at tt, 27 C} -constraints tcrsSchematic -body {
+test kept-starts {with its start-up the held-off run settles at tt, 27 C} -constraints tcrs_schematic -body {
     set figures [held_off kept tt 27]
-    expr {[dict get $figures settle_held_us] < 50 && [dict get $figures it_final_ua] > 6}
+    expr {[dict get $figures settle_held_us] < 50 && [dict get $figures it_final_ua] > $off_ua}
 } -result 1
 
-test removed-tt {without its start-up the held-off run stays off at tt, 27 C} -constraints tcrsSchematic -body {
+test removed-tt {without its start-up the held-off run stays off at tt, 27 C} -constraints tcrs_schematic -body {
     set figures [held_off removed tt 27]
-    list [dict get $figures settle_held_us] [dict get $figures settle_us] [expr {[dict get $figures it_final_ua] < 6}]
+    list [dict get $figures settle_held_us] [dict get $figures settle_us] [expr {[dict get $figures it_final_ua] < $off_ua}]
 } -result {50 50 1}
 
-test removed-ss-cold {without its start-up the held-off run stays off at ss, 0 C} -constraints tcrsSchematic -body {
+test removed-ss-cold {without its start-up the held-off run stays off at ss, 0 C} -constraints tcrs_schematic -body {
     set figures [held_off removed ss 0]
-    list [dict get $figures settle_held_us] [dict get $figures settle_us] [expr {[dict get $figures it_final_ua] < 6}]
+    list [dict get $figures settle_held_us] [dict get $figures settle_us] [expr {[dict get $figures it_final_ua] < $off_ua}]
 } -result {50 50 1}
 
-# the sizing condition of the start-up: 3.8 V across the cell is the least the
-# cell sees while off in the chain at 4.5 V, and 0 C is the coldest temperature
-test kept-cold-low-every-corner {with its start-up the held-off run at 3.8 V, 0 C settles within 10 us at every corner} -constraints tcrsSchematic -body {
+# The start-up is sized at 3.8 V, the least that the cell sees while off in
+# the chain at 4.5 V, and at 0 C, the coldest temperature.
+test kept-cold-low-every-corner {with its start-up the held-off run at 3.8 V, 0 C settles within 10 us at every corner} -constraints tcrs_schematic -body {
     set corners [spec_corners]
     list [llength $corners] [held_off_misses [held_off_table [held_off_output kept "" 0 3.8] $corners] 10]
 } -result {9 {}}

@@ -1,56 +1,57 @@
 source [file join [file dirname [info script]] common.tcl]
+source [file join $root benches tcrs_figures.tcl]
 
 set waveforms [file join $cases waveform]
 set post [file join $root benches tcrs.tcl]
 
-# constructed waveforms are written in uA and us
+# uA and us to amperes and seconds
 proc micro {values} {
     lmap value $values {expr {$value / 1e6}}
 }
 
 proc temp_case {temps currents} {
-    slabias::temp_figures $temps [micro $currents]
+    tcrs::temp_figures $temps [micro $currents]
 }
 
 proc line_case {volts currents} {
-    slabias::line_figures $volts [micro $currents]
+    tcrs::line_figures $volts [micro $currents]
 }
 
 proc load_case {volts currents} {
-    slabias::load_figures $volts [micro $currents]
+    tcrs::load_figures $volts [micro $currents]
 }
 
 proc startup_case {times ramp held} {
-    slabias::startup_figures [micro $times] [micro $ramp] [micro $held]
+    tcrs::startup_figures [micro $times] [micro $ramp] [micro $held]
 }
 
 proc figure {figures name} {
     dict get $figures $name
 }
 
-# reading the waveform
+# reading
 
-set startupColumns {time i(vitr) i(vith)}
+set startup_columns {time i(vitr) i(vith)}
 
 test read-columns {the columns come back by name, in the file's units} -body {
-    set waveform [slabias::read_waveform [file join $waveforms startup.dat] $startupColumns]
+    set waveform [slabias::read_waveform [file join $waveforms startup.dat] $startup_columns]
     list [dict keys $waveform] [lindex [dict get $waveform time] end] [lindex [dict get $waveform i(vitr)] 2]
 } -result {{time i(vitr) i(vith)} 5e-5 9.5e-6}
 
 test read-missing {a missing waveform file fails} -body {
-    refusal {slabias::read_waveform [file join $waveforms absent.dat] $startupColumns}
+    refusal {slabias::read_waveform [file join $waveforms absent.dat] $startup_columns}
 } -match glob -result {slabias: no waveform file *absent.dat}
 
 test read-empty {an empty waveform file fails} -body {
-    refusal {slabias::read_waveform [file join $waveforms empty.dat] $startupColumns}
+    refusal {slabias::read_waveform [file join $waveforms empty.dat] $startup_columns}
 } -match glob -result {slabias: waveform *empty.dat is empty}
 
 test read-header-only {a waveform file without data fails} -body {
-    refusal {slabias::read_waveform [file join $waveforms header_only.dat] $startupColumns}
+    refusal {slabias::read_waveform [file join $waveforms header_only.dat] $startup_columns}
 } -match glob -result {slabias: waveform *header_only.dat holds fewer than two points}
 
 test read-named {a waveform file with another current's column fails} -body {
-    refusal {slabias::read_waveform [file join $waveforms named.dat] $startupColumns}
+    refusal {slabias::read_waveform [file join $waveforms named.dat] $startup_columns}
 } -match glob -result {slabias: waveform *named.dat has columns 'time i(vitr) i(vdd)', not 'time i(vitr) i(vith)'}
 
 test read-order {columns in another order fail} -body {
@@ -58,27 +59,27 @@ test read-order {columns in another order fail} -body {
 } -match glob -result {slabias: waveform *startup.dat has columns *}
 
 test read-garbled {a value that is not a number fails} -body {
-    refusal {slabias::read_waveform [file join $waveforms garbled.dat] $startupColumns}
+    refusal {slabias::read_waveform [file join $waveforms garbled.dat] $startup_columns}
 } -match glob -result {slabias: waveform *garbled.dat line 4: garbled *}
 
 test read-nan {a nan value fails} -body {
-    refusal {slabias::read_waveform [file join $waveforms nan.dat] $startupColumns}
+    refusal {slabias::read_waveform [file join $waveforms nan.dat] $startup_columns}
 } -match glob -result {slabias: waveform *nan.dat line 4: garbled *}
 
 test read-short-row {a row without its last column fails} -body {
-    refusal {slabias::read_waveform [file join $waveforms short_row.dat] $startupColumns}
+    refusal {slabias::read_waveform [file join $waveforms short_row.dat] $startup_columns}
 } -match glob -result {slabias: waveform *short_row.dat line 4: garbled *}
 
 test read-long-row {a row with a column too many fails} -body {
-    refusal {slabias::read_waveform [file join $waveforms long_row.dat] $startupColumns}
+    refusal {slabias::read_waveform [file join $waveforms long_row.dat] $startup_columns}
 } -match glob -result {slabias: waveform *long_row.dat line 4: garbled *}
 
 test read-truncated {a file cut off inside a row fails} -body {
-    refusal {slabias::read_waveform [file join $waveforms truncated.dat] $startupColumns}
+    refusal {slabias::read_waveform [file join $waveforms truncated.dat] $startup_columns}
 } -match glob -result {slabias: waveform *truncated.dat line 3: garbled *}
 
 test read-falling {a scale that goes back fails} -body {
-    refusal {slabias::read_waveform [file join $waveforms falling.dat] $startupColumns}
+    refusal {slabias::read_waveform [file join $waveforms falling.dat] $startup_columns}
 } -match glob -result {slabias: waveform *falling.dat line 4: the scale does not rise}
 
 # interpolation
@@ -95,9 +96,7 @@ test value-outside {a value past the end of the sweep fails} -body {
     refusal {slabias::value_at {0 1 2} {0 10 30} 2.5}
 } -result {slabias: 2.5 lies outside the sweep from 0 to 2}
 
-# temperature: 27 C lies 7/10 of the way from 20 to 30 C, so
-# I(27) = 10.01 - 0.7 * 0.02 = 9.996 uA and the variation is
-# (10.05 - 9.98) / 9.996 * 100 = 0.700280 %
+# I(27) = 10.01 - 0.7 * 0.02 = 9.996 uA, variation (10.05 - 9.98) / 9.996 = 0.700280 %
 
 test temp-hand {the temperature figures of a constructed curve} -body {
     temp_case {0 20 30 100} {10.05 10.01 9.99 9.98}
@@ -145,55 +144,53 @@ test temp-short-sweep {a sweep that misses 27 C fails} -body {
     refusal {temp_case {30 100} {10 10}}
 } -result {slabias: 27 lies outside the sweep from 30 to 100}
 
-# line: I(5) = 10, I(4) = 9.99 and I(3.6) = 9.95 uA give 0.01 / 10 * 1e6 =
-# 1000 ppm/V and 0.05 / 10 * 100 = 0.5 %; the band from 9.9 to 10.1 uA is
-# left last below, from 3 V (9.8 uA) to 3.6 V (9.95 uA), at
-# 3 + 0.6 * (9.9 - 9.8) / (9.95 - 9.8) = 3.4 V
+# 0.01 / 10 uA is 1000 ppm/V and 0.05 / 10 uA is 0.5 %, and 9.9 uA is crossed
+# at 3 + 0.6 * (9.9 - 9.8) / (9.95 - 9.8) = 3.4 V
 
-set lineVolts {2 3 3.6 4 5}
+set line_volts {2 3 3.6 4 5}
 
 test line-hand {the line figures of a constructed sweep} -body {
-    line_case $lineVolts {5 9.8 9.95 9.99 10}
+    line_case $line_volts {5 9.8 9.95 9.99 10}
 } -result {line_ppm_v 1000 low_supply_pct 0.5 vmin_v 3.4}
 
 test line-just-over {0.100010 uA from 4 to 5 V at 10 uA is just past 10000 ppm/V} -body {
-    expr {[figure [line_case $lineVolts {9.5 9.6 9.8 9.89999 10}] line_ppm_v] > 10000}
+    expr {[figure [line_case $line_volts {9.5 9.6 9.8 9.89999 10}] line_ppm_v] > 10000}
 } -result 1
 
 test line-just-over-falling {a current that falls as the voltage rises is judged the same} -body {
-    expr {[figure [line_case $lineVolts {10.5 10.4 10.2 10.10001 10}] line_ppm_v] > 10000}
+    expr {[figure [line_case $line_volts {10.5 10.4 10.2 10.10001 10}] line_ppm_v] > 10000}
 } -result 1
 
 test line-just-under {0.09999 uA from 4 to 5 V at 10 uA is within 10000 ppm/V} -body {
-    expr {[figure [line_case $lineVolts {9.5 9.6 9.95 9.90001 10}] line_ppm_v] <= 10000}
+    expr {[figure [line_case $line_volts {9.5 9.6 9.95 9.90001 10}] line_ppm_v] <= 10000}
 } -result 1
 
 test low-supply-just-over {0.1001 uA from 3.6 to 5 V at 10 uA is just past 1 %} -body {
-    expr {[figure [line_case $lineVolts {9.5 9.6 9.8999 9.95 10}] low_supply_pct] > 1.0}
+    expr {[figure [line_case $line_volts {9.5 9.6 9.8999 9.95 10}] low_supply_pct] > 1.0}
 } -result 1
 
 test low-supply-just-over-high {a current 1.001 % above its 5 V value at 3.6 V is just past 1 %} -body {
-    expr {[figure [line_case $lineVolts {10.5 10.4 10.1001 10.05 10}] low_supply_pct] > 1.0}
+    expr {[figure [line_case $line_volts {10.5 10.4 10.1001 10.05 10}] low_supply_pct] > 1.0}
 } -result 1
 
 test vmin-above {a band left last above is crossed at its upper edge} -body {
-    figure [line_case $lineVolts {12 10.2 10.05 10.01 10}] vmin_v
+    figure [line_case $line_volts {12 10.2 10.05 10.01 10}] vmin_v
 } -result 3.4
 
 test vmin-last-above {the last excursion counts when it lies above an earlier one below} -body {
-    figure [line_case $lineVolts {9.8 10.2 10.05 10.01 10}] vmin_v
+    figure [line_case $line_volts {9.8 10.2 10.05 10.01 10}] vmin_v
 } -result 3.4
 
 test vmin-last-below {the last excursion counts when it lies below an earlier one above} -body {
-    figure [line_case $lineVolts {10.2 9.8 9.95 9.99 10}] vmin_v
+    figure [line_case $line_volts {10.2 9.8 9.95 9.99 10}] vmin_v
 } -result 3.4
 
 test vmin-inside {a current that never leaves its band gives the start of the sweep} -body {
-    figure [line_case $lineVolts {9.95 9.98 9.99 9.995 10}] vmin_v
+    figure [line_case $line_volts {9.95 9.98 9.99 9.995 10}] vmin_v
 } -result 2
 
 test line-off {a cell with no current at 5 V fails its line rows} -body {
-    set figures [line_case $lineVolts {0 0 0 0 0}]
+    set figures [line_case $line_volts {0 0 0 0 0}]
     list [figure $figures line_ppm_v] [figure $figures low_supply_pct]
 } -result {1e+06 1e+06}
 
@@ -201,7 +198,7 @@ test line-short-sweep {a sweep that stops below 5 V fails} -body {
     refusal {line_case {2 3 4 4.9} {10 10 10 10}}
 } -result {slabias: 5 lies outside the sweep from 2 to 4.9}
 
-# load: I(0) = 10 and I(1.5) = 9.985 uA give 0.015 / 10 / 1.5 * 1e6 = 1000 ppm/V
+# 0.015 / 10 uA / 1.5 V is 1000 ppm/V
 
 test load-hand {the load figure of a constructed sweep} -body {
     load_case {0 0.5 1.5} {10 9.995 9.985}
@@ -223,10 +220,8 @@ test load-off {a cell with no current fails its load row} -body {
     figure [load_case {0 1.5} {0 0}] load_ppm_v
 } -result 1e+06
 
-# start-up: the ramp run leaves 9.9 uA last at 10 us (9.5 uA) on its way to
-# 10.05 uA at 20 us, so it settles at 10 + 10 * 0.4 / 0.55 = 17.2727 us; the
-# held-off run crosses 9.9 uA between 9 uA at 0 and 9.95 uA at 5 us, at
-# 5 * 0.9 / 0.95 = 4.73684 us, which counts as 14.7368 us from the ramp
+# ramp run settles at 10 + 10 * 0.4 / 0.55 = 17.2727 us, held-off run at
+# 5 * 0.9 / 0.95 = 4.73684 us, which is 14.7368 us after the ramp starts
 
 set times {0 5 10 20 50}
 
@@ -282,14 +277,15 @@ test startup-short {a run that stops before 50 us fails} -body {
     refusal {startup_case {0 5 10 20} {0 5 10 10} {0 10 10 10}}
 } -match glob -result {slabias: 5e-05 lies outside the sweep from 0 to 2e-05}
 
-# the post script, on files in a folder that stands in for SIGNOFF_DIR
+# post script
 
-set postDir [file join $root build test waveform_post]
-file delete -force $postDir
-file mkdir $postDir
+set post_dir [file join $root build test waveform_post]
+file delete -force $post_dir
+file mkdir $post_dir
 
+# stand-in for SIGNOFF_DIR
 proc post_folder {name files} {
-    set folder [file join $::postDir $name]
+    set folder [file join $::post_dir $name]
     file mkdir $folder
     dict for {source target} $files {
         file copy -force [file join $::waveforms $source] [file join $folder $target]
@@ -353,21 +349,20 @@ test post-bench {the post script fails on a bench it does not know} -body {
     refusal {run_post $good mirrors}
 } -result {usage: tclsh benches/tcrs.tcl temp|line|load|startup}
 
-# the four decks in plain ngspice on a stand-in of 1 MOhm (1e-3 per K) and a
-# current that rises from 0 to 5 uA in 3 us, through the same post script:
+# decks on the stand-in
 #   temp     I(T) = 5 / (1 + 1e-3 (T - 27)) uA, so I(0) = 5.13875,
 #            I(100) = 4.65983 and the variation is 9.57828 %
 #   line     I(V) = V uA, so 200000 ppm/V, 28 % at 3.6 V and 4.95 V
 #   load     I = 5 - V uA, so 1.5 / 5 / 1.5 * 1e6 = 200000 ppm/V
 #   startup  the held-off run is 5 uA plus the rising current and reaches
-#            9.9 uA at 2.94 us; the ramp run is 0.5 uA per us plus 5 uA
+#            9.9 uA at 2.94 us, and the ramp run is 0.5 uA per us plus 5 uA
 #            after 3 us and reaches 9.9 uA at 9.8 us
 
-set deckDir [file join $root build test waveform_decks]
-file delete -force $deckDir
+set deck_dir [file join $root build test waveform_decks]
+file delete -force $deck_dir
 
 proc run_deck {bench} {
-    set folder [file join $::deckDir $bench]
+    set folder [file join $::deck_dir $bench]
     file mkdir $folder
     set handle [open [file join $::root benches $bench.sp] r]
     set lines [split [read $handle] \n]
@@ -388,7 +383,7 @@ proc run_deck {bench} {
     return [run_post $folder $bench]
 }
 
-# name = value lines as a dict of values rounded to the digits given
+# name = value lines, rounded
 proc rounded {output digits} {
     set result {}
     foreach line [split $output \n] {

@@ -1,4 +1,4 @@
-# bench log lines "KEYWORD CELL VALUE...", by cell
+# "KEYWORD CELL VALUE..." lines by cell
 proc slabias::bench_records {log keyword count} {
     set records {}
     foreach line [split $log \n] {
@@ -22,24 +22,23 @@ proc slabias::bench_records {log keyword count} {
     return $records
 }
 
-# mirror lines: "mirror CELL MEASURED", the output current over the input
 proc slabias::mirror_records {log} {
     return [bench_records $log mirror 1]
 }
 
-# output units per input unit, as the dict draws them
+# drawn output units per input unit
 proc slabias::drawn_ratio {params} {
-    switch -- [dict get $params generator] {
-        mirror_pair {return 1}
-        mirror_ratio - mirror_split {return [dict get $params m]}
-        default {
-            fail [dict get $params name] "a [dict get $params generator] is not a mirror"
-        }
+    set generator [dict get $params generator]
+    if {![takes $generator matched]} {
+        fail [dict get $params name] "a $generator is not a mirror"
     }
+    if {[takes $generator m]} {
+        return [dict get $params m]
+    }
+    return 1
 }
 
-# worst |measured - expected| / expected in percent over the cells that must
-# be there; pairs holds {expected measured} for each cell
+# pairs: cell to {expected measured}
 proc slabias::worst_error_pct {pairs cells what} {
     if {[llength $cells] == 0} {
         error "slabias: no $what cells named"
@@ -61,7 +60,6 @@ proc slabias::worst_error_pct {pairs cells what} {
     return [format %.6g $worst]
 }
 
-# params holds the dict of each cell that must be there
 proc slabias::ratio_error_pct {records params} {
     set pairs {}
     dict for {cell values} $records {
@@ -72,8 +70,6 @@ proc slabias::ratio_error_pct {records params} {
     return [worst_error_pct $pairs [dict keys $params] mirror]
 }
 
-# resistor lines: "resistor CELL OHMS", against the value of each cell's dict
-# at the temperature given
 proc slabias::value_error_pct {records params temp} {
     set pairs {}
     dict for {cell values} $records {
@@ -84,10 +80,10 @@ proc slabias::value_error_pct {records params temp} {
     return [worst_error_pct $pairs [dict keys $params] resistor]
 }
 
-# a finite decimal number, because string is double also takes hex, spaces,
-# nan and inf
+# The digits are spelled out because string is double also takes hex, spaces,
+# nan and inf, and \d takes the digits of every script.
 proc slabias::finite {value} {
-    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         return 0
     }
     return [expr {abs(double($value)) < 1e300}]

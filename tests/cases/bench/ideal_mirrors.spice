@@ -1,8 +1,6 @@
-* Test stand-ins for the mirror cells of benches/mirrors.sp: a resistor
-* for the input diode and a current-controlled current source for the output,
-* with ratios set apart from the drawn ones so that a test can tell each
-* mirror, the sense of each current and the input from the output.
-* These are ideal elements for a test of the bench only; no cell uses them.
+* ideal stand-ins of the mirror cells
+* Each ratio differs from the drawn one and from the others, so a test can
+* tell the mirrors apart, and the input from the output.
 
 .subckt nmos_pair d1 d2 g s b
 Vin d1 x 0

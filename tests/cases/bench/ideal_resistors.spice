@@ -1,7 +1,5 @@
-* Test stand-ins for the four arrays of benches/resistors.sp: one plain
-* resistor each, of a value set apart from the others, so that a test can
-* tell each array and the sense of its current. These are ideal elements for
-* a test of the bench only; no cell uses them.
+* ideal stand-ins of the resistor arrays
+* Each value differs from the others, so a test can tell the arrays apart.
 
 .subckt res_xhigh_4x10 p n b
 R1 p n 83000

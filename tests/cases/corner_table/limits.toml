@@ -1,4 +1,3 @@
-# limits in the form of the reference's own, for the corner table's tests
 kind = "analog"
 kit = "sky130"
 
@@ -32,14 +31,16 @@ name = "temp_variation"
 figure = "temp.it_var_pct"
 max = 1.5
 unit = "%"
-corners = ["tt", "ss", "ff"]
-reason = "the variation is specified at tt, ss and ff"
+corners = ["tt", "ss"]
+reason = "the variation is specified at tt and ss"
+at = {vdd = [4.5, 5.0]}
 
 [[spec]]
 name = "it_lowest"
 figure = "temp.it_min_ua"
 min = 6.0
 unit = "uA"
+at = {temp = [0, 100]}
 stretch = true
 
 [[spec]]

@@ -1,5 +1,3 @@
-# the reference with its start-up kept or removed, written into build/ by
-# tests/startup.test
 include = "signoff/tcrs.limits.toml"
 name = "startup_$variant"
 
