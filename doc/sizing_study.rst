@@ -28,7 +28,7 @@ The all-region (EKV) law takes each of M3 and M4 as I_D = I_S (ln(1 + exp((V_P -
 
 Both laws are evaluated at the solved core at 27 C, and the one closer to its drop on R3 or R2 is used. A design where neither is within 5 % is refused.
 
-The slope model closes k_m on k_It, because away from the compensated point k_m = c (k_mu_p + 2 k_Rw + k_It). With k_m taken at k_It = 0, k_It = (V_Tn A - I_2 R1 B) / (I_2 R1 + V_Tn + c ((2 + m) / (1 + m) I_2 R1 - q V_Tn)), where A and B are the brackets of relation (16). tests/mirror.test solves an ideal square-law core and an ideal EKV core in Tcl and holds this model within 1 % of their dI_t/dT at 0.8 and 1.25 times R1. Without the closing term the same test finds the normal core more than 10 % high and the reverse core more than 20 % low at both points.
+The slope model closes k_m on k_It, because away from the compensated point k_m = c (k_mu_p + 2 k_Rw + k_It). With k_m taken at k_It = 0, k_It = (V_Tn A - I_2 R1 B) / (I_2 R1 + V_Tn + c ((2 + m) / (1 + m) I_2 R1 - q V_Tn)), where A and B are the brackets of relation (16). The sizing's tests solve an ideal square-law core and an ideal EKV core in Tcl and hold this model within 1 % of their dI_t/dT at 0.8 and 1.25 times R1. Without the closing term the same tests find the normal core more than 10 % high and the reverse core more than 20 % low at both points.
 
 Results
 -------
@@ -629,12 +629,12 @@ Where relation (17) and the simulated curvature both change sign within the rang
 Choice for the reference
 ------------------------
 
-The reference uses the normal form with R1 and R3 of res_high_po, as the plan's starting point has it. Both resistor types have temperature coefficients that ngspice applies, so the result holds on silicon, and case 5 regulates from 3.88 V with 0.66 % over 0 to 100 C at tt. The reverse form needs over 4.2 V with R1 of res_high_po in every case of this run, so it is not used for the binding design. The slope check below proves the model on the reference as its cells build it (doc/tcrs.rst), whose M3 runs near weak inversion.
+The reference uses the normal form with R1 and R3 of res_high_po, as the plan's starting point has it. Both resistor types have temperature coefficients that ngspice applies, so the result holds on silicon, and case 5 regulates from 3.88 V with 0.66 % over 0 to 100 C at tt. The reverse form needs over 4.2 V with R1 of res_high_po in every case of this run, so it is not used for the binding design. The slope check below proves the model on the reference as its cells build it (described in "Total-current reference"), whose M3 runs near weak inversion.
 
 Slope check
 -----------
 
-``make test`` runs ``sizing/main.tcl reference``, which compares the model's dI_t/dT at 50 C with simulation on two normal-form designs. The sizing's own design has both PMOS devices at 2/8 um and R3 of 60 kOhm res_generic_nd, and relation (16) sets its R1. The design tcrs is the reference's core as its cells build it: M1 0.42/6.085 um, M2 8 fingers of 10/1 um, M3 8 and M4 2 fingers of 16/4 um, R1 of 154.5 kOhm and R3 of 186.2 kOhm in res_high_po, each finger a device of its own because the kit bins its models by the width of a finger. Its R1 is the built one, and relation (16) gives 156.2 kOhm at the core's current, 1.1 % higher. The check judges 0.8 and 1.25 times R1 against the 20 % limit and prints 0.6 and 1.6 times R1 beside them. In the CI run of 2026-12-25 on commit 95503b4, the EKV law was used for both designs. The square law missed the drop on R3 at 27 C by 31.9 % and 86.3 %, and the EKV law was within 0.1 %. I_t of the tcrs core alone at 27 C was 10.0975 uA, equal to the reference's temperature testbench at tt.
+``make test`` runs ``sizing/main.tcl reference``, which compares the model's dI_t/dT at 50 C with simulation on two normal-form designs. The sizing's own design has both PMOS devices at 2/8 um and R3 of 60 kOhm res_generic_nd, and relation (16) sets its R1. The design tcrs is the reference's core as its cells build it: M1 0.42/6.085 um, M2 8 fingers of 10/1 um, M3 8 and M4 2 fingers of 16/4 um, R1 of 154.5 kOhm and R3 of 186.2 kOhm in res_high_po at 27 C, each finger a device of its own because the kit bins its models by the width of a finger. Its R1 is the built one. Relation (16) works at 50 C, so it is compared with the built R1 at 50 C by the kit's equations, which is 156.34 kOhm. In the run of 2026-12-25 of ``sizing/main.tcl reference``, relation (16) gave 156.20 kOhm at the core's current, 0.09 % below the built R1. The check judges 0.8 and 1.25 times R1 against the 20 % limit and prints 0.6 and 1.6 times R1 beside them. In the CI run of 2026-12-25 on commit 95503b4, the EKV law was used for both designs. The square law missed the drop on R3 at 27 C by 31.9 % and 86.3 %, and the EKV law was within 0.1 %. I_t of the tcrs core alone at 27 C was 10.0975 uA, equal to the reference's temperature testbench at tt.
 
 .. list-table:: Slope check, sizing's own design (R1 of 260.7 kOhm at first order, M1 0.42/3.04 um)
    :header-rows: 1

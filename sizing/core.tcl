@@ -1,30 +1,28 @@
 namespace eval sizing {
-    # supply of the core in V, and the total current that relation (16) sizes
-    # it for, in A
+    # supply and target, V and A
     variable supply 5.0
     variable target_current 10e-6
 
-    # longest segment of a resistor chain, in um
+    # longest chain segment, um
     variable segment_max 20.0
 }
 
-# segments of a chain for a value in ohms: {count l} with l in um on the
-# 5 nm grid, each segment worth value / count by the card's equations at 27 C
+# {count l}, l in um
 proc sizing::chain_segments {type W value} {
     variable segment_max
     set w [expr {$W / 1000.0}]
     set offset [slabias::segment_value $type $w 0.0]
-    set perUm [expr {[slabias::segment_value $type $w 1.0] - $offset}]
-    set count [expr {max(1, int(ceil($value / ($offset + $perUm * $segment_max))))}]
+    set ohms_per_micron [expr {[slabias::segment_value $type $w 1.0] - $offset}]
+    set count [expr {max(1, int(ceil($value / ($offset + $ohms_per_micron * $segment_max))))}]
     return [list $count [chain_length $type $W $value $count]]
 }
 
-# length of each of count segments for a value, in um on the 5 nm grid
+# segment length in um, on the 5 nm grid
 proc sizing::chain_length {type W value count} {
     set w [expr {$W / 1000.0}]
     set offset [slabias::segment_value $type $w 0.0]
-    set perUm [expr {[slabias::segment_value $type $w 1.0] - $offset}]
-    set l [expr {round((($value / $count - $offset) / $perUm) * 200) / 200.0}]
+    set ohms_per_micron [expr {[slabias::segment_value $type $w 1.0] - $offset}]
+    set l [expr {round((($value / $count - $offset) / $ohms_per_micron) * 200) / 200.0}]
     set least [expr {[dict get $slabias::resistor_least_length $type] / 1000.0}]
     if {$l < $least} {
         error "sizing: [format %.4g $value] ohm of $type in $count segments is under the least length"
@@ -32,8 +30,7 @@ proc sizing::chain_length {type W value count} {
     return $l
 }
 
-# netlist lines of a resistor chain from one node to another, count segments
-# whose length is the parameter NAME_l
+# segment length from the parameter NAME_l
 proc sizing::chain_lines {name from to sub resistor count card} {
     lassign $resistor type W value
     set lines {}
@@ -54,9 +51,9 @@ proc sizing::chain_lines {name from to sub resistor count card} {
     return $lines
 }
 
-# A res_xhigh_po segment as two plain resistors carrying the card's head and
-# body coefficients. ngspice takes them about its own 27 C, so both are moved
-# there from the card's reference. For the study's analysis only.
+# A res_xhigh_po segment as two plain resistors with the card's head and
+# body coefficients, for the study's analysis only. ngspice takes tc1 and
+# tc2 about its own 27 C, so both are moved there from the card's reference.
 proc sizing::card_lines {name a b w length} {
     set card [slabias::resistor_card xhigh_po $w]
     set shift [expr {27.0 - [dict get $card reference]}]
@@ -75,9 +72,8 @@ proc sizing::card_lines {name a b w length} {
     return $lines
 }
 
-# A device of {W L} or {W L fingers} in um, one instance a finger as the
-# cells place them. The kit's models are binned by the width of a finger, so
-# a single instance of the whole width would take another bin.
+# One instance a finger, because the kit's models are binned by the width of
+# a finger and one instance of the whole width would take another bin.
 proc sizing::device_line {name d g s b device size} {
     lassign $size W L
     set model [dict get $slabias::models $device]
@@ -99,20 +95,17 @@ proc sizing::fingers {size} {
     return $count
 }
 
-# drawn width of all fingers together, in um
 proc sizing::total_width {size} {
     return [expr {[lindex $size 0] * [fingers $size]}]
 }
 
-# W/L of the whole device, as sigma takes it
 proc sizing::aspect {size} {
     return [expr {[total_width $size] / double([lindex $size 1])}]
 }
 
-# Segments of each chain, as many as the least value the design may take
-# (r1_min, rw_min) allows, so that one netlist serves every value above it;
-# larger values only lengthen the segments. A design as built gives its own
-# counts (r1_segments, rw_segments).
+# The count is set by the least value of the chain (r1_min, rw_min), so one
+# netlist serves every value above it and a larger value only lengthens the
+# segments.
 proc sizing::chain_counts {design} {
     set counts {}
     foreach chain {r1 rw} {
@@ -129,11 +122,8 @@ proc sizing::chain_counts {design} {
     return $counts
 }
 
-# The core as a subcircuit, with 0 V sources that measure both branches. The
-# lengths of the resistor segments are the parameters r1_l and rw_l. Design
-# keys: form (normal or reverse), m1 m2 m3 m4 ({W L} or {W L fingers} in
-# um, W a finger's), r1 and rw ({type W ohms} for R1 and for R3 or R2),
-# card (1 to give res_xhigh_po the temperature coefficients of its card).
+# m1 to m4 are {W L ?fingers?} in um with W a finger's, r1 and rw are
+# {type W ohms}
 proc sizing::core_netlist {design} {
     set card [expr {[dict exists $design card] && [dict get $design card]}]
     set counts [chain_counts $design]
@@ -167,17 +157,14 @@ proc sizing::core_netlist {design} {
     return [join $lines \n]
 }
 
-# the core on its supply from vp to vn, held in its conducting state by
-# nodesets
+# nodesets hold the conducting state
 proc sizing::core_bench {design} {
     variable supply
     return [join [list [core_netlist $design] "Vdd vp 0 $supply" "Xc vp 0 tcrs_core" \
         ".nodeset v(xc.a)=3 v(xc.b)=1.7 v(xc.c)=4.2"] \n]
 }
 
-# I_t and the nodes of the top mirror over 0 to 100 C, and the branch
-# currents at 50 C and 27 C, for each variant of the design: a dict of r1
-# and rw values in ohms (the design's own when empty)
+# a variant is a dict of r1 and rw in ohms
 proc sizing::simulate {folder design {variants {{}}}} {
     set saturation [saturation_vectors]
     set counts [chain_counts $design]
@@ -238,7 +225,6 @@ proc sizing::simulate {folder design {variants {{}}}} {
     return $results
 }
 
-# V_DS and V_DSsat of the four devices, as the model reports them
 namespace eval sizing {
     variable core_devices {m1 {1 nfet} m2 {2 nfet} m3 {3 pfet} m4 {4 pfet}}
 }
@@ -259,7 +245,7 @@ proc sizing::saturation_vectors {} {
     return [join [lmap {name device} $core_devices {set index [lindex $device 0]; list vds$index vdsat$index}]]
 }
 
-# abs(V_DS) - abs(V_DSsat) of each device from an operating point's table
+# abs(V_DS) - abs(V_DSsat)
 proc sizing::saturation_margins {table} {
     variable core_devices
     set margins {}
@@ -271,7 +257,7 @@ proc sizing::saturation_margins {table} {
     return $margins
 }
 
-# the device nearest its triode edge: {name margin}
+# {name margin} nearest the triode edge
 proc sizing::least_margin {margins} {
     if {![dict size $margins]} {
         error "sizing: no saturation margins"
@@ -285,7 +271,7 @@ proc sizing::least_margin {margins} {
     return $least
 }
 
-# (max - min) / I_t(27 C) in percent
+# percent of I_t at 27 C
 proc sizing::variation {temps its} {
     set low [tcl::mathfunc::min {*}$its]
     set high [tcl::mathfunc::max {*}$its]
@@ -301,17 +287,16 @@ proc sizing::interpolate {xs ys x} {
     error "sizing: $x lies outside the sweep"
 }
 
-# derivative at x of a parabola through the points within 15 of x
 proc sizing::slope_at {xs ys x} {
     return [lindex [local_parabola $xs $ys $x] 1]
 }
 
-# second derivative over the value, at x, of the same parabola
 proc sizing::curvature_at {xs ys x} {
     lassign [local_parabola $xs $ys $x] c0 c1 c2
     return [expr {2 * $c2 / $c0}]
 }
 
+# parabola through the points within 15 of x
 proc sizing::local_parabola {xs ys x} {
     set near {}
     set values {}

@@ -1,19 +1,20 @@
 namespace eval sizing {
-    # square-law fits span the operating V_GS by this much each way, and EKV
-    # fits the source voltage, in V
+    # fit windows each way, V
     variable window 0.1
     variable ekv_window 0.02
-    # resistor segments fitted over temperature: width in nm and squares
+
+    # width in nm and squares
     variable fit_segment {xhigh_po {1410 10} high_po {690 29} generic_nd {1000 20}}
-    # the half steps of M1's length close in slowly where relation (16)
-    # moves R1 little, as in case 7
+
+    # The half steps of M1's length close in slowly where relation (16) moves
+    # R1 little, as in case 7.
     variable iterations 16
-    # channel lengths that the 5 V devices' model covers, in um
+
+    # lengths the 5 V model covers, um
     variable shortest 0.5
     variable longest 20.0
 }
 
-# temperature coefficients of each resistor type, simulated and by the card
 proc sizing::resistor_fits {folder types} {
     variable fit_segment
     set fits {}
@@ -24,10 +25,9 @@ proc sizing::resistor_fits {folder types} {
     return $fits
 }
 
-# Coefficients of R1 and of R3 or R2 as the design builds them, fitted on one
-# segment of each chain at its own length, because the heads of res_high_po
-# carry no temperature coefficient and dilute the body's by the share they
-# have. An analysis run takes the card's for res_xhigh_po.
+# Each chain is fitted on one of its own segments, because the heads of
+# res_high_po carry no temperature coefficient and dilute the body's by the
+# share they have.
 proc sizing::chain_fits {folder design} {
     set card [expr {[dict exists $design card] && [dict get $design card]}]
     set counts [chain_counts $design]
@@ -41,8 +41,6 @@ proc sizing::chain_fits {folder design} {
     return $fits
 }
 
-# M1 and the two PMOS devices fitted at their own bias in a solved core, in
-# square law and, for M3 and M4, in EKV form
 proc sizing::device_fits {folder design op} {
     variable window
     variable ekv_window
@@ -78,8 +76,7 @@ proc sizing::device_fits {folder design op} {
         kk_mu_p [expr {([dict get $m3 kk_mu] + [dict get $m4 kk_mu]) / 2}]]]
 }
 
-# {vg vd vs} of M3 or M4 below the supply at each temperature of the fits,
-# from the core's own sweep
+# {vg vd vs} below the supply, by temperature
 proc sizing::tracked_bias {op device normal} {
     variable mos_temps
     variable supply
@@ -101,9 +98,7 @@ proc sizing::sigma {design} {
     return [expr {[aspect [dict get $design m3]] / [aspect [dict get $design m4]]}]
 }
 
-# the top mirror's laws from the device fits: square law with the drawn
-# sigma and the fitted beta3, and the EKV form with each device's own
-# pinch-off voltage
+# square law with the drawn sigma, EKV with fitted pinch-off voltages
 proc sizing::mirror_laws {design devices} {
     set form [dict get $design form]
     set m3 [dict get $devices m3]
@@ -119,7 +114,6 @@ proc sizing::mirror_laws {design devices} {
     return [list $square $ekv]
 }
 
-# the law that gives the drop on R3 or R2 of the solved core at 27 C
 proc sizing::mirror_law {design devices op} {
     variable supply
     set at27 [dict get $op at27]
@@ -128,14 +122,12 @@ proc sizing::mirror_law {design devices op} {
         [expr {$supply - [dict get $at27 vs]}]]
 }
 
-# relation (16) with M1's fit and R1's chain
 proc sizing::r1_of {m1 chains m it k_m} {
     return [r1_first_order $m $it [dict get $m1 vt] [dict get $m1 k_mu] [dict get $m1 k_vt] \
         [dict get $chains r1 k] $k_m]
 }
 
-# Relation (16) for the design as simulated: m from the solved core, the
-# coefficients fitted at its bias. Returns R1 with the fits it came from.
+# relation (16) at the solved core
 proc sizing::relation16 {folder design op it} {
     set devices [device_fits [file join $folder devices] $design $op]
     set chains [chain_fits [file join $folder chains] $design]
@@ -146,8 +138,6 @@ proc sizing::relation16 {folder design op it} {
     return [dict create r1 $r1 m $m devices $devices chains $chains law $law mirror $mirror]
 }
 
-# Relation (16) and the L of M1 that puts the drop on R1 at the target
-# current
 proc sizing::first_order_step {folder design op it} {
     variable shortest
     variable longest
@@ -156,7 +146,7 @@ proc sizing::first_order_step {folder design op it} {
     set m [dict get $result m]
     set m1 [dict get $result devices m1]
 
-    # M1 must carry I_t / (1 + m) with V_GS1 = I_2 R1 on its gate
+    # M1 length for V_GS1 = I_2 R1
     set i1 [expr {$it / (1.0 + $m)}]
     set vgs [expr {$m * $i1 * $r1}]
     lassign [dict get $design m1] W L
@@ -166,8 +156,8 @@ proc sizing::first_order_step {folder design op it} {
     }
     set length [expr {$L * [dict get $m1 beta] * $overdrive * $overdrive / (2 * $i1)}]
 
-    # half a step in the logarithm: near moderate inversion the square law
-    # overshoots, and full steps swing about the answer
+    # Take half a step in the logarithm, because near moderate inversion the
+    # square law overshoots and full steps swing about the answer.
     set length [expr {round(sqrt($L * $length) * 200) / 200.0}]
     if {$length > $longest} {
         error "sizing: no design, M1 would need L over the $longest um that the kit's model covers"
@@ -178,8 +168,7 @@ proc sizing::first_order_step {folder design op it} {
     return [dict merge $result [dict create l1 $length]]
 }
 
-# Iterate relation (16) against the simulated core until R1 and the length
-# of M1 settle within 1 %, by a bounded number of steps
+# R1 and M1's length settled within 1 %
 proc sizing::first_order {folder design} {
     variable iterations
     variable target_current

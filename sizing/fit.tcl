@@ -1,14 +1,14 @@
 namespace eval sizing {
-    # coefficients are taken at t0 from the points of the sweeps within span
-    # of it; a parabola over the whole range misses the mobility's curvature
-    # and put k_I of M1 6e-5 /K off
+    # Coefficients are taken at t0 from the points within span of it. A
+    # parabola over the whole range misses the mobility's curvature and put
+    # k_I of M1 6e-5 /K off.
     variable t0 50.0
     variable span 20.0
     variable resistor_temps {0 10 20 30 40 50 60 70 80 90 100}
     variable mos_temps {0 10 20 30 40 50 60 70 80 90 100}
 }
 
-# least-squares polynomial of degree 1 or 2: {c0 c1 c2} of y = c0 + c1 x + c2 x^2
+# least squares, {c0 c1 c2}
 proc sizing::polyfit {xs ys degree} {
     set n [expr {$degree + 1}]
     if {[llength $xs] != [llength $ys] || [llength $xs] < $n} {
@@ -64,8 +64,7 @@ proc sizing::polyfit {xs ys degree} {
     return $result
 }
 
-# value, slope and second derivative at t0 of a quantity sampled over
-# temperature, from the points within span of t0
+# value, slope and second derivative at t0
 proc sizing::derivatives {temps values} {
     variable t0
     variable span
@@ -81,8 +80,7 @@ proc sizing::derivatives {temps values} {
     return [dict create value $c0 d $c1 dd [expr {2 * $c2}]]
 }
 
-# first and second-order coefficients of a quantity sampled over temperature:
-# k = (1/X) dX/dT and kk = dk/dT at t0
+# relative coefficients k and kk at t0
 proc sizing::coefficients {temps values} {
     variable t0
     set fit [derivatives $temps $values]
@@ -95,8 +93,7 @@ proc sizing::coefficients {temps values} {
         kk [expr {([dict get $fit dd] * $c0 - $c1 * $c1) / ($c0 * $c0)}]]
 }
 
-# one segment of a resistor type over temperature, in ngspice and by the
-# card's equations
+# one segment, simulated and by the card
 proc sizing::resistor_coefficients {folder type W squares} {
     variable resistor_temps
     set params [dict create type $type W $W squares $squares]
@@ -118,11 +115,9 @@ proc sizing::resistor_coefficients {folder type W squares} {
     return [dict create simulated $simulated card $card]
 }
 
-# Square-law fits of MOS devices at their own size and bias, all in one run:
-# sqrt(I_D) against V_GS over vgs +- window at each temperature gives the
-# slope s, with beta = 2 s^2 (so k_mu = 2 dln s/dT), and the threshold where
-# the line crosses zero. specs holds {name device W L vds vgs window} each,
-# and a count of fingers after them where the device has more than one.
+# Each spec is {name device W L vds vgs window ?fingers?}. The slope s of
+# sqrt(I_D) against V_GS gives beta = 2 s^2, so k_mu is twice the relative
+# coefficient of s.
 proc sizing::mos_fits {folder specs} {
     variable mos_temps
     variable supply
@@ -137,8 +132,7 @@ proc sizing::mos_fits {folder specs} {
             lappend body "Vd_$name d_$name 0 $vds" "Vg_$name g_$name 0 $low" \
                 [device_line $name d_$name g_$name 0 0 $device $size]
         } else {
-            # source and body on the supply, so the sweep is of the source-gate
-            # voltage
+            # source and body on the supply
             lappend body "Vs_$name s_$name 0 $supply" "Vd_$name s_$name d_$name $vds" \
                 "Vg_$name s_$name g_$name $low" [device_line $name d_$name g_$name s_$name s_$name $device $size]
         }
@@ -181,11 +175,10 @@ proc sizing::mos_fits {folder specs} {
     return $fits
 }
 
-# EKV specific current and pinch-off voltage {I_S V_P}: I_S makes
-# ln(exp(sqrt(I_D / I_S)) - 1) fall by 1 / (2 U_T) per volt of source
-# voltage, as the all-region form has it in saturation with the gate and bulk
-# held, and V_P is the voltage at which that line would reach zero. A device
-# whose current falls faster than in weak inversion has no fit.
+# {I_S V_P}. I_S makes ln(exp(sqrt(I_D / I_S)) - 1) fall by 1 / (2 U_T) per
+# volt of source voltage, as the all-region form has it in saturation, and
+# V_P is where that line reaches zero. A current that falls faster than in
+# weak inversion has no fit.
 proc sizing::ekv_fit {sources currents ut} {
     set low [expr {log([tcl::mathfunc::min {*}$currents]) - 20}]
     set high [expr {log([tcl::mathfunc::max {*}$currents]) + 20}]
@@ -211,21 +204,18 @@ proc sizing::ekv_fit {sources currents ut} {
     return [list $is [expr {$sum / [llength $sources]}]]
 }
 
-# the fitted slope times 2 U_T, plus one, at a specific current exp(x)
+# fitted slope times 2 U_T, plus one
 proc sizing::specific_gap {sources currents ut x} {
     set levels [lmap current $currents {ekv_level [expr {$current / exp($x)}]}]
     lassign [polyfit $sources $levels 1] intercept slope
     return [expr {$slope * 2 * $ut + 1}]
 }
 
-# EKV fits of PMOS devices at their own bias at each temperature, in one
-# run: the bulk at 5 V, gate and drain held, the source swept over vs +-
-# window, every voltage given below the bulk. specs holds
-# {name W L bias window} each, with bias a dict of temperature to
-# {vg vd vs}, and a count of fingers after them where the device has more
-# than one. The bias follows the core over temperature, because at a fixed
-# gate voltage a device near weak inversion moves far from its own
-# inversion level, where the EKV fit no longer holds.
+# Each spec is {name W L bias window ?fingers?}, with bias a dict of
+# temperature to {vg vd vs} below the bulk. The bias must follow the core
+# over temperature, because at a fixed gate voltage a device near weak
+# inversion moves far from its own inversion level and the fit no longer
+# holds.
 proc sizing::ekv_fits {folder specs} {
     variable mos_temps
     variable thermal

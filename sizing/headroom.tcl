@@ -1,16 +1,14 @@
 namespace eval sizing {
-    # the line row starts at 4.0 V, so a core that needs more is out of headroom
+    # the line row starts at 4.0 V
     variable headroom_limit 4.0
     variable headroom_band 0.01
 
-    # the supply is swept down to supply_end, in V
+    # supply sweep, V
     variable supply_end 1.0
     variable supply_step 0.01
 }
 
-# Least supply of a curve I(V): the lowest swept voltage from which every
-# point up to the nominal lies within the band of I at the nominal. The
-# points may come in either order.
+# lowest voltage with every point above it in the band
 proc sizing::least_voltage {volts currents} {
     variable headroom_band
     variable supply
@@ -26,7 +24,7 @@ proc sizing::least_voltage {volts currents} {
     }
     set points [lsort -real -decreasing -index 0 $points]
 
-    # the nominal point, and only the points at or under it
+    # nominal point and those under it
     set nominal {}
     set below {}
     foreach point $points {
@@ -44,8 +42,8 @@ proc sizing::least_voltage {volts currents} {
         error "sizing: the core is off at $supply V (I_t = $nominal A)"
     }
 
-    # A margin of 1e-9 of the band keeps a point that lies exactly on its
-    # edge in decimal inside, where binary rounding would put it out.
+    # Widen the band by 1e-9 of itself to keep a point that lies exactly on
+    # its edge in decimal, which binary rounding would put out.
     set least $supply
     foreach point $below {
         lassign $point volt current
@@ -58,8 +56,8 @@ proc sizing::least_voltage {volts currents} {
         down to [lindex $points end 0] V, the end of the sweep, so its least voltage is not found"
 }
 
-# the core's supply swept down from the nominal at tt and 27 C; the sweep
-# follows the conducting state that the nodesets give its first point
+# The sweep runs down from the nominal supply, so it follows the conducting
+# state that the nodesets give its first point.
 proc sizing::measure_least_voltage {folder design} {
     variable supply
     variable supply_end

@@ -1,20 +1,15 @@
-# Sizing of the total-current reference in ngspice.
-#   tclsh sizing/main.tcl reference FOLDER     coefficients, relation (16) and the slope check
-#   tclsh sizing/main.tcl case NAME FOLDER     one case of the study into FOLDER/NAME.result, and
-#                                              its verdict: pass when it has a design whose
-#                                              variation is below its plain mirror's
-#   tclsh sizing/main.tcl check NAME FOLDER    the same, exiting 1 when the verdict is FAIL
-#   tclsh sizing/main.tcl report FOLDER [DOC]  the study's table from every case's result, also
-#                                              written into DOC between its markers
-set here [file dirname [file normalize [info script]]]
-lappend auto_path [file join [file dirname $here] tcl]
-package require slabias
-foreach file {ngspice fit model mirror core design slope headroom study report reference} {
-    source [file join $here $file.tcl]
-}
+source [file join [file dirname [file normalize [info script]]] sizing.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh sizing/main.tcl reference FOLDER | case NAME FOLDER | check NAME FOLDER | report FOLDER \[DOC\]"
+    puts stderr [join {
+        "usage: tclsh sizing/main.tcl reference FOLDER | case NAME FOLDER | check NAME FOLDER | report FOLDER \[DOC\]"
+        "  reference FOLDER     coefficients, relation (16) and the slope check"
+        "  case NAME FOLDER     one case of the study into FOLDER/NAME.result, and its verdict, pass when it"
+        "                       has a design whose variation is below its plain mirror's"
+        "  check NAME FOLDER    the same, exiting 1 when the verdict is FAIL"
+        "  report FOLDER \[DOC\]  the study's table from every case's result, also written into DOC between"
+        "                       its markers"
+    } \n]
     exit 2
 }
 

@@ -1,22 +1,15 @@
-# The Widlar top mirror as a law between m, I_1 and the drop on R3 or R2,
-# in square law or in an all-region (EKV) form:
-#   square  {kind square form F sigma S beta3 {value k kk}}
-#   ekv     {kind ekv form F is3 {value k kk} is4 {value k kk} offset {value d dd}}
-# {value k kk} is a quantity at 50 C with its relative coefficients there,
-# {value d dd} one with its derivatives. The offset is the pinch-off voltage
-# of the device with the Widlar resistor less that of the other.
-
 namespace eval sizing {
-    # Boltzmann constant over the electron charge, in V/K
+    # k/q in V/K
     variable thermal 8.617333262e-5
-    # a law must give the drop on the Widlar resistor this close at 27 C
+
     variable law_limit 0.05
-    # steps of the numerical derivatives, in K and in ln I_t
+
+    # numerical derivatives, in K and in ln I_t
     variable step_temp 1.0
     variable step_current 0.01
 }
 
-# a quantity dt away from 50 C, from its value and coefficients there
+# {value k kk} or {value d dd} at 50 C, taken dt away
 proc sizing::at {quantity dt} {
     if {[dict exists $quantity d]} {
         return [expr {[dict get $quantity value] + [dict get $quantity d] * $dt + 0.5 * [dict get $quantity dd] * $dt * $dt}]
@@ -32,8 +25,7 @@ proc sizing::thermal_voltage {dt} {
     return [expr {$thermal * ($t0 + 273.15 + $dt)}]
 }
 
-# ln(exp(sqrt(ic)) - 1), the EKV pinch-off voltage less the source voltage
-# over 2 U_T, at an inversion coefficient ic
+# (V_P - V_S) / (2 U_T) at an inversion coefficient
 proc sizing::ekv_level {ic} {
     if {$ic <= 0} {
         error "sizing: inversion coefficient $ic is not positive"
@@ -45,13 +37,13 @@ proc sizing::ekv_level {ic} {
     return [expr {log(exp($root) - 1)}]
 }
 
-# current through the Widlar resistor: I_1 in the normal form, I_2 in the reverse
 proc sizing::widlar_current {form m i1} {
     return [expr {$form eq "normal" ? $i1 : $m * $i1}]
 }
 
-# drop on the Widlar resistor that the law asks at ratio m and current I_1,
-# dt away from 50 C
+# Drop on the Widlar resistor. A law is {kind square form sigma beta3} or
+# {kind ekv form is3 is4 offset}, and the EKV offset is the pinch-off
+# voltage of the device with the Widlar resistor less that of the other.
 proc sizing::mirror_drop {law m i1 dt} {
     set form [dict get $law form]
     if {$form ni {normal reverse}} {
@@ -75,16 +67,14 @@ proc sizing::mirror_drop {law m i1 dt} {
     }
 }
 
-# the mirror's error in volts at ratio m, with I_1 = I_t / (1 + m)
 proc sizing::mirror_error {law resistor m it dt} {
     set i1 [expr {$it / (1.0 + $m)}]
     set r [at $resistor $dt]
     return [expr {[mirror_drop $law $m $i1 $dt] - $r * [widlar_current [dict get $law form] $m $i1]}]
 }
 
-# m that balances the mirror at I_t, dt away from 50 C. The error rises with
-# m in the normal form and falls in the reverse form, so a bracket grown
-# from the guess and halved closes on the one root.
+# The error rises with m in the normal form and falls in the reverse form,
+# so a bracket grown from the guess and halved closes on the one root.
 proc sizing::mirror_solve {law resistor it dt guess} {
     set sense [expr {[dict get $law form] eq "normal" ? 1 : -1}]
     set low [expr {log($guess)}]
@@ -113,10 +103,9 @@ proc sizing::mirror_solve {law resistor it dt guess} {
     return [expr {exp(0.5 * ($low + $high))}]
 }
 
-# k_m, its prefactor c and k_mm of any law by numerical derivatives at
-# constant I_t. The resistor is set so that the law balances at the given m,
-# so the coefficients are those of the operating point, as the closed forms
-# are.
+# Derivatives at constant I_t. The resistor is set so that the law balances
+# at the given m, so the coefficients are those of the operating point, as
+# the closed forms are.
 proc sizing::mirror_numeric {law rw m it} {
     variable step_temp
     variable step_current
@@ -138,8 +127,7 @@ proc sizing::mirror_numeric {law rw m it} {
         c [expr {($more - $less) / (2 * $step_current)}]]
 }
 
-# k_m, c and k_mm of the law at ratio m and current I_t: the paper's closed
-# forms for the square law, numerical derivatives for the EKV form
+# closed forms for the square law
 proc sizing::mirror_coefficients {law rw m it} {
     if {[dict get $law kind] ne "square"} {
         return [mirror_numeric $law $rw $m $it]
@@ -153,9 +141,7 @@ proc sizing::mirror_coefficients {law rw m it} {
         k_mm [k_mm_form $form $m $sigma [dict get $beta k] [dict get $beta kk] $k_rw [dict get $rw kk]]]
 }
 
-# The law that gives the drop on the Widlar resistor of the solved core at
-# 27 C most closely, with every law's error. Fails when even the best is off
-# by more than the limit.
+# the law nearest the drop at 27 C
 proc sizing::choose_law {laws m i1 drop} {
     variable law_limit
     variable t0

@@ -1,8 +1,8 @@
-# after "Performances of CMOS Thermal-Compensation Total-Current References",
-# sections 2 and 4; k_X is (1/X) dX/dT and k_XX is dk_X/dT, both at 50 C.
-# The top mirror's k_m is c (k_mu_p + 2 k_Rw + k_It). The paper's relations
-# take it at k_It = 0, and the slope model keeps the k_It term because the
-# slope check works away from the compensated point.
+# Relations of "Performances of CMOS Thermal-Compensation Total-Current
+# References", sections 2 and 4, with k_X = (1/X) dX/dT and k_XX = dk_X/dT at
+# 50 C. The paper takes k_m = c (k_mu_p + 2 k_Rw + k_It) at k_It = 0, and the
+# slope model keeps the k_It term because the slope check works away from
+# the compensated point.
 
 proc sizing::mirror_root {m sigma} {
     if {$m <= 0 || $sigma <= 0} {
@@ -11,9 +11,7 @@ proc sizing::mirror_root {m sigma} {
     return [expr {sqrt($sigma * $m)}]
 }
 
-# Prefactor c of k_m and its m dc/dm, in either form. Normal form, relation
-# (9): c = (s - 1) / (s + (s - 1) q). Reverse form, total-current:
-# c = (1 - s) / (s - 2 + (1 - s) q).
+# prefactor c of k_m and m dc/dm
 proc sizing::mirror_prefactor {form m sigma} {
     set s [mirror_root $m $sigma]
     set q [expr {$m / (1.0 + $m)}]
@@ -39,26 +37,24 @@ proc sizing::mirror_prefactor {form m sigma} {
     return [list $c $slope]
 }
 
-# k_m at k_It = 0. In the normal form, R3 in the source of the output
-# device, this is relation (9). Relation (2) for the reverse form, R2 in the
-# source of the diode, belongs to the branch reference, whose I_1 is
-# constant; with I_1 = I_t / (1 + m) the same derivation gives the extra
-# (1 - s) q term of the prefactor.
+# Relation (9) in the normal form. The paper's relation (2) for the reverse
+# form holds I_1 constant, as the branch reference does, so the reverse form
+# is derived again with I_1 = I_t / (1 + m), which adds (1 - s) q to the
+# prefactor.
 proc sizing::k_m_form {form m sigma k_mu_p k_rw} {
     lassign [mirror_prefactor $form $m $sigma] c
     return [expr {$c * ($k_mu_p + 2 * $k_rw)}]
 }
 
-# k_mm at constant I_t: c m dc/dm (k_mu_p + 2 k_Rw)^2 + c (k_mu_pmu_p + 2 k_RwRw).
-# In the normal form this is relation (10), whose last factor the paper
-# prints as (k_mu_p + 2 k_R3R3); the term is of second order, so k_mu_pmu_p
-# stands there. In the reverse form it replaces relation (6) as above.
+# Relation (10) in the normal form and its total-current counterpart in the
+# reverse form. The paper prints k_mu_p in the last factor where the second
+# order term k_mu_pmu_p belongs.
 proc sizing::k_mm_form {form m sigma k_mu_p kk_mu_p k_rw kk_rw} {
     lassign [mirror_prefactor $form $m $sigma] c slope
     return [expr {$c * $slope * pow($k_mu_p + 2 * $k_rw, 2) + $c * ($kk_mu_p + 2 * $kk_rw)}]
 }
 
-# R1 of first-order compensation, relation (16)
+# relation (16)
 proc sizing::r1_first_order {m it vtn k_mu_n k_vtn k_r1 k_m} {
     set numerator [expr {$k_mu_n + 2 * $k_vtn + $m / (1.0 + $m) * $k_m}]
     set denominator [expr {$k_mu_n + 2 * $k_r1 + (2.0 + $m) / (1.0 + $m) * $k_m}]
@@ -72,7 +68,6 @@ proc sizing::r1_first_order {m it vtn k_mu_n k_vtn k_r1 k_m} {
     return $r1
 }
 
-# Denominator of k_It with the top mirror closed on it:
 # I_2 R1 + V_Tn + c ((2 + m) / (1 + m) I_2 R1 - q V_Tn)
 proc sizing::k_it_denominator {m vtn v_r1 c} {
     set q [expr {$m / (1.0 + $m)}]
@@ -84,17 +79,16 @@ proc sizing::k_it_denominator {m vtn v_r1 c} {
     return $denominator
 }
 
-# k_It of the total current, with I_2 R1 the drop on R1, k_m the mirror's at
-# k_It = 0 and c its prefactor
+# k_It with k_m taken at k_It = 0
 proc sizing::k_it {m vtn v_r1 k_mu_n k_vtn k_r1 k_m c} {
     set a [expr {$k_mu_n + 2 * $k_vtn + $m / (1.0 + $m) * $k_m}]
     set b [expr {$k_mu_n + 2 * $k_r1 + (2.0 + $m) / (1.0 + $m) * $k_m}]
     return [expr {($vtn * $a - $v_r1 * $b) / [k_it_denominator $m $vtn $v_r1 $c]}]
 }
 
-# Residual of the second-order condition, relation (17), zero where it
-# holds. The paper prints k_mu_n where k_mu_nmu_n stands and leaves out the
-# 2 k_VTnVTn term of dA/dT, which is -2 k_VTn^2 for a linear V_T.
+# Residual of relation (17). The paper prints k_mu_n where k_mu_nmu_n belongs
+# and leaves out the 2 k_VTnVTn term of the derivative of its first bracket,
+# which is -2 k_VTn^2 for a linear V_T.
 proc sizing::second_order_residual {m k_mu_n kk_mu_n k_vtn kk_vtn k_r1 kk_r1 k_m k_mm} {
     set q [expr {$m / (1.0 + $m)}]
     set p [expr {$m / pow(1.0 + $m, 2)}]
@@ -109,13 +103,7 @@ proc sizing::second_order_residual {m k_mu_n kk_mu_n k_vtn kk_vtn k_r1 kk_r1 k_m
     return [expr {$kk_mu_n + 2 * $kk_vtn + $p * $k_m * $k_m + $q * $k_mm - $a * $inner}]
 }
 
-# dk_It/dT where relation (16) holds: V_Tn times the residual of relation
-# (17) over the closed denominator
-proc sizing::k_it_curvature {m vtn v_r1 c residual} {
-    return [expr {$vtn * $residual / [k_it_denominator $m $vtn $v_r1 $c]}]
-}
-
-# relative disagreement of a predicted and a simulated value
+# relative to the simulated value
 proc sizing::disagreement {predicted simulated} {
     foreach {name value} [list predicted $predicted simulated $simulated] {
         if {![slabias::finite $value]} {
@@ -128,7 +116,6 @@ proc sizing::disagreement {predicted simulated} {
     return [expr {abs($predicted - $simulated) / abs($simulated)}]
 }
 
-# pass when the two agree within the fraction given
 proc sizing::agrees {predicted simulated limit} {
     return [expr {[disagreement $predicted $simulated] <= $limit}]
 }

@@ -2,7 +2,6 @@ namespace eval sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# the kit's combined library at a process corner
 proc sizing::library {{corner tt}} {
     global env
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
@@ -15,10 +14,10 @@ proc sizing::library {{corner tt}} {
     return ".lib $path $corner"
 }
 
-# Run a deck in its own folder with one thread. The control lines must write
-# their results with wrdata into files of the folder; returns the folder.
-# The tolerances are tight because the slope check differentiates I_t, whose
-# steps at the default reltol reach 3e-5 between neighbouring temperatures.
+# The control lines must write their results with wrdata into the run's own
+# folder. The tolerances are tight because the slope check differentiates
+# I_t, whose steps at the default reltol reach 3e-5 between neighbouring
+# temperatures.
 proc sizing::run {folder title body control} {
     file delete -force $folder
     file mkdir $folder
@@ -43,21 +42,28 @@ proc sizing::tail {folder} {
     return [join [lrange $lines end-4 end] " | "]
 }
 
-# columns of a wrdata file written with a header line: a dict of vector name
-# to its list of values; a missing, empty or garbled file fails
+# wrdata file with a header line, as a dict of vector name to values
 proc sizing::read_table {path} {
     set lines [split [string trim [slabias::read_text $path "result file"]] \n]
     if {[llength $lines] < 2} {
         error "sizing: result file $path holds no data"
     }
-    set names [lindex $lines 0]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
     foreach name $names {
         if {[string is double -strict $name]} {
             error "sizing: result file $path has no header line"
         }
     }
+    foreach name $names {
+        if {![regexp {^[A-Za-z_@][-A-Za-z0-9_.:#@()\[\]]*$} $name]} {
+            error "sizing: result file $path: '$name' in the header line is no vector name"
+        }
+    }
     set table [dict create]
     foreach name $names {
+        if {[dict exists $table $name]} {
+            error "sizing: result file $path has the column $name twice"
+        }
         dict set table $name {}
     }
     set number 1

@@ -1,23 +1,20 @@
 namespace eval sizing {
-    # fitted resistor coefficients must lie this close to the card's
     variable card_limit 0.05
 
-    # The sizing's own design, which relation (16) completes, with both PMOS
-    # devices in strong inversion
+    # sizing's own design, completed by relation (16)
     variable reference {
         form normal m1 {0.42 3} m2 {10 2} m3 {2 8} m4 {2 8}
         r1 {high_po 690 230e3} rw {generic_nd 1000 60e3}
         r1_min 50e3 rw_min 10e3
     }
 
-    # the core of the reference as built, a cell each, named after the
-    # reference; the start-up stack is no part of it
+    # core cells of the reference as built, start-up stack left out
     variable built_reference tcrs
     variable built_cells {m1 _m1 m2 _m2 mirror _m34 r1 _r1 r3 _r3}
 }
 
-# fitted coefficients against the card: {verdict text}; res_xhigh_po is the
-# kit and simulator defect of the design review's first finding
+# {verdict text}, res_xhigh_po as the defect of the design review's first
+# finding
 proc sizing::card_verdict {type fit} {
     variable card_limit
     set simulated [dict get $fit simulated]
@@ -38,12 +35,12 @@ proc sizing::card_verdict {type fit} {
     return [list fail $text]
 }
 
-# The core of the reference as its cells build it: M1 and M2 from their
-# device rows, M4 (din) and M3 (dout, m times the fingers) from the split
-# mirror, and R1 and R3 at their nominal values by the kit's equations at
-# 27 C, heads included. The design keeps the cells it came from.
+# M4 is the split mirror's din and M3 its dout with m times the fingers. R1
+# and R3 take their nominal values by the kit's equations at 27 C, heads
+# included, and at 50 C for the comparison with relation (16).
 proc sizing::built_design {folder name} {
     variable built_cells
+    variable t0
     set cells {}
     set params {}
     dict for {role suffix} $built_cells {
@@ -84,6 +81,7 @@ proc sizing::built_design {folder name} {
         set cell [dict get $params $role]
         dict set design $chain [list [dict get $cell type] [dict get $cell W] [slabias::resistor_value $cell 27]]
         dict set design ${chain}_segments [dict get $cell segments]
+        dict set design ${chain}_at_t0 [slabias::resistor_value $cell $t0]
     }
     return $design
 }
@@ -116,7 +114,7 @@ proc sizing::reference {folder} {
     puts "design sizing, first order after [dict get $sized steps] steps"
     incr failed [reference_design [file join $folder sizing] [dict get $sized design] [dict get $sized result]]
 
-    # the reference as built keeps its own R1 and M1
+    # reference as built
     set name $built_reference
     set design [built_design [file join $root cells] $name]
     puts "design $name, as built from the cells [join [dict values [dict get $design cells]] {, }]"
@@ -132,10 +130,9 @@ proc sizing::reference {folder} {
     return [expr {$failed > 0}]
 }
 
-# One design's fits, its netlist and the slope check; returns the number of
-# failures. A design as built keeps its R1 at factor 1.0, and relation (16)'s
-# R1 at its own I_t is printed beside it.
+# number of failures
 proc sizing::reference_design {folder design result {built 0}} {
+    variable t0
     variable slope_factors
     variable slope_extra
     variable slope_limit
@@ -156,22 +153,25 @@ proc sizing::reference_design {folder design result {built 0}} {
     set mirror [dict get $result mirror]
     puts [format "  m %.3f, sigma %.3f, k_m %.4g /K, c %.4f, k_mm %.4g /K2" [dict get $result m] [sigma $design] \
         [dict get $mirror k_m] [dict get $mirror c] [dict get $mirror k_mm]]
-    lassign [dict get $design r1] r1Type - r1
-    lassign [dict get $design rw] rwType - rw
+    lassign [dict get $design r1] r1_type - r1
+    lassign [dict get $design rw] rw_type - rw
     set widlar [expr {[dict get $design form] eq "normal" ? "R3" : "R2"}]
     if {$built} {
         set op [dict get $result op]
         set relation [dict get $result r1]
-        puts [format "  R1 %.1f kOhm of %s in %d segments as built, relation (16) %.1f kOhm at I_t %.3f uA (50 C)" \
-            [expr {$r1 / 1e3}] $r1Type [dict get $design r1_segments] [expr {$relation / 1e3}] \
-            [expr {[dict get $op it] * 1e6}]]
-        puts [format "  %s %.1f kOhm of %s in %d segments as built" $widlar [expr {$rw / 1e3}] $rwType \
+        set built_at_t0 [dict get $design r1_at_t0]
+        puts [format "  R1 %.1f kOhm of %s in %d segments as built at 27 C" [expr {$r1 / 1e3}] $r1_type \
+            [dict get $design r1_segments]]
+        puts [format "  R1 at %g C %.2f kOhm as built, relation (16) %.2f kOhm at I_t %.3f uA, %+.2f %% from the built" \
+            $t0 [expr {$built_at_t0 / 1e3}] [expr {$relation / 1e3}] [expr {[dict get $op it] * 1e6}] \
+            [expr {($relation / $built_at_t0 - 1) * 100}]]
+        puts [format "  %s %.1f kOhm of %s in %d segments as built" $widlar [expr {$rw / 1e3}] $rw_type \
             [dict get $design rw_segments]]
         puts [format "  I_t of the core alone at 27 C %.4f uA" [expr {[dict get $op at27 it] * 1e6}]]
         set centre [format "(R1 as built, relation (16) gives %.1f kOhm, reported only)" [expr {$relation / 1e3}]]
     } else {
-        puts [format "  R1 %.1f kOhm of %s, %s %.1f kOhm of %s" [expr {$r1 / 1e3}] $r1Type $widlar \
-            [expr {$rw / 1e3}] $rwType]
+        puts [format "  R1 %.1f kOhm of %s, %s %.1f kOhm of %s" [expr {$r1 / 1e3}] $r1_type $widlar \
+            [expr {$rw / 1e3}] $rw_type]
         set centre "(compensated point, reported only)"
     }
 

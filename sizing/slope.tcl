@@ -1,24 +1,20 @@
 namespace eval sizing {
-    # R1 over its first-order value: the check judges slope_factors and
-    # prints slope_extra beside them, where the slope is two to three times
-    # larger
+    # R1 factors, judged and printed only
     variable slope_factors {0.8 1.25}
     variable slope_extra {0.6 1.6}
     variable slope_limit 0.20
 }
 
-# The model's dI_t/dT at 50 C against the simulated one, with R1 scaled by
-# each factor: the operating point (I_t, m, the drop on R1) is the solved
-# core's, and the coefficients and the mirror's law are taken at that
-# point. Returns one dict a factor.
+# The model is taken at each factor's solved core, with its own fits and
+# mirror law.
 proc sizing::slope_check {folder design factors} {
-    lassign [dict get $design r1] r1Type W r1
+    lassign [dict get $design r1] r1_type W r1
     set variants [lmap factor $factors {dict create r1 [expr {$factor * $r1}]}]
     set ops [simulate [file join $folder core] $design $variants]
     set rows {}
     foreach factor $factors op $ops {
         set scaled $design
-        dict set scaled r1 [list $r1Type $W [expr {$factor * $r1}]]
+        dict set scaled r1 [list $r1_type $W [expr {$factor * $r1}]]
         set chains [chain_fits [file join $folder chains_$factor] $scaled]
         set devices [device_fits [file join $folder fit_$factor] $scaled $op]
         set m [expr {[dict get $op i2] / [dict get $op i1]}]

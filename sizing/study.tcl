@@ -2,19 +2,18 @@ namespace eval sizing {
     variable types {xhigh_po high_po generic_nd}
     variable widths {xhigh_po 1410 high_po 690 generic_nd 1000}
 
-    # devices of every case; the normal form mirrors 1:1, the reverse form
-    # starts from 4:1 and R2 pulls m down
+    # The reverse form starts from 4:1 and R2 pulls m down.
     variable case_devices {
         normal {m1 {0.42 3} m2 {10 2} m3 {2 8} m4 {2 8}}
         reverse {m1 {0.42 3} m2 {10 2} m3 {2 8} m4 {8 8}}
     }
-    # searched range of R3 or R2 in ohms, the first guess, and the scans
+    # R3 or R2 range and first guess, ohms
     variable search {normal {10e3 400e3 60e3} reverse {500 150e3 20e3}}
     variable scan_points 9
     variable scan_rounds 3
 }
 
-# the 18 cases, numbered, and the analysis runs of those with res_xhigh_po
+# 18 cases, then the card runs of those with res_xhigh_po
 proc sizing::study_cases {} {
     variable types
     set cases {}
@@ -50,7 +49,7 @@ proc sizing::case_design {case} {
     dict set design r1 [list [dict get $case r1] [dict get $widths [dict get $case r1]] 230e3]
     dict set design rw [list [dict get $case rw] [dict get $widths [dict get $case rw]] $guess]
 
-    # the least of the range is one segment of the least length at most
+    # no less than one segment of the least length
     set type [dict get $case rw]
     set least [slabias::segment_value $type [expr {[dict get $widths $type] / 1000.0}] \
         [expr {[dict get $slabias::resistor_least_length $type] / 1000.0}]]
@@ -61,10 +60,8 @@ proc sizing::case_design {case} {
     return $design
 }
 
-# R1 by relation (16) for each candidate of R3 or R2, and the residual of
-# relation (17) there: one pass finds m with the present R1, the next solves
-# relation (16) at that m. Returns {r1 residual} a candidate, empty where no
-# positive R1 compensates it.
+# {r1 residual} of relations (16) and (17) at each candidate, empty where
+# no positive R1 compensates it
 proc sizing::candidates_r1 {folder design fit values} {
     set variants [lmap value $values {dict create rw $value r1 [lindex [dict get $design r1] 2]}]
     set ops [simulate $folder $design $variants]
@@ -92,7 +89,6 @@ proc sizing::candidates_r1 {folder design fit values} {
     return $candidates
 }
 
-# one scan of candidates: each with its own R1, simulated over temperature
 proc sizing::scan {folder design fit values} {
     set candidates [candidates_r1 [file join $folder m] $design $fit $values]
     set kept {}
@@ -114,23 +110,21 @@ proc sizing::scan {folder design fit values} {
     return $rows
 }
 
-# R3 or R2 where a quantity changes sign between two candidates, from
-# {rw value} pairs, interpolated in ln R; of several, the one nearest the
-# searched value; empty where it keeps its sign
+# sign change interpolated in ln R, nearest the searched value
 proc sizing::sign_change_rw {pairs searched} {
     foreach pair $pairs {
-        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]]
-                || ![string is double -strict [lindex $pair 1]]} {
+        if {[llength $pair] != 2 || ![slabias::finite [lindex $pair 0]] || ![slabias::finite [lindex $pair 1]]} {
             error "sizing: '$pair' is no candidate value of R and its quantity"
         }
     }
     set points [lsort -real -index 0 $pairs]
     set best {}
     foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
-        lassign $a rwA valueA
-        lassign $b rwB valueB
-        if {$rwA == $rwB || ($valueA > 0) == ($valueB > 0)} continue
-        set x [expr {log($rwA) + (log($rwB) - log($rwA)) * $valueA / ($valueA - $valueB)}]
+        lassign $a first_rw first_value
+        lassign $b second_rw second_value
+        if {$first_rw == $second_rw || ($first_value > 0) == ($second_value > 0)} continue
+        set x [expr {log($first_rw) + (log($second_rw) - log($first_rw)) * $first_value \
+            / ($first_value - $second_value)}]
         set rw [expr {exp($x)}]
         if {$best eq "" || abs(log($rw / $searched)) < abs(log($best / $searched))} {
             set best $rw
@@ -139,8 +133,7 @@ proc sizing::sign_change_rw {pairs searched} {
     return $best
 }
 
-# Search R3 or R2 for the least variation from 0 to 100 C: a log scan of the
-# range, then scans that close in on the best point, a bounded number in all
+# log scans closing in on the least variation
 proc sizing::search_rw {folder design fit} {
     variable search
     variable scan_points
@@ -168,7 +161,6 @@ proc sizing::search_rw {folder design fit} {
     return [dict create best $best all $all]
 }
 
-# the candidate of least variation
 proc sizing::least_variation {rows} {
     if {![llength $rows]} {
         error "sizing: no candidate to choose from"
@@ -182,7 +174,7 @@ proc sizing::least_variation {rows} {
     return $best
 }
 
-# interior extrema of a curve: {maxima minima} counted strictly inside
+# {maxima minima} strictly inside
 proc sizing::extrema {values} {
     set maxima 0
     set minima 0
@@ -200,17 +192,14 @@ proc sizing::extrema {values} {
     return [list $maxima $minima]
 }
 
-# second-order compensation: a maximum and a minimum inside the range, and a
-# variation of at most a third of that without R2 or R3
 proc sizing::second_order {its variation plain} {
     lassign [extrema $its] maxima minima
     return [expr {$maxima > 0 && $minima > 0 && $variation <= $plain / 3.0}]
 }
 
-# The plain mirror of a case has no R2 or R3, and M4 is resized so that sigma
-# is 1/m at the case's m. Shorting R2 or R3 alone would keep sigma as drawn,
-# and at sigma = 4 the normal form would ask M1 for four times I_2 and could
-# balance only near 9 V.
+# M4 is resized so that sigma is 1/m at the case's m. Shorting R2 or R3
+# alone would keep sigma as drawn, and at sigma = 4 the normal form would ask
+# M1 for four times I_2 and could balance only near 9 V.
 proc sizing::plain_design {design m} {
     lassign [dict get $design m3] W3 L3
     set L4 [lindex [dict get $design m4] 1]
@@ -222,7 +211,7 @@ proc sizing::plain_design {design m} {
 proc sizing::plain_mirror {folder design fit m} {
     set design [plain_design $design $m]
 
-    # R1 by relation (16) at k_m = 0
+    # relation (16) at k_m = 0
     lassign [dict get $design r1] type W
     set r1 [r1_of [dict get $fit devices m1] [dict get $fit chains] $m [dict get $fit it] 0.0]
     dict set design r1 [list $type $W $r1]
@@ -233,7 +222,6 @@ proc sizing::plain_mirror {folder design fit m} {
         m [expr {[dict get $op i2] / [dict get $op i1]}] least_volts $least]]
 }
 
-# one case of the study: first-order R1 and M1, then the search
 proc sizing::run_case {folder case} {
     variable target_current
     set design [case_design $case]
@@ -247,7 +235,7 @@ proc sizing::run_case {folder case} {
     set op [dict get $best op]
     set m [expr {[dict get $op i2] / [dict get $op i1]}]
 
-    # the best design as searched, over its supply
+    # best design over its supply
     set sized $design
     foreach chain {r1 rw} {
         lassign [dict get $design $chain] type W

@@ -1,20 +1,12 @@
-# An ideal total-current core for the tests of the sizing model, solved in
-# Tcl: square-law M1 (mu ~ T^exponent, V_T linear in T), R1 and R3 or R2
-# quadratic about 50 C, and a top mirror in square law or in EKV form. The
-# top mirror is solved in closed form or by its own bisection, so nothing
-# here calls the sizing's mirror solver.
-#
-# core keys: form, vt, alpha (dV_T/dT in V/K), beta1, exponent_n, r1 and rw
-# ({ohms a1 a2}), and for the mirror either law square with beta3,
-# exponent_p and sigma, or law ekv with is3, is4 (specific currents at 50 C)
-# and exponent_p.
-
+# The top mirror is solved here in closed form or by its own bisection, so
+# that the tests never check the sizing's mirror solver against itself.
 namespace eval ideal {
     variable t0 50.0
     variable kelvin 273.15
     variable thermal 8.617333262e-5
 }
 
+# {ohms a1 a2} about 50 C
 proc ideal::resistor {spec t} {
     variable t0
     lassign $spec ohms a1 a2
@@ -28,7 +20,7 @@ proc ideal::power {value exponent t} {
     return [expr {$value * pow(($t + $kelvin) / ($t0 + $kelvin), $exponent)}]
 }
 
-# EKV specific currents go as mu U_T^2
+# mu U_T^2
 proc ideal::specific {core name t} {
     return [power [dict get $core $name] [expr {[dict get $core exponent_p] + 2}] $t]
 }
@@ -38,7 +30,7 @@ proc ideal::level {ic} {
     return [expr {log(exp($root) - 1)}]
 }
 
-# root of a function rising through zero between ln x = low and high
+# root in ln x of a rising function
 proc ideal::bisect {function low high} {
     for {set i 0} {$i < 200} {incr i} {
         set middle [expr {0.5 * ($low + $high)}]
@@ -51,7 +43,6 @@ proc ideal::bisect {function low high} {
     return [expr {exp(0.5 * ($low + $high))}]
 }
 
-# EKV mirror error in volts at ratio m, rising with m in the normal form
 proc ideal::ekv_error {core t i1 m} {
     variable thermal
     variable kelvin
@@ -65,7 +56,6 @@ proc ideal::ekv_error {core t i1 m} {
     return [expr {2 * $ut * $difference + $r * $m * $i1}]
 }
 
-# m of the top mirror at current I_1
 proc ideal::ratio {core t i1} {
     set r [resistor [dict get $core rw] $t]
     if {[dict get $core law] eq "ekv"} {
@@ -83,6 +73,7 @@ proc ideal::ratio {core t i1} {
     return [expr {$root * $root}]
 }
 
+# alpha is dV_T/dT in V/K
 proc ideal::lower_error {core t i1} {
     variable t0
     set m [ratio $core $t $i1]
@@ -91,7 +82,7 @@ proc ideal::lower_error {core t i1} {
     return [expr {$m * $i1 * [resistor [dict get $core r1] $t] - $vt - sqrt(2 * $i1 / $beta)}]
 }
 
-# the conducting state at temperature t: it i1 m vr1 (the drop on R1)
+# {it i1 m vr1}, vr1 the drop on R1
 proc ideal::solve {core t} {
     set low [expr {log(1e-8)}]
     set previous [lower_error $core $t 1e-8]
@@ -110,7 +101,6 @@ proc ideal::solve {core t} {
     error "ideal: no conducting state up to 1 mA"
 }
 
-# the model's coefficients of the core at 50 C
 proc ideal::coefficients {core} {
     variable t0
     variable kelvin
@@ -129,7 +119,7 @@ proc ideal::coefficients {core} {
     return $result
 }
 
-# dI_t/dT and d2I_t/dT2 at 50 C by central differences
+# central differences at 50 C
 proc ideal::slopes {core {h 0.5}} {
     variable t0
     set cold [dict get [solve $core [expr {$t0 - $h}]] it]

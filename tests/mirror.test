@@ -1,18 +1,12 @@
-# the slope model, the top mirror's laws and relation (17) against an ideal
-# core solved in Tcl
 source [file join [file dirname [info script]] common.tcl]
-foreach file {ngspice fit model mirror core design slope headroom study report reference} {
-    source [file join $root sizing $file.tcl]
-}
+source [file join $root sizing sizing.tcl]
 source [file join $root tests ideal_core.tcl]
 
 proc within {a b tolerance} {
     expr {abs($a / $b - 1) <= $tolerance}
 }
 
-# case-6-like and case-15-like cores: V_Tn 0.70 V, k_VTn -2.06e-3 /K,
-# k_mu_n -4.83e-3 /K, k_mu_p -3.85e-3 /K, R1 of res_high_po and R3 or R2 of
-# res_generic_nd with the coefficients that the study's fits gave
+# case 6 and case 15 alike, with the coefficients of the study's fits
 set normal {
     form normal law square vt 0.70 alpha -1.442e-3 beta1 9.3e-6 exponent_n -1.5608
     beta3 9.9e-6 exponent_p -1.2441 sigma 1.0
@@ -23,15 +17,13 @@ set reverse {
     beta3 1.17e-5 exponent_p -1.2441 sigma 0.25
     r1 {328e3 5.34e-4 1.158e-6} rw {61.5e3 1.41e-3 6.4e-7}
 }
-# M3 near an inversion coefficient of 0.5 and M4 near 16, like the
-# reference's starting point
+# M3 near IC 0.5 and M4 near IC 16
 set weak {
     form normal law ekv vt 0.70 alpha -1.442e-3 beta1 1.0e-6 exponent_n -1.5608
     is3 2.14e-6 is4 0.556e-6 exponent_p -1.2441
     r1 {160e3 5.34e-4 1.158e-6} rw {205e3 5.34e-4 1.158e-6}
 }
 
-# the sizing's law of an ideal core's top mirror
 proc ideal_law {core} {
     set k [ideal::coefficients $core]
     set kelvins [expr {$ideal::t0 + $ideal::kelvin}]
@@ -48,7 +40,6 @@ proc ideal_law {core} {
     return $law
 }
 
-# the model at 50 C: the operating point, its coefficients and the mirror's
 proc ideal_model {core} {
     set op [ideal::solve $core 50.0]
     set k [ideal::coefficients $core]
@@ -72,7 +63,6 @@ proc with_r1 {core r1} {
     return $core
 }
 
-# ln of relation (16)'s R1 over the core's own
 proc r1_gap {core r1} {
     set core [with_r1 $core $r1]
     set model [ideal_model $core]
@@ -83,20 +73,19 @@ proc r1_gap {core r1} {
     return [expr {log($wanted / $r1)}]
 }
 
-# The core with R1 where relation (16) holds at its own operating point, by
-# secant steps in ln R1. A fixed-point step diverges, because I_t falls
-# faster than 1 / R1.
+# Secant steps in ln R1 are used, because a fixed-point step diverges where
+# I_t falls faster than 1 / R1.
 proc first_order_core {core} {
     set a [expr {log([lindex [dict get $core r1] 0])}]
     set b [expr {$a + 0.05}]
-    set gapA [r1_gap $core [expr {exp($a)}]]
-    set gapB [r1_gap $core [expr {exp($b)}]]
-    for {set step 0} {$step < 40 && abs($gapB) > 1e-12} {incr step} {
-        set next [expr {$b - $gapB * ($b - $a) / ($gapB - $gapA)}]
+    set low_gap [r1_gap $core [expr {exp($a)}]]
+    set high_gap [r1_gap $core [expr {exp($b)}]]
+    for {set step 0} {$step < 40 && abs($high_gap) > 1e-12} {incr step} {
+        set next [expr {$b - $high_gap * ($b - $a) / ($high_gap - $low_gap)}]
         set a $b
-        set gapA $gapB
+        set low_gap $high_gap
         set b $next
-        set gapB [r1_gap $core [expr {exp($b)}]]
+        set high_gap [r1_gap $core [expr {exp($b)}]]
     }
     return [with_r1 $core [expr {exp($b)}]]
 }
@@ -114,7 +103,7 @@ proc slope_errors {core {coupled 1}} {
     }
 }
 
-# the coupled slope
+# coupled slope
 test mirror-slope-normal {the closed slope model meets the ideal normal core within 1 % at 0.8 and 1.25 R1} -body {
     lmap error [slope_errors $normal] {expr {abs($error) <= 0.01}}
 } -result {1 1}
@@ -141,7 +130,7 @@ test mirror-first-order {at R1 of relation (16) the ideal core's slope vanishes}
     expr {abs([lindex [ideal::slopes $core] 0] / $it) < 1e-7}
 } -result 1
 
-# the closed forms against the numerical derivatives of the same law
+# closed forms against numerical derivatives
 foreach name {normal reverse} {
     test mirror-closed-$name "the $name closed forms of k_m, c and k_mm equal the numerical derivatives" -body {
         set core [set $name]
@@ -154,7 +143,8 @@ foreach name {normal reverse} {
     } -result {1 1 1}
 }
 
-# relation (17): at R1 of relation (16), dk_It/dT = V_Tn residual / denominator
+# relation (17), where dk_It/dT is V_Tn times the residual over the closed
+# denominator of k_It
 proc curvature {core {kk_vt {}}} {
     set core [first_order_core $core]
     set model [ideal_model $core]
@@ -166,7 +156,8 @@ proc curvature {core {kk_vt {}}} {
     }
     set residual [sizing::second_order_residual [dict get $op m] [dict get $k k_mu_n] [dict get $k kk_mu_n] \
         [dict get $k k_vt] $kk_vt [dict get $k k_r1] [dict get $k kk_r1] [dict get $mirror k_m] [dict get $mirror k_mm]]
-    set predicted [sizing::k_it_curvature [dict get $op m] [dict get $k vt] [dict get $op vr1] [dict get $mirror c] $residual]
+    set predicted [expr {[dict get $k vt] * $residual / [sizing::k_it_denominator [dict get $op m] [dict get $k vt] \
+        [dict get $op vr1] [dict get $mirror c]]}]
     set simulated [expr {[lindex [ideal::slopes $core] 1] / [dict get $op it]}]
     return [expr {$predicted / $simulated - 1}]
 }
@@ -181,7 +172,7 @@ test mirror-curvature-vt {relation (17) as printed, without 2 k_VTnVTn, misses t
     list [expr {abs([curvature $normal 0.0]) > 0.4}] [expr {abs([curvature $reverse 0.0]) > 0.4}]
 } -result {1 1}
 
-# the EKV level against hand calculations
+# EKV level by hand
 test mirror-ekv-level {ln(exp(sqrt(IC)) - 1) at IC 1e-4, 1 and 900} -body {
     # ln(exp(0.01) - 1) = -4.600166, ln(e - 1) = 0.541325, 30 + ln(1 - exp(-30)) = 30
     lmap ic {1e-4 1 900} {format %.6f [sizing::ekv_level $ic]}
@@ -230,7 +221,7 @@ test mirror-solve {the solver recovers the m at which the mirror balances, in ei
     }
 } -result {1 1}
 
-# the law in use must give the drop on R3 at 27 C within 5 %
+# choice of law
 set square {kind square form normal sigma 1 beta3 {value 1e-5 k 0 kk 0}}
 set ekv {kind ekv form normal is3 {value 2e-6 k 0 kk 0} is4 {value 2e-6 k 0 kk 0} offset {value 0 d 0 dd 0}}
 set drop [sizing::mirror_drop $square 1.5 4e-6 -23.0]
@@ -268,7 +259,7 @@ test mirror-choose-nodrop {a solved core without a drop on its Widlar resistor f
     refusal {sizing::choose_law [list $square] 1.5 4e-6 0.0}
 } -result {sizing: the solved core has no drop on its Widlar resistor}
 
-# the EKV fit of a device at its own bias
+# EKV fit
 proc ekv_curve {is vp t} {
     set ut [expr {$sizing::thermal * ($t + 273.15)}]
     set sources {}

@@ -1,9 +1,5 @@
-# the sizing library: fits, the paper's relations, the comparison and the
-# selections of the study, and the reading of ngspice's result files
 source [file join [file dirname [info script]] common.tcl]
-foreach file {ngspice fit model mirror core design slope headroom study report reference} {
-    source [file join $root sizing $file.tcl]
-}
+source [file join $root sizing sizing.tcl]
 
 proc near {a b {tolerance 1e-9}} {
     expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b), 1e-300)}
@@ -44,7 +40,7 @@ test sizing-coefficients-hand {first and second-order coefficients equal the han
     list [format %.6g [dict get $c k]] [format %.6g [dict get $c kk]]
 } -result {0.001 3e-06}
 
-# the paper's relations against hand calculations
+# paper's relations by hand
 test sizing-k-m-normal {relation (9) at m = 3 and sigma = 1} -body {
     # 0.7321 / (1.7321 + 0.7321 * 0.75) = 0.32092, times (-4e-3 + 2 * 1.5e-3)
     format %.5g [sizing::k_m_form normal 3 1 -4e-3 1.5e-3]
@@ -87,7 +83,7 @@ test sizing-k-it-sense {a larger drop on R1 makes I_t rise with temperature} -bo
     expr {[sizing::k_it 3 0.8 $v -4.6e-3 -1.9e-3 0.5e-3 -2e-4 0.2] > 0}
 } -result 1
 
-# the comparison of the slope check, relative to the simulated slope
+# slope comparison
 test sizing-agree-limit {a model 20 % off the simulation passes} -body {
     sizing::agrees 1.2 1.0 0.2
 } -result 1
@@ -116,7 +112,7 @@ test sizing-agree-infinite {an infinite slope cannot be compared} -body {
     refusal {sizing::agrees 1.0 -Inf 0.2}
 } -result {sizing: the simulated value '-Inf' is no finite number}
 
-# the study's selections
+# study selections
 test sizing-variation {max - min over I_t at 27 C, whichever end holds them} -body {
     list [format %.3f [sizing::variation {0 25 30 100} {1.01 1.0 1.0 0.99}]] \
         [format %.3f [sizing::variation {0 25 30 100} {0.99 1.0 1.0 1.01}]]
@@ -153,7 +149,7 @@ test sizing-cases {the study has 18 cases and an analysis run of each with res_x
         [llength [lsort -unique [lmap c $cases {sizing::case_name $c}]]]
 } -result {18 28 28}
 
-# result files of ngspice
+# ngspice result files
 test sizing-table {a wrdata file reads into named columns} -body {
     set path [table_file good.txt " temp-sweep      r\n 0.0e+00  2.5e+03\n 5.0e+01  2.6e+03\n"]
     sizing::read_table $path
@@ -179,7 +175,24 @@ test sizing-table-header {a file without its header line fails} -body {
     refusal {sizing::read_table [table_file bare.txt " 0 1\n 1 2\n"]}
 } -match glob -result {sizing: result file * has no header line}
 
-# resistor chains and the card's analysis
+test sizing-table-twice {a column name given twice fails, in either place} -body {
+    list [refusal {sizing::read_table [table_file twice.txt " temp-sweep i(vit) i(vit)\n 0 1 2\n 50 3 4\n"]}] \
+        [refusal {sizing::read_table [table_file twice_first.txt " i(vit) temp-sweep i(vit)\n 1 0 2\n 3 50 4\n"]}]
+} -match glob -result {{sizing: result file *twice.txt has the column i(vit) twice} {sizing: result file *twice_first.txt has the column i(vit) twice}}
+
+test sizing-table-brace {a header with an unclosed brace fails and names the file} -body {
+    refusal {sizing::read_table [table_file brace.txt " temp-sweep \{r\n 0 1\n"]}
+} -match glob -result {sizing: result file *brace.txt: '\{r' in the header line is no vector name}
+
+test sizing-table-quote {a header with a quote fails and names the file} -body {
+    refusal {sizing::read_table [table_file quote.txt " temp-sweep \"r\n 0 1\n"]}
+} -match glob -result {sizing: result file *quote.txt: '"r' in the header line is no vector name}
+
+test sizing-table-hex {a hexadecimal value fails} -body {
+    refusal {sizing::read_table [table_file hex.txt " temp r\n 0 0x20\n"]}
+} -match glob -result {sizing: result file *hex.txt line 2: '0x20' is not a number}
+
+# resistor chains and cards
 test sizing-chain {a chain's segments add up to its value by the card at 27 C} -body {
     lassign [sizing::chain_segments high_po 690 230e3] count l
     set total [expr {$count * [slabias::segment_value high_po 0.69 $l]}]
@@ -257,7 +270,7 @@ test sizing-at-relative {a quantity with relative coefficients comes back at 27 
     format %.4f [sizing::at {value 1000.0 k 1e-3 kk 3e-6} -23.0]
 } -result 978.0580
 
-# the bias of the EKV fits follows the core over temperature
+# EKV fit bias
 set fit_temps $sizing::mos_temps
 set track_op [dict create temps {0 50 100} track {va {3.0 2.8 2.6} vc {4.0 3.8 3.6} vs {4.9 4.8 4.7}}]
 
@@ -298,7 +311,7 @@ test sizing-supply {the bench, the PMOS bias and the supply sweep follow the one
     set sizing::mos_temps $fit_temps
 } -result {1 {0.70 0.70 0.00} {sizing: the supply sweep has no point at 4.5 V}}
 
-# the reference as built, from its cells
+# reference as built
 proc cell_copy {folder {skip ""}} {
     set path [file join $::work $folder]
     file delete -force $path
@@ -336,6 +349,14 @@ test sizing-built-sizes {the design as built takes every size and count from the
 test sizing-built-values {R1 and R3 as built equal the hand calculation with heads, not squares times the sheet} -body {
     list [format %.0f [lindex [dict get $built r1] 2]] [format %.0f [lindex [dict get $built rw] 2]]
 } -result {154496 186191}
+
+# at 50 C the body takes 1 + 20 * 0.514e-3 + 400 * 0.122e-5 = 1.010768 of
+# 325 (l + 0.247) / 0.689 and the heads stay, so R1 is
+# 12 * (409.365 + 12618.86) = 156339 ohm and R3
+# 8 * (409.365 + 23146.10) = 188444 ohm
+test sizing-built-hot {R1 and R3 as built at 50 C equal the hand calculation} -body {
+    list [format %.0f [dict get $built r1_at_t0]] [format %.0f [dict get $built rw_at_t0]]
+} -result {156339 188444}
 
 test sizing-built-netlist {the core as built has a device a finger and every resistor segment at its drawn length} -body {
     set netlist [sizing::core_netlist $built]

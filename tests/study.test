@@ -1,8 +1,5 @@
-# the study's cases, their rows and the report
 source [file join [file dirname [info script]] common.tcl]
-foreach file {ngspice fit model mirror core design slope headroom study report reference} {
-    source [file join $root sizing $file.tcl]
-}
+source [file join $root sizing sizing.tcl]
 
 set work [file join $root build test study]
 file delete -force $work
@@ -15,7 +12,7 @@ proc write_file {path text} {
     return $path
 }
 
-# a sweep from 5 V down in 10 mV steps, I(5.0) = 10 uA, flat to the knee
+# 5 V down in 10 mV steps, 10 uA flat to the knee
 proc sweep {knee {below 0.98}} {
     set volts {}
     set currents {}
@@ -122,7 +119,7 @@ test study-plain-reverse {the plain mirror of the reverse form narrows M4 to m t
     list [dict get $design m3] [dict get $design m4]
 } -result {{2 8} {2.72 8}}
 
-# the study's report
+# report rows
 set sample [dict create number 6 form normal r1 high_po rw generic_nd card 0 r1_ohm 262200.0 \
     law ekv rw_ohm 59700.0 relation17_ohm 71250.0 curvature_ohm 68000.0 m 1.59 it27 9.82e-6 variation 0.601 plain 0.807 extrema {1 0} \
     second_order 0 least_volts 3.62 headroom 1 margin {m3 0.41} plain_least_volts 3.41 plain_margin {m1 0.35} \
@@ -148,7 +145,7 @@ test sizing-row-card {an analysis run is marked as the card's, and a case withou
     sizing::case_row $result
 } -result { 1 reverse R1 xhigh_po (card) R2 high_po          no design: sizing: no design, M1 would need L over 20 um}
 
-# the assertion on the CI case
+# verdict of the CI case
 test study-assert-below {a variation just below the plain mirror's passes} -body {
     sizing::case_assertion [dict merge $sample {variation 0.806999 plain 0.807}]
 } -result {pass, variation 0.806999 % below the plain mirror's 0.807 %}
@@ -179,7 +176,7 @@ test study-assert-garbled {a garbled result or a word or NaN in place of a varia
         [sizing::case_assertion [dict merge $sample {variation -0.1}]]
 } -result {{FAIL, the result is garbled} {FAIL, the variation 'low' is no variation in percent} {FAIL, the plain 'NaN' is no variation in percent} {FAIL, the variation '-0.1' is no variation in percent}}
 
-# a case run with its simulation left out
+# case run without its simulation
 proc run_stubbed {name outcome} {
     set folder [file join $::work cases]
     file mkdir $folder
@@ -209,10 +206,10 @@ test study-case-no-design {a case without a design still writes its result, and 
     run_stubbed case03 "sizing: no design, M1 would need L over 20 um"
 } -result {{sizing case case03: FAIL, no design: sizing: no design, M1 would need L over 20 um} 1}
 
-test sizing-report-missing {a report without every case's result fails} -body {
+test sizing-report-missing {a report without every case's result fails and names the file} -body {
     file mkdir [file join $work report]
     refusal {sizing::study_report [file join $work report]}
-} -match glob -result {sizing: no result of case01 in *}
+} -match glob -result {sizing: no result file *report/case01.result of case01}
 
 test sizing-report-garbled {a garbled result fails the report} -body {
     set folder [file join $work report_garbled]
@@ -249,7 +246,101 @@ test sizing-report-table {the report writes a table row for every case} -body {
         [llength [regexp -all -inline -line {^     - 3\.62$} $text]]
 } -result {28 28}
 
-# the generated block of the study's document
+# result checks
+proc result_file {name result} {
+    return [write_file [file join $::work $name.result] $result\n]
+}
+
+proc case_result {name {changes {}}} {
+    return [dict merge $::sample [sizing::find_case $name] $changes]
+}
+
+test study-result-good {a result of its own case is read whole} -body {
+    set result [sizing::read_result [result_file case05 [case_result case05]] [sizing::find_case case05]]
+    list [dict get $result number] [dict get $result m]
+} -result {5 1.59}
+
+test study-result-edges {an empty crossing, a variation of zero and a margin of zero are read} -body {
+    set result [case_result case05 {relation17_ohm {} variation 0 plain 0.0 margin {m2 0}}]
+    dict get [sizing::read_result [result_file edges $result] [sizing::find_case case05]] variation
+} -result 0
+
+set bad_values {
+    number 7 form reverse form nokit r1 nokit rw nokit rw generic_nd card 1
+    law nokit r1_ohm 0x20000 r1_ohm Inf r1_ohm 0 rw_ohm -59700.0 relation17_ohm none curvature_ohm -1
+    m Inf m 1.5x m 0 it27 NaN variation -0.001 plain 1e400 second_order 2 headroom yes
+    least_volts 3.62V margin {m3} margin {m5 0.41} margin {m3 0.41.0} margin {m3 0.41 1}
+    plain_least_volts {} plain_margin "\{m1" plain_w4 3,18
+}
+set index 0
+foreach {key value} $bad_values {
+    incr index
+    test study-result-bad-$index-$key "a result of case05 with $key '$value' fails and names the file and the key" -body {
+        set path [result_file bad_$index [case_result case05 [list $key $value]]]
+        set message [refusal {sizing::read_result $path [sizing::find_case case05]}]
+        list [string match "sizing: result $path: $key *" $message] $message
+    } -match glob -result {1 *}
+}
+
+test study-result-number {case05's file numbered 7 names the case it belongs to} -body {
+    set path [result_file numbered [case_result case05 {number 7}]]
+    string map [list $path PATH] [refusal {sizing::read_result $path [sizing::find_case case05]}]
+} -result {sizing: result PATH: number '7' is not that of case05, '5'}
+
+test study-result-card {a card run's file holding its plain case fails, and the plain case's file holding the card run} -body {
+    set card [lindex [sizing::study_cases] 18]
+    set plain [sizing::find_case case01]
+    list [refusal {sizing::read_result [result_file card_plain [dict merge $sample $plain]] $card}] \
+        [refusal {sizing::read_result [result_file plain_card [dict merge $sample $card]] $plain}]
+} -match glob -result {{sizing: result *card_plain.result: card '0' is not that of case01_card, '1'} {sizing: result *plain_card.result: card '1' is not that of case01, '0'}}
+
+test study-result-twice {a key given twice fails, whichever value comes last} -body {
+    set first [result_file twice_first "[case_result case05] number 7"]
+    set last [result_file twice_last "number 7 [case_result case05]"]
+    list [refusal {sizing::read_result $first [sizing::find_case case05]}] \
+        [refusal {sizing::read_result $last [sizing::find_case case05]}]
+} -match glob -result {{sizing: result *twice_first.result has the key number twice} {sizing: result *twice_last.result has the key number twice}}
+
+test study-result-key {a result without a key fails and names the file and the key} -body {
+    set path [result_file keyless [dict remove [case_result case05] plain_w4]]
+    string map [list $path PATH] [refusal {sizing::read_result $path [sizing::find_case case05]}]
+} -result {sizing: result PATH has no plain_w4}
+
+test study-result-missing {a missing result file fails and names it} -body {
+    refusal {sizing::read_result [file join $work absent.result] [sizing::find_case case05]}
+} -match glob -result {slabias: no result file *absent.result}
+
+test study-result-failed {a case without a design is read, and one whose reason spans two lines or is empty fails} -body {
+    set case [sizing::find_case case03]
+    set good [dict merge $case {failed "sizing: no design, M1 would need L over 20 um"}]
+    list [dict get [sizing::read_result [result_file failed $good] $case] failed] \
+        [refusal {sizing::read_result [result_file failed_lines [dict merge $good {failed "no\ndesign"}]] $case}] \
+        [refusal {sizing::read_result [result_file failed_empty [dict merge $good {failed " "}]] $case}] \
+        [refusal {sizing::read_result [result_file failed_form [dict merge $good {form nokit}]] $case}]
+} -match glob -result {{sizing: no design, M1 would need L over 20 um} {sizing: result *failed_lines.result: failed 'no
+design' is no reason on one line} {sizing: result *failed_empty.result: failed ' ' is no reason on one line} {sizing: result *failed_form.result: form 'nokit' is not that of case03, 'normal'}}
+
+test study-report-refused {a report with one bad value writes neither its table nor the document} -body {
+    set folder [file join $work report_refused]
+    file delete -force $folder
+    file mkdir $folder
+    foreach case [sizing::study_cases] {
+        write_file [file join $folder [sizing::case_name $case].result] [dict merge $sample $case]\n
+    }
+    write_file [file join $folder case05.result] [case_result case05 {m Inf}]\n
+    set text "$sizing::generated_begin\n\nold table\n\n$sizing::generated_end\n"
+    set document [write_file [file join $work refused.rst] $text]
+    list [refusal {sizing::study_report $folder $document}] [file exists [file join $folder table.rst]] \
+        [string equal [read_file $document] $text]
+} -match glob -result {{sizing: result *case05.result: m 'Inf' is no positive finite number} 0 1}
+
+# case05 as a run of the study wrote it
+test study-result-real {a result of case05 from a run of the study reads into its row} -body {
+    set case [sizing::find_case case05]
+    sizing::case_row [sizing::read_result [file join $cases study case05.result] $case]
+} -result { 5 normal  R1 high_po         R3 high_po          ekv     R1   239.1 k  R   59.70 k  (17)    none k  curvature    none k  m  1.57  I_t   9.84 uA  var  0.659 % from 3.88 V  plain  5.762 % from 3.61 V, W4 3.145 um  first order only}
+
+# generated block
 set before "Results\n-------\n\nText before.\n\n$sizing::generated_begin\n\nold table\n"
 set after "$sizing::generated_end\n\nText after.\n"
 
@@ -303,7 +394,6 @@ test study-sentence {the sentence names the run's commit and the limits of the l
 } -result 1
 
 # R2 or R3 by relation (17)
-
 test study-relation17-hand {the sign change of the residual is interpolated in ln R} -body {
     # from +1 at 10 k to -3 at 40 k: ln R = ln 10k + ln 4 / 4, so R = 14.142 k
     format %.1f [sizing::sign_change_rw {{10e3 1.0} {40e3 -3.0} {80e3 -4.0}} 20e3]
@@ -327,6 +417,11 @@ test study-relation17-none {a residual of one sign gives no value} -body {
 test study-relation17-garbled {a candidate without its value fails} -body {
     refusal {sizing::sign_change_rw {{10e3} {20e3 1.0}} 15e3}
 } -result {sizing: '10e3' is no candidate value of R and its quantity}
+
+test study-relation17-infinite {an infinite residual fails, first or second} -body {
+    list [refusal {sizing::sign_change_rw {{10e3 Inf} {20e3 -1.0}} 15e3}] \
+        [refusal {sizing::sign_change_rw {{10e3 1.0} {20e3 -Inf}} 15e3}]
+} -result {{sizing: '10e3 Inf' is no candidate value of R and its quantity} {sizing: '20e3 -Inf' is no candidate value of R and its quantity}}
 
 test study-triode {a device past its triode edge, in the case or its plain mirror, is named in the verdict} -body {
     list [sizing::verdict [dict merge $sample {margin {m3 -0.01}}]] \
