@@ -1,5 +1,3 @@
-# usage: SLABIAS_CELLS="NAME..." SLABIAS_MAG=DIR SLABIAS_EXT=DIR SLABIAS_GDS=DIR magic ... checks/cell_views.tcl
-# (either of SLABIAS_EXT and SLABIAS_GDS may be left out)
 set status [catch {
     if {[tech name] ne "sky130A"} {
         error "Magic runs the tech [tech name], not sky130A, so PDK_ROOT does not name the kit's folder"
@@ -23,7 +21,7 @@ set status [catch {
     path search [concat [file normalize $env(SLABIAS_MAG)] [path search]]
     foreach cell $env(SLABIAS_CELLS) {
         set mag [file join $env(SLABIAS_MAG) $cell.mag]
-        if {![file readable $mag]} {
+        if {![file isfile $mag] || ![file readable $mag]} {
             error "cell_views: no layout $mag"
         }
         load $cell -silent

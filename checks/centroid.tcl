@@ -1,4 +1,3 @@
-# usage: tclsh checks/centroid.tcl EXTDIR CELL...
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require slabias

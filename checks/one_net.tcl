@@ -1,12 +1,11 @@
-# usage: tclsh checks/one_net.tcl EXTDIR CELL...
-# signoff's LVS refuses a cell without devices, so this stands in for it
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require slabias
 
+# stands in for LVS, which signoff refuses on a cell without devices
 proc judge {params path} {
     set cell [dict get $params name]
-    if {[dict get $params generator] ni {guard_ring tap_strip}} {
+    if {[slabias::family [dict get $params generator]] ni {ring tap}} {
         error "slabias: $cell is a [dict get $params generator], not a cell without devices"
     }
     lassign [slabias::one_net [slabias::read_ext $path] [lindex [dict get $params ports] 0]] verdict detail

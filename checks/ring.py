@@ -1,4 +1,3 @@
-# usage: $PYTHON_EXE checks/ring.py GDSDIR CELL...
 import sys
 from collections import Counter
 from pathlib import Path
@@ -18,10 +17,10 @@ GAP_REACH = 0.5
 # boxes named in one reason before the rest are only counted
 LISTED = 3
 
-# least distance from a device to any tap, in um, as the DRC section of the
-# kit's Magic technology file (sky130A.tech) gives it. A gate is held to the
-# diffusion spacing, since a tap butting its diffusion must stay further off
-# (poly.6, 0.3 um).
+# least distance in um from a device to any tap, from the DRC section of the
+# kit's Magic technology file
+# a gate is held to the diffusion spacing, since a tap butting its diffusion
+# must stay further off (poly.6, 0.3 um)
 POLY_RES_SPACING = (0.48, "poly.9")
 DIFF_SPACING = (0.27, "diff/tap.3")
 
@@ -105,15 +104,15 @@ def find_gaps(ring, reach):
     base = hole_count(ring)
     gaps = [piece for piece in fill.each() if hole_count(ring + db.Region(piece)) > base]
     if not gaps:
-        # a ring broken in several places: no single fill closes it, so take
+        # no single fill closes a ring broken in several places, so take
         # every fill inside a closed polygon that gained a loop
         for polygon in closed.each():
             inside = db.Region(polygon)
             if polygon.holes() > hole_count(ring & inside):
                 gaps += list((fill & inside).each())
 
-    # pieces that meet at one corner point: closing cannot fill a joint of
-    # no width, so look for a vertex that is drawn twice
+    # closing cannot fill the joint of no width where two pieces meet at a
+    # corner, so look for a vertex that is drawn twice
     seen = Counter()
     for polygon in ring.each():
         seen.update((point.x, point.y) for point in polygon.each_point_hull())
@@ -138,9 +137,9 @@ def outside_of(loops, devices):
     return by_place(devices.overlapping(devices - holes_region(loops)).each())
 
 
-# A device drawn across the ring cuts its tap, since Magic erases the tap
-# under it. Each poly or diffusion of a device that closes a loop of the ring
-# and its gaps is taken in, so that the device can be named.
+# a device drawn across the ring cuts its tap, since Magic erases the tap
+# under it, so each poly or diffusion of a device that closes a loop of the
+# ring and its gaps is taken in, and the device can then be named
 def mended_loops(ring, fills, extents):
     mended = merged(ring + fills)
     for extent in by_place(extents.interacting(mended).each()):

@@ -1,4 +1,3 @@
-# usage: SLABIAS_CELL=NAME magic -dnull -noconsole -rcfile SKY130A.MAGICRC layout/build_cell.tcl
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 set status [catch {

@@ -6,7 +6,7 @@ set magic [list magic -dnull -noconsole -rcfile \
     [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
     [file join $root layout build_cell.tcl]]
 
-# build one case dict into its own folder; returns the exit status
+# exit status of a case's build into its own folder
 proc build {cell} {
     set ::env(SLABIAS_CELL) $cell
     set ::env(SLABIAS_DICT) [file join $::cases cells $cell.dict]
@@ -28,6 +28,12 @@ proc left {cell} {
     }
     lsort $found
 }
+
+test build-body {the body port and the tap under it follow each family} -body {
+    lmap cell {nmos_pair pmos_ratio4 tcrs_m34 res_high_4x10 ring_n_small taps_p_short} {
+        slabias::body [project_params $cell]
+    }
+} -result {{b p} {b n} {b n} {b p} {w n} {b p}}
 
 test build-good {a good dict builds its layout and its netlist, and leaves no scratch} -body {
     list [build good_pair] [left good_pair]

@@ -1,13 +1,12 @@
-# the centroid check on written extractions, then on every mirror cell
 source [file join [file dirname [info script]] common.tcl]
 
 source [file join $cases centroid cases.tcl]
-set caseDir [file join $root build test centroid_cases]
-file delete -force $caseDir
-centroid_cases::write_all $caseDir
+set case_dir [file join $root build test centroid_cases]
+file delete -force $case_dir
+centroid_cases::write_all $case_dir
 
 proc centroid_case {name matched {size {}}} {
-    set ext [slabias::read_ext [file join $::caseDir $name.ext]]
+    set ext [slabias::read_ext [file join $::case_dir $name.ext]]
     slabias::centroid_check $ext $matched $size
 }
 
@@ -88,46 +87,47 @@ test centroid-missing {a missing extraction fails} -body {
 } -match glob -result {slabias: no extraction *}
 
 # every cell that names matched devices, extracted by Magic
-set matchedCells {}
+set matched_cells {}
 foreach path [lsort [glob -directory [file join $root cells] *.dict]] {
     set params [slabias::read_dict $path]
     if {[dict exists $params matched]} {
-        lappend matchedCells [dict get $params name]
+        lappend matched_cells [dict get $params name]
     }
 }
 set extdir [file join $root build test centroid]
 file delete -force $extdir
-set env(SLABIAS_CELLS) $matchedCells
+set env(SLABIAS_CELLS) $matched_cells
 set env(SLABIAS_MAG) [file join $root build mag]
 set env(SLABIAS_EXT) $extdir
 set extracted [expr {![catch {exec magic -dnull -noconsole -rcfile \
     [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
-    [file join $root checks cell_views.tcl] 2>@1} extractLog]}]
+    [file join $root checks cell_views.tcl] 2>@1} extract_log]}]
 set script [file join $root checks centroid.tcl]
 
 test centroid-cells-found {the four mirror cells and the reference's split mirror name matched devices} -body {
-    lsort $matchedCells
+    lsort $matched_cells
 } -result {nmos_pair nmos_ratio4 pmos_pair pmos_ratio4 tcrs_m34}
 
-foreach cell $matchedCells {
+foreach cell $matched_cells {
     test centroid-cell-$cell "the matched devices of $cell share one centroid" -body {
         if {!$extracted} {
-            error "extraction failed: $extractLog"
+            error "extraction failed: $extract_log"
         }
         set status [catch {exec tclsh $script $extdir $cell} output]
         list $status [string match "centroid $cell: pass, *offset 0.0 nm" $output]
     } -result {0 1}
 }
 
-# 24 real gates and a dummy each end at a pitch of L + 0.32 um from x = 0.32 um:
-# the mean gate index is 12.5, so x = 0.32 + 12.5 * 12.32 + 6 um, and y = W / 2
+# 24 real gates and a dummy each end at a pitch of L + 0.32 um from
+# x = 0.32 um have a mean gate index of 12.5, so x = 0.32 + 12.5 * 12.32 + 6 um
+# and y = W / 2
 test centroid-cell-row {the nmos pair's centroid is the middle of its row} -body {
     exec tclsh $script $extdir nmos_pair
 } -match glob -result {centroid nmos_pair: pass, d1 12 fingers at (160.3200, 0.5000) um, d2 12 fingers at (160.3200, 0.5000) um, *}
 
 # M4 is gates 6 and 7 of 14 at a pitch of 4.32 um from x = 0.32 um, and M3
-# gates 1 to 4 and 9 to 12, so both sit at x = 0.32 + 6.5 * 4.32 + 2 um, y = 8 um;
-# the off fingers between them are on neither drain
+# gates 1 to 4 and 9 to 12, so both sit at x = 0.32 + 6.5 * 4.32 + 2 um and
+# y = 8 um, with the off fingers between them on neither drain
 test centroid-cell-split {the split mirror's centroid is the middle of its row, its off fingers left out} -body {
     exec tclsh $script $extdir tcrs_m34
 } -result {centroid tcrs_m34: pass, din 2 fingers at (30.4000, 8.0000) um, dout 8 fingers at (30.4000, 8.0000) um, offset 0.0 nm}

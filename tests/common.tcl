@@ -14,6 +14,13 @@ proc read_file {path} {
     return [slabias::read_text $path file]
 }
 
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
 # message of a call expected to fail, or "no error"
 proc refusal {script} {
     if {[catch {uplevel 1 $script} message]} {

@@ -1,4 +1,3 @@
-# unit orders and drawn rows of the mirror cells: counts, nets and centroids
 source [file join [file dirname [info script]] common.tcl]
 
 # mean position of each letter in a unit order, as {a b}
@@ -17,7 +16,7 @@ proc count {list item} {
     llength [lsearch -all -exact $list $item]
 }
 
-# gate centres of the drawn devices, by role, in nm: {role {x y} ...}
+# gate centres in nm by role, as {role {x y} ...}
 proc gate_centroids {layout} {
     set sums {}
     foreach device [dict get $layout devices] {
@@ -101,12 +100,12 @@ foreach cell {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4} {
     } -result {0.0 0.0}
 
     test row-nets-$cell "each finger of $cell sits between its drain and the source" -body {
-        lassign [dict get $params ports] portA portB portG portS
+        lassign [dict get $params ports] drain_a drain_b gate source
         set bad {}
         foreach device [dict get $layout devices] {
             set role [dict get $device role]
-            set want [dict get [dict create a [list $portA $portG $portS] \
-                b [list $portB $portG $portS] dummy [list $portS $portS $portS]] $role]
+            set want [dict get [dict create a [list $drain_a $gate $source] \
+                b [list $drain_b $gate $source] dummy [list $source $source $source]] $role]
             set have [list [dict get $device d] [dict get $device g] [dict get $device s]]
             if {$have ne $want} {
                 lappend bad "$role: $have"
@@ -116,7 +115,7 @@ foreach cell {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4} {
     } -result {}
 }
 
-# device rows and split mirrors, from the project and from case dicts
+# a project cell, or else a case dict
 proc row_params {cell} {
     if {[file exists [file join $::root cells $cell.dict]]} {
         return [project_params $cell]
@@ -124,7 +123,7 @@ proc row_params {cell} {
     return [case_params $cell]
 }
 
-# roles along the row as {role count ...}, one entry per run
+# runs of roles along the row, as {role count ...}
 proc runs {layout} {
     set result {}
     foreach device [dict get $layout devices] {
@@ -142,8 +141,7 @@ proc terminals {device} {
     list [dict get $device d] [dict get $device g] [dict get $device s]
 }
 
-# the first dummy past the last finger: on the drain at an odd count, with
-# its gate and outer strip on the source, or on the body for a pfet
+# first dummy past the last finger
 foreach {cell ends} {
     tcrs_m1 {d s s} tcrs_m2 {s s s} tcrs_su {d s s}
     good_row {d s s} good_row_even {s s s} good_row_single {d w w}
@@ -197,38 +195,38 @@ foreach {cell order fingers} {
         {dummy sout b sin} 2 {dummy sout sout sout} 2]
 }
 
-# gate centres of tcrs_m34: 14 gates at a pitch of 4.32 um from x = 0.32 um,
-# input gates 6 and 7 and output gates 1 to 4 and 9 to 12, both at a mean
-# index of 6.5, so x = 0.32 + 6.5 * 4.32 + 2 = 30.4 um and y = 8 um
+# 14 gates at a pitch of 4.32 um from x = 0.32 um, input gates 6 and 7 and
+# output gates 1 to 4 and 9 to 12, both at a mean index of 6.5, so
+# x = 0.32 + 6.5 * 4.32 + 2 = 30.4 um and y = 8 um
 test split-centroid-hand {the centroid of tcrs_m34 equals the hand calculation} -body {
     gate_centroids [slabias::generate [project_params tcrs_m34]]
 } -result {a {30400.0 8000.0} b {30400.0 8000.0}}
 
 # plans that a row cannot draw
-set rowParams [case_params good_row]
+set row_case [case_params good_row]
 
 test row-plan-strips {a plan with a strip too few fails} -body {
-    refusal {slabias::row_layout $rowParams {s d} {{a d g s bus} {a d g s bus}} {s d}}
+    refusal {slabias::row_layout $row_case {s d} {{a d g s bus} {a d g s bus}} {s d}}
 } -result {slabias: cell good_row: 2 gates need 3 strips, not 2}
 
 test row-plan-between {a gate whose terminals are not the strips beside it fails} -body {
-    refusal {slabias::row_layout $rowParams {s d s} {{a d g s bus} {a d g x bus}} {s d}}
+    refusal {slabias::row_layout $row_case {s d s} {{a d g s bus} {a d g x bus}} {s d}}
 } -result {slabias: cell good_row: gate 1 lies between d and s, not d and x}
 
 test row-plan-bus {a gate bus that would join two nets fails} -body {
-    refusal {slabias::row_layout $rowParams {s d s} {{a d g s bus} {a d h s bus}} {s d}}
+    refusal {slabias::row_layout $row_case {s d s} {{a d g s bus} {a d h s bus}} {s d}}
 } -result {slabias: cell good_row: the gate bus would join 2 nets}
 
 test row-plan-end {an end dummy whose gate is not on its outer strip fails} -body {
-    refusal {slabias::row_layout $rowParams {s d s s} {{a d g s bus} {a d g s bus} {dummy s d s end}} {s d}}
+    refusal {slabias::row_layout $row_case {s d s s} {{a d g s bus} {a d g s bus} {dummy s d s end}} {s d}}
 } -result {slabias: cell good_row: gate 2 on d cannot reach the outer strip on s}
 
 test row-plan-ring {a gate strapped to the ring on another net than the body fails} -body {
-    refusal {slabias::row_layout $rowParams {s d s} {{a d g s bus} {dummy d s s ring}} {s d}}
+    refusal {slabias::row_layout $row_case {s d s} {{a d g s bus} {dummy d s s ring}} {s d}}
 } -result {slabias: cell good_row: gate 1 on s cannot reach the ring on b}
 
 test row-plan-track {a strip off the body without a track fails} -body {
-    refusal {slabias::row_layout $rowParams {s d s} {{a d g s bus} {a d g s bus}} {s}}
+    refusal {slabias::row_layout $row_case {s d s} {{a d g s bus} {a d g s bus}} {s}}
 } -result {slabias: cell good_row: strip net d has no track}
 
 cleanupTests

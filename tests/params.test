@@ -34,6 +34,27 @@ test params-no-generator {a dict without generator is refused} -body {
     refusal {slabias::check c1 [without generator]}
 } -result {slabias: cell c1: missing key generator}
 
+test params-unknown-generator {a generator the package does not have is refused} -body {
+    refusal {slabias::check c1 [with generator nokit]}
+} -result {slabias: cell c1: key generator: unknown generator 'nokit'}
+
+# the table of generators
+test params-generators-drawn {every generator of the table has a drawing procedure} -body {
+    lmap generator [dict keys $slabias::generators] {
+        expr {[namespace which -command slabias::$generator] ne "" ? [continue] : $generator}
+    }
+} -result {}
+
+test params-generator-family {a generator's family comes from the table, and an unknown one is refused} -body {
+    list [slabias::family device_row] [slabias::family resistor_array] [slabias::family tap_strip] \
+        [refusal {slabias::family nokit}]
+} -result {mos resistor tap {slabias: unknown generator 'nokit'}}
+
+test params-generator-takes {a key is taken only by the generators that list it} -body {
+    list [slabias::takes mirror_pair m] [slabias::takes mirror_ratio m] [slabias::takes mirror_split m] \
+        [slabias::takes guard_ring ports] [slabias::takes abutment ports] [slabias::takes nokit ports]
+} -result {0 1 1 1 0 0}
+
 test params-off-grid {a length off the 5 nm grid is refused} -body {
     refusal {slabias::check c1 [with L 0.502]}
 } -result {slabias: cell c1: key L: 0.502 um is off the 5 nm grid}
@@ -82,6 +103,33 @@ test params-missing-file {a missing dict file is refused} -body {
     refusal {slabias::read_dict [file join $cases cells absent.dict]}
 } -match glob -result {slabias: cell absent: no parameter file *}
 
+# a folder or a pipe where a file belongs
+set odd [file join $root build test params]
+file delete -force $odd
+file mkdir [file join $odd folder.dict] [file join $odd folder.spice] [file join $odd folder.dat]
+
+test params-folder-dict {a folder in place of a dict file is refused with the cell and the path} -body {
+    refusal {slabias::read_dict [file join $odd folder.dict]}
+} -result "slabias: cell folder: parameter file [file join $odd folder.dict] is a folder, not a file"
+
+test params-folder-netlist {a folder in place of a netlist is refused with its path} -body {
+    refusal {slabias::read_text [file join $odd folder.spice] netlist}
+} -result "slabias: netlist [file join $odd folder.spice] is a folder, not a file"
+
+test params-folder-waveform {a folder in place of a waveform file is refused with its path} -body {
+    refusal {slabias::read_text [file join $odd folder.dat] "waveform file"}
+} -result "slabias: waveform file [file join $odd folder.dat] is a folder, not a file"
+
+test params-missing-text {a missing file is refused with what it should have held} -body {
+    refusal {slabias::read_text [file join $odd absent.spice] netlist}
+} -result "slabias: no netlist [file join $odd absent.spice]"
+
+# opening a pipe would wait for a writer that never comes
+test params-pipe-dict {a named pipe in place of a dict file is refused without being opened} -body {
+    exec mkfifo [file join $odd pipe.dict]
+    refusal {slabias::read_dict [file join $odd pipe.dict]}
+} -result "slabias: cell pipe: parameter file [file join $odd pipe.dict] is not a regular file"
+
 test params-repeated-key {a dict file that gives W twice is refused with the cell and key} -body {
     refusal {slabias::read_dict [file join $cases cells repeated_key.dict]}
 } -result {slabias: cell repeated_key: key W is given twice}
@@ -90,7 +138,7 @@ test params-repeated-key-text {a dict given as text with a key twice is refused}
     refusal {slabias::check c1 "[with L 0.6] L 0.5"}
 } -result {slabias: cell c1: key L is given twice}
 
-# abutments read their children from the folder of dicts they are given
+# abutment cases
 set abutments [file join $cases cells]
 
 test params-abutment-children {an abutment gets the dict of each child once} -body {
@@ -145,7 +193,7 @@ test params-matched-missing {a mirror without its matched set is refused} -body 
     refusal {slabias::check c1 [without matched]}
 } -result {slabias: cell c1: missing key matched}
 
-# the single-device row and the split mirror, each from a case dict
+# device row and split mirror cases
 proc plain_case {name} {
     set params [case_params $name]
     foreach key {W L ring} {

@@ -1,5 +1,3 @@
-# resistor arrays: their dicts, the value formula against ngspice, the drawn
-# serpentine and its netlist
 source [file join [file dirname [info script]] common.tcl]
 
 set good [case_params good_res]

@@ -1,8 +1,8 @@
 source [file join [file dirname [info script]] common.tcl]
 
-set ringCases [file join $cases ring]
+set ring_cases [file join $cases ring]
 set work [file join $root build test ring]
-set caseGds [file join $work cases]
+set case_gds [file join $work cases]
 set check [file join $root checks ring.py]
 file delete -force $work
 file mkdir $work
@@ -66,8 +66,7 @@ proc found {text kind} {
     return $result
 }
 
-# devices named as too near a tap: box, distance and the rule's distance in
-# nm, and the rule's name
+# box, distance and limit in nm, and the rule, of each device too near a tap
 proc near_tap {text} {
     set number {(-?[0-9.]+)}
     set pattern "device at \\($number, $number\\)-\\($number, $number\\) um $number um from tap,"
@@ -93,7 +92,7 @@ proc near_expected {case} {
 
 # what a case says of itself in its "# expect KIND ..." lines
 proc expected {case kind} {
-    set handle [open [file join $::ringCases $case.txt] r]
+    set handle [open [file join $::ring_cases $case.txt] r]
     set text [read $handle]
     close $handle
     set result {}
@@ -106,14 +105,14 @@ proc expected {case kind} {
 }
 
 set generated [expr {![catch {
-    python [file join $ringCases to_gds.py] $caseGds {*}[lsort [glob -directory $ringCases *.txt]]
-} generateLog]}]
+    python [file join $ring_cases to_gds.py] $case_gds {*}[lsort [glob -directory $ring_cases *.txt]]
+} generate_log]}]
 
 proc case_verdict {case} {
     if {!$::generated} {
-        error "case GDS not written: $::generateLog"
+        error "case GDS not written: $::generate_log"
     }
-    return [verdict $::caseGds $case]
+    return [verdict $::case_gds $case]
 }
 
 # written cases
@@ -241,7 +240,7 @@ set handle [open [file join $bad truncated.gds] wb]
 puts -nonewline $handle [binary format H* 000600020258000a]
 close $handle
 if {$generated} {
-    file copy -force [file join $caseGds good.gds] [file join $bad renamed.gds]
+    file copy -force [file join $case_gds good.gds] [file join $bad renamed.gds]
 }
 
 test ring-missing {a missing GDS fails} -body {
@@ -265,17 +264,17 @@ test ring-case-unparsed {the case writer refuses a line it cannot read} -body {
     set handle [open $path w]
     puts $handle "65/44 0 0 100"
     close $handle
-    refusal {python [file join $ringCases to_gds.py] $bad $path}
+    refusal {python [file join $ring_cases to_gds.py] $bad $path}
 } -match glob -result {to_gds: *unparsed.txt line 1: unparsed '65/44 0 0 100'*}
 
 # exit status
 
 test ring-exit-pass {the script exits 0 when every cell passes} -body {
-    lindex [run_check $caseGds good gate_at_limit] 0
+    lindex [run_check $case_gds good gate_at_limit] 0
 } -result 0
 
 test ring-exit-fail {the script exits 1 when one cell fails, and judges every cell} -body {
-    lassign [run_check $caseGds gap_tap good] status output
+    lassign [run_check $case_gds gap_tap good] status output
     list $status [regexp -all -line {^ring \S+: } $output]
 } -result {1 2}
 
@@ -284,7 +283,7 @@ test ring-exit-usage {the script exits 2 without arguments} -body {
 } -result 2
 
 test ring-exit-no-cell {the script exits 2 with a folder and no cell} -body {
-    lindex [run_check $caseGds] 0
+    lindex [run_check $case_gds] 0
 } -result 2
 
 # cells of the project, written to GDS by Magic
@@ -292,19 +291,19 @@ test ring-exit-no-cell {the script exits 2 with a folder and no cell} -body {
 # closed loops and devices of a cell as the package draws it
 proc drawn_counts {params} {
     set layout [slabias::generate $params]
-    switch -- [dict get $params generator] {
+    switch -- [slabias::family [dict get $params generator]] {
         abutment {
             set loops 0
             set devices 0
             foreach instance [dict get $layout instances] {
                 set child [lindex $instance 0]
-                lassign [drawn_counts [dict get $layout children $child params]] childLoops childDevices
-                incr loops $childLoops
-                incr devices $childDevices
+                lassign [drawn_counts [dict get $layout children $child params]] child_loops child_devices
+                incr loops $child_loops
+                incr devices $child_devices
             }
             return [list $loops $devices]
         }
-        tap_strip {
+        tap {
             return {0 0}
         }
         default {
@@ -317,40 +316,40 @@ set ringed {}
 set strips {}
 foreach path [lsort [glob -directory [file join $root cells] *.dict]] {
     set params [slabias::read_dict $path]
-    if {[dict get $params generator] eq "tap_strip"} {
+    if {[slabias::family [dict get $params generator]] eq "tap"} {
         lappend strips [dict get $params name]
     } else {
         lappend ringed [dict get $params name]
     }
 }
 
-set cellGds [file join $work cells]
+set cell_gds [file join $work cells]
 set magic [list magic -dnull -noconsole -rcfile \
     [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]
 set env(SLABIAS_CELLS) [concat $ringed $strips]
 set env(SLABIAS_MAG) [file join $root build mag]
-set env(SLABIAS_GDS) $cellGds
-set written [expr {![catch {exec {*}$magic [file join $root checks cell_views.tcl] 2>@1} writeLog]}]
+set env(SLABIAS_GDS) $cell_gds
+set written [expr {![catch {exec {*}$magic [file join $root checks cell_views.tcl] 2>@1} write_log]}]
 
-set cellVerdicts {}
-set cellOutput ""
-if {$written && ![catch {run_check $cellGds {*}$ringed {*}$strips} cellOutput]} {
-    set cellOutput [lindex $cellOutput 1]
-    foreach line [split $cellOutput \n] {
+set cell_verdicts {}
+set cell_output ""
+if {$written && ![catch {run_check $cell_gds {*}$ringed {*}$strips} cell_output]} {
+    set cell_output [lindex $cell_output 1]
+    foreach line [split $cell_output \n] {
         if {[regexp {^ring (\S+): (.*)$} $line -> cell text]} {
-            dict set cellVerdicts $cell $text
+            dict set cell_verdicts $cell $text
         }
     }
 }
 
 proc cell_verdict {cell} {
     if {!$::written} {
-        error "GDS not written: $::writeLog"
+        error "GDS not written: $::write_log"
     }
-    if {![dict exists $::cellVerdicts $cell]} {
-        error "no verdict on $cell: $::cellOutput"
+    if {![dict exists $::cell_verdicts $cell]} {
+        error "no verdict on $cell: $::cell_output"
     }
-    return [dict get $::cellVerdicts $cell]
+    return [dict get $::cell_verdicts $cell]
 }
 
 test ring-cells-found {the project has ring-bearing cells and tap strips to check} -body {

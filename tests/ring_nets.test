@@ -1,5 +1,3 @@
-# The one-net stand-in for LVS of guard rings and tap strips: the .ext reader
-# on written cases, then Magic's extraction of every such cell of the project
 source [file join [file dirname [info script]] common.tcl]
 
 proc ext_case {name} {
@@ -58,7 +56,7 @@ test nets-missing {a missing extraction fails} -body {
 set deviceless {}
 foreach path [lsort [glob -directory [file join $root cells] *.dict]] {
     set params [slabias::read_dict $path]
-    if {[dict get $params generator] in {guard_ring tap_strip}} {
+    if {[slabias::family [dict get $params generator]] in {ring tap}} {
         lappend deviceless [dict get $params name]
     }
 }
@@ -70,7 +68,7 @@ set magic [list magic -dnull -noconsole -rcfile \
 set env(SLABIAS_CELLS) $deviceless
 set env(SLABIAS_MAG) [file join $root build mag]
 set env(SLABIAS_EXT) $extdir
-set extracted [expr {![catch {exec {*}$magic 2>@1} extractLog]}]
+set extracted [expr {![catch {exec {*}$magic 2>@1} extract_log]}]
 
 test nets-cells-found {the project has rings and tap strips to check} -body {
     llength $deviceless
@@ -79,7 +77,7 @@ test nets-cells-found {the project has rings and tap strips to check} -body {
 foreach cell $deviceless {
     test nets-cell-$cell "$cell extracts to one net named by its port" -body {
         if {!$extracted} {
-            error "extraction failed: $extractLog"
+            error "extraction failed: $extract_log"
         }
         set params [project_params $cell]
         lindex [slabias::one_net [slabias::read_ext [file join $extdir $cell.ext]] \
@@ -90,6 +88,15 @@ foreach cell $deviceless {
 test nets-script-fails {the check script exits 1 on a cell with devices} -body {
     set status [catch {exec tclsh [file join $root checks one_net.tcl] $extdir nmos_pair} output]
     list $status [string match "*one_net nmos_pair: FAIL*" $output]
+} -result {1 1}
+
+test nets-views-folder {Magic's view script exits 1 on a folder in place of a layout, naming it} -body {
+    set odd [file join $root build test ring_nets_folder]
+    file delete -force $odd
+    file mkdir [file join $odd mag ring_p_small.mag]
+    set status [catch {exec env SLABIAS_CELLS=ring_p_small SLABIAS_MAG=[file join $odd mag] \
+        SLABIAS_EXT=[file join $odd ext] {*}$magic 2>@1} output]
+    list $status [string match "*error: cell_views: no layout [file join $odd mag ring_p_small.mag]*" $output]
 } -result {1 1}
 
 test nets-script-missing {the check script exits 1 when an extraction is missing} -body {
@@ -134,7 +141,7 @@ test nets-listed {every cell of the project but the rings and tap strips is list
     foreach path [lsort [glob -directory [file join $root cells] *.dict]] {
         set params [slabias::read_dict $path]
         set cell [dict get $params name]
-        if {[dict get $params generator] ni {guard_ring tap_strip} && $cell ni $listed} {
+        if {[slabias::family [dict get $params generator]] ni {ring tap} && $cell ni $listed} {
             lappend missing $cell
         }
     }

@@ -1,5 +1,3 @@
-# subcircuits written from the dicts: devices, dummies, no m=, and agreement
-# with the devices of the drawn row
 source [file join [file dirname [info script]] common.tcl]
 
 proc device_lines {netlist} {
@@ -12,7 +10,7 @@ proc device_lines {netlist} {
     return $lines
 }
 
-# terminals, model and size of each device line, without the instance name
+# device lines without the instance name
 proc device_keys {netlist} {
     set keys {}
     foreach line [device_lines $netlist] {
@@ -60,7 +58,7 @@ test spice-no-m {no netlist of the project puts m= on an instance} -body {
     set bad
 } -result {}
 
-# the lines of a netlist as {terminals count}, terminals without the model
+# {terminals count} of each kind of device line
 proc terminal_counts {netlist} {
     set counts {}
     foreach line [device_lines $netlist] {
@@ -102,8 +100,7 @@ test spice-reference-m34 {M3 and M4 of the reference are 8 and 2 fingers of 16/4
     list [terminal_counts $netlist] [lsort -unique [lmap line [device_lines $netlist] {lrange $line 5 end}]]
 } -result {{{din g sin b} 2 {dout g sout b} 8 {sout b sin b} 2 {sout sout sout b} 2} {{sky130_fd_pr__pfet_g5v0d10v5 w=16.000 l=4.000}}}
 
-# the drawn rows of the project's mirrors and device cells, and of the case
-# dicts that draw what the project does not
+# a project cell, or else a case dict
 proc row_params {cell} {
     if {[file exists [file join $::root cells $cell.dict]]} {
         return [project_params $cell]
@@ -124,6 +121,21 @@ foreach cell {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4 tcrs_m1 tcrs_m2 tcrs_s
         expr {[lsort $drawn] eq [device_keys [slabias::netlist $params]]}
     } -result 1
 }
+
+test spice-abutment-refused {an abutment has no netlist of its own devices, and the refusal names the cell} -body {
+    refusal {slabias::netlist [project_params abut_nmos_pair]}
+} -result {slabias: cell abut_nmos_pair: no netlist writer for generator abutment}
+
+test spice-unknown-generator {a generator the package does not have gets no netlist} -body {
+    refusal {slabias::netlist {name c1 generator nokit ports {a b}}}
+} -result {slabias: cell c1: no netlist writer for generator nokit}
+
+test spice-every-generator {every generator with ports has a netlist writer} -body {
+    lmap generator [dict keys $slabias::generators] {
+        if {![slabias::takes $generator ports]} continue
+        expr {[namespace which -command slabias::${generator}_devices] ne "" ? [continue] : $generator}
+    }
+} -result {}
 
 test spice-abutment {an abutment netlist holds each child's subcircuit once and an instance per placement} -body {
     set params [project_params abut_nmos_pair]

@@ -1,5 +1,3 @@
-# xschem symbols of the primitives, and a schematic of two of them netlisted
-# by xschem and held against the built subcircuits
 source [file join [file dirname [info script]] common.tcl]
 
 set workdir [file join $root build test symbol]
@@ -31,12 +29,6 @@ proc pin_names {symbol} {
     lmap {all name} [regexp -all -line -inline {^B 5 .*\{name=(\S+) } $symbol] {set name}
 }
 
-proc write_text {path text} {
-    set handle [open $path w]
-    puts $handle $text
-    close $handle
-}
-
 # symbols of the placed cells into a folder of their own
 proc write_symbols {folder {texts {}}} {
     set dir [file join $::workdir $folder]
@@ -48,7 +40,7 @@ proc write_symbols {folder {texts {}}} {
         } else {
             set text [slabias::symbol [project_params $cell]]
         }
-        write_text [file join $dir $cell.sym] $text
+        write_text [file join $dir $cell.sym] $text\n
     }
     return $dir
 }
@@ -87,8 +79,8 @@ proc on_path {program} {
     return 0
 }
 
-# The old netlist is deleted before the run, because xschem can exit
-# without writing one.
+# the old netlist is deleted before the run, because xschem can exit
+# without writing one
 proc netlist {symbols {sch ""}} {
     if {$sch eq ""} {
         set sch $::schematic
@@ -225,6 +217,10 @@ test symbol-properties {a symbol is a subcircuit called by name, pin list and sy
 test symbol-abutment {an abutment has no symbol, and the refusal names the cell} -body {
     refusal {slabias::symbol [project_params abut_nmos_pair]}
 } -result {slabias: cell abut_nmos_pair: no symbol for generator abutment}
+
+test symbol-unknown-generator {a generator the package does not have gets no symbol} -body {
+    refusal {slabias::symbol {name c1 generator nokit ports {a b}}}
+} -result {slabias: cell c1: no symbol for generator nokit}
 
 test symbol-garbled {a garbled dict fails before a symbol is written} -body {
     refusal {slabias::symbol [case_params garbled]}

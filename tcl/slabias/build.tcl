@@ -9,8 +9,7 @@ namespace eval slabias {
     variable abutment_gap 5000
 }
 
-# the dict of a cell in the folder of dicts; an abutment's dict gets the
-# dicts of its children under the key children
+# an abutment gets its children's dicts under the key children
 proc slabias::cell_params {folder name} {
     return [load_children $folder [read_dict [file join $folder $name.dict]]]
 }
@@ -27,11 +26,11 @@ proc slabias::load_children {folder params} {
             if {$child eq $name} {
                 fail $name "key pairs: an abutment cannot hold itself"
             }
-            set childParams [read_dict [file join $folder $child.dict]]
-            if {[dict get $childParams generator] eq "abutment"} {
+            set child_params [read_dict [file join $folder $child.dict]]
+            if {[dict get $child_params generator] eq "abutment"} {
                 fail $name "key pairs: $child is an abutment, not a primitive"
             }
-            dict set children $child $childParams
+            dict set children $child $child_params
         }
     }
     dict set params children $children
@@ -48,12 +47,12 @@ proc slabias::generate {params} {
 
 # body port of a primitive and the tap kind under it
 proc slabias::body {params} {
-    switch -- [dict get $params generator] {
-        mirror_pair - mirror_ratio - device_row - mirror_split {
+    switch -- [family [dict get $params generator]] {
+        mos {
             set type [expr {[dict get $params device] eq "nfet" ? "p" : "n"}]
             return [list [lindex [dict get $params ports] end] $type]
         }
-        resistor_array {
+        resistor {
             return [list [lindex [dict get $params ports] 2] p]
         }
         default {
@@ -62,8 +61,7 @@ proc slabias::body {params} {
     }
 }
 
-# place a box of a child in the parent: drawn, mirrored left to right (h) or
-# upside down (v), with the child's abutment box corner at (x, y)
+# orient 0 is as drawn, h mirrored left to right, v upside down
 proc slabias::place {box abox orient x y} {
     lassign $abox ax1 ay1 ax2 ay2
     lassign $box x1 y1 x2 y2
@@ -79,8 +77,7 @@ proc slabias::place {box abox orient x y} {
         [expr {$x + [lindex $xs 1]}] [expr {$y + [lindex $ys 1]}]]
 }
 
-# each pair: the second cell to the right of the first and above it, drawn
-# and mirrored, every placement an island of its own
+# each pair side by side and stacked, drawn and mirrored
 proc slabias::abutment {params} {
     variable abutment_row
     variable abutment_gap
@@ -89,15 +86,15 @@ proc slabias::abutment {params} {
         fail $name "the dicts of its children are not loaded"
     }
     set children {}
-    dict for {child childParams} [dict get $params children] {
-        dict set children $child [dict create params $childParams layout [generate $childParams]]
+    dict for {child child_params} [dict get $params children] {
+        dict set children $child [dict create params $child_params layout [generate $child_params]]
     }
 
     set layout [layout_new $name]
     set instances {}
     set x 0
     set y 0
-    set rowHeight 0
+    set row_height 0
     foreach pair [dict get $params pairs] {
         lassign $pair first other
         lassign [dict get $children $first layout abox] ax1 ay1 ax2 ay2
@@ -115,12 +112,11 @@ proc slabias::abutment {params} {
                 set height [expr {$ah + $bh}]
             }
 
-            # shelves of placements up to the row width, so that long
-            # children leave little empty area for DRC to sweep
+            # rows up to a fixed width keep the empty area that DRC sweeps small
             if {$x > 0 && $x + $width > $abutment_row} {
                 set x 0
-                incr y [expr {$rowHeight + $abutment_gap}]
-                set rowHeight 0
+                incr y [expr {$row_height + $abutment_gap}]
+                set row_height 0
             }
             lappend instances [list $first 0 $x $y]
             if {$side eq "right"} {
@@ -128,25 +124,25 @@ proc slabias::abutment {params} {
             } else {
                 lappend instances [list $other $orient $x [expr {$y + $ah}]]
             }
-            set rowHeight [expr {max($rowHeight, $height)}]
+            set row_height [expr {max($row_height, $height)}]
             incr x [expr {$width + $abutment_gap}]
         }
     }
 
-    # every port gets a label in the top cell; substrate taps are one net
+    # port labels, substrate taps on vsub
     set ports {}
     set calls {}
     set index 0
     foreach instance $instances {
         lassign $instance child orient px py
-        set childParams [dict get $children $child params]
-        set childLayout [dict get $children $child layout]
-        set abox [dict get $childLayout abox]
-        lassign [body $childParams] bodyPort bodyType
+        set child_params [dict get $children $child params]
+        set child_layout [dict get $children $child layout]
+        set abox [dict get $child_layout abox]
+        lassign [body $child_params] body_port body_type
         incr index
         set nets {}
-        foreach port [dict get $childParams ports] {
-            if {$port eq $bodyPort && $bodyType eq "p"} {
+        foreach port [dict get $child_params ports] {
+            if {$port eq $body_port && $body_type eq "p"} {
                 set net vsub
             } else {
                 set net x${index}_$port
@@ -156,9 +152,9 @@ proc slabias::abutment {params} {
                 lappend ports $net
             }
         }
-        foreach item [dict get $childLayout labels] {
+        foreach item [dict get $child_layout labels] {
             lassign $item port layer x1 y1 x2 y2
-            set net [lindex $nets [lsearch -exact [dict get $childParams ports] $port]]
+            set net [lindex $nets [lsearch -exact [dict get $child_params ports] $port]]
             set box [place [list $x1 $y1 $x2 $y2] $abox $orient $px $py]
             rect layout $layer {*}$box
             label layout $net $layer {*}$box
@@ -195,7 +191,7 @@ proc slabias::cell_netlist {params layout} {
     return [netlist $params]
 }
 
-# Magic side: paint a layout into a new cell
+# painting in Magic
 
 proc slabias::internal {nm} {
     return [expr {$nm / 5}]
@@ -203,18 +199,18 @@ proc slabias::internal {nm} {
 
 proc slabias::draw {layout} {
     variable paint_order
-    set byLayer {}
+    set by_layer {}
     foreach shape [dict get $layout rects] {
-        dict lappend byLayer [lindex $shape 0] [lrange $shape 1 end]
+        dict lappend by_layer [lindex $shape 0] [lrange $shape 1 end]
     }
-    dict for {layer shapes} $byLayer {
+    dict for {layer shapes} $by_layer {
         if {$layer ni $paint_order} {
             error "slabias: no paint order for layer $layer"
         }
     }
     foreach layer $paint_order {
-        if {![dict exists $byLayer $layer]} continue
-        foreach shape [dict get $byLayer $layer] {
+        if {![dict exists $by_layer $layer]} continue
+        foreach shape [dict get $by_layer $layer] {
             magic::box values {*}[lmap value $shape {internal $value}]
             magic::paint $layer
         }
@@ -231,16 +227,15 @@ proc slabias::draw {layout} {
     }
 }
 
-# Magic text of an abutment, with the timestamp of each child's layout. It
-# is written directly, because Magic rescales its grid on reading the
-# children and then misplaces them.
+# an abutment's .mag is written as text, because Magic rescales its grid on
+# reading the children and then misplaces them
 proc slabias::abutment_mag {layout stamps} {
     set lines [list magic "tech sky130A" "magscale 1 2" "timestamp 0"]
-    set byLayer {}
+    set by_layer {}
     foreach shape [dict get $layout rects] {
-        dict lappend byLayer [lindex $shape 0] [lrange $shape 1 end]
+        dict lappend by_layer [lindex $shape 0] [lrange $shape 1 end]
     }
-    dict for {layer shapes} $byLayer {
+    dict for {layer shapes} $by_layer {
         lappend lines "<< $layer >>"
         foreach shape $shapes {
             lappend lines "rect [join [lmap value $shape {internal $value}]]"
@@ -250,8 +245,8 @@ proc slabias::abutment_mag {layout stamps} {
     set count {}
     foreach instance [dict get $layout instances] {
         lassign $instance child orient x y
-        set childLayout [dict get $layout children $child layout]
-        lassign [dict get $childLayout abox] ax1 ay1 ax2 ay2
+        set child_layout [dict get $layout children $child layout]
+        lassign [dict get $child_layout abox] ax1 ay1 ax2 ay2
         switch -- $orient {
             0 {set transform [list 1 0 [expr {$x - $ax1}] 0 1 [expr {$y - $ay1}]]}
             h {set transform [list -1 0 [expr {$x + $ax2}] 0 1 [expr {$y - $ay1}]]}
@@ -262,7 +257,7 @@ proc slabias::abutment_mag {layout stamps} {
         lappend lines "use $child  ${child}_[expr {[dict get $count $child] - 1}]" \
             "timestamp [dict get $stamps $child]" \
             "transform $a $b [internal $c] $d $e [internal $f]" \
-            "box [join [lmap value [bbox $childLayout] {internal $value}]]"
+            "box [join [lmap value [bbox $child_layout] {internal $value}]]"
     }
 
     lappend lines "<< labels >>"
@@ -290,9 +285,7 @@ proc slabias::write_file {path text} {
     close $handle
 }
 
-# one cell from the folder of dicts, or from the dict file given, into the
-# mag, spice and xschem folders under build; nothing is left behind when a
-# step fails
+# views go through a scratch folder, so a failed step leaves nothing
 proc slabias::build_cell {name cells build {path ""}} {
     if {$path eq ""} {
         set params [cell_params $cells $name]

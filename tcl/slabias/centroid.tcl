@@ -5,8 +5,7 @@ namespace eval slabias {
     variable centroid_tolerance 5
 }
 
-# devices of a flat extraction, each a dict of model, gate box in nm, gate
-# net, the nets of its other terminals, and the drawn w and l in nm
+# devices of a flat extraction, sizes and boxes in nm
 proc slabias::ext_devices {ext} {
     variable ext_scale
     variable ext_unit
@@ -27,8 +26,7 @@ proc slabias::ext_devices {ext} {
             }
         }
 
-        # name=value parameters, then the substrate, then net, length and
-        # attributes for the gate and for each other terminal
+        # parameters, substrate, then net, length and attributes of each terminal
         set sizes {}
         set index 7
         while {$index < [llength $line] && [regexp {^(\w+)=(.*)$} [lindex $line $index] -> key value]} {
@@ -51,8 +49,8 @@ proc slabias::ext_devices {ext} {
             lappend nets $net
         }
 
-        # Magic gives the gate's lower left corner; the gate is taken with its
-        # length along x, as every generator here draws it
+        # Magic gives only the gate's lower left corner, so the gate is taken
+        # with its length along x, as every generator here draws it
         set gx [expr {$x1 * $ext_unit}]
         set gy [expr {$y1 * $ext_unit}]
         lappend devices [dict create model $model gate [lindex $terminals 0] nets $nets \
@@ -61,9 +59,7 @@ proc slabias::ext_devices {ext} {
     return $devices
 }
 
-# centroid of each matched group of fingers (a group is every device with
-# that net on a diffusion terminal) and the greatest distance between two
-# group centroids; returns a dict of verdict, groups, offset and reason
+# a group is every device with the matched net on a diffusion terminal
 proc slabias::centroid_check {ext matched {size {}}} {
     variable centroid_tolerance
     set devices [ext_devices $ext]
@@ -130,8 +126,7 @@ proc slabias::centroid_check {ext matched {size {}}} {
     return [dict create verdict $verdict groups $groups offset $offset reason $reason]
 }
 
-# the report of one cell: each group's centroid and the offset, after the
-# reason of a failure
+# reason first on a failure
 proc slabias::centroid_text {result} {
     set parts {}
     if {[dict get $result verdict] ne "pass"} {

@@ -1,7 +1,5 @@
-# Reading Magic's extraction (.ext) of one cell: its ports, its nets and its
-# devices. Every line must be of a kind named here; any other fails.
 namespace eval slabias {
-    # keywords of a flat .ext file that carry nothing this reader needs
+    # keywords skipped, and any other unknown keyword fails
     variable ext_ignored {
         timestamp version tech style resistclasses parameters attr cap
         subcap resist distance killnode merge abstract
@@ -12,8 +10,7 @@ proc slabias::read_ext {path} {
     return [parse_ext [read_text $path extraction] $path]
 }
 
-# dict with: ports (names), nodes (names), substrate (name or {}), equivs
-# (pairs of names), devices (each line as a list), uses (subcells)
+# devices are kept as whole lines
 proc slabias::parse_ext {text where} {
     variable ext_ignored
     set ext [dict create ports {} nodes {} substrate {} equivs {} devices {} uses {} scale {}]
@@ -73,8 +70,8 @@ proc slabias::parse_ext {text where} {
     return $ext
 }
 
-# the nets of a flat extraction: node names merged through equiv lines, and
-# the substrate when it carries a label (Magic's own VSUBS joins nothing)
+# the substrate counts only when labelled, because Magic's own VSUBS joins
+# nothing
 proc slabias::ext_nets {ext} {
     set nets {}
     foreach node [dict get $ext nodes] {
@@ -100,9 +97,7 @@ proc slabias::ext_nets {ext} {
     return [lsort -unique [dict values $nets]]
 }
 
-# a cell without devices (a guard ring or a tap strip) must extract to one
-# net, named by its one port, with no device and no subcell; returns
-# {pass NET} or {fail REASON}
+# returns {pass NET} or {fail REASON}
 proc slabias::one_net {ext port} {
     set devices [llength [dict get $ext devices]]
     if {$devices > 0} {
@@ -125,9 +120,8 @@ proc slabias::one_net {ext port} {
     return [list pass $port]
 }
 
-# judge each cell's extraction in a folder, given its dict from the folder of
-# dicts; judge returns {pass TEXT} or {fail TEXT}, and the count of cells
-# that failed is returned
+# judge returns {pass TEXT} or {fail TEXT}, and the count of failures is
+# returned
 proc slabias::check_extractions {check dicts folder cells judge} {
     set failed 0
     foreach cell $cells {

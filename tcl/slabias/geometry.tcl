@@ -1,7 +1,3 @@
-# A layout is a dict of rectangles, labels and devices in integer nanometres.
-# Generators fill it in plain Tcl, so that tests and the SPICE writer can read
-# it without Magic. Magic only paints it.
-
 namespace eval slabias {
     # layers of each device and tap kind
     variable layers {
@@ -15,26 +11,26 @@ namespace eval slabias {
         pfet sky130_fd_pr__pfet_g5v0d10v5
     }
 
-    # the well reaches this far past an N+ tap, and the abutment box this far
-    # past the outermost tap or well
+    # well past an N+ tap, and abutment box past the outermost tap or well
     variable well_surround 330
     variable halo {p 700 n 1000}
 }
 
+# rectangles, labels and devices in integer nanometres
 proc slabias::layout_new {name} {
     return [dict create name $name rects {} labels {} devices {} abox {}]
 }
 
-proc slabias::rect {layoutVar layer x1 y1 x2 y2} {
-    upvar 1 $layoutVar layout
+proc slabias::rect {layout_var layer x1 y1 x2 y2} {
+    upvar 1 $layout_var layout
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "slabias: empty $layer rectangle $x1 $y1 $x2 $y2"
     }
     dict lappend layout rects [list $layer $x1 $y1 $x2 $y2]
 }
 
-proc slabias::label {layoutVar name layer x1 y1 x2 y2} {
-    upvar 1 $layoutVar layout
+proc slabias::label {layout_var name layer x1 y1 x2 y2} {
+    upvar 1 $layout_var layout
     dict lappend layout labels [list $name $layer $x1 $y1 $x2 $y2]
 }
 
@@ -61,18 +57,17 @@ proc slabias::grow {box amount} {
 }
 
 # via1 of the drawn minimum, 0.26 um square, centred on (x, y)
-proc slabias::via1 {layoutVar x y} {
-    upvar 1 $layoutVar layout
+proc slabias::via1 {layout_var x y} {
+    upvar 1 $layout_var layout
     rect layout via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]
 }
 
-# closed ring of tap, contacts, local interconnect and metal1 around the
-# inner box; returns the outer box
-proc slabias::ring {layoutVar type inner tap} {
-    upvar 1 $layoutVar layout
+# returns the outer box of the ring
+proc slabias::ring {layout_var type inner tap} {
+    upvar 1 $layout_var layout
     variable layers
     variable well_surround
-    set tapLayer [dict get $layers $type tap]
+    set tap_layer [dict get $layers $type tap]
     set contact [dict get $layers $type contact]
 
     lassign $inner ix1 iy1 ix2 iy2
@@ -80,7 +75,7 @@ proc slabias::ring {layoutVar type inner tap} {
     set sides [list \
         [list $ox1 $oy1 $ox2 $iy1] [list $ox1 $iy2 $ox2 $oy2] \
         [list $ox1 $iy1 $ix1 $iy2] [list $ix2 $iy1 $ox2 $iy2]]
-    foreach layer [list $tapLayer locali metal1] {
+    foreach layer [list $tap_layer locali metal1] {
         foreach side $sides {
             rect layout $layer {*}$side
         }
@@ -106,9 +101,9 @@ proc slabias::ring {layoutVar type inner tap} {
     return $outer
 }
 
-# abutment box: the outermost tap or well grown by the halo of its kind
-proc slabias::set_abox {layoutVar type} {
-    upvar 1 $layoutVar layout
+# abutment box from the outermost tap or well
+proc slabias::set_abox {layout_var type} {
+    upvar 1 $layout_var layout
     variable halo
     set box [bbox $layout {nwell mvpsd mvnsd}]
     dict set layout abox [grow $box [dict get $halo $type]]

@@ -5,8 +5,7 @@ namespace eval slabias {
     variable track_pitch 600
 }
 
-# unit order of a common-centroid row: a pair is ABBA repeated, a ratio
-# mirror puts its input units symmetrically among the output units
+# unit orders of the common-centroid rows
 proc slabias::pair_sequence {units} {
     set sequence {}
     for {set i 0} {$i < $units / 2} {incr i} {
@@ -18,11 +17,11 @@ proc slabias::pair_sequence {units} {
 proc slabias::ratio_sequence {units m} {
     set total [expr {$units * (1 + $m)}]
     set half [expr {$total / 2}]
-    set halfInputs [expr {$units / 2}]
+    set half_inputs [expr {$units / 2}]
     set left [lrepeat $half b]
     # spread the inputs of one half evenly, nearest the centre first
-    for {set i 0} {$i < $halfInputs} {incr i} {
-        lset left [expr {$half - 1 - int(($i + 0.5) * $half / double($halfInputs) - 0.5)}] a
+    for {set i 0} {$i < $half_inputs} {incr i} {
+        lset left [expr {$half - 1 - int(($i + 0.5) * $half / double($half_inputs) - 0.5)}] a
     }
     set sequence $left
     if {$total % 2 == 1} {
@@ -42,29 +41,28 @@ proc slabias::mirror_ratio {params} {
     return [mos_row $params [ratio_sequence $units $m] $m]
 }
 
-# one device with sources at both ends of an even count; an odd count ends
-# on a drain, and the dummy there is an off device
+# an odd count ends on a drain, whose dummy is an off device
 proc slabias::device_row {params} {
-    lassign [dict get $params ports] portD portG portS portBody
+    lassign [dict get $params ports] drain gate source body
     set dummies [dict get $params dummies]
     set fingers [dict get $params fingers]
 
-    set strips [lrepeat [expr {$dummies + 1}] $portS]
-    set gates [lrepeat $dummies [list dummy $portS $portS $portS end]]
+    set strips [lrepeat [expr {$dummies + 1}] $source]
+    set gates [lrepeat $dummies [list dummy $source $source $source end]]
     for {set i 0} {$i < $fingers} {incr i} {
-        lappend gates [list a $portD $portG $portS bus]
-        lappend strips [expr {$i % 2 == 0 ? $portD : $portS}]
+        lappend gates [list a $drain $gate $source bus]
+        lappend strips [expr {$i % 2 == 0 ? $drain : $source}]
     }
 
-    set off [row_off_net $params $portS $portBody]
+    set off [row_off_net $params $source $body]
     lappend gates [list dummy [lindex $strips end] $off $off end]
     lappend gates {*}[lrepeat [expr {$dummies - 1}] [list dummy $off $off $off end]]
     lappend strips {*}[lrepeat $dummies $off]
-    return [row_layout $params $strips $gates [list $portS $portD]]
+    return [row_layout $params $strips $gates [list $source $drain]]
 }
 
-# gate and outer strip of the dummy at the drain end; a pfet source need not
-# be the highest net, so its dummy is held off by the body
+# a pfet source need not be the highest net, so the off dummy of a pfet is
+# held off by the body
 proc slabias::row_off_net {params source body} {
     if {[dict get $params fingers] % 2 == 0 || [dict get $params device] eq "nfet"} {
         return $source
@@ -72,62 +70,56 @@ proc slabias::row_off_net {params source body} {
     return $body
 }
 
-# ratio mirror with a source for each device: the input units in the middle,
-# half of the output units on each side, and an off finger gated by the body
-# between the groups, so that no strip is shared by the two sources
+# off fingers gated by the body keep the two sources from sharing a strip
 proc slabias::mirror_split {params} {
-    lassign [dict get $params ports] portA portB portG portSA portSB portBody
+    lassign [dict get $params ports] drain_in drain_out gate source_in source_out body
     set dummies [dict get $params dummies]
     set units [expr {[dict get $params fingers] / 2}]
     set side [expr {$units * [dict get $params m] / 2}]
 
-    set strips [lrepeat [expr {$dummies + 1}] $portSB]
-    set gates [lrepeat $dummies [list dummy $portSB $portSB $portSB end]]
-    set groups [list [list b $side $portB $portSB] [list a $units $portA $portSA] \
-        [list b $side $portB $portSB]]
+    set strips [lrepeat [expr {$dummies + 1}] $source_out]
+    set gates [lrepeat $dummies [list dummy $source_out $source_out $source_out end]]
+    set groups [list [list b $side $drain_out $source_out] [list a $units $drain_in $source_in] \
+        [list b $side $drain_out $source_out]]
     foreach group $groups index {0 1 2} {
         lassign $group role count drain source
         if {$index > 0} {
-            lappend gates [list dummy $portSB $portBody $portSA ring]
+            lappend gates [list dummy $source_out $body $source_in ring]
             lappend strips $source
         }
         for {set i 0} {$i < $count} {incr i} {
-            lappend gates [list $role $drain $portG $source bus] [list $role $drain $portG $source bus]
+            lappend gates [list $role $drain $gate $source bus] [list $role $drain $gate $source bus]
             lappend strips $drain $source
         }
     }
-    lappend gates {*}[lrepeat $dummies [list dummy $portSB $portSB $portSB end]]
-    lappend strips {*}[lrepeat $dummies $portSB]
-    return [row_layout $params $strips $gates [list $portSB $portSA $portA $portB]]
+    lappend gates {*}[lrepeat $dummies [list dummy $source_out $source_out $source_out end]]
+    lappend strips {*}[lrepeat $dummies $source_out]
+    return [row_layout $params $strips $gates [list $source_out $source_in $drain_in $drain_out]]
 }
 
-# one row of fingers; each unit is two fingers around its own drain, units
-# share their sources, and dummies tied to the source close both ends
+# each unit is two fingers around its own drain
 proc slabias::mos_row {params sequence ratio} {
-    lassign [dict get $params ports] portA portB portG portS
+    lassign [dict get $params ports] drain_a drain_b gate source
     set dummies [dict get $params dummies]
 
-    set strips [lrepeat [expr {$dummies + 1}] $portS]
-    set gates [lrepeat $dummies [list dummy $portS $portS $portS end]]
+    set strips [lrepeat [expr {$dummies + 1}] $source]
+    set gates [lrepeat $dummies [list dummy $source $source $source end]]
     foreach unit $sequence {
-        set drain [expr {$unit eq "a" ? $portA : $portB}]
-        lappend gates [list $unit $drain $portG $portS bus] [list $unit $drain $portG $portS bus]
-        lappend strips $drain $portS
+        set drain [expr {$unit eq "a" ? $drain_a : $drain_b}]
+        lappend gates [list $unit $drain $gate $source bus] [list $unit $drain $gate $source bus]
+        lappend strips $drain $source
     }
-    lappend gates {*}[lrepeat $dummies [list dummy $portS $portS $portS end]]
-    lappend strips {*}[lrepeat $dummies $portS]
+    lappend gates {*}[lrepeat $dummies [list dummy $source $source $source end]]
+    lappend strips {*}[lrepeat $dummies $source]
 
-    set layout [row_layout $params $strips $gates [list $portS $portA $portB]]
+    set layout [row_layout $params $strips $gates [list $source $drain_a $drain_b]]
     dict set layout sequence $sequence
     dict set layout ratio $ratio
     return $layout
 }
 
-# a row from the net of each strip, left to right, and of each gate its role,
-# drain, gate net, source and route: bus (the gate bus below the row), end
-# (the outer strip at its end) or ring (a contact above the row strapped up
-# to the guard ring); a strip on the body is strapped to the ring, and every
-# other strip goes to its net's metal2 track
+# gates are {role drain gate source route}, routed to the gate bus below the
+# row (bus), to the outer strip (end) or up to the guard ring (ring)
 proc slabias::row_layout {params strips gates tracks} {
     variable layers
     variable models
@@ -142,25 +134,25 @@ proc slabias::row_layout {params strips gates tracks} {
     set ports [dict get $params ports]
     set body [lindex $ports end]
     set diff [dict get $layers $device diff]
-    set gateLayer [dict get $layers $device gate]
+    set gate_layer [dict get $layers $device gate]
     set contact [dict get $layers $device contact]
-    set ringType [expr {$device eq "nfet" ? "p" : "n"}]
-    set nGates [llength $gates]
+    set ring_type [expr {$device eq "nfet" ? "p" : "n"}]
+    set gate_count [llength $gates]
 
-    # plan against strips
-    if {[llength $strips] != $nGates + 1} {
-        error "slabias: cell $name: $nGates gates need [expr {$nGates + 1}] strips, not [llength $strips]"
+    # check the plan
+    if {[llength $strips] != $gate_count + 1} {
+        error "slabias: cell $name: $gate_count gates need [expr {$gate_count + 1}] strips, not [llength $strips]"
     }
-    set busNets {}
+    set bus_nets {}
     foreach entry $gates left [lrange $strips 0 end-1] right [lrange $strips 1 end] i [lsearch -all $gates *] {
         lassign $entry role drain gate source route
         if {[lsort [list $drain $source]] ne [lsort [list $left $right]]} {
             error "slabias: cell $name: gate $i lies between $left and $right, not $drain and $source"
         }
         switch -- $route {
-            bus {lappend busNets $gate}
+            bus {lappend bus_nets $gate}
             end {
-                set outer [lindex $strips [expr {$i < $nGates / 2 ? 0 : $nGates}]]
+                set outer [lindex $strips [expr {$i < $gate_count / 2 ? 0 : $gate_count}]]
                 if {$gate ne $outer} {
                     error "slabias: cell $name: gate $i on $gate cannot reach the outer strip on $outer"
                 }
@@ -173,11 +165,11 @@ proc slabias::row_layout {params strips gates tracks} {
             default {error "slabias: cell $name: gate $i has no route '$route'"}
         }
     }
-    set busNets [lsort -unique $busNets]
-    if {[llength $busNets] != 1} {
-        error "slabias: cell $name: the gate bus would join [llength $busNets] nets"
+    set bus_nets [lsort -unique $bus_nets]
+    if {[llength $bus_nets] != 1} {
+        error "slabias: cell $name: the gate bus would join [llength $bus_nets] nets"
     }
-    set portG [lindex $busNets 0]
+    set bus_net [lindex $bus_nets 0]
     foreach net $strips {
         if {$net ni $tracks && $net ne $body} {
             error "slabias: cell $name: strip net $net has no track"
@@ -190,46 +182,44 @@ proc slabias::row_layout {params strips gates tracks} {
     set pitch [expr {$L + $strip}]
     # an L of an odd number of grid steps would put the gate contacts off grid
     set half [expr {$L / 10 * 5}]
-    set length [expr {$nGates * $pitch + $strip}]
+    set length [expr {$gate_count * $pitch + $strip}]
     rect layout $diff 0 0 $length $W
 
     # tracks above the row, one per net
-    set trackY {}
+    set track_y {}
     foreach net $tracks k [lsearch -all $tracks *] {
-        dict set trackY $net [expr {$W + 500 + $k * $track_pitch}]
+        dict set track_y $net [expr {$W + 500 + $k * $track_pitch}]
     }
 
-    # source and drain strips: contacts, local interconnect and a metal1
-    # column up to the strip's own track
+    # strips, each with a metal1 column to its track or the ring
     set columns {}
-    set toRing {}
-    for {set j 0} {$j <= $nGates} {incr j} {
+    set to_ring {}
+    for {set j 0} {$j <= $gate_count} {incr j} {
         set x [expr {$j * $pitch + $gate_contact}]
         set cx [expr {$x + 85}]
         lappend columns $cx
         set net [lindex $strips $j]
         rect layout $contact $x 60 [expr {$x + 170}] [expr {$W - 60}]
         rect layout mcon $x 60 [expr {$x + 170}] [expr {$W - 60}]
-        set liBottom [expr {$j == 0 || $j == $nGates ? -500 : -20}]
-        rect layout locali $x $liBottom [expr {$x + 170}] [expr {$W + 20}]
-        if {[dict exists $trackY $net]} {
-            set y [dict get $trackY $net]
+        set li_bottom [expr {$j == 0 || $j == $gate_count ? -500 : -20}]
+        rect layout locali $x $li_bottom [expr {$x + 170}] [expr {$W + 20}]
+        if {[dict exists $track_y $net]} {
+            set y [dict get $track_y $net]
             rect layout metal1 [expr {$cx - 130}] 0 [expr {$cx + 130}] [expr {$y + 160}]
             via1 layout $cx $y
         } else {
-            lappend toRing [list $cx 0]
+            lappend to_ring [list $cx 0]
         }
     }
     foreach net $tracks {
-        set y [dict get $trackY $net]
+        set y [dict get $track_y $net]
         rect layout metal2 [expr {[lindex $columns 0] - 160}] [expr {$y - 150}] \
             [expr {[lindex $columns end] + 160}] [expr {$y + 150}]
         label layout $net metal2 [expr {[lindex $columns 0] - 150}] [expr {$y - 100}] \
             [expr {[lindex $columns 0] + 50}] [expr {$y + 100}]
     }
 
-    # gates: real ones join the poly bus below the row, end dummies turn down
-    # to the outer strip, and the rest rise above the row, clear of the bus
+    # gates by route
     set real {}
     foreach entry $gates i [lsearch -all $gates *] {
         lassign $entry role drain gate source route
@@ -244,7 +234,7 @@ proc slabias::row_layout {params strips gates tracks} {
                 rect layout poly $gx -580 [expr {$gx + $L}] [expr {$W + 130}]
                 rect layout pc [expr {$gcx - 85}] -500 [expr {$gcx + 85}] -330
                 rect layout locali [expr {$gcx - 85}] -580 [expr {$gcx + 85}] -250
-                set outer [expr {$i < $nGates / 2 ? 0 : $nGates}]
+                set outer [expr {$i < $gate_count / 2 ? 0 : $gate_count}]
                 set ox [expr {[lindex $columns $outer] - 85}]
                 rect layout locali [expr {min($ox, $gcx)}] -500 [expr {max($ox + 170, $gcx)}] -330
             }
@@ -253,10 +243,10 @@ proc slabias::row_layout {params strips gates tracks} {
                 rect layout pc [expr {$gcx - 85}] [expr {$W + 300}] [expr {$gcx + 85}] [expr {$W + 470}]
                 rect layout mcon [expr {$gcx - 85}] [expr {$W + 300}] [expr {$gcx + 85}] [expr {$W + 470}]
                 rect layout locali [expr {$gcx - 85}] [expr {$W + 220}] [expr {$gcx + 85}] [expr {$W + 550}]
-                lappend toRing [list $gcx [expr {$W + 240}]]
+                lappend to_ring [list $gcx [expr {$W + 240}]]
             }
         }
-        rect layout $gateLayer $gx 0 [expr {$gx + $L}] $W
+        rect layout $gate_layer $gx 0 [expr {$gx + $L}] $W
         dict lappend layout devices [dict create role $role model [dict get $models $device] \
             d $drain g $gate s $source b $body W $W L $L gate [list $gx 0 [expr {$gx + $L}] $W]]
     }
@@ -272,23 +262,23 @@ proc slabias::row_layout {params strips gates tracks} {
         rect layout mcon [expr {$gcx - 85}] -650 [expr {$gcx + 85}] -480
         via1 layout $gcx -565
     }
-    set firstC [expr {$first + $half}]
-    set lastC [expr {$last - $L + $half}]
-    rect layout metal1 [expr {$firstC - 160}] -695 [expr {$lastC + 160}] -435
-    rect layout metal2 [expr {$firstC - 160}] -715 [expr {$lastC + 160}] -415
-    label layout $portG metal2 [expr {$firstC - 150}] -665 [expr {$firstC + 50}] -465
+    set first_centre [expr {$first + $half}]
+    set last_centre [expr {$last - $L + $half}]
+    rect layout metal1 [expr {$first_centre - 160}] -695 [expr {$last_centre + 160}] -435
+    rect layout metal2 [expr {$first_centre - 160}] -715 [expr {$last_centre + 160}] -415
+    label layout $bus_net metal2 [expr {$first_centre - 150}] -665 [expr {$first_centre + 50}] -465
 
-    # guard ring, straps up to it, and its port
+    # guard ring and straps
     set inner [grow [bbox $layout] 500]
-    set outer [ring layout $ringType $inner [dict get $params ring]]
+    set outer [ring layout $ring_type $inner [dict get $params ring]]
     lassign $outer ox1 oy1 ox2 oy2
     set tap [dict get $params ring]
-    foreach point $toRing {
+    foreach point $to_ring {
         lassign $point cx y
         rect layout metal1 [expr {$cx - 130}] $y [expr {$cx + 130}] $oy2
     }
     label layout $body metal1 [expr {$ox1 + $tap + 200}] $oy1 \
         [expr {$ox1 + $tap + 400}] [expr {$oy1 + $tap}]
-    set_abox layout $ringType
+    set_abox layout $ring_type
     return $layout
 }

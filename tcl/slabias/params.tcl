@@ -1,53 +1,100 @@
 namespace eval slabias {
     variable grid 5
 
-    # keys of each generator and the kind of value each takes
-    variable schema {
+    # family, port count and the kind of value of each key
+    variable generators {
         mirror_pair {
-            generator word device device W length L length fingers count
-            dummies count ring tapwidth ports ports matched matched
+            family mos ports 5
+            keys {
+                generator word device device W length L length fingers count
+                dummies count ring tapwidth ports ports matched matched
+            }
         }
         mirror_ratio {
-            generator word device device W length L length fingers count
-            m count dummies count ring tapwidth ports ports matched matched
+            family mos ports 5
+            keys {
+                generator word device device W length L length fingers count
+                m count dummies count ring tapwidth ports ports matched matched
+            }
         }
         device_row {
-            generator word device device W length L length fingers count
-            dummies count ring tapwidth ports ports
+            family mos ports 4
+            keys {
+                generator word device device W length L length fingers count
+                dummies count ring tapwidth ports ports
+            }
         }
         mirror_split {
-            generator word device device W length L length fingers count
-            m count dummies count ring tapwidth ports ports matched matched
+            family mos ports 6
+            keys {
+                generator word device device W length L length fingers count
+                m count dummies count ring tapwidth ports ports matched matched
+            }
         }
         guard_ring {
-            generator word type tap width length height length ring tapwidth ports ports
+            family ring ports 1
+            keys {
+                generator word type tap width length height length ring tapwidth ports ports
+            }
         }
         tap_strip {
-            generator word type tap length length ring tapwidth ports ports
+            family tap ports 1
+            keys {
+                generator word type tap length length ring tapwidth ports ports
+            }
         }
         resistor_array {
-            generator word type resistor W length squares number segments count
-            ring tapwidth ports ports
+            family resistor ports 3
+            keys {
+                generator word type resistor W length squares number segments count
+                ring tapwidth ports ports
+            }
         }
         abutment {
-            generator word pairs pairs
+            family abutment ports 0
+            keys {
+                generator word pairs pairs
+            }
         }
     }
+}
 
-    variable port_count {
-        mirror_pair 5 mirror_ratio 5 device_row 4 mirror_split 6
-        guard_ring 1 tap_strip 1 resistor_array 3
+proc slabias::family {generator} {
+    variable generators
+    if {![dict exists $generators $generator]} {
+        error "slabias: unknown generator '$generator'"
     }
+    return [dict get $generators $generator family]
+}
+
+# 1 when the generator's dict holds the key
+proc slabias::takes {generator key} {
+    variable generators
+    return [expr {[dict exists $generators $generator] && [dict exists [dict get $generators $generator keys] $key]}]
 }
 
 proc slabias::fail {cell message} {
     return -code error -errorcode {SLABIAS PARAM} "slabias: cell $cell: $message"
 }
 
-# whole text of a file, or an error naming what it should have held
-proc slabias::read_text {path what} {
+# what keeps a path from being read as a file, or nothing
+proc slabias::file_fault {path what} {
+    if {[file isdirectory $path]} {
+        return "$what $path is a folder, not a file"
+    }
+    if {[file exists $path] && ![file isfile $path]} {
+        return "$what $path is not a regular file"
+    }
     if {![file readable $path]} {
-        error "slabias: no $what $path"
+        return "no $what $path"
+    }
+    return ""
+}
+
+proc slabias::read_text {path what} {
+    set fault [file_fault $path $what]
+    if {$fault ne ""} {
+        error "slabias: $fault"
     }
     set handle [open $path r]
     set text [read $handle]
@@ -57,12 +104,13 @@ proc slabias::read_text {path what} {
 
 proc slabias::read_dict {path} {
     set cell [file rootname [file tail $path]]
-    if {![file readable $path]} {
-        fail $cell "no parameter file $path"
+    set fault [file_fault $path "parameter file"]
+    if {$fault ne ""} {
+        fail $cell $fault
     }
     set text [read_text $path "parameter file"]
 
-    # comment lines are allowed in the file
+    # drop comment lines
     set body {}
     foreach line [split $text \n] {
         if {[string match {#*} [string trimleft $line]]} continue
@@ -74,10 +122,9 @@ proc slabias::read_dict {path} {
     return [check $cell $body]
 }
 
-# returns the dict with lengths turned into integer nanometres
+# lengths come back in integer nanometres
 proc slabias::check {cell params} {
-    variable schema
-    variable port_count
+    variable generators
     variable grid
 
     if {[catch {dict size $params}]} {
@@ -96,10 +143,10 @@ proc slabias::check {cell params} {
         fail $cell "missing key generator"
     }
     set generator [dict get $params generator]
-    if {![dict exists $schema $generator]} {
+    if {![dict exists $generators $generator]} {
         fail $cell "key generator: unknown generator '$generator'"
     }
-    set keys [dict get $schema $generator]
+    set keys [dict get $generators $generator keys]
 
     dict for {key value} $params {
         if {![dict exists $keys $key]} {
@@ -164,7 +211,7 @@ proc slabias::check {cell params} {
                 if {[catch {llength $value} count]} {
                     fail $cell "key $key: garbled port list"
                 }
-                set wanted [dict get $port_count $generator]
+                set wanted [dict get $generators $generator ports]
                 if {$count != $wanted} {
                     fail $cell "key $key: $generator takes $wanted port names, not $count"
                 }
@@ -207,7 +254,7 @@ proc slabias::check {cell params} {
 proc slabias::check_limits {cell params} {
     set generator [dict get $params generator]
     set limits {L 500 ring 290 length 1000 width 1000 height 1000}
-    if {$generator in {mirror_pair mirror_ratio device_row mirror_split}} {
+    if {[family $generator] eq "mos"} {
         dict set limits W 420
     }
     dict for {key least} $limits {
@@ -224,13 +271,13 @@ proc slabias::check_limits {cell params} {
         }
     }
 
-    if {$generator eq "resistor_array"} {
+    if {[family $generator] eq "resistor"} {
         check_resistor $cell $params
     }
     if {$generator eq "mirror_pair" && [dict get $params fingers] % 4 != 0} {
         fail $cell "key fingers: a common-centroid row needs a multiple of 4 fingers for each device"
     }
-    if {$generator in {mirror_ratio mirror_split}} {
+    if {[takes $generator m]} {
         if {[dict get $params fingers] % 2 != 0} {
             fail $cell "key fingers: the unit is a pair of fingers around one drain, so fingers must be even"
         }

@@ -1,6 +1,5 @@
 namespace eval slabias {
-    # per type: Magic layer of the body, the kit's subcircuit (poly types
-    # come in fixed widths, in nm), and the widths allowed
+    # body layer, kit subcircuit and widths in nm of each type
     variable resistor_types {
         xhigh_po {layer uhrpoly model sky130_fd_pr__res_xhigh_po widths {350 690 1410 2850 5730}}
         high_po {layer xhrpoly model sky130_fd_pr__res_high_po widths {350 690 1410 2850 5730}}
@@ -13,19 +12,19 @@ namespace eval slabias {
     variable poly_head 2160
     variable poly_spacing 480
 
-    # diffusion body: the head holds a contact 0.37 um from the body
+    # a diffusion head holds its contact 0.37 um from the body
     variable diff_head 535
     variable diff_spacing 440
 
     # the least model length of each type, in nm
     variable resistor_least_length {xhigh_po 500 high_po 500 generic_nd 2100}
 
-    # Model cards at the typical corner, lengths in um. The effective width
-    # is w + dw, less the crowding coefficient times the amount by which w
-    # falls short of the crowding width. Each part carries tc1 and tc2 about
-    # the reference in C. The diffusion card narrows the width by
-    # -sw_activecd - nfom_dw / 2 at each edge, which widens it by 0.017 um in
-    # all.
+    # model cards at the typical corner, lengths in um, each part with tc1
+    # and tc2 about the reference in C
+    # weff is w + dw, less the crowding coefficient times the amount by
+    # which w falls short of the crowding width
+    # the diffusion card narrows each edge by -sw_activecd - nfom_dw / 2,
+    # which widens the body by 0.017 um in all
     variable resistor_cards {
         xhigh_po {
             reference 25.0 dw -0.056 crowding {0.0672 0.69} heads 2
@@ -45,7 +44,7 @@ namespace eval slabias {
     }
 }
 
-# model length of one segment in nm: squares times the width
+# model length of a segment in nm
 proc slabias::segment_length {params} {
     return [expr {round([dict get $params squares] * [dict get $params W])}]
 }
@@ -64,9 +63,7 @@ proc slabias::resistor_instance {params} {
     return [list ${model}_$code "l=[um $l]"]
 }
 
-# The parts of a segment w um wide by its type's card: the effective width
-# weff, the heads, each worth ohms at the card's reference, and the body,
-# worth sheet * (l + dl) / weff there. Each part keeps its tc1 and tc2.
+# weff, heads and body of a segment w um wide, head ohms at the reference
 proc slabias::resistor_card {type w} {
     variable resistor_cards
     if {![dict exists $resistor_cards $type]} {
@@ -85,8 +82,7 @@ proc slabias::temperature_factor {part dt} {
     return [expr {1 + [dict get $part tc1] * $dt + [dict get $part tc2] * $dt * $dt}]
 }
 
-# value of one segment in ohms, w and l in um (l as the model takes it), at
-# temp C
+# ohms of a segment, w and l in um as the model takes them
 proc slabias::segment_value {type w l {temp 27}} {
     set card [resistor_card $type $w]
     set dt [expr {$temp - [dict get $card reference]}]
@@ -97,7 +93,7 @@ proc slabias::segment_value {type w l {temp 27}} {
     return [expr {[dict get $card heads] * $head + $body}]
 }
 
-# nominal value of an array: its segments in series, dummies left out
+# segments in series, dummies left out
 proc slabias::resistor_value {params {temp 27}} {
     set w [expr {[dict get $params W] / 1000.0}]
     set l [expr {[segment_length $params] / 1000.0}]
@@ -105,8 +101,7 @@ proc slabias::resistor_value {params {temp 27}} {
     return [expr {[dict get $params segments] * $segment}]
 }
 
-# A serpentine of equal vertical segments joined by metal1 at alternate
-# ends, a dummy segment at each end tied to the ring, inside a P+ ring
+# serpentine of vertical segments inside a P+ ring
 proc slabias::resistor_array {params} {
     variable resistor_types
     variable poly_length_delta
@@ -118,7 +113,7 @@ proc slabias::resistor_array {params} {
     set type [dict get $params type]
     set W [dict get $params W]
     set count [dict get $params segments]
-    lassign [dict get $params ports] portP portN portB
+    lassign [dict get $params ports] first_port last_port body_port
     set layer [dict get $resistor_types $type layer]
 
     if {$type eq "generic_nd"} {
@@ -135,8 +130,8 @@ proc slabias::resistor_array {params} {
     dict set layout ports [dict get $params ports]
 
     # pads of metal1 over the contacts of each head, bottom and top
-    set mconBottom [list [expr {-$head + 100}] [expr {-$head + 100 + min(600, $head - 280)}]]
-    set mconTop [list [expr {$body + $head - 100 - min(600, $head - 280)}] [expr {$body + $head - 100}]]
+    set mcon_bottom [list [expr {-$head + 100}] [expr {-$head + 100 + min(600, $head - 280)}]]
+    set mcon_top [list [expr {$body + $head - 100 - min(600, $head - 280)}] [expr {$body + $head - 100}]]
     set pads {}
     for {set index -1} {$index <= $count} {incr index} {
         set x [expr {($index + 1) * $pitch}]
@@ -160,7 +155,7 @@ proc slabias::resistor_array {params} {
 
         # mcon across the head, at least 0.17 um wide and centred
         set inset [expr {min(90, ($W - 170) / 2)}]
-        foreach span [list $mconBottom $mconTop] {
+        foreach span [list $mcon_bottom $mcon_top] {
             lassign $span y1 y2
             rect layout mcon [expr {$x + $inset}] $y1 [expr {$x + $W - $inset}] $y2
             dict lappend pads $index [list [expr {$x + $inset - 30}] [expr {$y1 - 60}] \
@@ -180,11 +175,11 @@ proc slabias::resistor_array {params} {
 
     # free ends carry the ports
     rect layout metal1 {*}[lindex [dict get $pads 0] 0]
-    label layout $portP metal1 {*}[lindex [dict get $pads 0] 0]
+    label layout $first_port metal1 {*}[lindex [dict get $pads 0] 0]
     set last [expr {$count - 1}]
     set end [expr {$last % 2 == 0 ? 1 : 0}]
     rect layout metal1 {*}[lindex [dict get $pads $last] $end]
-    label layout $portN metal1 {*}[lindex [dict get $pads $last] $end]
+    label layout $last_port metal1 {*}[lindex [dict get $pads $last] $end]
 
     # ring, with both heads of each dummy strapped out to it
     set clearance [expr {$type eq "generic_nd" ? 1000 : 600}]
@@ -202,7 +197,7 @@ proc slabias::resistor_array {params} {
     }
     set tap [dict get $params ring]
     lassign [ring layout p $inner $tap] ox1 oy1 ox2 oy2
-    label layout $portB metal1 [expr {$ox1 + $tap + 200}] $oy1 [expr {$ox1 + $tap + 400}] [expr {$oy1 + $tap}]
+    label layout $body_port metal1 [expr {$ox1 + $tap + 200}] $oy1 [expr {$ox1 + $tap + 400}] [expr {$oy1 + $tap}]
     set_abox layout p
     return $layout
 }

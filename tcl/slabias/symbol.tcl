@@ -1,7 +1,7 @@
 proc slabias::symbol {params} {
     set name [dict get $params name]
     set generator [dict get $params generator]
-    if {$generator ni {mirror_pair mirror_ratio device_row mirror_split resistor_array guard_ring tap_strip}} {
+    if {![takes $generator ports]} {
         fail $name "no symbol for generator $generator"
     }
     set ports [dict get $params ports]

@@ -1,5 +1,3 @@
-# Writes the .ext cases of tests/centroid.test into a folder. Coordinates are
-# Magic's 5 nm units, and every gate is 100 long and 80 wide unless given.
 namespace eval centroid_cases {
     variable model sky130_fd_pr__nfet_g5v0d10v5
     variable head {timestamp 1
@@ -14,6 +12,7 @@ port "s" 4 0 230 4 234 m1
 }
 }
 
+# coordinates in Magic's 5 nm units
 proc centroid_cases::device {x y net {l 100} {w 80}} {
     variable model
     return "device msubckt $model $x $y [expr {$x + 1}] [expr {$y + 1}] l=$l w=$w \"vsub\" \"g\" [expr {2 * $l}] 0 \"$net\" $w 0 \"s\" $w 0\n"

@@ -1,12 +1,10 @@
-# Generates the test GDS of tests/ring.test from the text cases of this folder.
-# A case has one rectangle a line, "LAYER/DATATYPE X1 Y1 X2 Y2" in nm, and its
-# top cell is named after the file. Usage: to_gds.py OUTDIR CASE...
 import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
+# one rectangle a line in nm, the top cell named after the file
 RECT = re.compile(r"^(\d+)/(\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)$")
 
 
