@@ -17,6 +17,9 @@ NET_CELLS = $(DEVICELESS)
 RING_CELLS = $(RINGED)
 CONFIGS = primitives tcrs
 
+# .ci/run counts the lines "NAME CELL: pass" and "NAME CELL: FAIL" of these
+CHECKS = centroid one_net ring no_xhigh
+
 # every target but clean needs the kit, and Magic without it loads a
 # default tech and fails on the first layer it does not know
 ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
@@ -28,7 +31,7 @@ endif
 # the line a Magic script marks "error:", or the tail of its log
 failure = { grep '^error: ' $(1) || tail -5 $(1); exit 1; }
 
-.PHONY: all cells blocks test unit checks centroid nets ring xhigh mc characterise doc-tcrs sizing sizing-reference sizing-case study signoff clean
+.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise doc-tcrs sizing sizing-reference sizing-case study signoff clean
 .DELETE_ON_ERROR:
 
 all: cells blocks
@@ -37,28 +40,29 @@ cells: $(PRIMITIVES:%=build/mag/%.mag) $(ABUTMENTS:%=build/mag/%.mag)
 
 blocks: $(BLOCKS:%=build/spice/%.spice)
 
-build/mag/%.mag: cells/%.dict $(PACKAGE) layout/build_cell.tcl
+# one Magic run writes all three views, so a missing one redraws the cell
+build/mag/%.mag build/spice/%.spice build/xschem/%.sym: cells/%.dict $(PACKAGE) layout/build_cell.tcl
 	@mkdir -p build/log
 	@echo "magic: $*"
 	@SLABIAS_CELL=$* $(MAGIC) layout/build_cell.tcl > build/log/$*.log 2>&1 || $(call failure,build/log/$*.log)
 
-# an abutment needs its primitives drawn first
 $(ABUTMENTS:%=build/mag/%.mag): $(PRIMITIVES:%=build/mag/%.mag)
 
-build/spice/%.spice build/xschem/%.sym: build/mag/%.mag ;
-
-# a block's netlist is xschem's subcircuit followed by those of the
-# primitives that it places; xschem can exit 0 without writing one
+# xschem exits 0 without a netlist, and with a symbol that it cannot find
+# it writes a comment in place of the instance
 .SECONDEXPANSION:
 $(BLOCKS:%=build/spice/%.spice): build/spice/%.spice: xschem/%.sch xschem/xschemrc \
-		$$(foreach cell,$$(call placed,$$*),build/mag/$$(cell).mag)
+		$$(foreach cell,$$(call placed,$$*),build/xschem/$$(cell).sym build/spice/$$(cell).spice)
 	@mkdir -p build/log build/xschem/netlist $(HOME)/.xschem
 	@echo "xschem: $*"
-	@rm -f build/xschem/netlist/$*.spice
+	@rm -f $@ build/xschem/netlist/$*.spice
 	@xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
 		-o build/xschem/netlist --netlist_filename $*.spice $< > build/log/$*.xschem.log 2>&1 \
 		|| $(call failure,build/log/$*.xschem.log)
 	@test -s build/xschem/netlist/$*.spice || { echo "xschem wrote no netlist for $*"; tail -5 build/log/$*.xschem.log; exit 1; }
+	@if grep -q 'IS MISSING' build/xschem/netlist/$*.spice; then \
+		sed -n -E '/IS MISSING/{s/^\*+ *([^ ]+) +- +([^ ]+) +IS MISSING.*/error: $* places \1 as symbol \2, which xschem cannot find/;p}' \
+			build/xschem/netlist/$*.spice; exit 1; fi
 	@cat build/xschem/netlist/$*.spice $(foreach cell,$(call placed,$*),build/spice/$(cell).spice) > $@
 
 test: unit checks sizing signoff
@@ -66,21 +70,20 @@ test: unit checks sizing signoff
 unit: cells blocks
 	tclsh tests/all.tcl
 
-# extraction of the cells in $(1) into the folder $(2)
+# extract cells $(1) into folder $(2)
 define extract
 	@rm -rf $(2) && mkdir -p $(2) build/log
 	@SLABIAS_CELLS="$(1)" SLABIAS_MAG=build/mag SLABIAS_EXT=$(2) $(MAGIC) checks/cell_views.tcl \
 		> $(2).log 2>&1 || $(call failure,$(2).log)
 endef
 
-# own checks; each prints a line per cell
-checks: centroid nets ring xhigh
+checks: $(CHECKS)
 
 centroid: $(CENTROID_CELLS:%=build/mag/%.mag)
 	$(call extract,$(CENTROID_CELLS),build/checks/centroid)
 	@tclsh checks/centroid.tcl build/checks/centroid $(CENTROID_CELLS)
 
-nets: $(NET_CELLS:%=build/mag/%.mag)
+one_net: $(NET_CELLS:%=build/mag/%.mag)
 	$(call extract,$(NET_CELLS),build/checks/nets)
 	@tclsh checks/one_net.tcl build/checks/nets $(NET_CELLS)
 
@@ -92,12 +95,10 @@ ring: $(RING_CELLS:%=build/mag/%.mag)
 		|| $(call failure,build/checks/ring.log)
 	@$(PYTHON_EXE) checks/ring.py build/checks/ring $(RING_CELLS)
 
-# no res_xhigh_po anywhere in the reference, start-up included
-xhigh: build/spice/tcrs.spice
+no_xhigh: build/spice/tcrs.spice
 	@tclsh checks/no_xhigh.tcl build/spice/tcrs.spice tcrs
 
-# sizing in ngspice: the reference's coefficients, relation (16) and the
-# slope check, and one case of the study; `make study` runs all of them
+# sizing reference and one study case
 SIZING = tclsh sizing/main.tcl
 STUDY_CASES = $(shell tclsh sizing/cases.tcl)
 STUDY_CI = case05
@@ -119,17 +120,19 @@ build/study/%.result: $(wildcard sizing/*.tcl) tcl/slabias/resistor.tcl
 	@mkdir -p build/study
 	$(SIZING) case $* build/study
 
-# every configuration runs whole, each in its own folder; a FAIL or ERROR
-# fails the target once all have run
+# every configuration runs whole, each in its own folder, and a FAIL or
+# ERROR fails the target once all have run; the commit is kept in the run's
+# folder, which the next run empties
 signoff: cells blocks
 	@mkdir -p build/results
 	@status=0; for config in $(CONFIGS); do \
+		commit=$$(git describe --always --dirty 2>/dev/null || echo unknown); \
 		signoff run signoff/$$config.toml > build/results/$$config.txt 2>&1 || status=1; \
+		if [ -d build/signoff/$$config ]; then echo $$commit > build/signoff/$$config/commit; fi; \
 		cat build/results/$$config.txt; \
 	done; exit $$status
 
-# the reference's schematic at tt with 300 mismatch samples, and the
-# figures of its manual that no row holds
+# manual figures that no row holds
 mc: blocks
 	signoff sim signoff/tcrs.toml temp --corner tt --samples 300 -j 2
 
@@ -137,11 +140,11 @@ characterise: blocks
 	signoff sim benches/characterise/tcrs.toml operating_point --schematic --samples 0 -j 2 --at temp=0,27,100
 	signoff sim benches/characterise/tcrs.toml startup_current --schematic --samples 0 -j 2 --at temp=0,27,100
 
-# the corner table of doc/tcrs.rst from the last signoff run of the
-# reference, naming the commit that it ran on
+# the corner table of doc/tcrs.rst from the last run of `make signoff`
 doc-tcrs:
-	tclsh doc/corner_table.tcl build/signoff/tcrs/spec/values.csv signoff/tcrs.limits.toml \
-		doc/tcrs.rst $$(git rev-parse --short HEAD) $$(date +%F)
+	@test -s build/signoff/tcrs/commit || { echo "doc-tcrs: build/signoff/tcrs holds no run of make signoff"; exit 1; }
+	tclsh benches/corner_table.tcl build/signoff/tcrs/spec/values.csv signoff/tcrs.limits.toml \
+		doc/tcrs.rst $$(cat build/signoff/tcrs/commit) $$(date -r build/signoff/tcrs/commit +%F)
 
 clean:
 	rm -rf build
