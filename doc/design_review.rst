@@ -34,7 +34,7 @@ Findings
      - Medium
      - The headroom table includes node A, and M2 may sit in an isolated p-well tied to node B. The chain is specified at 4.5 and 5.0 V. The reference alone keeps its line row from 4.0 to 5.0 V at every corner and temperature.
      - ``tcrs:spec:line_regulation`` at every corner, 0 and 100 C. ``bias:spec:output_accuracy`` at 4.5 V. The crossings run at 4.0 V.
-     - The reference is built as a schematic, and ``tcrs:spec:line_regulation`` holds it at every corner and at 0, 27 and 100 C (at most 2745 ppm/V). M2 is drawn wide (8 fingers of 10/1 um) in place of an isolated p-well, and the least voltage across the cell is at most 3.18 V (doc/tcrs.rst). The bias cell and the crossings run are not built yet.
+     - The reference is built as a schematic, and ``tcrs:spec:line_regulation`` holds it at every corner and at 0, 27 and 100 C (worst values in "Total-current reference", section Figures at every corner). M2 is drawn wide (8 fingers of 10/1 um) in place of an isolated p-well, and the least voltage across the cell is at most 3.18 V (doc/tcrs.rst). The bias cell and the crossings run are not built yet.
    * - The five locked corners pair slow transistors with high resistance and fast with low, so the resistor shift cancels. The spread is 27 % there and 43 to 58 % when passives move against the transistors. The 5 V NMOS V_GS extremes fall at sf and fs (1.156 and 1.337 V at 2.6 uA), not at ss and ff.
      - High
      - Four crossing corners (ss_low_r, fs_low_r, ff_high_r, sf_high_r) are added to every configuration, and the start-up and line rows bind there. The crossing spread is a second goal at the same 40 % and stands in the pending list as unmet until the trimmed R1 of the next release.
@@ -59,7 +59,7 @@ Findings
      - Low
      - The load bench sweeps a source between a fixed 5 V supply and ``vp``, with ``vn`` at ground.
      - ``tcrs:spec:load_regulation`` (stretch row).
-     - Built. benches/load.sp lowers ``vp`` through a source from the fixed supply, with ``vn`` at ground, and the schematic gives at most 2582 ppm/V.
+     - Built. benches/load.sp lowers ``vp`` through a source from the fixed supply, with ``vn`` at ground. The schematic's worst value at each corner is in "Total-current reference", section Figures at every corner.
 
 Cases of the second examination
 -------------------------------

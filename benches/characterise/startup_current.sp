@@ -29,6 +29,8 @@ alter vdd 5.0
 op
 let residual = @m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e9
 echo "residual_5v0_na = $&residual"
+let share = @m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] / i(vit) * 100
+echo "residual_5v0_pct = $&share"
 alter vstack 3.8
 op
 let injection = i(vis) * 1e9

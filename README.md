@@ -1,6 +1,6 @@
 # slabias
 
-slabias is a Tcl library of Magic layout primitives for the 5 V analog devices of SKY130: nfet_g5v0d10v5 and pfet_g5v0d10v5 mirrors, and res_xhigh_po, res_high_po and res_generic_nd resistor arrays. Each cell is described by a parameter dict under cells/, drawn by the package from Magic's abstract layers and written out as a SPICE subcircuit from the same dict, so that LVS compares two descriptions made apart. The library is proved by a total-current Wilson-Widlar reference at 5 V with start-up (tcrs), drawn as an xschem schematic of the primitives and described in doc/tcrs.rst, and by a bias distribution cell. The reference's layout and the bias cell are not built yet.
+slabias is a Tcl library of Magic layout primitives for the 5 V analog devices of SKY130: nfet_g5v0d10v5 and pfet_g5v0d10v5 mirrors, and res_xhigh_po, res_high_po and res_generic_nd resistor arrays. Each cell is described by a parameter dict under cells/, drawn by the package from Magic's abstract layers and written out as a SPICE subcircuit from the same dict, so that LVS compares two descriptions made apart. The library is to be proved by a total-current Wilson-Widlar reference at 5 V with start-up (tcrs) and by a bias distribution cell. The reference is drawn as an xschem schematic of the primitives and described in doc/tcrs.rst. Its layout and the bias cell are not built yet.
 
 ## Set-up
 
@@ -13,6 +13,7 @@ make test          # unit tests, own checks, sizing and signoff run on every con
 make study         # the full sizing study, its cases in parallel (make -j)
 make mc            # the reference's temperature testbench at tt over 300 mismatch samples
 make characterise  # the reference's operating point and start-up currents for doc/tcrs.rst
+make doc-tcrs      # the corner table of doc/tcrs.rst from the last make signoff
 ```
 
 `make -j2 test` takes about ten minutes on two cores, as .ci/run took (9 min 36 s) on a clean clone of commit 810e7b3 pinned to two cores. The package loads with `package require slabias` in Magic and in tclsh once tcl/ is on `auto_path`. Every run writes under build/, which is never committed.
@@ -30,7 +31,7 @@ make characterise  # the reference's operating point and start-up currents for d
 | `SLABIAS_EXT` | checks/cell_views.tcl | the folder for extractions |
 | `SLABIAS_GDS` | checks/cell_views.tcl | the folder for GDS files |
 | `SLABIAS_SYMBOLS` | tests/cases/xschem/xschemrc | the folder of symbols that tests/symbol.test gives xschem |
-| `SIGNOFF_DIR`, `SIGNOFF_TEMP` | benches/error_pct.tcl, benches/tcrs.tcl | set by signoff: the bench's folder and temperature |
+| `SIGNOFF_DIR`, `SIGNOFF_TEMP` | benches/error_pct.tcl, benches/tcrs.tcl | set by signoff: the bench's folder and temperature, which benches/error_pct.tcl takes only as a decimal from -40 to 125 C |
 
 ## Tools
 
@@ -42,7 +43,7 @@ make characterise  # the reference's operating point and start-up currents for d
 | xschem | symbols and schematics |
 | KLayout | layout checks in Python |
 | OpenVAF | the Verilog-A model |
-| tclsh with tcllib | the package, its tests and checks |
+| tclsh with tcltest | the package, its tests and checks |
 | signoff | the project's sign-off |
 
 The kit is sky130A under `$PDK_ROOT`.
@@ -78,6 +79,7 @@ The generators, the netlist and symbol writers and the checks' judges work on di
 
 | Procedure | Reads | Writes |
 |---|---|---|
+| `slabias::read_text` | one file, refusing a missing file or a folder in its place | |
 | `slabias::read_dict` | one dict file | |
 | `slabias::cell_params` | a cell's dict, and an abutment's children, in the folder given | |
 | `slabias::build_cell` | the dicts, and the children's layouts for an abutment | the cell's mag, spice and xschem views under the build folder given |
@@ -95,7 +97,7 @@ Three properties of the layout are checked by the project's own checks, because 
 | checks/one_net.tcl | guard rings and tap strips | The cell extracts to exactly one net, named by its port, with no device. |
 | checks/no_xhigh.tcl | the reference's netlist | No instance under the subcircuit tcrs, at any depth, is a res_xhigh_po. |
 
-ngspice applies no temperature coefficient to the body of res_xhigh_po, so a reference that held one would drift on silicon by an amount that no simulation shows. checks/no_xhigh.tcl follows every X instance from the subcircuit tcrs down, and fails on a res_xhigh_po, on a subcircuit that is neither defined in the netlist nor a kit device, and on a missing netlist or subcircuit.
+ngspice applies no temperature coefficient to the body of res_xhigh_po, so a reference that held one would drift on silicon by an amount that no simulation shows. checks/no_xhigh.tcl removes ngspice's comments and follows every instance from the subcircuit tcrs down. It fails on a res_xhigh_po, on a subcircuit that is neither defined in the netlist nor a subcircuit of the kit, on an element whose model is not one of the kit's, on a line that it cannot read or an .include in the netlist, and on a missing netlist, subcircuit or kit. The kit's devices are the top-level .subckt and .model names that the tt section of libs.tech/combined/sky130.lib.spice brings in under PDK_ROOT.
 
 A resistor array is one device with no matched partner, so the centroid check has nothing to compare in it. The centroid check takes each gate from the lower left corner that Magic gives, with its length along x as every generator here draws it.
 
@@ -115,7 +117,7 @@ Every primitive cell gets an xschem symbol in build/xschem/, written from its di
 
 ## Reference
 
-The total-current reference is a two-terminal cell with ports `vp` and `vn`, whose supply current is the reference current. xschem/tcrs.sch places the primitive cells' symbols, and xschem/tcrs_sch.tcl writes it. make netlists it with xschem/xschemrc as the subcircuit tcrs and appends the subcircuits of the primitives that it places, which gives build/spice/tcrs.spice. The inner nets `a` (node A) and `c` (node C) keep their names, so that a testbench can hold the loop off with `.ic`. The circuit, its operating point, headroom and start-up, and its figures at every corner are in doc/tcrs.rst.
+The total-current reference is a two-terminal cell with ports `vp` and `vn`, whose supply current is the reference current. xschem/tcrs.sch places the primitive cells' symbols, and xschem/tcrs_sch.tcl writes it. make netlists it with xschem/xschemrc as the subcircuit tcrs and appends the subcircuits of the primitives that it places, which gives build/spice/tcrs.spice. A primitive's symbol that is missing is drawn again with its cell. xschem writes a comment in place of an instance whose symbol it cannot find, so make refuses a netlist that holds one (`error: tcrs places xm2 as symbol tcrs_mm2, which xschem cannot find`) and writes no build/spice/tcrs.spice. The inner nets `a` (node A) and `c` (node C) keep their names, so that a testbench can hold the loop off with `.ic`. The circuit, its operating point, headroom and start-up, and its figures at every corner are in doc/tcrs.rst.
 
 | Testbench | Analysis | Figures |
 |---|---|---|
@@ -124,7 +126,11 @@ The total-current reference is a two-terminal cell with ports `vp` and `vn`, who
 | benches/load.sp | a source between a fixed 5 V supply and `vp`, 0 to 1.5 V | load_ppm_v |
 | benches/startup.sp | a 10 us ramp, and the supply at 5 V from t = 0 with the loop held off | settle_us, settle_ramp_us, settle_held_us, it_final_ua |
 
-Each testbench writes its waveform with `wrdata` into the run folder (BENCH.dat), and benches/tcrs.tcl reduces it with the procedures of tcl/slabias/waveform.tcl. A missing, empty or garbled waveform makes the post script exit with an error. A percentage or ppm figure whose reference current is not positive is printed as 1e6, which fails its row. vmin_v is the lowest voltage above which I_t stays within 1 % of its 5.0 V value, and it is the sweep's start when the current never leaves that band. A settle time is the last time that I_t lies outside 1 % of its value at 50 us. settle_us is the larger of the ramp's settle time and 10 us plus the held-off run's, and it is 50 when either run ends below 6 uA, because the loop has then not started.
+Each testbench writes its waveform with `wrdata` into the run folder (BENCH.dat), and benches/tcrs.tcl reads it with slabias::read_waveform and reduces it with the procedures of benches/tcrs_figures.tcl. A missing, empty or garbled waveform makes the post script exit with an error. A percentage or ppm figure whose reference current is not positive is printed as 1e6, which fails its row. vmin_v is the lowest voltage above which I_t stays within 1 % of its 5.0 V value, and it is the sweep's start when the current never leaves that band. A settle time is the last time that I_t lies outside 1 % of its value at 50 us. settle_us is the larger of the ramp's settle time and 10 us plus the held-off run's, and it is 50 when either run ends below 6 uA, because the loop has then not started.
+
+`make doc-tcrs` writes the corner table of doc/tcrs.rst with benches/corner_table.tcl, which refuses values that lack any corner, condition or sample that the limits give a row.
+
+`tclsh benches/curvature.tcl TEMP.DAT` fits a parabola by least squares to a waveform of the temperature testbench. It prints the vertex (vertex_c), the second derivative over I_t at 27 C (curvature_ppm_k2), the span of the parabola over the sweep (parabola_span_pct) and the span of the waveform itself (variation_pct). No row holds these figures, and doc/tcrs.rst quotes them.
 
 ## Sign-off
 
@@ -144,4 +150,4 @@ Each ngspice run has its own folder, one thread and tightened tolerances, and it
 
 ## Tests
 
-tests/all.tcl runs every tests/*.test file and counts every case. tests/startup.test removes the start-up stack (the instances xsu1 and xsu2) from build/spice/tcrs.spice and runs `signoff sim` on tests/cases/startup/startup.toml, to show that the held-off loop then stays off at tt, 27 C and at ss, 0 C. With the stack kept, it runs the held-off loop at every corner with 3.8 V across the cell at 0 C and holds each to 10 us. A failing case named in tests/misses is printed as a listed miss and does not fail the run. Inputs written for the tests are in tests/cases/.
+tests/all.tcl runs every tests/*.test file and counts every case. tests/startup.test removes the start-up stack (the instances xsu1 and xsu2) from build/spice/tcrs.spice and runs `signoff sim` on tests/cases/startup/startup.toml, to show that the held-off loop then stays off at tt, 27 C and at ss, 0 C. With the stack kept, it runs the held-off loop at every corner with 3.8 V across the cell at 0 C and holds each to 10 us. tests/block.test runs make on a copy of the project to show that a missing symbol is drawn again and that a misspelt one (tests/cases/block/misspelt_symbol.patch) stops the reference's netlist. A failing case named in tests/misses is printed as a listed miss and does not fail the run. Inputs written for the tests are in tests/cases/.
