@@ -54,7 +54,7 @@ Findings
      - Medium
      - ``make test`` pinned to two cores must end within 50 minutes. The start-up transient is 50 us, resistance extraction is used only where a row needs it, and each fault rebuilds only its own cell.
      - ``make test`` pinned to two cores (``taskset -c 0,1``), with its time given in each closing note.
-     - Measured on a clean clone of commit 810e7b3 pinned to two cores (run of 2026-12-25): .ci/run, which runs ``make test`` with two jobs, took 9 min 36 s with the primitives, the sizing and the reference's schematic sign-off. The layout of the reference and the bias cell are not built yet.
+     - Measured on a clean clone of commit d20d338 pinned to two cores (run of 2026-12-25): .ci/run, which runs ``make test`` with two jobs, took 12 min 50 s with the primitives, the sizing and the reference's schematic sign-off. The layout of the reference and the bias cell are not built yet.
    * - The load bench lifted ``vn``, which is also the substrate tie, so body effect and the substrate terms of the resistors did not move. This condition cannot occur on a die with a grounded substrate.
      - Low
      - The load bench sweeps a source between a fixed 5 V supply and ``vp``, with ``vn`` at ground.

@@ -16,7 +16,7 @@ make characterise  # the reference's operating point and start-up currents for d
 make doc-tcrs      # the corner table of doc/tcrs.rst from the last make signoff
 ```
 
-`make -j2 test` takes about ten minutes on two cores, as .ci/run took (9 min 36 s) on a clean clone of commit 810e7b3 pinned to two cores. The package loads with `package require slabias` in Magic and in tclsh once tcl/ is on `auto_path`. Every run writes under build/, which is never committed.
+`make -j2 test` takes about 13 minutes on two cores, as .ci/run took (12 min 50 s) on a clean clone of commit d20d338 pinned to two cores with an empty HOME. The package loads with `package require slabias` in Magic and in tclsh once tcl/ is on `auto_path`. Every run writes under build/, which is never committed.
 
 | Variable | Read by | Meaning |
 |---|---|---|
