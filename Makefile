@@ -8,7 +8,7 @@ MATCHED = $(basename $(notdir $(shell grep -l '^matched' cells/*.dict)))
 RINGED = $(basename $(notdir $(shell grep -L '^generator tap_strip' cells/*.dict)))
 BLOCKS = $(basename $(notdir $(wildcard xschem/*.sch)))
 
-# the primitives that a block schematic places
+# primitives placed in a block
 placed = $(sort $(filter $(PRIMITIVES),$(shell sed -n 's/^C {\([^}]*\)\.sym}.*/\1/p' xschem/$(1).sch)))
 
 # a fault's command narrows these to the cell that it touches
@@ -28,7 +28,7 @@ $(error $(if $(PDK_ROOT),PDK_ROOT=$(PDK_ROOT) holds no sky130A/libs.tech/magic/s
 endif
 endif
 
-# the line a Magic script marks "error:", or the tail of its log
+# a Magic log's error line
 failure = { grep '^error: ' $(1) || tail -5 $(1); exit 1; }
 
 .PHONY: all cells blocks test unit checks $(CHECKS) mc characterise doc-tcrs sizing sizing-reference sizing-case study signoff clean
@@ -140,7 +140,7 @@ characterise: blocks
 	signoff sim benches/characterise/tcrs.toml operating_point --schematic --samples 0 -j 2 --at temp=0,27,100
 	signoff sim benches/characterise/tcrs.toml startup_current --schematic --samples 0 -j 2 --at temp=0,27,100
 
-# the corner table of doc/tcrs.rst from the last run of `make signoff`
+# corner table of doc/tcrs.rst
 doc-tcrs:
 	@test -s build/signoff/tcrs/commit || { echo "doc-tcrs: build/signoff/tcrs holds no run of make signoff"; exit 1; }
 	tclsh benches/corner_table.tcl build/signoff/tcrs/spec/values.csv signoff/tcrs.limits.toml \

@@ -13,9 +13,9 @@ namespace eval corner_table {
     variable spec_keys {name min max unit stretch at corners samples statistic}
 }
 
-# reading
+# reading the inputs
 
-# A stray or unclosed quote stops the match, so the record is refused.
+# {line fields} records
 proc corner_table::csv_records {text {name CSV}} {
     set records {}
     set fields {}
@@ -43,8 +43,7 @@ proc corner_table::csv_records {text {name CSV}} {
     return $records
 }
 
-# Keys that the table does not use are passed over unread, but every line must
-# still be a table header or a key with its value on one line.
+# unused keys are skipped, but a value over two lines is refused as garbled
 proc corner_table::read_limits {path} {
     variable corner_keys
     variable spec_keys
@@ -118,7 +117,7 @@ proc corner_table::store_table {limits path kind table} {
     return $limits
 }
 
-# process and passives, typ where not given
+# typ unless given
 proc corner_table::corner_conditions {path name table} {
     set corner [dict create process "" res typ cap typ hbt typ]
     foreach key [dict keys $corner] {
@@ -134,7 +133,7 @@ proc corner_table::corner_conditions {path name table} {
     return $corner
 }
 
-# value as {type value}
+# {type value} pair
 proc corner_table::toml_value {text} {
     lassign [toml_parse $text] value rest
     if {![regexp {^\s*(#.*)?$} $rest]} {
@@ -143,7 +142,7 @@ proc corner_table::toml_value {text} {
     return $value
 }
 
-# {type value} and the rest of the text
+# {type value} and rest
 proc corner_table::toml_parse {text} {
     set text [string trimleft $text]
     set failed "the value [string trim $text] is not a string, number, boolean, array or inline table"
@@ -160,7 +159,7 @@ proc corner_table::toml_parse {text} {
         return [list [list number [string map {_ {}} $number]] $rest]
     }
 
-    # array
+    # toml array
     if {[string index $text 0] eq "\["} {
         set items {}
         set rest [string range $text 1 end]
@@ -209,7 +208,7 @@ proc corner_table::toml_parse {text} {
     error $failed
 }
 
-# one row's bounds and places
+# bounds and places
 proc corner_table::spec_limits {path table} {
     variable statistics
     set name [lindex [dict get $table name] 1]
@@ -252,7 +251,7 @@ proc corner_table::spec_limits {path table} {
         }
     }
 
-    # signoff writes the keys of at in lower case and sorted
+    # keys as signoff writes them
     if {[dict exists $table at]} {
         lassign [dict get $table at] type items
         if {$type ne "table"} {
@@ -277,7 +276,7 @@ proc corner_table::spec_limits {path table} {
     return $spec
 }
 
-# places
+# places and points
 
 # corner or sample, with conditions
 proc corner_table::place {where} {
@@ -295,7 +294,7 @@ proc corner_table::place {where} {
         sample $sample statistic $statistic count $count]
 }
 
-# same key for 0, 0.0 and 0e0
+# 0, 0.0 and 0e0 alike
 proc corner_table::point_key {corner conditions} {
     set parts [list $corner]
     foreach {key value} $conditions {
@@ -307,8 +306,7 @@ proc corner_table::point_key {corner conditions} {
     return [join $parts " "]
 }
 
-# The typical corner is the first of process tt with typical passives, as
-# signoff takes it, or else the first corner.
+# a sampled row runs at the first tt corner with typ passives, as signoff does
 proc corner_table::row_corners {limits spec} {
     if {[llength [dict get $spec corners]] > 0} {
         return [dict get $spec corners]
@@ -348,9 +346,9 @@ proc corner_table::row_points {limits spec} {
     return $points
 }
 
-# values
+# reading the values
 
-# netlist, and each row's {kind corner where value} in file order
+# netlist and row values
 proc corner_table::read_values {path limits} {
     variable header
     variable netlists
@@ -454,10 +452,9 @@ proc corner_table::sampled {spec place} {
     return [expr {[dict get $place statistic] eq $statistic && [dict get $place count] == $samples}]
 }
 
-# judging
+# judging the rows
 
-# The margin is the distance inside the nearer bound, negative outside it. The
-# worst value has the least margin, and the first of equal values is kept.
+# signed distance inside the bound
 proc corner_table::margin {spec value} {
     set margins {}
     if {[dict exists $spec max]} {
@@ -469,7 +466,7 @@ proc corner_table::margin {spec value} {
     return [tcl::mathfunc::min {*}$margins]
 }
 
-# pairs of {value where}
+# least margin, first of equals
 proc corner_table::worst {spec pairs} {
     set worst [lindex $pairs 0]
     foreach pair [lrange $pairs 1 end] {
@@ -493,7 +490,7 @@ proc corner_table::verdict {spec values} {
     return $verdict
 }
 
-# writing
+# writing the page
 
 proc corner_table::limit_text {spec} {
     set unit [dict get $spec unit]
@@ -507,7 +504,7 @@ proc corner_table::limit_text {spec} {
     return [string trim "$text $unit"]
 }
 
-# four significant digits, trailing zeros kept
+# four digits, trailing zeros kept
 proc corner_table::figure {value} {
     return [string trimright [format %#.4g $value] .]
 }
@@ -589,7 +586,7 @@ proc corner_table::block {measured limits commit date} {
     return [join $parts \n\n]
 }
 
-# The page is rewritten whole, and only after every input has been judged.
+# judge first, then rewrite
 proc corner_table::write_page {values_path limits_path page commit date} {
     variable table_start
     variable table_end

@@ -8,7 +8,7 @@ namespace eval curvature {
     variable nominal_temp 27.0
 }
 
-# least-squares a + b x + c x^2, solved on x about its mean for conditioning
+# x is centred on its mean to keep the normal equations well conditioned
 proc curvature::fit_parabola {xs ys} {
     set count [llength $xs]
     if {$count < 3 || $count != [llength $ys]} {
@@ -35,7 +35,7 @@ proc curvature::fit_parabola {xs ys} {
     }]
     lassign [solve3 $matrix $moments] a b c
 
-    # back from u = x - mean to x
+    # back from u to x
     return [list [expr {$a - $b * $mean + $c * $mean * $mean}] \
         [expr {$b - 2.0 * $c * $mean}] $c]
 }

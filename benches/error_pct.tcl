@@ -2,7 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require slabias
 
-# lowest and highest corner temperature of the kit, in C
+# kit corner temperatures in C
 set kit_temps {-40 125}
 
 proc setting {name} {

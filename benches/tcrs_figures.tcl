@@ -1,7 +1,5 @@
-# amperes and seconds in, uA and us out
 namespace eval tcrs {
-    # A ratio over a reference current that is not positive is printed as
-    # this value, which fails every row.
+    # a ratio over a non-positive reference reads 1e6 and fails every row
     variable unmeasured 1e6
 
     variable band 0.01
@@ -10,7 +8,7 @@ namespace eval tcrs {
     variable held_start_us 10.0
 }
 
-# last exit from the band about the value at the end
+# last exit from the band
 proc tcrs::settle_time {times currents} {
     variable band
     variable settle_end
@@ -78,7 +76,7 @@ proc tcrs::line_figures {volts currents} {
         vmin_v [slabias::band_exit $volts $currents $top $band]]]
 }
 
-# series source between the supply and vp
+# supply-to-vp series source
 proc tcrs::load_figures {volts currents} {
     set span 1.5
     set unloaded [slabias::value_at $volts $currents 0.0]

@@ -6,10 +6,9 @@ proc read_netlist {path} {
     return [parse_netlist [slabias::read_text $path netlist] $path]
 }
 
-# ngspice ends a line at ';' or '//', and at '$' that opens the line or
-# follows a blank or a comma. ngspice 45 cuts such a comment inside braces too
-# and stops with an error on one inside quotes, and the check refuses both as
-# an open expression.
+# ngspice ends a line at ';', '//', or a '$' that opens the line or follows a
+# blank or comma. ngspice 45 cuts these inside braces too and fails on them
+# inside quotes, so both are refused as an open expression
 proc strip_comment {line} {
     if {[regexp -indices {;|//|(?:^|[ \t,])\$} $line match]} {
         set line [string range $line 0 [expr {[lindex $match 0] - 1}]]
@@ -17,7 +16,7 @@ proc strip_comment {line} {
     return [string trim $line]
 }
 
-# words, each expression or string as 0
+# words, quoted parts as 0
 proc statement_words {text} {
     regsub -all {'[^']*'|"[^"]*"} $text 0 flat
     while {[regsub -all {\{[^{}]*\}} $flat 0 flat]} {}
@@ -32,7 +31,7 @@ proc is_value {word} {
     return [regexp {^[-+]?\.?[0-9]} $word]
 }
 
-# subcircuit or model, none for a source
+# target, empty for a source
 proc instance_target {words} {
     set name [lindex $words 0]
     set positional [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
@@ -78,7 +77,7 @@ proc instance_target {words} {
     return [lindex $models 0]
 }
 
-# dict of each subcircuit's instances, each as {name target line}
+# {name target line} by subcircuit
 proc parse_netlist {text where} {
     set statements {}
     set number 0
@@ -153,8 +152,8 @@ proc parse_netlist {text where} {
     return $subckts
 }
 
-# Only the tt section is read. The corner and mismatch sections of the
-# library (tt to lh_mm) define the same devices, and each takes 0.1 s.
+# only the tt section is read, because the corner and mismatch sections
+# define the same devices and each takes 0.1 s
 proc kit_devices {pdk_root} {
     set library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
     if {[info exists ::kit_cache($library)]} {
@@ -174,7 +173,7 @@ proc kit_devices {pdk_root} {
     return $devices
 }
 
-# top-level names of a file or section
+# top-level device names
 proc read_kit_file {path section devices_name depth_name} {
     upvar 1 $devices_name devices $depth_name depth
     set text [string tolower [slabias::read_text $path "kit library"]]
@@ -231,7 +230,7 @@ proc is_xhigh {model} {
     return [regexp {^sky130_fd_pr__res_xhigh_po(_.*)?$} $model]
 }
 
-# {path model} of each res_xhigh_po, ngspice paths
+# {path model} pairs
 proc xhigh_paths {subckts kit cell where {prefix {}} {stack {}}} {
     set cell [string tolower $cell]
     if {![dict exists $subckts $cell]} {

@@ -12,15 +12,14 @@ POLY = (66, 20)
 DIFF_RES = (65, 13)
 POLY_RES = (66, 13)
 
-# closing by this much (in um) bridges a break up to twice as wide
+# closing reach in um
 GAP_REACH = 0.5
-# boxes named in one reason before the rest are only counted
+# boxes listed per reason
 LISTED = 3
 
-# least distance in um from a device to any tap, from the DRC section of the
-# kit's Magic technology file
-# a gate is held to the diffusion spacing, since a tap butting its diffusion
-# must stay further off (poly.6, 0.3 um)
+# least device to tap distance in um, from the DRC section of the kit's Magic
+# technology file. a gate is held to the diffusion spacing, since a tap
+# butting its diffusion must stay further off (poly.6, 0.3 um)
 POLY_RES_SPACING = (0.48, "poly.9")
 DIFF_SPACING = (0.27, "diff/tap.3")
 
@@ -104,15 +103,14 @@ def find_gaps(ring, reach):
     base = hole_count(ring)
     gaps = [piece for piece in fill.each() if hole_count(ring + db.Region(piece)) > base]
     if not gaps:
-        # no single fill closes a ring broken in several places, so take
-        # every fill inside a closed polygon that gained a loop
+        # fallback for several breaks
         for polygon in closed.each():
             inside = db.Region(polygon)
             if polygon.holes() > hole_count(ring & inside):
                 gaps += list((fill & inside).each())
 
-    # closing cannot fill the joint of no width where two pieces meet at a
-    # corner, so look for a vertex that is drawn twice
+    # closing misses two pieces meeting at a corner, so a vertex drawn twice
+    # is looked for
     seen = Counter()
     for polygon in ring.each():
         seen.update((point.x, point.y) for point in polygon.each_point_hull())
@@ -131,15 +129,14 @@ def holes_region(loops):
     return holes
 
 
-# a device with any area outside the holes is out, so an edge that touches
-# the inner edge of the ring is still inside
+# a device touching the inner edge of the ring is still inside
 def outside_of(loops, devices):
     return by_place(devices.overlapping(devices - holes_region(loops)).each())
 
 
-# a device drawn across the ring cuts its tap, since Magic erases the tap
-# under it, so each poly or diffusion of a device that closes a loop of the
-# ring and its gaps is taken in, and the device can then be named
+# Magic erases the tap under a device drawn across the ring, so each device
+# poly or diffusion that closes a loop with the gaps is added back, and the
+# device can then be named
 def mended_loops(ring, fills, extents):
     mended = merged(ring + fills)
     for extent in by_place(extents.interacting(mended).each()):
@@ -155,10 +152,10 @@ def spacing_of(device, poly_bodies):
     return POLY_RES_SPACING
 
 
-# devices nearer to a tap than the kit allows, with their distance in dbu
+# (device, distance, limit, rule) tuples
 def too_close(devices, poly_bodies, tap, dbu):
-    # mode 5 keeps the corners of the sized tap square, so that it holds
-    # every point within reach of the tap
+    # mode 5 keeps the sized tap's corners square, so it covers every point
+    # within reach
     widest = round(max(POLY_RES_SPACING[0], DIFF_SPACING[0]) / dbu)
     near = devices.interacting(tap.sized(widest, widest, 5))
     found = []
@@ -254,7 +251,7 @@ def main(arguments):
         except Refusal as refusal:
             passed, text = False, f"FAIL, {refusal}"
         except Exception as error:
-            # a crash of the check is a failure of the cell, never a pass
+            # a crash fails the cell
             passed, text = False, f"FAIL, check stopped: {type(error).__name__}: {error}"
         failed = failed or not passed
         print(f"ring {name}: {text}", flush=True)

@@ -19,7 +19,6 @@ set status [catch {
     slabias::build_cell $env(SLABIAS_CELL) [file join $root cells] $build $dict
 } message]
 
-# the stack goes to the log, and the line marked "error:" is what make shows
 if {$status} {
     puts stderr $::errorInfo
     puts stderr "error: $message"

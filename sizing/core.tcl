@@ -1,5 +1,5 @@
 namespace eval sizing {
-    # supply and target, V and A
+    # supply and target current
     variable supply 5.0
     variable target_current 10e-6
 
@@ -17,7 +17,7 @@ proc sizing::chain_segments {type W value} {
     return [list $count [chain_length $type $W $value $count]]
 }
 
-# segment length in um, on the 5 nm grid
+# length on 5 nm grid
 proc sizing::chain_length {type W value count} {
     set w [expr {$W / 1000.0}]
     set offset [slabias::segment_value $type $w 0.0]
@@ -30,7 +30,7 @@ proc sizing::chain_length {type W value count} {
     return $l
 }
 
-# segment length from the parameter NAME_l
+# segment lengths from NAME_l
 proc sizing::chain_lines {name from to sub resistor count card} {
     lassign $resistor type W value
     set lines {}
@@ -51,9 +51,9 @@ proc sizing::chain_lines {name from to sub resistor count card} {
     return $lines
 }
 
-# A res_xhigh_po segment as two plain resistors with the card's head and
-# body coefficients, for the study's analysis only. ngspice takes tc1 and
-# tc2 about its own 27 C, so both are moved there from the card's reference.
+# Plain resistors with the card's coefficients, for analysis only. tc1 and
+# tc2 are moved from the card's reference to 27 C, because ngspice takes
+# them about 27 C.
 proc sizing::card_lines {name a b w length} {
     set card [slabias::resistor_card xhigh_po $w]
     set shift [expr {27.0 - [dict get $card reference]}]
@@ -72,8 +72,8 @@ proc sizing::card_lines {name a b w length} {
     return $lines
 }
 
-# One instance a finger, because the kit's models are binned by the width of
-# a finger and one instance of the whole width would take another bin.
+# One instance per finger, because the kit's models are binned by the
+# width of a finger.
 proc sizing::device_line {name d g s b device size} {
     lassign $size W L
     set model [dict get $slabias::models $device]
@@ -103,9 +103,7 @@ proc sizing::aspect {size} {
     return [expr {[total_width $size] / double([lindex $size 1])}]
 }
 
-# The count is set by the least value of the chain (r1_min, rw_min), so one
-# netlist serves every value above it and a larger value only lengthens the
-# segments.
+# count at r1_min or rw_min
 proc sizing::chain_counts {design} {
     set counts {}
     foreach chain {r1 rw} {
@@ -122,8 +120,7 @@ proc sizing::chain_counts {design} {
     return $counts
 }
 
-# m1 to m4 are {W L ?fingers?} in um with W a finger's, r1 and rw are
-# {type W ohms}
+# device W per finger, um
 proc sizing::core_netlist {design} {
     set card [expr {[dict exists $design card] && [dict get $design card]}]
     set counts [chain_counts $design]
@@ -164,7 +161,7 @@ proc sizing::core_bench {design} {
         ".nodeset v(xc.a)=3 v(xc.b)=1.7 v(xc.c)=4.2"] \n]
 }
 
-# a variant is a dict of r1 and rw in ohms
+# variants override r1 and rw
 proc sizing::simulate {folder design {variants {{}}}} {
     set saturation [saturation_vectors]
     set counts [chain_counts $design]
@@ -257,7 +254,7 @@ proc sizing::saturation_margins {table} {
     return $margins
 }
 
-# {name margin} nearest the triode edge
+# {name margin} nearest triode
 proc sizing::least_margin {margins} {
     if {![dict size $margins]} {
         error "sizing: no saturation margins"
@@ -271,7 +268,7 @@ proc sizing::least_margin {margins} {
     return $least
 }
 
-# percent of I_t at 27 C
+# percent of 27 C value
 proc sizing::variation {temps its} {
     set low [tcl::mathfunc::min {*}$its]
     set high [tcl::mathfunc::max {*}$its]
@@ -296,7 +293,7 @@ proc sizing::curvature_at {xs ys x} {
     return [expr {2 * $c2 / $c0}]
 }
 
-# parabola through the points within 15 of x
+# parabola within 15 of x
 proc sizing::local_parabola {xs ys x} {
     set near {}
     set values {}

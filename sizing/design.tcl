@@ -6,11 +6,11 @@ namespace eval sizing {
     # width in nm and squares
     variable fit_segment {xhigh_po {1410 10} high_po {690 29} generic_nd {1000 20}}
 
-    # The half steps of M1's length close in slowly where relation (16) moves
-    # R1 little, as in case 7.
+    # Half steps of M1's length close in slowly where relation (16) moves R1
+    # little (case 7).
     variable iterations 16
 
-    # lengths the 5 V model covers, um
+    # model length range, um
     variable shortest 0.5
     variable longest 20.0
 }
@@ -25,9 +25,8 @@ proc sizing::resistor_fits {folder types} {
     return $fits
 }
 
-# Each chain is fitted on one of its own segments, because the heads of
-# res_high_po carry no temperature coefficient and dilute the body's by the
-# share they have.
+# Fit each chain on one of its own segments, because the heads of
+# res_high_po carry no temperature coefficient and dilute the body's.
 proc sizing::chain_fits {folder design} {
     set card [expr {[dict exists $design card] && [dict get $design card]}]
     set counts [chain_counts $design]
@@ -46,7 +45,7 @@ proc sizing::device_fits {folder design op} {
     variable ekv_window
     variable supply
 
-    # the device with the Widlar resistor has its source at vs
+    # Widlar device source at vs
     set normal [expr {[dict get $design form] eq "normal"}]
     set source4 [expr {$normal ? $supply : [dict get $op vs]}]
     set source3 [expr {$normal ? [dict get $op vs] : $supply}]
@@ -76,7 +75,7 @@ proc sizing::device_fits {folder design op} {
         kk_mu_p [expr {([dict get $m3 kk_mu] + [dict get $m4 kk_mu]) / 2}]]]
 }
 
-# {vg vd vs} below the supply, by temperature
+# {vg vd vs} below supply
 proc sizing::tracked_bias {op device normal} {
     variable mos_temps
     variable supply
@@ -98,7 +97,7 @@ proc sizing::sigma {design} {
     return [expr {[aspect [dict get $design m3]] / [aspect [dict get $design m4]]}]
 }
 
-# square law with the drawn sigma, EKV with fitted pinch-off voltages
+# {square ekv} laws
 proc sizing::mirror_laws {design devices} {
     set form [dict get $design form]
     set m3 [dict get $devices m3]
@@ -127,7 +126,7 @@ proc sizing::r1_of {m1 chains m it k_m} {
         [dict get $chains r1 k] $k_m]
 }
 
-# relation (16) at the solved core
+# relation (16) at solved core
 proc sizing::relation16 {folder design op it} {
     set devices [device_fits [file join $folder devices] $design $op]
     set chains [chain_fits [file join $folder chains] $design]
@@ -146,7 +145,7 @@ proc sizing::first_order_step {folder design op it} {
     set m [dict get $result m]
     set m1 [dict get $result devices m1]
 
-    # M1 length for V_GS1 = I_2 R1
+    # L1 for V_GS1 = I_2 R1
     set i1 [expr {$it / (1.0 + $m)}]
     set vgs [expr {$m * $i1 * $r1}]
     lassign [dict get $design m1] W L
@@ -168,7 +167,6 @@ proc sizing::first_order_step {folder design op it} {
     return [dict merge $result [dict create l1 $length]]
 }
 
-# R1 and M1's length settled within 1 %
 proc sizing::first_order {folder design} {
     variable iterations
     variable target_current

@@ -1,7 +1,6 @@
 namespace eval sizing {
-    # Coefficients are taken at t0 from the points within span of it. A
-    # parabola over the whole range misses the mobility's curvature and put
-    # k_I of M1 6e-5 /K off.
+    # Fit only within span of t0, because a parabola over the whole range
+    # misses the mobility's curvature and puts k_I of M1 6e-5 /K off.
     variable t0 50.0
     variable span 20.0
     variable resistor_temps {0 10 20 30 40 50 60 70 80 90 100}
@@ -64,7 +63,6 @@ proc sizing::polyfit {xs ys degree} {
     return $result
 }
 
-# value, slope and second derivative at t0
 proc sizing::derivatives {temps values} {
     variable t0
     variable span
@@ -80,7 +78,6 @@ proc sizing::derivatives {temps values} {
     return [dict create value $c0 d $c1 dd [expr {2 * $c2}]]
 }
 
-# relative coefficients k and kk at t0
 proc sizing::coefficients {temps values} {
     variable t0
     set fit [derivatives $temps $values]
@@ -93,7 +90,7 @@ proc sizing::coefficients {temps values} {
         kk [expr {([dict get $fit dd] * $c0 - $c1 * $c1) / ($c0 * $c0)}]]
 }
 
-# one segment, simulated and by the card
+# one segment, simulated and card
 proc sizing::resistor_coefficients {folder type W squares} {
     variable resistor_temps
     set params [dict create type $type W $W squares $squares]
@@ -115,9 +112,7 @@ proc sizing::resistor_coefficients {folder type W squares} {
     return [dict create simulated $simulated card $card]
 }
 
-# Each spec is {name device W L vds vgs window ?fingers?}. The slope s of
-# sqrt(I_D) against V_GS gives beta = 2 s^2, so k_mu is twice the relative
-# coefficient of s.
+# beta from slope of sqrt(I_D)
 proc sizing::mos_fits {folder specs} {
     variable mos_temps
     variable supply
@@ -132,7 +127,7 @@ proc sizing::mos_fits {folder specs} {
             lappend body "Vd_$name d_$name 0 $vds" "Vg_$name g_$name 0 $low" \
                 [device_line $name d_$name g_$name 0 0 $device $size]
         } else {
-            # source and body on the supply
+            # source and body at supply
             lappend body "Vs_$name s_$name 0 $supply" "Vd_$name s_$name d_$name $vds" \
                 "Vg_$name s_$name g_$name $low" [device_line $name d_$name g_$name s_$name s_$name $device $size]
         }
@@ -176,9 +171,8 @@ proc sizing::mos_fits {folder specs} {
 }
 
 # {I_S V_P}. I_S makes ln(exp(sqrt(I_D / I_S)) - 1) fall by 1 / (2 U_T) per
-# volt of source voltage, as the all-region form has it in saturation, and
-# V_P is where that line reaches zero. A current that falls faster than in
-# weak inversion has no fit.
+# volt of V_S, as the all-region form has it in saturation, and V_P is where
+# that line reaches zero.
 proc sizing::ekv_fit {sources currents ut} {
     set low [expr {log([tcl::mathfunc::min {*}$currents]) - 20}]
     set high [expr {log([tcl::mathfunc::max {*}$currents]) + 20}]
@@ -204,18 +198,16 @@ proc sizing::ekv_fit {sources currents ut} {
     return [list $is [expr {$sum / [llength $sources]}]]
 }
 
-# fitted slope times 2 U_T, plus one
+# zero at the fitted I_S
 proc sizing::specific_gap {sources currents ut x} {
     set levels [lmap current $currents {ekv_level [expr {$current / exp($x)}]}]
     lassign [polyfit $sources $levels 1] intercept slope
     return [expr {$slope * 2 * $ut + 1}]
 }
 
-# Each spec is {name W L bias window ?fingers?}, with bias a dict of
-# temperature to {vg vd vs} below the bulk. The bias must follow the core
-# over temperature, because at a fixed gate voltage a device near weak
-# inversion moves far from its own inversion level and the fit no longer
-# holds.
+# The bias {vg vd vs} below the bulk follows the core over temperature,
+# because at a fixed gate voltage a device near weak inversion leaves its
+# inversion level and the fit no longer holds.
 proc sizing::ekv_fits {folder specs} {
     variable mos_temps
     variable thermal

@@ -1,5 +1,5 @@
 namespace eval sizing {
-    # the line row starts at 4.0 V
+    # line regulation from 4.0 V
     variable headroom_limit 4.0
     variable headroom_band 0.01
 
@@ -8,7 +8,7 @@ namespace eval sizing {
     variable supply_step 0.01
 }
 
-# lowest voltage with every point above it in the band
+# lowest supply of unbroken band
 proc sizing::least_voltage {volts currents} {
     variable headroom_band
     variable supply
@@ -24,7 +24,7 @@ proc sizing::least_voltage {volts currents} {
     }
     set points [lsort -real -decreasing -index 0 $points]
 
-    # nominal point and those under it
+    # nominal and lower points
     set nominal {}
     set below {}
     foreach point $points {
@@ -42,8 +42,8 @@ proc sizing::least_voltage {volts currents} {
         error "sizing: the core is off at $supply V (I_t = $nominal A)"
     }
 
-    # Widen the band by 1e-9 of itself to keep a point that lies exactly on
-    # its edge in decimal, which binary rounding would put out.
+    # Widen the band by 1e-9 of itself, because binary rounding would put out
+    # a point that lies exactly on its edge in decimal.
     set least $supply
     foreach point $below {
         lassign $point volt current
@@ -56,8 +56,8 @@ proc sizing::least_voltage {volts currents} {
         down to [lindex $points end 0] V, the end of the sweep, so its least voltage is not found"
 }
 
-# The sweep runs down from the nominal supply, so it follows the conducting
-# state that the nodesets give its first point.
+# Sweep down from the nominal supply to follow the conducting state that the
+# nodesets give its first point.
 proc sizing::measure_least_voltage {folder design} {
     variable supply
     variable supply_end

@@ -4,12 +4,12 @@ namespace eval sizing {
 
     variable law_limit 0.05
 
-    # numerical derivatives, in K and in ln I_t
+    # steps, K and ln I_t
     variable step_temp 1.0
     variable step_current 0.01
 }
 
-# {value k kk} or {value d dd} at 50 C, taken dt away
+# dt from 50 C
 proc sizing::at {quantity dt} {
     if {[dict exists $quantity d]} {
         return [expr {[dict get $quantity value] + [dict get $quantity d] * $dt + 0.5 * [dict get $quantity dd] * $dt * $dt}]
@@ -25,7 +25,7 @@ proc sizing::thermal_voltage {dt} {
     return [expr {$thermal * ($t0 + 273.15 + $dt)}]
 }
 
-# (V_P - V_S) / (2 U_T) at an inversion coefficient
+# (V_P - V_S) / (2 U_T)
 proc sizing::ekv_level {ic} {
     if {$ic <= 0} {
         error "sizing: inversion coefficient $ic is not positive"
@@ -41,9 +41,6 @@ proc sizing::widlar_current {form m i1} {
     return [expr {$form eq "normal" ? $i1 : $m * $i1}]
 }
 
-# Drop on the Widlar resistor. A law is {kind square form sigma beta3} or
-# {kind ekv form is3 is4 offset}, and the EKV offset is the pinch-off
-# voltage of the device with the Widlar resistor less that of the other.
 proc sizing::mirror_drop {law m i1 dt} {
     set form [dict get $law form]
     if {$form ni {normal reverse}} {
@@ -73,8 +70,8 @@ proc sizing::mirror_error {law resistor m it dt} {
     return [expr {[mirror_drop $law $m $i1 $dt] - $r * [widlar_current [dict get $law form] $m $i1]}]
 }
 
-# The error rises with m in the normal form and falls in the reverse form,
-# so a bracket grown from the guess and halved closes on the one root.
+# Grow a bracket from the guess and halve it, because the error is monotonic
+# in m (rising in the normal form, falling in the reverse).
 proc sizing::mirror_solve {law resistor it dt guess} {
     set sense [expr {[dict get $law form] eq "normal" ? 1 : -1}]
     set low [expr {log($guess)}]
@@ -103,9 +100,7 @@ proc sizing::mirror_solve {law resistor it dt guess} {
     return [expr {exp(0.5 * ($low + $high))}]
 }
 
-# Derivatives at constant I_t. The resistor is set so that the law balances
-# at the given m, so the coefficients are those of the operating point, as
-# the closed forms are.
+# derivatives at constant I_t
 proc sizing::mirror_numeric {law rw m it} {
     variable step_temp
     variable step_current
@@ -127,7 +122,7 @@ proc sizing::mirror_numeric {law rw m it} {
         c [expr {($more - $less) / (2 * $step_current)}]]
 }
 
-# closed forms for the square law
+# closed forms, square law
 proc sizing::mirror_coefficients {law rw m it} {
     if {[dict get $law kind] ne "square"} {
         return [mirror_numeric $law $rw $m $it]
@@ -141,7 +136,7 @@ proc sizing::mirror_coefficients {law rw m it} {
         k_mm [k_mm_form $form $m $sigma [dict get $beta k] [dict get $beta kk] $k_rw [dict get $rw kk]]]
 }
 
-# the law nearest the drop at 27 C
+# law nearest 27 C drop
 proc sizing::choose_law {laws m i1 drop} {
     variable law_limit
     variable t0

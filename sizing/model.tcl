@@ -11,7 +11,7 @@ proc sizing::mirror_root {m sigma} {
     return [expr {sqrt($sigma * $m)}]
 }
 
-# prefactor c of k_m and m dc/dm
+# prefactor c and m dc/dm
 proc sizing::mirror_prefactor {form m sigma} {
     set s [mirror_root $m $sigma]
     set q [expr {$m / (1.0 + $m)}]
@@ -37,18 +37,16 @@ proc sizing::mirror_prefactor {form m sigma} {
     return [list $c $slope]
 }
 
-# Relation (9) in the normal form. The paper's relation (2) for the reverse
-# form holds I_1 constant, as the branch reference does, so the reverse form
-# is derived again with I_1 = I_t / (1 + m), which adds (1 - s) q to the
-# prefactor.
+# Relation (9). The paper's relation (2) for the reverse form holds I_1
+# constant, so that form is derived again with I_1 = I_t / (1 + m), which
+# adds (1 - s) q to the prefactor.
 proc sizing::k_m_form {form m sigma k_mu_p k_rw} {
     lassign [mirror_prefactor $form $m $sigma] c
     return [expr {$c * ($k_mu_p + 2 * $k_rw)}]
 }
 
-# Relation (10) in the normal form and its total-current counterpart in the
-# reverse form. The paper prints k_mu_p in the last factor where the second
-# order term k_mu_pmu_p belongs.
+# Relation (10). The paper prints k_mu_p in the last factor where
+# k_mu_pmu_p belongs.
 proc sizing::k_mm_form {form m sigma k_mu_p kk_mu_p k_rw kk_rw} {
     lassign [mirror_prefactor $form $m $sigma] c slope
     return [expr {$c * $slope * pow($k_mu_p + 2 * $k_rw, 2) + $c * ($kk_mu_p + 2 * $kk_rw)}]
@@ -68,7 +66,6 @@ proc sizing::r1_first_order {m it vtn k_mu_n k_vtn k_r1 k_m} {
     return $r1
 }
 
-# I_2 R1 + V_Tn + c ((2 + m) / (1 + m) I_2 R1 - q V_Tn)
 proc sizing::k_it_denominator {m vtn v_r1 c} {
     set q [expr {$m / (1.0 + $m)}]
     set z [expr {(2.0 + $m) / (1.0 + $m)}]
@@ -79,7 +76,7 @@ proc sizing::k_it_denominator {m vtn v_r1 c} {
     return $denominator
 }
 
-# k_It with k_m taken at k_It = 0
+# k_m at k_It = 0
 proc sizing::k_it {m vtn v_r1 k_mu_n k_vtn k_r1 k_m c} {
     set a [expr {$k_mu_n + 2 * $k_vtn + $m / (1.0 + $m) * $k_m}]
     set b [expr {$k_mu_n + 2 * $k_r1 + (2.0 + $m) / (1.0 + $m) * $k_m}]
@@ -87,8 +84,7 @@ proc sizing::k_it {m vtn v_r1 k_mu_n k_vtn k_r1 k_m c} {
 }
 
 # Residual of relation (17). The paper prints k_mu_n where k_mu_nmu_n belongs
-# and leaves out the 2 k_VTnVTn term of the derivative of its first bracket,
-# which is -2 k_VTn^2 for a linear V_T.
+# and leaves out 2 k_VTnVTn, which is -2 k_VTn^2 for a linear V_T.
 proc sizing::second_order_residual {m k_mu_n kk_mu_n k_vtn kk_vtn k_r1 kk_r1 k_m k_mm} {
     set q [expr {$m / (1.0 + $m)}]
     set p [expr {$m / pow(1.0 + $m, 2)}]

@@ -14,10 +14,8 @@ proc sizing::library {{corner tt}} {
     return ".lib $path $corner"
 }
 
-# The control lines must write their results with wrdata into the run's own
-# folder. The tolerances are tight because the slope check differentiates
-# I_t, whose steps at the default reltol reach 3e-5 between neighbouring
-# temperatures.
+# Tolerances are tight because the slope check differentiates I_t, which
+# steps by up to 3e-5 between neighbouring temperatures at the default reltol.
 proc sizing::run {folder title body control} {
     file delete -force $folder
     file mkdir $folder
@@ -42,7 +40,7 @@ proc sizing::tail {folder} {
     return [join [lrange $lines end-4 end] " | "]
 }
 
-# wrdata file with a header line, as a dict of vector name to values
+# vector name to values
 proc sizing::read_table {path} {
     set lines [split [string trim [slabias::read_text $path "result file"]] \n]
     if {[llength $lines] < 2} {

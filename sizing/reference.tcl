@@ -1,20 +1,19 @@
 namespace eval sizing {
     variable card_limit 0.05
 
-    # sizing's own design, completed by relation (16)
+    # starting design for relation (16)
     variable reference {
         form normal m1 {0.42 3} m2 {10 2} m3 {2 8} m4 {2 8}
         r1 {high_po 690 230e3} rw {generic_nd 1000 60e3}
         r1_min 50e3 rw_min 10e3
     }
 
-    # core cells of the reference as built, start-up stack left out
+    # built core cells, no start-up
     variable built_reference tcrs
     variable built_cells {m1 _m1 m2 _m2 mirror _m34 r1 _r1 r3 _r3}
 }
 
-# {verdict text}, res_xhigh_po as the defect of the design review's first
-# finding
+# {verdict text}
 proc sizing::card_verdict {type fit} {
     variable card_limit
     set simulated [dict get $fit simulated]
@@ -35,9 +34,7 @@ proc sizing::card_verdict {type fit} {
     return [list fail $text]
 }
 
-# M4 is the split mirror's din and M3 its dout with m times the fingers. R1
-# and R3 take their nominal values by the kit's equations at 27 C, heads
-# included, and at 50 C for the comparison with relation (16).
+# M4 din, M3 dout
 proc sizing::built_design {folder name} {
     variable built_cells
     variable t0

@@ -16,8 +16,7 @@ proc sizing::find_case {name} {
     error "sizing: no study case $name"
 }
 
-# The result is written whole or not at all, and a case without a design
-# still writes it so the study can report it.
+# written even without a design
 proc sizing::study_case {name folder} {
     set case [find_case $name]
     set work [file join $folder $name]
@@ -35,7 +34,7 @@ proc sizing::study_case {name folder} {
     return [list [case_row $result] "sizing case $name: [case_assertion $result]"]
 }
 
-# pass below the plain mirror's variation
+# pass below plain mirror
 proc sizing::case_assertion {result} {
     if {[catch {dict size $result}]} {
         return "FAIL, the result is garbled"
@@ -83,7 +82,7 @@ proc sizing::margin_text {margin} {
     return [format "%s %.2f" [string toupper $device] $volts]
 }
 
-# kOhm, or none in the range searched
+# kOhm, or none
 proc sizing::crossing_text {result key} {
     set value [dict get $result $key]
     if {$value eq ""} {
@@ -112,7 +111,7 @@ namespace eval sizing {
         variation plain second_order least_volts headroom margin plain_least_volts plain_margin plain_w4}
     variable failed_keys {number form r1 rw card failed}
 
-    # kinds of the keys the report reads
+    # value kinds by key
     variable result_kinds {
         law law r1_ohm positive rw_ohm positive relation17_ohm crossing curvature_ohm crossing
         m positive it27 positive variation percent plain percent second_order flag
@@ -150,7 +149,7 @@ proc sizing::read_result {path case} {
         }
     }
 
-    # the case the file is named after
+    # case of the file name
     foreach key {number form r1 rw card} {
         set value [dict get $result $key]
         set expected [dict get $case $key]
@@ -210,7 +209,6 @@ proc sizing::check_value {path key kind value} {
     }
 }
 
-# every case must have its result
 proc sizing::study_report {folder {document ""}} {
     variable paper_rows
     set results {}
@@ -241,7 +239,7 @@ proc sizing::study_report {folder {document ""}} {
     return 0
 }
 
-# opening sentences of the generated block
+# opening of the generated block
 proc sizing::run_sentence {} {
     variable root
     variable headroom_band
@@ -262,8 +260,7 @@ proc sizing::run_sentence {} {
         $sentence [expr {$headroom_band * 100}] $supply $headroom_limit]
 }
 
-# Only the lines between the markers change, and the document is rewritten
-# whole or not at all.
+# block between the markers
 proc sizing::write_generated {document block} {
     variable generated_begin
     variable generated_end

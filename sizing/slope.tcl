@@ -1,12 +1,11 @@
 namespace eval sizing {
-    # R1 factors, judged and printed only
+    # judged and printed R1 factors
     variable slope_factors {0.8 1.25}
     variable slope_extra {0.6 1.6}
     variable slope_limit 0.20
 }
 
-# The model is taken at each factor's solved core, with its own fits and
-# mirror law.
+# refit at every scaled R1
 proc sizing::slope_check {folder design factors} {
     lassign [dict get $design r1] r1_type W r1
     set variants [lmap factor $factors {dict create r1 [expr {$factor * $r1}]}]

@@ -2,18 +2,18 @@ namespace eval sizing {
     variable types {xhigh_po high_po generic_nd}
     variable widths {xhigh_po 1410 high_po 690 generic_nd 1000}
 
-    # The reverse form starts from 4:1 and R2 pulls m down.
+    # The reverse form starts from 4:1, because R2 pulls m down.
     variable case_devices {
         normal {m1 {0.42 3} m2 {10 2} m3 {2 8} m4 {2 8}}
         reverse {m1 {0.42 3} m2 {10 2} m3 {2 8} m4 {8 8}}
     }
-    # R3 or R2 range and first guess, ohms
+    # {low high guess} in ohms
     variable search {normal {10e3 400e3 60e3} reverse {500 150e3 20e3}}
     variable scan_points 9
     variable scan_rounds 3
 }
 
-# 18 cases, then the card runs of those with res_xhigh_po
+# 18 cases, then card runs
 proc sizing::study_cases {} {
     variable types
     set cases {}
@@ -49,7 +49,7 @@ proc sizing::case_design {case} {
     dict set design r1 [list [dict get $case r1] [dict get $widths [dict get $case r1]] 230e3]
     dict set design rw [list [dict get $case rw] [dict get $widths [dict get $case rw]] $guess]
 
-    # no less than one segment of the least length
+    # at least one shortest segment
     set type [dict get $case rw]
     set least [slabias::segment_value $type [expr {[dict get $widths $type] / 1000.0}] \
         [expr {[dict get $slabias::resistor_least_length $type] / 1000.0}]]
@@ -60,8 +60,7 @@ proc sizing::case_design {case} {
     return $design
 }
 
-# {r1 residual} of relations (16) and (17) at each candidate, empty where
-# no positive R1 compensates it
+# {r1 residual} or empty
 proc sizing::candidates_r1 {folder design fit values} {
     set variants [lmap value $values {dict create rw $value r1 [lindex [dict get $design r1] 2]}]
     set ops [simulate $folder $design $variants]
@@ -110,7 +109,7 @@ proc sizing::scan {folder design fit values} {
     return $rows
 }
 
-# sign change interpolated in ln R, nearest the searched value
+# crossing nearest the searched value
 proc sizing::sign_change_rw {pairs searched} {
     foreach pair $pairs {
         if {[llength $pair] != 2 || ![slabias::finite [lindex $pair 0]] || ![slabias::finite [lindex $pair 1]]} {
@@ -133,7 +132,7 @@ proc sizing::sign_change_rw {pairs searched} {
     return $best
 }
 
-# log scans closing in on the least variation
+# narrowing log scans
 proc sizing::search_rw {folder design fit} {
     variable search
     variable scan_points
@@ -197,9 +196,8 @@ proc sizing::second_order {its variation plain} {
     return [expr {$maxima > 0 && $minima > 0 && $variation <= $plain / 3.0}]
 }
 
-# M4 is resized so that sigma is 1/m at the case's m. Shorting R2 or R3
-# alone would keep sigma as drawn, and at sigma = 4 the normal form would ask
-# M1 for four times I_2 and could balance only near 9 V.
+# Resize M4 to sigma = 1/m, because shorting R2 or R3 alone keeps the drawn
+# sigma, and at sigma = 4 the normal form balances only near 9 V.
 proc sizing::plain_design {design m} {
     lassign [dict get $design m3] W3 L3
     set L4 [lindex [dict get $design m4] 1]
@@ -211,7 +209,7 @@ proc sizing::plain_design {design m} {
 proc sizing::plain_mirror {folder design fit m} {
     set design [plain_design $design $m]
 
-    # relation (16) at k_m = 0
+    # R1 at k_m = 0
     lassign [dict get $design r1] type W
     set r1 [r1_of [dict get $fit devices m1] [dict get $fit chains] $m [dict get $fit it] 0.0]
     dict set design r1 [list $type $W $r1]

@@ -1,7 +1,6 @@
-# runs every tests/*.test in its own tclsh and counts the cases of all files;
-# a failing case listed in tests/misses is a miss, printed and not failed
 set here [file dirname [file normalize [info script]]]
 
+# listed misses
 set misses {}
 if {[file exists [file join $here misses]]} {
     set handle [open [file join $here misses] r]
@@ -39,7 +38,7 @@ foreach file [lsort [glob -directory $here *.test]] {
             incr cases
         }
     }
-    # a file that crashed or ran no case counts as a failure of its own
+    # crashed or empty files fail
     if {$cases == 0 || ![regexp {Total\s+\d+\s+Passed} $output]} {
         incr failed
         lappend failures "$name did not run cleanly"

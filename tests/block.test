@@ -1,7 +1,6 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# a copy of the project with the reference's cells already built, so make
-# runs only what a case takes away
+# built cells are copied too, so make redoes only what a case removes
 set project [file join $root build test block]
 file delete -force $project
 file mkdir $project

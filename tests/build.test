@@ -6,7 +6,7 @@ set magic [list magic -dnull -noconsole -rcfile \
     [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
     [file join $root layout build_cell.tcl]]
 
-# exit status of a case's build into its own folder
+# exit status of the build
 proc build {cell} {
     set ::env(SLABIAS_CELL) $cell
     set ::env(SLABIAS_DICT) [file join $::cases cells $cell.dict]
@@ -15,7 +15,7 @@ proc build {cell} {
     return $status
 }
 
-# every file left under a case's build folder
+# files left behind
 proc left {cell} {
     set found {}
     foreach sub {mag spice xschem tmp} {
@@ -76,7 +76,7 @@ test build-refused-split {a split mirror whose output units cannot be halved fai
 
 unset -nocomplain env(SLABIAS_DICT) env(SLABIAS_BUILD)
 
-# make in a copy of the project whose cells/ holds case dicts
+# make with case dicts
 set project [file join $builddir project]
 file mkdir $project
 foreach item {Makefile tcl layout} {

@@ -86,7 +86,7 @@ test centroid-missing {a missing extraction fails} -body {
     refusal {centroid_case absent {a b}}
 } -match glob -result {slabias: no extraction *}
 
-# every cell that names matched devices, extracted by Magic
+# matched cells, extracted by Magic
 set matched_cells {}
 foreach path [lsort [glob -directory [file join $root cells] *.dict]] {
     set params [slabias::read_dict $path]

@@ -21,7 +21,7 @@ proc write_text {path text} {
     close $handle
 }
 
-# message of a call expected to fail, or "no error"
+# message or "no error"
 proc refusal {script} {
     if {[catch {uplevel 1 $script} message]} {
         return $message

@@ -12,7 +12,7 @@ proc spec {name} {
     return [dict get $::limits specs $name]
 }
 
-# status, stderr and whether the page is unchanged
+# {status stderr unchanged}
 proc run_table {values {limits limits.toml} {page page.rst}} {
     set copy [file join $::work page.rst]
     file delete -force $copy $copy.new [file join $::work stderr]
@@ -171,7 +171,7 @@ test corner_table-toml-garbled {an unclosed array or table, a stray word or a no
     }
 } -result {1 1 1 1 1}
 
-# the page
+# writing the page
 lassign [run_table values.csv] status message unchanged
 set written [read_file [file join $work page.rst]]
 

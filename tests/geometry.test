@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# mean position of each letter in a unit order, as {a b}
+# {a b} mean positions
 proc order_centroids {sequence} {
     set sums {a 0.0 b 0.0}
     set counts {a 0 b 0}
@@ -16,7 +16,7 @@ proc count {list item} {
     llength [lsearch -all -exact $list $item]
 }
 
-# gate centres in nm by role, as {role {x y} ...}
+# role centres in nm
 proc gate_centroids {layout} {
     set sums {}
     foreach device [dict get $layout devices] {
@@ -115,7 +115,7 @@ foreach cell {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4} {
     } -result {}
 }
 
-# a project cell, or else a case dict
+# project cell or case dict
 proc row_params {cell} {
     if {[file exists [file join $::root cells $cell.dict]]} {
         return [project_params $cell]
@@ -123,7 +123,7 @@ proc row_params {cell} {
     return [case_params $cell]
 }
 
-# runs of roles along the row, as {role count ...}
+# {role count ...} runs
 proc runs {layout} {
     set result {}
     foreach device [dict get $layout devices] {
@@ -141,7 +141,7 @@ proc terminals {device} {
     list [dict get $device d] [dict get $device g] [dict get $device s]
 }
 
-# first dummy past the last finger
+# first dummy after the fingers
 foreach {cell ends} {
     tcrs_m1 {d s s} tcrs_m2 {s s s} tcrs_su {d s s}
     good_row {d s s} good_row_even {s s s} good_row_single {d w w}
@@ -202,7 +202,7 @@ test split-centroid-hand {the centroid of tcrs_m34 equals the hand calculation} 
     gate_centroids [slabias::generate [project_params tcrs_m34]]
 } -result {a {30400.0 8000.0} b {30400.0 8000.0}}
 
-# plans that a row cannot draw
+# plans a row cannot draw
 set row_case [case_params good_row]
 
 test row-plan-strips {a plan with a strip too few fails} -body {

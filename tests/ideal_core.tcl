@@ -1,12 +1,10 @@
-# The top mirror is solved here in closed form or by its own bisection, so
-# that the tests never check the sizing's mirror solver against itself.
 namespace eval ideal {
     variable t0 50.0
     variable kelvin 273.15
     variable thermal 8.617333262e-5
 }
 
-# {ohms a1 a2} about 50 C
+# {ohms a1 a2}, 50 C
 proc ideal::resistor {spec t} {
     variable t0
     lassign $spec ohms a1 a2
@@ -30,7 +28,7 @@ proc ideal::level {ic} {
     return [expr {log(exp($root) - 1)}]
 }
 
-# root in ln x of a rising function
+# root in ln x
 proc ideal::bisect {function low high} {
     for {set i 0} {$i < 200} {incr i} {
         set middle [expr {0.5 * ($low + $high)}]
@@ -56,6 +54,8 @@ proc ideal::ekv_error {core t i1 m} {
     return [expr {2 * $ut * $difference + $r * $m * $i1}]
 }
 
+# Solve the top mirror in closed form or by bisection here, to avoid checking
+# the sizing's mirror solver against itself.
 proc ideal::ratio {core t i1} {
     set r [resistor [dict get $core rw] $t]
     if {[dict get $core law] eq "ekv"} {
@@ -82,7 +82,7 @@ proc ideal::lower_error {core t i1} {
     return [expr {$m * $i1 * [resistor [dict get $core r1] $t] - $vt - sqrt(2 * $i1 / $beta)}]
 }
 
-# {it i1 m vr1}, vr1 the drop on R1
+# {it i1 m vr1}
 proc ideal::solve {core t} {
     set low [expr {log(1e-8)}]
     set previous [lower_error $core $t 1e-8]

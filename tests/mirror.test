@@ -6,7 +6,7 @@ proc within {a b tolerance} {
     expr {abs($a / $b - 1) <= $tolerance}
 }
 
-# case 6 and case 15 alike, with the coefficients of the study's fits
+# like cases 6 and 15
 set normal {
     form normal law square vt 0.70 alpha -1.442e-3 beta1 9.3e-6 exponent_n -1.5608
     beta3 9.9e-6 exponent_p -1.2441 sigma 1.0
@@ -17,7 +17,7 @@ set reverse {
     beta3 1.17e-5 exponent_p -1.2441 sigma 0.25
     r1 {328e3 5.34e-4 1.158e-6} rw {61.5e3 1.41e-3 6.4e-7}
 }
-# M3 near IC 0.5 and M4 near IC 16
+# IC3 0.5 and IC4 16
 set weak {
     form normal law ekv vt 0.70 alpha -1.442e-3 beta1 1.0e-6 exponent_n -1.5608
     is3 2.14e-6 is4 0.556e-6 exponent_p -1.2441
@@ -73,8 +73,8 @@ proc r1_gap {core r1} {
     return [expr {log($wanted / $r1)}]
 }
 
-# Secant steps in ln R1 are used, because a fixed-point step diverges where
-# I_t falls faster than 1 / R1.
+# Take secant steps in ln R1, because a fixed-point step diverges where I_t
+# falls faster than 1 / R1.
 proc first_order_core {core} {
     set a [expr {log([lindex [dict get $core r1] 0])}]
     set b [expr {$a + 0.05}]
@@ -143,8 +143,7 @@ foreach name {normal reverse} {
     } -result {1 1 1}
 }
 
-# relation (17), where dk_It/dT is V_Tn times the residual over the closed
-# denominator of k_It
+# curvature by relation (17)
 proc curvature {core {kk_vt {}}} {
     set core [first_order_core $core]
     set model [ideal_model $core]
@@ -244,8 +243,8 @@ test mirror-choose-ideal {the square law gives the drop of an ideal square-law c
     set op [ideal::solve $normal 27.0]
     set k [ideal::coefficients $normal]
     set law [ideal_law $normal]
-    # the law's beta3 at 27 C is its quadratic about 50 C, which leaves
-    # 0.03 % against the ideal core's power law
+    # The law's beta3 is quadratic about 50 C, which leaves 0.03 % against
+    # the ideal power law at 27 C.
     set chosen [sizing::choose_law [list $law] [dict get $op m] [dict get $op i1] \
         [expr {[dict get $op i1] * [ideal::resistor [dict get $normal rw] 27.0]}]]
     expr {[dict get $chosen error] < 1e-3}

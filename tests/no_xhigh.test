@@ -208,9 +208,9 @@ test script-usage {the script refuses a call without the cell} -body {
 } -result {usage: tclsh checks/no_xhigh.tcl NETLIST CELL}
 
 set schematic [file join $root build spice tcrs.spice]
-testConstraint tcrsSchematic [file exists $schematic]
+testConstraint tcrs_schematic [file exists $schematic]
 
-test schematic {the reference's schematic netlist holds no res_xhigh_po} -constraints tcrsSchematic -body {
+test schematic {the reference's schematic netlist holds no res_xhigh_po} -constraints tcrs_schematic -body {
     lindex [no_xhigh $schematic tcrs] 0
 } -result {no_xhigh tcrs: pass}
 

@@ -9,7 +9,7 @@ proc without {key} {
     return [dict remove $::good $key]
 }
 proc plain {params} {
-    # back to the units of a dict file
+    # back to dict-file units
     foreach key {W L ring} {
         dict set params $key [slabias::um [dict get $params $key]]
     }
@@ -38,7 +38,7 @@ test params-unknown-generator {a generator the package does not have is refused}
     refusal {slabias::check c1 [with generator nokit]}
 } -result {slabias: cell c1: key generator: unknown generator 'nokit'}
 
-# the table of generators
+# generator table
 test params-generators-drawn {every generator of the table has a drawing procedure} -body {
     lmap generator [dict keys $slabias::generators] {
         expr {[namespace which -command slabias::$generator] ne "" ? [continue] : $generator}
@@ -103,7 +103,7 @@ test params-missing-file {a missing dict file is refused} -body {
     refusal {slabias::read_dict [file join $cases cells absent.dict]}
 } -match glob -result {slabias: cell absent: no parameter file *}
 
-# a folder or a pipe where a file belongs
+# folders and pipes as files
 set odd [file join $root build test params]
 file delete -force $odd
 file mkdir [file join $odd folder.dict] [file join $odd folder.spice] [file join $odd folder.dat]
@@ -193,7 +193,7 @@ test params-matched-missing {a mirror without its matched set is refused} -body 
     refusal {slabias::check c1 [without matched]}
 } -result {slabias: cell c1: missing key matched}
 
-# device row and split mirror cases
+# row and split mirror cases
 proc plain_case {name} {
     set params [case_params $name]
     foreach key {W L ring} {

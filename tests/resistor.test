@@ -56,8 +56,8 @@ test res-params-ports {an array takes three ports} -body {
     refusal {slabias::check r1 [with ports {p n}]}
 } -result {slabias: cell r1: key ports: resistor_array takes 3 port names, not 2}
 
-# hand calculation, res_high_po 1.41 um wide and 14.1 um long at 30 C, the
-# card's reference: weff = 1.409, head = 345.8312 / (1.409 + 0.1558) = 221.007,
+# res_high_po 1.41 um wide and 14.1 um long at 30 C, the card's reference:
+# weff = 1.409, head = 345.8312 / (1.409 + 0.1558) = 221.007,
 # body = 325 * (14.1 + 0.247) / 1.409 = 3309.280, so 3530.286 ohms
 test res-value-hand {the formula equals the hand calculation of a res_high_po segment} -body {
     format %.3f [slabias::segment_value high_po 1.41 14.1 30]
@@ -105,7 +105,7 @@ test res-value-type {an unknown type has no value} -body {
     refusal {slabias::segment_value nokit_po 1.41 14.1}
 } -result {slabias: no resistor type nokit_po}
 
-# one segment of each type in ngspice, at 27 C and at 25 C
+# segments in ngspice
 set rundir [file join $root build test resistor]
 file delete -force $rundir
 file mkdir $rundir
@@ -184,7 +184,7 @@ test res-ngspice-nd {ngspice reads res_generic_nd 0.43 % high, with its temperat
     format %.2f [dict get $at27 generic_nd]
 } -result 0.43
 
-# the drawn serpentine and its netlist
+# drawn serpentine and netlist
 set params [project_params res_nd_4x20]
 set layout [slabias::generate $params]
 set netlist [slabias::netlist $params]

@@ -14,7 +14,7 @@ proc python {args} {
     exec $::env(PYTHON_EXE) {*}$args 2>@1
 }
 
-# exit status and output of the check
+# {status output}
 proc run_check {args} {
     set status [catch {python $::check {*}$args} output options]
     if {$status} {
@@ -27,7 +27,7 @@ proc run_check {args} {
     return [list $status $output]
 }
 
-# the check's verdict on one cell, without the leading "ring CELL: "
+# verdict after "ring CELL: "
 proc verdict {dir cell} {
     lassign [run_check $dir $cell] status output
     foreach line [split $output \n] {
@@ -45,7 +45,7 @@ proc counts {text} {
     return $text
 }
 
-# boxes (or points) of one kind named in a verdict, back in nm
+# boxes or points in nm
 proc found {text kind} {
     set number {(-?[0-9.]+)}
     set phrase [dict get {gap gap device device loop loop open {open tap} joint {corner joint}} $kind]
@@ -66,7 +66,7 @@ proc found {text kind} {
     return $result
 }
 
-# box, distance and limit in nm, and the rule, of each device too near a tap
+# near-tap records in nm
 proc near_tap {text} {
     set number {(-?[0-9.]+)}
     set pattern "device at \\($number, $number\\)-\\($number, $number\\) um $number um from tap,"
@@ -79,8 +79,7 @@ proc near_tap {text} {
     return $result
 }
 
-# a verdict that names only devices too near a tap, against a case's
-# "# expect near" lines
+# only near-tap devices named
 proc near_only {text} {
     list [string match "FAIL, device at *" $text] [regexp -all {device at} $text] [near_tap $text]
 }
@@ -90,7 +89,7 @@ proc near_expected {case} {
     list 1 [llength $near] $near
 }
 
-# what a case says of itself in its "# expect KIND ..." lines
+# a case's expect lines
 proc expected {case kind} {
     set handle [open [file join $::ring_cases $case.txt] r]
     set text [read $handle]
@@ -151,9 +150,8 @@ test ring-gate-outside {a gate beside the ring is outside} -body {
     list [string match "FAIL, device at * outside every ring" $text] [found $text device]
 } -result [list 1 [expected gate_outside device]]
 
-# the boundary is strict on area only: a gate whose edge lies on the inner
-# edge of the ring has no area outside the hole, so it is inside, and fails
-# on its distance from the tap alone
+# a gate on the inner edge has no area outside the hole, so it counts as
+# inside and fails on its distance from the tap alone
 test ring-gate-on-edge {gates whose edges touch the inner edge of the ring are inside it and too near the tap} -body {
     near_only [case_verdict gate_on_edge]
 } -result [near_expected gate_on_edge]
@@ -167,7 +165,7 @@ test ring-resistor-outside {a diffusion resistor body beside the ring is outside
     list [string match "FAIL, device at * outside every ring" $text] [found $text device]
 } -result [list 1 [expected res_outside device]]
 
-# distance of a device from the tap
+# distance from the tap
 
 test ring-gate-near-tap {a gate 0.265 um from the tap fails diff/tap.3} -body {
     near_only [case_verdict gate_near_tap]
@@ -193,8 +191,8 @@ test ring-diff-res-at-limit {a diffusion resistor body 0.27 um from the tap pass
     counts [case_verdict diff_res_at_limit]
 } -result [lindex [expected diff_res_at_limit pass] 0]
 
-# a device pushed into the ring, with the tap cut back around it as Magic
-# writes it, lies in the hole of a loop that is still closed
+# a device pushed into the ring lies in the hole of a loop that is still
+# closed, because Magic cuts the tap back around it
 test ring-res-in-notch {a poly resistor body in a notch of the tap fails poly.9} -body {
     near_only [case_verdict res_in_notch]
 } -result [near_expected res_in_notch]
@@ -229,7 +227,7 @@ test ring-no-licon {a closed ring without a contact fails} -body {
     list [string match "FAIL, loop at * holds no contact" $text] [found $text loop]
 } -result [list 1 [expected no_licon loop]]
 
-# inputs that are not a usable GDS
+# unusable GDS inputs
 
 set bad [file join $work bad]
 file mkdir $bad
@@ -286,9 +284,9 @@ test ring-exit-no-cell {the script exits 2 with a folder and no cell} -body {
     lindex [run_check $case_gds] 0
 } -result 2
 
-# cells of the project, written to GDS by Magic
+# project cells through Magic
 
-# closed loops and devices of a cell as the package draws it
+# loops and devices as drawn
 proc drawn_counts {params} {
     set layout [slabias::generate $params]
     switch -- [slabias::family [dict get $params generator]] {
@@ -368,8 +366,7 @@ foreach cell $strips {
     } -match glob -result {FAIL, no closed ring, open tap at *}
 }
 
-# devices moved by the patches of tests/cases/ring_moves, each applied to a
-# copy of the project whose cell is then drawn and written to GDS by Magic
+# devices moved by patch
 
 proc moved_verdict {patch cell} {
     set copy [file join $::work moves $patch]
@@ -385,8 +382,7 @@ proc moved_verdict {patch cell} {
     return [verdict [file join $copy gds] $cell]
 }
 
-# 1 when the centre of every named box lies in the right dummy of the cell
-# as the package draws it, moved right by shift nm
+# centred in the moved dummy
 proc in_moved_dummy {boxes cell shift} {
     set layout [slabias::generate [project_params $cell]]
     lassign [dict get [lindex [dict get $layout devices] end] box] x1 y1 x2 y2

@@ -52,7 +52,7 @@ test nets-missing {a missing extraction fails} -body {
     refusal {ext_case absent}
 } -match glob -result {slabias: no extraction *absent.txt}
 
-# every device-less cell of the project, extracted by Magic
+# device-less cells, extracted by Magic
 set deviceless {}
 foreach path [lsort [glob -directory [file join $root cells] *.dict]] {
     set params [slabias::read_dict $path]
@@ -106,7 +106,7 @@ test nets-script-missing {the check script exits 1 when an extraction is missing
 } -result {1 1}
 
 
-# the cells that signoff judges, and the pairs that its abutment cells place
+# signoff cells and pairs
 proc listed_cells {} {
     set handle [open [file join $::root signoff primitives.toml] r]
     set toml [read $handle]

@@ -16,7 +16,7 @@ proc table_file {name text} {
     return $path
 }
 
-# fits
+# polynomial fits
 test sizing-polyfit {a parabola is recovered exactly} -body {
     set xs {-2 -1 0 1 2 3}
     set ys [lmap x $xs {expr {3.0 - 2.0 * $x + 0.5 * $x * $x}}]
@@ -31,7 +31,7 @@ test sizing-polyfit-few {a parabola through two points is refused} -body {
     refusal {sizing::polyfit {0 1} {1 2} 2}
 } -result {sizing: a fit of degree 2 needs at least 3 points, not 2}
 
-# R(T) = 1000 (1 + 1e-3 x + 2e-6 x^2) about 50 C gives k = 1e-3 and
+# R(T) = 1000 (1 + 1e-3 x + 2e-6 x^2) about 50 C: k = 1e-3,
 # kk = 2 * 2e-6 - (1e-3)^2 = 3e-6
 test sizing-coefficients-hand {first and second-order coefficients equal the hand calculation} -body {
     set temps {0 10 20 30 40 50 60 70 80 90 100}
@@ -76,7 +76,6 @@ test sizing-k-it-zero {k_It vanishes with the drop on R1 that relation (16) give
     near [expr {1 + [sizing::k_it 3 0.8 $v -4.6e-3 -1.9e-3 0.5e-3 -2e-4 0.2]}] 1.0
 } -result 1
 
-# a smaller R1 carries more current, so M1 and the drop on R1 rise
 test sizing-k-it-sense {a larger drop on R1 makes I_t rise with temperature} -body {
     set r1 [sizing::r1_first_order 3 10e-6 0.8 -4.6e-3 -1.9e-3 0.5e-3 -2e-4]
     set v [expr {3 / 4.0 * 10e-6 * $r1 * 1.1}]
@@ -248,7 +247,6 @@ test sizing-card-verdict {a fit 5 % off the card passes, just past fails, res_xh
 } -result {pass fail defect}
 
 test sizing-coefficients-local {the coefficients come from the points within 20 C of 50 C only} -body {
-    # a step outside 30 to 70 C leaves the fit untouched
     set temps {0 10 20 30 40 50 60 70 80 90 100}
     set values [lmap t $temps {expr {$t < 30 || $t > 70 ? 5000.0 : 1000.0 * (1 + 1e-3 * ($t - 50))}}]
     format %.6g [dict get [sizing::coefficients $temps $values] k]
@@ -341,19 +339,18 @@ test sizing-built-sizes {the design as built takes every size and count from the
         [lrange [dict get $built rw] 0 1] [dict get $built rw_segments] [sizing::sigma $built]
 } -result {normal {0.42 6.085 1} {10.0 1.0 8} {16.0 4.0 8} {16.0 4.0 2} {high_po 690} 12 {high_po 690} 8 4.0}
 
-# a segment of 0.69 um res_high_po at 27 C: weff 0.689 um, the head
-# 345.8312 / (0.689 + 0.1558) = 409.365 ohm, the body
-# 325 (l + 0.247) / 0.689 (1 - 3 * 0.514e-3 + 9 * 0.122e-5); R1 is 12 of
-# l = 26.22 um, 12 * (409.365 + 12465.31) = 154496 ohm, and R3 8 of
-# l = 48.3 um, 8 * (409.365 + 22864.47) = 186191 ohm
+# 0.69 um res_high_po at 27 C: weff 0.689 um, head
+# 345.8312 / (0.689 + 0.1558) = 409.365 ohm, body
+# 325 (l + 0.247) / 0.689 (1 - 3 * 0.514e-3 + 9 * 0.122e-5),
+# R1 12 * (409.365 + 12465.31) = 154496 ohm at l = 26.22 um,
+# R3 8 * (409.365 + 22864.47) = 186191 ohm at l = 48.3 um
 test sizing-built-values {R1 and R3 as built equal the hand calculation with heads, not squares times the sheet} -body {
     list [format %.0f [lindex [dict get $built r1] 2]] [format %.0f [lindex [dict get $built rw] 2]]
 } -result {154496 186191}
 
-# at 50 C the body takes 1 + 20 * 0.514e-3 + 400 * 0.122e-5 = 1.010768 of
-# 325 (l + 0.247) / 0.689 and the heads stay, so R1 is
-# 12 * (409.365 + 12618.86) = 156339 ohm and R3
-# 8 * (409.365 + 23146.10) = 188444 ohm
+# at 50 C the body scales by 1 + 20 * 0.514e-3 + 400 * 0.122e-5 = 1.010768
+# and the heads stay: R1 12 * (409.365 + 12618.86) = 156339 ohm,
+# R3 8 * (409.365 + 23146.10) = 188444 ohm
 test sizing-built-hot {R1 and R3 as built at 50 C equal the hand calculation} -body {
     list [format %.0f [dict get $built r1_at_t0]] [format %.0f [dict get $built rw_at_t0]]
 } -result {156339 188444}
@@ -394,8 +391,7 @@ test sizing-fingers {a size without a count is one finger, and a count below one
 } -result {{X3 a c s3 vp sky130_fd_pr__pfet_g5v0d10v5 w=16.0 l=4.0
 X3_2 a c s3 vp sky130_fd_pr__pfet_g5v0d10v5 w=16.0 l=4.0} 0.25 32.0 {sizing: '0' in the size '16.0 4.0 0' is no count of fingers}}
 
-# I_t at 27 C from the operating point against the branches of the same
-# point and the temperature sweep, an analysis of its own
+# runs ngspice
 test sizing-built-current {I_t of the core as built at 27 C is the sum of its branches and lies on the sweep} -body {
     set op [lindex [sizing::simulate [file join $work built_core] $built] 0]
     set it [dict get $op at27 it]

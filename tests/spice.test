@@ -10,7 +10,7 @@ proc device_lines {netlist} {
     return $lines
 }
 
-# device lines without the instance name
+# device lines, name dropped
 proc device_keys {netlist} {
     set keys {}
     foreach line [device_lines $netlist] {
@@ -58,7 +58,7 @@ test spice-no-m {no netlist of the project puts m= on an instance} -body {
     set bad
 } -result {}
 
-# {terminals count} of each kind of device line
+# {terminals count} per device kind
 proc terminal_counts {netlist} {
     set counts {}
     foreach line [device_lines $netlist] {
@@ -100,7 +100,7 @@ test spice-reference-m34 {M3 and M4 of the reference are 8 and 2 fingers of 16/4
     list [terminal_counts $netlist] [lsort -unique [lmap line [device_lines $netlist] {lrange $line 5 end}]]
 } -result {{{din g sin b} 2 {dout g sout b} 8 {sout b sin b} 2 {sout sout sout b} 2} {{sky130_fd_pr__pfet_g5v0d10v5 w=16.000 l=4.000}}}
 
-# a project cell, or else a case dict
+# project cell or case dict
 proc row_params {cell} {
     if {[file exists [file join $::root cells $cell.dict]]} {
         return [project_params $cell]

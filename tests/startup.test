@@ -4,7 +4,7 @@ set schematic [file join $root build spice tcrs.spice]
 set config [file join tests cases startup startup.toml]
 set work [file join $root build test startup]
 
-# below this the loop is off
+# loop off below this
 set off_ua 6
 
 testConstraint tcrs_schematic [file exists $schematic]
@@ -12,7 +12,6 @@ if {![testConstraint tcrs_schematic]} {
     puts "---- skipped: build/spice/tcrs.spice is absent, so the reference is not simulated without its start-up"
 }
 
-# netlist without the xsu instances
 proc without_startup {text} {
     set kept {}
     set removed 0
@@ -45,7 +44,7 @@ test remove-none {a netlist without start-up instances fails} -body {
     refusal {without_startup [read_file [file join $cases startup without_startup.spice]]}
 } -result {startup: the netlist holds no start-up instance (xsu*)}
 
-# held-off run, at one corner or all
+# held-off runs
 
 proc held_off_output {variant corner temp {vdd ""}} {
     set command [list signoff sim $::config startup -D variant=$variant \
@@ -75,7 +74,6 @@ proc held_off {variant corner temp} {
     return $figures
 }
 
-# corners of the specification
 proc spec_corners {} {
     set text [read_file [file join $::root signoff tcrs.limits.toml]]
     set names [regexp -all -inline -line {^name = "([^"]+)"\s*\n(?=process)} $text]
@@ -89,7 +87,7 @@ proc spec_corners {} {
     return $corners
 }
 
-# figures of each corner
+# corner to figures
 proc held_off_table {output corners} {
     set table {}
     foreach corner $corners {
@@ -106,7 +104,7 @@ proc held_off_table {output corners} {
     return $table
 }
 
-# late or unstarted corners, slowest first
+# late or off, slowest first
 proc held_off_misses {table limit_us} {
     set misses {}
     dict for {corner figures} $table {
@@ -173,8 +171,8 @@ test removed-ss-cold {without its start-up the held-off run stays off at ss, 0 C
     list [dict get $figures settle_held_us] [dict get $figures settle_us] [expr {[dict get $figures it_final_ua] < $off_ua}]
 } -result {50 50 1}
 
-# The start-up is sized at 3.8 V, the least that the cell sees while off in
-# the chain at 4.5 V, and at 0 C, the coldest temperature.
+# 3.8 V is the least the cell sees while off in the chain at 4.5 V, and 0 C is
+# the coldest temperature
 test kept-cold-low-every-corner {with its start-up the held-off run at 3.8 V, 0 C settles within 10 us at every corner} -constraints tcrs_schematic -body {
     set corners [spec_corners]
     list [llength $corners] [held_off_misses [held_off_table [held_off_output kept "" 0 3.8] $corners] 10]

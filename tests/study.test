@@ -12,7 +12,7 @@ proc write_file {path text} {
     return $path
 }
 
-# 5 V down in 10 mV steps, 10 uA flat to the knee
+# knee sweep, 10 mV steps
 proc sweep {knee {below 0.98}} {
     set volts {}
     set currents {}
@@ -69,9 +69,9 @@ test study-least-lengths {voltages and currents of unequal count fail} -body {
     refusal {sizing::least_voltage {5.0 4.0 3.0} {10.0 9.0}}
 } -result {sizing: 3 supply voltages for 2 currents}
 
-# I = I0 (1 - exp(-(V - 3) / 0.2)) stays within 1 % of I(5.0) for
-# exp(-(V - 3) / 0.2) <= 0.01 + 0.99 exp(-10), that is V >= 3.9201 V, so the
-# lowest point of the 10 mV sweep in the band is 3.93 V
+# I = I0 (1 - exp(-(V - 3) / 0.2)) is within 1 % of I(5.0) for
+# exp(-(V - 3) / 0.2) <= 0.01 + 0.99 exp(-10), that is V >= 3.9201 V,
+# and 3.93 V on the 10 mV sweep
 test study-least-hand {the least voltage of an exponential knee equals the hand calculation} -body {
     set volts {}
     set currents {}
@@ -334,7 +334,7 @@ test study-report-refused {a report with one bad value writes neither its table 
         [string equal [read_file $document] $text]
 } -match glob -result {{sizing: result *case05.result: m 'Inf' is no positive finite number} 0 1}
 
-# case05 as a run of the study wrote it
+# case05 from a study run
 test study-result-real {a result of case05 from a run of the study reads into its row} -body {
     set case [sizing::find_case case05]
     sizing::case_row [sizing::read_result [file join $cases study case05.result] $case]
@@ -393,7 +393,7 @@ test study-sentence {the sentence names the run's commit and the limits of the l
         [sizing::run_sentence]
 } -result 1
 
-# R2 or R3 by relation (17)
+# relation (17) crossing
 test study-relation17-hand {the sign change of the residual is interpolated in ln R} -body {
     # from +1 at 10 k to -3 at 40 k: ln R = ln 10k + ln 4 / 4, so R = 14.142 k
     format %.1f [sizing::sign_change_rw {{10e3 1.0} {40e3 -3.0} {80e3 -4.0}} 20e3]

@@ -4,8 +4,7 @@ set workdir [file join $root build test symbol]
 file delete -force $workdir
 file mkdir $workdir
 
-# xschem needs a writable HOME with a .xschem folder, and CI runs with an
-# empty HOME
+# xschem needs a writable HOME with a .xschem folder, and CI leaves HOME empty
 if {![info exists env(HOME)] || $env(HOME) eq "" || ![file writable $env(HOME)]} {
     set env(HOME) [file join $workdir home]
 }
@@ -29,7 +28,7 @@ proc pin_names {symbol} {
     lmap {all name} [regexp -all -line -inline {^B 5 .*\{name=(\S+) } $symbol] {set name}
 }
 
-# symbols of the placed cells into a folder of their own
+# symbols into a fresh folder
 proc write_symbols {folder {texts {}}} {
     set dir [file join $::workdir $folder]
     file delete -force $dir
@@ -45,7 +44,7 @@ proc write_symbols {folder {texts {}}} {
     return $dir
 }
 
-# edits of a symbol for the faulty cases
+# symbol edits for faults
 proc line_index {lines line} {
     set index [lsearch -exact $lines $line]
     if {$index < 0} {
@@ -116,8 +115,7 @@ proc subckt_ports {cell} {
     return $ports
 }
 
-# every placed instance calls its cell with the net INSTANCE_PORT in the
-# place of each port of the built .subckt line
+# INSTANCE_PORT on every port
 proc compare_calls {netlist} {
     regsub -all {\n\+} $netlist " " netlist
     set calls {}
@@ -161,7 +159,7 @@ proc compare_calls {netlist} {
     return pass
 }
 
-# the symbol text
+# symbol text
 
 test symbol-pins-pair {a pair's pins follow its ports} -body {
     pin_names [slabias::symbol [case_params good_pair]]
@@ -251,7 +249,7 @@ test symbol-built {build/xschem holds the symbol of every primitive and none of 
     set bad
 } -result {}
 
-# the schematic netlisted by xschem
+# netlisting by xschem
 
 test symbol-netlist {each call in the netlist of the schematic puts every net on its port} -body {
     compare_calls [netlist [write_symbols good]]

@@ -4,7 +4,7 @@ source [file join $root benches tcrs_figures.tcl]
 set waveforms [file join $cases waveform]
 set post [file join $root benches tcrs.tcl]
 
-# uA and us to amperes and seconds
+# from uA and us
 proc micro {values} {
     lmap value $values {expr {$value / 1e6}}
 }
@@ -29,7 +29,7 @@ proc figure {figures name} {
     dict get $figures $name
 }
 
-# reading
+# reading waveforms
 
 set startup_columns {time i(vitr) i(vith)}
 
@@ -82,7 +82,7 @@ test read-falling {a scale that goes back fails} -body {
     refusal {slabias::read_waveform [file join $waveforms falling.dat] $startup_columns}
 } -match glob -result {slabias: waveform *falling.dat line 4: the scale does not rise}
 
-# interpolation
+# linear interpolation
 
 test value-between {a value between samples lies on the line between them} -body {
     slabias::value_at {0 1 2} {0 10 30} 1.5

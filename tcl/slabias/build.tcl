@@ -4,12 +4,11 @@ namespace eval slabias {
         mvndc mvpdc mvpsc mvnsc ndc xpc pc locali mcon metal1 via1 metal2
     }
 
-    # placements of an abutment cell, in nm
+    # abutment placement in nm
     variable abutment_row 200000
     variable abutment_gap 5000
 }
 
-# an abutment gets its children's dicts under the key children
 proc slabias::cell_params {folder name} {
     return [load_children $folder [read_dict [file join $folder $name.dict]]]
 }
@@ -45,7 +44,7 @@ proc slabias::generate {params} {
     return [$generator $params]
 }
 
-# body port of a primitive and the tap kind under it
+# {port tap} of a primitive
 proc slabias::body {params} {
     switch -- [family [dict get $params generator]] {
         mos {
@@ -61,7 +60,7 @@ proc slabias::body {params} {
     }
 }
 
-# orient 0 is as drawn, h mirrored left to right, v upside down
+# h mirrored, v flipped
 proc slabias::place {box abox orient x y} {
     lassign $abox ax1 ay1 ax2 ay2
     lassign $box x1 y1 x2 y2
@@ -77,7 +76,6 @@ proc slabias::place {box abox orient x y} {
         [expr {$x + [lindex $xs 1]}] [expr {$y + [lindex $ys 1]}]]
 }
 
-# each pair side by side and stacked, drawn and mirrored
 proc slabias::abutment {params} {
     variable abutment_row
     variable abutment_gap
@@ -112,7 +110,7 @@ proc slabias::abutment {params} {
                 set height [expr {$ah + $bh}]
             }
 
-            # rows up to a fixed width keep the empty area that DRC sweeps small
+            # rows wrap at a fixed width to keep the empty area that DRC sweeps small
             if {$x > 0 && $x + $width > $abutment_row} {
                 set x 0
                 incr y [expr {$row_height + $abutment_gap}]
@@ -129,7 +127,7 @@ proc slabias::abutment {params} {
         }
     }
 
-    # port labels, substrate taps on vsub
+    # port labels and calls
     set ports {}
     set calls {}
     set index 0
@@ -285,7 +283,7 @@ proc slabias::write_file {path text} {
     close $handle
 }
 
-# views go through a scratch folder, so a failed step leaves nothing
+# build in a scratch folder
 proc slabias::build_cell {name cells build {path ""}} {
     if {$path eq ""} {
         set params [cell_params $cells $name]
@@ -310,7 +308,7 @@ proc slabias::build_cell {name cells build {path ""}} {
             write_file [file join $scratch $name.mag] [abutment_mag $layout $stamps]
         } else {
             # draw under a scratch name, so that an older copy of the cell on
-            # the search path is never loaded and drawn over
+            # the search path is not loaded and drawn over
             magic::load ${name}__new -silent
             draw $layout
             magic::select clear

@@ -1,11 +1,11 @@
 namespace eval slabias {
-    # Magic writes this distance scale for the 5 nm internal grid of sky130A
+    # extraction scale and unit
     variable ext_scale 500000
     variable ext_unit 5
     variable centroid_tolerance 5
 }
 
-# devices of a flat extraction, sizes and boxes in nm
+# sizes and boxes in nm
 proc slabias::ext_devices {ext} {
     variable ext_scale
     variable ext_unit
@@ -26,7 +26,7 @@ proc slabias::ext_devices {ext} {
             }
         }
 
-        # parameters, substrate, then net, length and attributes of each terminal
+        # parameters, substrate, then terminals
         set sizes {}
         set index 7
         while {$index < [llength $line] && [regexp {^(\w+)=(.*)$} [lindex $line $index] -> key value]} {
@@ -59,7 +59,7 @@ proc slabias::ext_devices {ext} {
     return $devices
 }
 
-# a group is every device with the matched net on a diffusion terminal
+# groups by matched diffusion net
 proc slabias::centroid_check {ext matched {size {}}} {
     variable centroid_tolerance
     set devices [ext_devices $ext]

@@ -1,5 +1,5 @@
 namespace eval slabias {
-    # keywords skipped, and any other unknown keyword fails
+    # keywords skipped
     variable ext_ignored {
         timestamp version tech style resistclasses parameters attr cap
         subcap resist distance killnode merge abstract
@@ -10,7 +10,7 @@ proc slabias::read_ext {path} {
     return [parse_ext [read_text $path extraction] $path]
 }
 
-# devices are kept as whole lines
+# devices kept as whole lines
 proc slabias::parse_ext {text where} {
     variable ext_ignored
     set ext [dict create ports {} nodes {} substrate {} equivs {} devices {} uses {} scale {}]
@@ -70,8 +70,7 @@ proc slabias::parse_ext {text where} {
     return $ext
 }
 
-# the substrate counts only when labelled, because Magic's own VSUBS joins
-# nothing
+# the substrate counts only when labelled, because Magic's VSUBS joins nothing
 proc slabias::ext_nets {ext} {
     set nets {}
     foreach node [dict get $ext nodes] {
@@ -97,7 +96,7 @@ proc slabias::ext_nets {ext} {
     return [lsort -unique [dict values $nets]]
 }
 
-# returns {pass NET} or {fail REASON}
+# {pass net} or {fail reason}
 proc slabias::one_net {ext port} {
     set devices [llength [dict get $ext devices]]
     if {$devices > 0} {
@@ -120,8 +119,7 @@ proc slabias::one_net {ext port} {
     return [list pass $port]
 }
 
-# judge returns {pass TEXT} or {fail TEXT}, and the count of failures is
-# returned
+# judge gives {verdict text}
 proc slabias::check_extractions {check dicts folder cells judge} {
     set failed 0
     foreach cell $cells {

@@ -1,5 +1,5 @@
 namespace eval slabias {
-    # layers of each device and tap kind
+    # layers by device and tap
     variable layers {
         nfet {diff mvndiff gate mvnfet contact mvndc}
         pfet {diff mvpdiff gate mvpfet contact mvpdc}
@@ -11,12 +11,12 @@ namespace eval slabias {
         pfet sky130_fd_pr__pfet_g5v0d10v5
     }
 
-    # well past an N+ tap, and abutment box past the outermost tap or well
+    # well surround and abutment halo
     variable well_surround 330
     variable halo {p 700 n 1000}
 }
 
-# rectangles, labels and devices in integer nanometres
+# layout dict in integer nm
 proc slabias::layout_new {name} {
     return [dict create name $name rects {} labels {} devices {} abox {}]
 }
@@ -56,13 +56,13 @@ proc slabias::grow {box amount} {
         [expr {$x2 + $amount}] [expr {$y2 + $amount}]]
 }
 
-# via1 of the drawn minimum, 0.26 um square, centred on (x, y)
+# minimum via1, 0.26 um square
 proc slabias::via1 {layout_var x y} {
     upvar 1 $layout_var layout
     rect layout via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]
 }
 
-# returns the outer box of the ring
+# returns the outer box
 proc slabias::ring {layout_var type inner tap} {
     upvar 1 $layout_var layout
     variable layers
@@ -81,7 +81,7 @@ proc slabias::ring {layout_var type inner tap} {
         }
     }
 
-    # cuts stop short of the corners to keep the corner cuts apart
+    # cuts short of the corners
     set half [expr {$tap / 2}]
     set cx1 [expr {$ox1 + $half - 85}]
     set cx2 [expr {$ix2 + $half - 85}]
@@ -101,7 +101,6 @@ proc slabias::ring {layout_var type inner tap} {
     return $outer
 }
 
-# abutment box from the outermost tap or well
 proc slabias::set_abox {layout_var type} {
     upvar 1 $layout_var layout
     variable halo

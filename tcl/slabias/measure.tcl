@@ -1,4 +1,4 @@
-# "KEYWORD CELL VALUE..." lines by cell
+# dict of values by cell
 proc slabias::bench_records {log keyword count} {
     set records {}
     foreach line [split $log \n] {
@@ -26,7 +26,7 @@ proc slabias::mirror_records {log} {
     return [bench_records $log mirror 1]
 }
 
-# drawn output units per input unit
+# output units per input
 proc slabias::drawn_ratio {params} {
     set generator [dict get $params generator]
     if {![takes $generator matched]} {
@@ -80,8 +80,8 @@ proc slabias::value_error_pct {records params temp} {
     return [worst_error_pct $pairs [dict keys $params] resistor]
 }
 
-# The digits are spelled out because string is double also takes hex, spaces,
-# nan and inf, and \d takes the digits of every script.
+# the digits are spelled out because string is double also takes hex, spaces,
+# nan and inf, and \d takes the digits of every script
 proc slabias::finite {value} {
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         return 0

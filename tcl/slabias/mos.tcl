@@ -1,11 +1,11 @@
 namespace eval slabias {
-    # contact to gate, and the source or drain strip between two gates
+    # row spacings in nm
     variable gate_contact 75
     variable strip 320
     variable track_pitch 600
 }
 
-# unit orders of the common-centroid rows
+# common-centroid unit orders
 proc slabias::pair_sequence {units} {
     set sequence {}
     for {set i 0} {$i < $units / 2} {incr i} {
@@ -19,7 +19,7 @@ proc slabias::ratio_sequence {units m} {
     set half [expr {$total / 2}]
     set half_inputs [expr {$units / 2}]
     set left [lrepeat $half b]
-    # spread the inputs of one half evenly, nearest the centre first
+    # inputs spread evenly, centre first
     for {set i 0} {$i < $half_inputs} {incr i} {
         lset left [expr {$half - 1 - int(($i + 0.5) * $half / double($half_inputs) - 0.5)}] a
     }
@@ -41,7 +41,6 @@ proc slabias::mirror_ratio {params} {
     return [mos_row $params [ratio_sequence $units $m] $m]
 }
 
-# an odd count ends on a drain, whose dummy is an off device
 proc slabias::device_row {params} {
     lassign [dict get $params ports] drain gate source body
     set dummies [dict get $params dummies]
@@ -61,8 +60,8 @@ proc slabias::device_row {params} {
     return [row_layout $params $strips $gates [list $source $drain]]
 }
 
-# a pfet source need not be the highest net, so the off dummy of a pfet is
-# held off by the body
+# a pfet source need not be the highest net, so a pfet off dummy is held
+# off by the body
 proc slabias::row_off_net {params source body} {
     if {[dict get $params fingers] % 2 == 0 || [dict get $params device] eq "nfet"} {
         return $source
@@ -70,7 +69,7 @@ proc slabias::row_off_net {params source body} {
     return $body
 }
 
-# off fingers gated by the body keep the two sources from sharing a strip
+# body-gated fingers split sources
 proc slabias::mirror_split {params} {
     lassign [dict get $params ports] drain_in drain_out gate source_in source_out body
     set dummies [dict get $params dummies]
@@ -97,7 +96,6 @@ proc slabias::mirror_split {params} {
     return [row_layout $params $strips $gates [list $source_out $source_in $drain_in $drain_out]]
 }
 
-# each unit is two fingers around its own drain
 proc slabias::mos_row {params sequence ratio} {
     lassign [dict get $params ports] drain_a drain_b gate source
     set dummies [dict get $params dummies]
@@ -118,8 +116,7 @@ proc slabias::mos_row {params sequence ratio} {
     return $layout
 }
 
-# gates are {role drain gate source route}, routed to the gate bus below the
-# row (bus), to the outer strip (end) or up to the guard ring (ring)
+# {role drain gate source route} gates
 proc slabias::row_layout {params strips gates tracks} {
     variable layers
     variable models
@@ -139,7 +136,7 @@ proc slabias::row_layout {params strips gates tracks} {
     set ring_type [expr {$device eq "nfet" ? "p" : "n"}]
     set gate_count [llength $gates]
 
-    # check the plan
+    # check strips against gates
     if {[llength $strips] != $gate_count + 1} {
         error "slabias: cell $name: $gate_count gates need [expr {$gate_count + 1}] strips, not [llength $strips]"
     }
@@ -185,13 +182,13 @@ proc slabias::row_layout {params strips gates tracks} {
     set length [expr {$gate_count * $pitch + $strip}]
     rect layout $diff 0 0 $length $W
 
-    # tracks above the row, one per net
+    # tracks above the row
     set track_y {}
     foreach net $tracks k [lsearch -all $tracks *] {
         dict set track_y $net [expr {$W + 500 + $k * $track_pitch}]
     }
 
-    # strips, each with a metal1 column to its track or the ring
+    # strip contacts and columns
     set columns {}
     set to_ring {}
     for {set j 0} {$j <= $gate_count} {incr j} {
@@ -251,7 +248,7 @@ proc slabias::row_layout {params strips gates tracks} {
             d $drain g $gate s $source b $body W $W L $L gate [list $gx 0 [expr {$gx + $L}] $W]]
     }
 
-    # gate bus with contacts under every real gate
+    # gate bus and contacts
     set first [lindex $real 0]
     set last [expr {[lindex $real end] + $L}]
     rect layout poly $first -730 $last -400

@@ -1,7 +1,7 @@
 namespace eval slabias {
     variable grid 5
 
-    # family, port count and the kind of value of each key
+    # family, ports and key kinds
     variable generators {
         mirror_pair {
             family mos ports 5
@@ -67,7 +67,6 @@ proc slabias::family {generator} {
     return [dict get $generators $generator family]
 }
 
-# 1 when the generator's dict holds the key
 proc slabias::takes {generator key} {
     variable generators
     return [expr {[dict exists $generators $generator] && [dict exists [dict get $generators $generator keys] $key]}]
@@ -77,7 +76,7 @@ proc slabias::fail {cell message} {
     return -code error -errorcode {SLABIAS PARAM} "slabias: cell $cell: $message"
 }
 
-# what keeps a path from being read as a file, or nothing
+# fault text, or empty
 proc slabias::file_fault {path what} {
     if {[file isdirectory $path]} {
         return "$what $path is a folder, not a file"
@@ -122,7 +121,7 @@ proc slabias::read_dict {path} {
     return [check $cell $body]
 }
 
-# lengths come back in integer nanometres
+# lengths returned in nm
 proc slabias::check {cell params} {
     variable generators
     variable grid
@@ -131,7 +130,7 @@ proc slabias::check {cell params} {
         fail $cell "garbled parameter dict"
     }
 
-    # a dict keeps the last of a repeated key, which would hide the first
+    # refuse repeated keys
     set seen {}
     foreach {key value} $params {
         if {[dict exists $seen $key]} {

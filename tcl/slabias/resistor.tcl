@@ -1,5 +1,5 @@
 namespace eval slabias {
-    # body layer, kit subcircuit and widths in nm of each type
+    # resistor types, widths in nm
     variable resistor_types {
         xhigh_po {layer uhrpoly model sky130_fd_pr__res_xhigh_po widths {350 690 1410 2850 5730}}
         high_po {layer xhrpoly model sky130_fd_pr__res_high_po widths {350 690 1410 2850 5730}}
@@ -16,7 +16,7 @@ namespace eval slabias {
     variable diff_head 535
     variable diff_spacing 440
 
-    # the least model length of each type, in nm
+    # least model length in nm
     variable resistor_least_length {xhigh_po 500 high_po 500 generic_nd 2100}
 
     # model cards at the typical corner, lengths in um, each part with tc1
@@ -44,12 +44,12 @@ namespace eval slabias {
     }
 }
 
-# model length of a segment in nm
+# model length in nm
 proc slabias::segment_length {params} {
     return [expr {round([dict get $params squares] * [dict get $params W])}]
 }
 
-# the kit's subcircuit for a segment and its size parameters
+# {model sizes} pair
 proc slabias::resistor_instance {params} {
     variable resistor_types
     set type [dict get $params type]
@@ -63,7 +63,7 @@ proc slabias::resistor_instance {params} {
     return [list ${model}_$code "l=[um $l]"]
 }
 
-# weff, heads and body of a segment w um wide, head ohms at the reference
+# card scaled to width w
 proc slabias::resistor_card {type w} {
     variable resistor_cards
     if {![dict exists $resistor_cards $type]} {
@@ -82,7 +82,7 @@ proc slabias::temperature_factor {part dt} {
     return [expr {1 + [dict get $part tc1] * $dt + [dict get $part tc2] * $dt * $dt}]
 }
 
-# ohms of a segment, w and l in um as the model takes them
+# w and l in um
 proc slabias::segment_value {type w l {temp 27}} {
     set card [resistor_card $type $w]
     set dt [expr {$temp - [dict get $card reference]}]
@@ -93,7 +93,7 @@ proc slabias::segment_value {type w l {temp 27}} {
     return [expr {[dict get $card heads] * $head + $body}]
 }
 
-# segments in series, dummies left out
+# series segments, no dummies
 proc slabias::resistor_value {params {temp 27}} {
     set w [expr {[dict get $params W] / 1000.0}]
     set l [expr {[segment_length $params] / 1000.0}]
@@ -101,7 +101,7 @@ proc slabias::resistor_value {params {temp 27}} {
     return [expr {[dict get $params segments] * $segment}]
 }
 
-# serpentine of vertical segments inside a P+ ring
+# serpentine of vertical segments
 proc slabias::resistor_array {params} {
     variable resistor_types
     variable poly_length_delta
@@ -129,7 +129,7 @@ proc slabias::resistor_array {params} {
     set layout [layout_new [dict get $params name]]
     dict set layout ports [dict get $params ports]
 
-    # pads of metal1 over the contacts of each head, bottom and top
+    # metal1 pads over head contacts
     set mcon_bottom [list [expr {-$head + 100}] [expr {-$head + 100 + min(600, $head - 280)}]]
     set mcon_top [list [expr {$body + $head - 100 - min(600, $head - 280)}] [expr {$body + $head - 100}]]
     set pads {}
@@ -153,7 +153,7 @@ proc slabias::resistor_array {params} {
             }
         }
 
-        # mcon across the head, at least 0.17 um wide and centred
+        # centred mcon, 0.17 um minimum
         set inset [expr {min(90, ($W - 170) / 2)}]
         foreach span [list $mcon_bottom $mcon_top] {
             lassign $span y1 y2
@@ -165,7 +165,7 @@ proc slabias::resistor_array {params} {
             box [list $x 0 [expr {$x + $W}] $body]]
     }
 
-    # joins: tops of 0-1, 2-3, ..., bottoms of 1-2, 3-4, ...
+    # alternate top and bottom joins
     for {set index 0} {$index < $count - 1} {incr index} {
         set end [expr {$index % 2 == 0 ? 1 : 0}]
         lassign [lindex [dict get $pads $index] $end] x1 y1

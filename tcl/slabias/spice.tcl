@@ -3,8 +3,8 @@ proc slabias::device_line {index drain gate source body model W L} {
         $model [um $W] [um $L]]
 }
 
-# written from the dict alone, never from the drawn shapes, so that LVS
-# compares two descriptions made apart
+# written from the dict alone, not from the shapes, so that LVS compares
+# two independent descriptions
 proc slabias::netlist {params} {
     set name [dict get $params name]
     set generator [dict get $params generator]
@@ -62,14 +62,12 @@ proc slabias::device_row_devices {params} {
         lappend lines [device_line [incr index] $drain $gate $source $body $model $W $L]
     }
 
-    # source end dummies shorted to the source
+    # source-end dummies
     for {set i 0} {$i < $dummies} {incr i} {
         lappend lines [device_line [incr index] $source $source $source $body $model $W $L]
     }
 
-    # at an odd count the first dummy of the other end is an off device
-    # from the drain to its outer strip, which with its gate is on the
-    # source, or on the body for a pfet
+    # drain-end dummies
     set odd [expr {[dict get $params fingers] % 2 == 1}]
     set off [expr {$odd && [dict get $params device] eq "pfet" ? $body : $source}]
     set inner [expr {$odd ? $drain : $off}]
@@ -96,12 +94,12 @@ proc slabias::mirror_split_devices {params} {
         lappend lines [device_line [incr index] $drain_out $gate $source_out $body $model $W $L]
     }
 
-    # end dummies on the output's source
+    # end dummies on source_out
     for {set i 0} {$i < 2 * [dict get $params dummies]} {incr i} {
         lappend lines [device_line [incr index] $source_out $source_out $source_out $body $model $W $L]
     }
 
-    # off fingers between the groups, gate on the body
+    # body-gated off fingers
     for {set i 0} {$i < 2} {incr i} {
         lappend lines [device_line [incr index] $source_out $body $source_in $body $model $W $L]
     }
@@ -120,7 +118,7 @@ proc slabias::resistor_array_devices {params} {
         lappend lines "X[incr index] $from $to $body $model $sizes"
     }
 
-    # dummies with both ends and the substrate on the ring's net
+    # dummies tied to the ring
     for {set dummy 0} {$dummy < 2} {incr dummy} {
         lappend lines "X[incr index] $body $body $body $model $sizes"
     }

@@ -18,8 +18,7 @@ proc slabias::symbol {params} {
     lappend lines "P 4 5 -60 -20 60 -20 60 $bottom -60 $bottom -60 -20 {}"
     lappend lines "T {$name} -60 -50 0 0 0.3 0.3 {}" "T {@name} 65 -20 0 0 0.2 0.2 {}"
 
-    # pins on the left edge, in the order of the ports, because @pinlist
-    # follows the order of the pin boxes in the file
+    # pins in @pinlist order
     set y 0
     foreach port $ports {
         lappend lines "B 5 -82.5 [expr {$y - 2.5}] -77.5 [expr {$y + 2.5}] {name=$port dir=inout}" \

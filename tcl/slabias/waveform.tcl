@@ -1,4 +1,4 @@
-# columns by name, scale first and rising
+# columns by name
 proc slabias::read_waveform {path names} {
     set text [read_text $path "waveform file"]
 
@@ -65,9 +65,8 @@ proc slabias::value_at {xs ys x} {
     return [expr {$y0 + ($y1 - $y0) * double($x - $x0) / ($x1 - $x0)}]
 }
 
-# The last sample outside reference +- fraction is followed to the edge that
-# it broke. A curve that never leaves the band gives the first x, and one that
-# ends outside it gives the last.
+# the last sample outside reference +- fraction is followed to the band edge.
+# a curve always inside gives the first x, and one ending outside the last x
 proc slabias::band_exit {xs ys reference fraction} {
     set margin [expr {$fraction * abs($reference)}]
     set outside -1

@@ -12,7 +12,7 @@ port "s" 4 0 230 4 234 m1
 }
 }
 
-# coordinates in Magic's 5 nm units
+# coordinates in 5 nm units
 proc centroid_cases::device {x y net {l 100} {w 80}} {
     variable model
     return "device msubckt $model $x $y [expr {$x + 1}] [expr {$y + 1}] l=$l w=$w \"vsub\" \"g\" [expr {2 * $l}] 0 \"$net\" $w 0 \"s\" $w 0\n"
@@ -39,7 +39,7 @@ proc centroid_cases::write_all {folder} {
     set dummy [record {300 0 301 1 l=100 w=80 "vsub" "s" 200 0 "s" 80 0 "s" 80 0}]
     set three [list [device 0 0 a] [device 200 0 a] [device 102 0 b] [device 101 0 c]]
 
-    # gate centres in units: a at x 50 and 250, b at 150, so both at (150, 40)
+    # gate centres: a at x 50 and 250, b at 150, so both at (150, 40)
     write $folder hand [list [device 0 0 a] [device 200 0 a] [device 100 0 b] $dummy]
     write $folder limit_pass [list [device 0 0 a] [device 200 0 a] [device 101 0 b]]
     write $folder limit_fail [list [device 0 0 a] [device 200 0 a] [device 102 0 b]]

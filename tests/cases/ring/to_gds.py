@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-# one rectangle a line in nm, the top cell named after the file
+# rectangle lines in nm
 RECT = re.compile(r"^(\d+)/(\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)$")
 
 
