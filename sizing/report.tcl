@@ -128,19 +128,12 @@ proc sizing::read_result {path case} {
     variable failed_keys
     variable result_kinds
     set result [string trim [slabias::read_text $path "result file"]]
-    if {[catch {dict size $result} size] || ![dict exists $result number]} {
+    if {[catch {dict size $result}] || ![dict exists $result number]} {
         error "sizing: garbled result $path"
     }
-    if {2 * $size != [llength $result]} {
-        set seen {}
-        foreach key [dict keys $result] {
-            dict set seen $key 0
-        }
-        foreach {key value} $result {
-            if {[dict incr seen $key] > 1} {
-                error "sizing: result $path has the key $key twice"
-            }
-        }
+    set repeated [slabias::repeated_key $result]
+    if {$repeated ne ""} {
+        error "sizing: result $path has the key $repeated twice"
     }
     set keys [expr {[dict exists $result failed] ? $failed_keys : $result_keys}]
     foreach key $keys {

@@ -72,6 +72,18 @@ proc slabias::takes {generator key} {
     return [expr {[dict exists $generators $generator] && [dict exists [dict get $generators $generator keys] $key]}]
 }
 
+# first key given twice in a key-value list, or empty
+proc slabias::repeated_key {pairs} {
+    set seen {}
+    foreach {key value} $pairs {
+        if {[dict exists $seen $key]} {
+            return $key
+        }
+        dict set seen $key 1
+    }
+    return {}
+}
+
 proc slabias::fail {cell message} {
     return -code error -errorcode {SLABIAS PARAM} "slabias: cell $cell: $message"
 }
@@ -130,13 +142,10 @@ proc slabias::check {cell params} {
         fail $cell "garbled parameter dict"
     }
 
-    # refuse repeated keys
-    set seen {}
-    foreach {key value} $params {
-        if {[dict exists $seen $key]} {
-            fail $cell "key $key is given twice"
-        }
-        dict set seen $key 1
+    # a dict keeps the last of a repeated key, which would hide the first
+    set repeated [repeated_key $params]
+    if {$repeated ne ""} {
+        fail $cell "key $repeated is given twice"
     }
     if {![dict exists $params generator]} {
         fail $cell "missing key generator"

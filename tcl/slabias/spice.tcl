@@ -25,84 +25,65 @@ proc slabias::mirror_ratio_devices {params} {
     return [mirror_devices $params [dict get $params m]]
 }
 
-proc slabias::mirror_devices {params ratio} {
+# count fingers on one set of nets, numbered on from index
+proc slabias::fingers {params index_name count drain gate source body} {
     variable models
-    lassign [dict get $params ports] drain_a drain_b gate source body
+    upvar 1 $index_name index
     set model [dict get $models [dict get $params device]]
-    set W [dict get $params W]
-    set L [dict get $params L]
-    set fingers_a [dict get $params fingers]
-    set fingers_b [expr {$fingers_a * $ratio}]
     set lines {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend lines [device_line [incr index] $drain $gate $source $body $model \
+            [dict get $params W] [dict get $params L]]
+    }
+    return $lines
+}
+
+proc slabias::mirror_devices {params ratio} {
+    lassign [dict get $params ports] drain_a drain_b gate source body
+    set count [dict get $params fingers]
     set index 0
-    for {set i 0} {$i < $fingers_a} {incr i} {
-        lappend lines [device_line [incr index] $drain_a $gate $source $body $model $W $L]
-    }
-    for {set i 0} {$i < $fingers_b} {incr i} {
-        lappend lines [device_line [incr index] $drain_b $gate $source $body $model $W $L]
-    }
+    set lines [fingers $params index $count $drain_a $gate $source $body]
+    lappend lines {*}[fingers $params index [expr {$count * $ratio}] $drain_b $gate $source $body]
 
     # dummies shorted to the source
-    for {set i 0} {$i < 2 * [dict get $params dummies]} {incr i} {
-        lappend lines [device_line [incr index] $source $source $source $body $model $W $L]
-    }
+    lappend lines {*}[fingers $params index [expr {2 * [dict get $params dummies]}] \
+        $source $source $source $body]
     return $lines
 }
 
 proc slabias::device_row_devices {params} {
-    variable models
     lassign [dict get $params ports] drain gate source body
-    set model [dict get $models [dict get $params device]]
-    set W [dict get $params W]
-    set L [dict get $params L]
+    set count [dict get $params fingers]
     set dummies [dict get $params dummies]
-    set lines {}
     set index 0
-    for {set i 0} {$i < [dict get $params fingers]} {incr i} {
-        lappend lines [device_line [incr index] $drain $gate $source $body $model $W $L]
-    }
+    set lines [fingers $params index $count $drain $gate $source $body]
 
     # source-end dummies
-    for {set i 0} {$i < $dummies} {incr i} {
-        lappend lines [device_line [incr index] $source $source $source $body $model $W $L]
-    }
+    lappend lines {*}[fingers $params index $dummies $source $source $source $body]
 
     # drain-end dummies
-    set odd [expr {[dict get $params fingers] % 2 == 1}]
+    set odd [expr {$count % 2 == 1}]
     set off [expr {$odd && [dict get $params device] eq "pfet" ? $body : $source}]
     set inner [expr {$odd ? $drain : $off}]
-    lappend lines [device_line [incr index] $inner $off $off $body $model $W $L]
-    for {set i 1} {$i < $dummies} {incr i} {
-        lappend lines [device_line [incr index] $off $off $off $body $model $W $L]
-    }
+    lappend lines {*}[fingers $params index 1 $inner $off $off $body]
+    lappend lines {*}[fingers $params index [expr {$dummies - 1}] $off $off $off $body]
     return $lines
 }
 
 proc slabias::mirror_split_devices {params} {
-    variable models
     lassign [dict get $params ports] drain_in drain_out gate source_in source_out body
-    set model [dict get $models [dict get $params device]]
-    set W [dict get $params W]
-    set L [dict get $params L]
-    set fingers [dict get $params fingers]
-    set lines {}
+    set count [dict get $params fingers]
     set index 0
-    for {set i 0} {$i < $fingers} {incr i} {
-        lappend lines [device_line [incr index] $drain_in $gate $source_in $body $model $W $L]
-    }
-    for {set i 0} {$i < $fingers * [dict get $params m]} {incr i} {
-        lappend lines [device_line [incr index] $drain_out $gate $source_out $body $model $W $L]
-    }
+    set lines [fingers $params index $count $drain_in $gate $source_in $body]
+    lappend lines {*}[fingers $params index [expr {$count * [dict get $params m]}] \
+        $drain_out $gate $source_out $body]
 
     # end dummies on source_out
-    for {set i 0} {$i < 2 * [dict get $params dummies]} {incr i} {
-        lappend lines [device_line [incr index] $source_out $source_out $source_out $body $model $W $L]
-    }
+    lappend lines {*}[fingers $params index [expr {2 * [dict get $params dummies]}] \
+        $source_out $source_out $source_out $body]
 
     # body-gated off fingers
-    for {set i 0} {$i < 2} {incr i} {
-        lappend lines [device_line [incr index] $source_out $body $source_in $body $model $W $L]
-    }
+    lappend lines {*}[fingers $params index 2 $source_out $body $source_in $body]
     return $lines
 }
 
