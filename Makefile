@@ -31,7 +31,7 @@ endif
 # a Magic log's error line
 failure = { grep '^error: ' $(1) || tail -5 $(1); exit 1; }
 
-.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise doc-tcrs sizing sizing-reference sizing-case study signoff clean
+.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise characterise-devices doc-tcrs doc-devices sizing sizing-reference sizing-case study signoff clean
 .DELETE_ON_ERROR:
 
 all: cells blocks
@@ -139,6 +139,27 @@ mc: blocks
 characterise: blocks
 	signoff sim benches/characterise/tcrs.toml operating_point --schematic --samples 0 -j 2 --at temp=0,27,100
 	signoff sim benches/characterise/tcrs.toml startup_current --schematic --samples 0 -j 2 --at temp=0,27,100
+
+# the reference's new devices on their extracted cells at tt, ss and ff,
+# with the commit kept beside the runs
+DEVICE_CELLS = tcrs_m2_nvt tcrs_r1_ndhv tcrs_r1
+DEVICE_RUNS = build/characterise/devices
+
+characterise-devices: $(DEVICE_CELLS:%=build/mag/%.mag)
+	@rm -rf $(DEVICE_RUNS) && mkdir -p $(DEVICE_RUNS)
+	@git describe --always --dirty > $(DEVICE_RUNS)/commit 2>/dev/null || echo unknown > $(DEVICE_RUNS)/commit
+	@for corner in tt ss ff; do \
+		signoff sim benches/characterise/devices.toml native --corner $$corner --at temp=0,27,100 -j 2 \
+			--out $(DEVICE_RUNS)/native_$$corner || exit 1; \
+		signoff sim benches/characterise/devices.toml diffusion --corner $$corner -j 1 \
+			--out $(DEVICE_RUNS)/diffusion_$$corner || exit 1; \
+	done
+
+# tables of doc/devices.rst
+doc-devices:
+	@test -s $(DEVICE_RUNS)/commit || { echo "doc-devices: $(DEVICE_RUNS) holds no run of make characterise-devices"; exit 1; }
+	tclsh benches/device_table.tcl $(DEVICE_RUNS) doc/devices.rst $$(cat $(DEVICE_RUNS)/commit) \
+		$$(date -r $(DEVICE_RUNS)/commit +%F)
 
 # corner table of doc/tcrs.rst
 doc-tcrs:

@@ -597,19 +597,7 @@ proc corner_table::write_page {values_path limits_path page commit date} {
     set measured [read_values $values_path $limits]
     set block [block $measured $limits $commit $date]
 
-    set lines [split [slabias::read_text $page "corner table page"] \n]
-    set trimmed [lmap line $lines {string trimright $line}]
-    set starts [lsearch -all -exact $trimmed $table_start]
-    set ends [lsearch -all -exact $trimmed $table_end]
-    if {[llength $starts] != 1 || [llength $ends] != 1 || [lindex $ends 0] < [lindex $starts 0]} {
-        error "corner table: $page must hold the line '$table_start' once and, after it, the line '$table_end' once"
-    }
-    set text [join [concat [lrange $lines 0 [lindex $starts 0]] [list "" $block ""] \
-        [lrange $lines [lindex $ends 0] end]] \n]
-    set handle [open $page.new w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $page.new $page
+    slabias::write_between "corner table" "corner table page" $page $table_start $table_end $block
 }
 
 if {[info script] eq $::argv0} {

@@ -13,7 +13,7 @@ Parameters
    * - Key
      - Meaning
    * - ``type``
-     - ``xhigh_po``, ``high_po`` or ``generic_nd``
+     - ``xhigh_po``, ``high_po``, ``generic_nd`` or ``generic_nd__hv``
    * - ``W``
      - segment width in um
    * - ``squares``
@@ -47,8 +47,12 @@ The model length of a segment is ``squares`` times ``W`` and must fall on the 5 
      - sky130_fd_pr__res_generic_nd
      - 0.42 and over
      - 2.1
+   * - generic_nd__hv
+     - sky130_fd_pr__res_generic_nd__hv
+     - 0.42 and over
+     - 2.1
 
-A poly segment is drawn 0.16 um shorter than its model length, because Magic adds 0.16 um when it extracts the body, and each end carries a contact head of 2.16 um. A diffusion segment is drawn at its model length, with a contact head of 0.535 um at each end.
+A poly segment is drawn 0.16 um shorter than its model length, because Magic adds 0.16 um when it extracts the body, and each end carries a contact head of 2.16 um. A diffusion segment is drawn at its model length, with a contact head of 0.535 um at each end. The heads of res_generic_nd are thin-oxide N+ diffusion (Magic's rdn between ndiff heads), and those of res_generic_nd__hv are thick-oxide (mvrdn between mvndiff heads), whose marker Magic writes over the whole segment.
 
 Nominal value
 -------------
@@ -67,8 +71,10 @@ The value of an array is the number of segments times the value of one segment, 
      - 345.8312 / (w_e + 0.1558) + 325 * (l + 0.247) / w_e * (1 + 0.514e-3 dT + 0.122e-5 dT^2), with w_e = w - 0.001 - c, dT = T - 30
    * - generic_nd
      - 120 * l / (w + 0.017) * (1 + 1.422e-3 dT + 6.569e-7 dT^2), with dT = T - 30
+   * - generic_nd__hv
+     - 114 * l / (w + 0.017) * (1 + 1.405e-3 dT + 4.233e-7 dT^2), with dT = T - 30
 
-Here c = 0.0672 * max(0.69 - w, 0) is the card's correction for current crowding in narrow poly. The parameters of the three cards are written once, in ``slabias::resistor_cards``, and ``slabias::resistor_card`` gives the effective width, heads and body of one segment from them. ``slabias::segment_value`` evaluates the formula from these parts, and the sizing scripts build the res_xhigh_po card's two-resistor netlist from the same parts. Squares times sheet resistance leaves out the heads and the width and length corrections. It reads 4 to 16 % low for the poly types and 1.7 % high for res_generic_nd 1 um wide, so it is not used.
+Here c = 0.0672 * max(0.69 - w, 0) is the card's correction for current crowding in narrow poly. The parameters of the four cards are written once, in ``slabias::resistor_cards``, and ``slabias::resistor_card`` gives the effective width, heads and body of one segment from them. ``slabias::segment_value`` evaluates the formula from these parts, and the sizing scripts build the res_xhigh_po card's two-resistor netlist from the same parts. Squares times sheet resistance leaves out the heads and the width and length corrections. It reads 4 to 16 % low for the poly types and 1.7 % high for res_generic_nd 1 um wide, so it is not used.
 
 The value is checked in two places. tests/resistor.test runs one segment of each type in ngspice and requires the formula within 0.5 % at 27 C. The ``resistors`` bench puts 1 V across each array after extraction, and ``primitives:spec:resistor_value`` bounds the worst error at 2 % at the typical corner.
 
@@ -77,6 +83,8 @@ Known differences in ngspice
 
 ngspice applies no temperature coefficient to the body of res_xhigh_po, because the kit writes that body as a resistor whose value depends on ``v(t1,t2)``. In ngspice 45 a res_xhigh_po moves by only a few ppm/K (the first finding of the design review measured about -1 ppm/K from 0 to 100 C), while its card gives -2470 ppm/K. In tests/resistor.test a segment reads 0.49 % over the formula at 27 C and equal to it at 25 C, the card's reference. On silicon its value falls by about 25 % from 0 to 100 C. res_xhigh_po is therefore used only where its temperature coefficient does not matter. It never sets the temperature behaviour of a block, and it never sits in a start-up path that conducts once the loop has started.
 
-ngspice also ignores ``tref = 30`` on the card of the diffusion resistor and takes its own 27 C as the reference, so a res_generic_nd segment reads 0.43 % over the formula at every temperature in the same test. res_high_po agrees with the formula within 0.01 % there.
+ngspice also ignores ``tref = 30`` on the cards of the diffusion resistors and takes its own 27 C as the reference, so in the same test a res_generic_nd segment reads 0.43 % over the formula and a res_generic_nd__hv segment 0.42 %, at every temperature. res_high_po agrees with the formula within 0.01 % there.
+
+The kit's corners move the sheet resistance of the diffusion resistors with the resistor corner and their width with the transistor corner (``sw_activecd``). At ss with high resistors the sheet of res_generic_nd__hv rises by 10 % while a 0.42 um body widens by 0.045 um, and the two nearly cancel. doc/devices.rst gives the values of the reference's diffusion array at tt, ss and ff.
 
 In the run of 2026-12-25 (``signoff run signoff/primitives.toml``), the worst array error was 0.46 %, from res_xhigh_4x10.

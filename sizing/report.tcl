@@ -257,23 +257,7 @@ proc sizing::run_sentence {} {
 proc sizing::write_generated {document block} {
     variable generated_begin
     variable generated_end
-    set lines [split [slabias::read_text $document document] \n]
-    set begins [lsearch -all -exact [lmap line $lines {string trimright $line}] $generated_begin]
-    set ends [lsearch -all -exact [lmap line $lines {string trimright $line}] $generated_end]
-    if {[llength $begins] != 1 || [llength $ends] != 1} {
-        error "sizing: $document must hold the line '$generated_begin' once and the line\
-            '$generated_end' once, to mark where the table goes"
-    }
-    set begin [lindex $begins 0]
-    set end [lindex $ends 0]
-    if {$end < $begin} {
-        error "sizing: in $document the line '$generated_end' comes before '$generated_begin'"
-    }
-    set text [join [concat [lrange $lines 0 $begin] [list "" $block ""] [lrange $lines $end end]] \n]
-    set handle [open $document.new w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $document.new $document
+    slabias::write_between sizing document $document $generated_begin $generated_end $block
 }
 
 proc sizing::rst_table {results} {

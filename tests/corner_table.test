@@ -368,7 +368,7 @@ test corner_table-no-markers {a page without markers fails} -body {
 } -result {1 1 1}
 
 test corner_table-end-first {a page whose end marker comes before its start fails} -body {
-    refused "*page.rst must hold the line*" values.csv limits.toml end_first.rst
+    refused "corner table: in *page.rst the line '.. corner table end' comes before '.. corner table start'" values.csv limits.toml end_first.rst
 } -result {1 1 1}
 
 test corner_table-missing-values {a missing values file fails} -body {

@@ -145,6 +145,7 @@ proc terminals {device} {
 foreach {cell ends} {
     tcrs_m1 {d s s} tcrs_m2 {s s s} tcrs_su {d s s}
     good_row {d s s} good_row_even {s s s} good_row_single {d w w}
+    tcrs_m2_nvt {s b s} native_row3 {d b d} good_native_even {s b s}
 } {
     set params [row_params $cell]
     set layout [slabias::generate $params]
@@ -166,6 +167,27 @@ foreach {cell ends} {
         }]
     } -result {{d g s}}
 }
+
+# a native finger conducts at V_GS = 0
+foreach {cell dummies} {
+    tcrs_m2_nvt {{s b s}} native_row3 {{d b d} {s b s}} good_native_even {{s b s}}
+} {
+    test row-native-dummies-$cell "every dummy of $cell is gated by the body and sits on one net" -body {
+        lsort -unique [lmap device [dict get [slabias::generate [row_params $cell]] devices] {
+            if {[dict get $device role] ne "dummy"} continue
+            terminals $device
+        }]
+    } -result $dummies
+}
+
+test row-native-model {a native row draws the kit's native device on its own gate layer} -body {
+    set layout [slabias::generate [project_params tcrs_m2_nvt]]
+    list [lsort -unique [lmap device [dict get $layout devices] {dict get $device model}]] \
+        [lsort -unique [lmap shape [dict get $layout rects] {
+            if {[lindex $shape 0] ni {mvnfet mvnnfet}} continue
+            lindex $shape 0
+        }]]
+} -result {sky130_fd_pr__nfet_05v0_nvt mvnnfet}
 
 foreach {cell order fingers} {
     tcrs_m34 {dummy 1 b 4 dummy 1 a 2 dummy 1 b 4 dummy 1} {2 8}

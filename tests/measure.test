@@ -298,7 +298,7 @@ set resistors_ran [expr {![catch {exec ngspice -b [file join $rundir resistors.s
 test deck-resistors {the resistor deck reads each stand-in's value, positive} -body {
     if {!$resistors_ran} {error $resistor_log}
     set records [slabias::bench_records $resistor_log resistor 1]
-    lmap cell $arrays {format %.1f [lindex [dict get $records $cell] 0]}
-} -result {83000.0 14000.0 9400.0 230000.0}
+    lmap cell [concat $arrays res_ndhv_4x20 tcrs_r1_ndhv] {format %.1f [lindex [dict get $records $cell] 0]}
+} -result {83000.0 14000.0 9400.0 230000.0 8900.0 145000.0}
 
 cleanupTests

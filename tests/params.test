@@ -75,9 +75,9 @@ test params-wrong-type {a word where a count belongs is refused} -body {
     refusal {slabias::check c1 [with fingers four]}
 } -result {slabias: cell c1: key fingers: 'four' is not a whole number of at least 1}
 
-test params-wrong-device {a device other than nfet or pfet is refused} -body {
+test params-wrong-device {a device other than nfet, native or pfet is refused} -body {
     refusal {slabias::check c1 [with device nokit_nfet]}
-} -result {slabias: cell c1: key device: 'nokit_nfet' is not nfet or pfet}
+} -result {slabias: cell c1: key device: 'nokit_nfet' is not one of nfet, native, pfet}
 
 test params-fingers {a pair row needs a multiple of four fingers} -body {
     refusal {slabias::check c1 [with fingers 6]}
@@ -253,6 +253,34 @@ foreach {name other fewer} {good_row matched {d g s} good_split type {din dout g
     test params-$generator-no-dummies "a $generator without dummies is refused" -body {
         refusal {slabias::check c3 [with_case $name dummies 0]}
     } -result {slabias: cell c3: key dummies: '0' is not a whole number of at least 1}
+}
+
+# native rows: the kit's least W and L, and no mirror
+test params-native-good {a native row dict reads with the kit's least W and L} -body {
+    set params [case_params good_native_even]
+    list [dict get $params device] [dict get $params W] [dict get $params L]
+} -result {native 420 900}
+
+test params-native-length-just-under {a native L one grid step under 0.9 um is refused, naming the native device} -body {
+    refusal {slabias::check c4 [with_case good_native_even L 0.895]}
+} -result {slabias: cell c4: key L: 0.895 um is under the least 0.900 um of sky130_fd_pr__nfet_05v0_nvt}
+
+test params-native-width-just-under {a native W one grid step under 0.42 um is refused, naming the native device} -body {
+    refusal {slabias::check c4 [with_case good_native_even W 0.415]}
+} -result {slabias: cell c4: key W: 0.415 um is under the least 0.420 um of sky130_fd_pr__nfet_05v0_nvt}
+
+test params-native-least-length-nfet {an nfet row still takes L 0.5, which a native row refuses} -body {
+    list [dict get [slabias::check c4 [with_case good_native_even device nfet L 0.5]] L] \
+        [refusal {slabias::check c4 [with_case good_native_even L 0.5]}]
+} -result {500 {slabias: cell c4: key L: 0.500 um is under the least 0.900 um of sky130_fd_pr__nfet_05v0_nvt}}
+
+foreach name {good_pair good_ratio good_split} {
+    test params-native-$name "a native device in the mirror of $name is refused" -body {
+        set params [plain_case $name]
+        dict set params device native
+        dict set params L 1.0
+        refusal {slabias::check c4 $params}
+    } -match glob -result "slabias: cell c4: key device: * cannot hold native dummies off; only device_row draws the native device"
 }
 
 test params-row-one-finger {a device row of a single finger is taken} -body {

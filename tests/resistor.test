@@ -16,7 +16,7 @@ test res-params-good {a good array dict reads} -body {
 
 test res-params-type {an unknown resistor type is refused} -body {
     refusal {slabias::check r1 [with type nokit_po]}
-} -result {slabias: cell r1: key type: 'nokit_po' is not one of xhigh_po, high_po, generic_nd}
+} -result {slabias: cell r1: key type: 'nokit_po' is not one of xhigh_po, high_po, generic_nd, generic_nd__hv}
 
 test res-params-width {res_high_po comes in fixed widths only} -body {
     refusal {slabias::check r1 [with W 1.0]}
@@ -36,6 +36,31 @@ test res-params-nd-width {res_generic_nd takes any width from 0.42 um, and refus
     dict set params W 0.42
     list $refused [dict get [slabias::check r1 $params] W]
 } -result {{slabias: cell r1: key W: 0.415 um is under the least 0.420 um of generic_nd} 420}
+
+test res-params-nd-hv-width {res_generic_nd__hv takes any width from 0.42 um, and refuses one grid step under} -body {
+    set params [with W 0.415]
+    dict set params type generic_nd__hv
+    dict set params squares 10
+    set refused [refusal {slabias::check r1 $params}]
+    dict set params W 0.42
+    list $refused [dict get [slabias::check r1 $params] W]
+} -result {{slabias: cell r1: key W: 0.415 um is under the least 0.420 um of generic_nd__hv} 420}
+
+test res-params-nd-hv-short {an HV diffusion segment under 2.1 um is refused} -body {
+    set params [with squares 4.99]
+    dict set params type generic_nd__hv
+    dict set params W 0.42
+    refusal {slabias::check r1 $params}
+} -result {slabias: cell r1: key squares: 4.99 squares of 0.420 um give a length off the 5 nm grid}
+
+test res-params-nd-hv-least {an HV diffusion segment of 2.1 um is taken, one of 2.095 um refused} -body {
+    set params [with squares 5]
+    dict set params type generic_nd__hv
+    dict set params W 0.42
+    set taken [slabias::segment_length [slabias::check r1 $params]]
+    dict set params W 0.419
+    list $taken [refusal {slabias::check r1 $params}]
+} -result {2100 {slabias: cell r1: key W: 0.419 um is off the 5 nm grid}}
 
 test res-params-grid {squares that put the length off the 5 nm grid are refused} -body {
     refusal {slabias::check r1 [with squares 5.001]}
@@ -63,6 +88,15 @@ test res-value-hand {the formula equals the hand calculation of a res_high_po se
     format %.3f [slabias::segment_value high_po 1.41 14.1 30]
 } -result 3530.286
 
+# res_generic_nd__hv 0.42 um wide and 42.945 um long, the revised R1's
+# segment: weff = 0.42 + 0.017 = 0.437, body = 114 * 42.945 / 0.437 =
+# 11203.043 at 30 C; at 27 C times 1 - 3 * 1.405e-3 + 9 * 4.233e-7 =
+# 0.9957888, so 11155.865 ohms
+test res-value-hand-nd-hv {the formula equals the hand calculation of a res_generic_nd__hv segment at 30 and 27 C} -body {
+    list [format %.3f [slabias::segment_value generic_nd__hv 0.42 42.945 30]] \
+        [format %.3f [slabias::segment_value generic_nd__hv 0.42 42.945 27]]
+} -result {11203.043 11155.865}
+
 test res-value-array {an array is its segments in series, dummies left out} -body {
     set params [project_params res_high_4x10]
     format %.2f [expr {[slabias::resistor_value $params 30] / 4}]
@@ -71,7 +105,7 @@ test res-value-array {an array is its segments in series, dummies left out} -bod
 # the shortcut leaves out the heads and the corrections of width and length
 test res-value-squares {squares times the card's sheet resistance is 4 % or more under the formula in poly, over it in diffusion} -body {
     set shortfalls {}
-    foreach name {res_high_4x10 res_high_r1 res_xhigh_4x10 res_nd_4x20} {
+    foreach name {res_high_4x10 res_high_r1 res_xhigh_4x10 res_nd_4x20 res_ndhv_4x20} {
         set params [project_params $name]
         set card [slabias::resistor_card [dict get $params type] [expr {[dict get $params W] / 1000.0}]]
         set value [slabias::resistor_value $params [dict get $card reference]]
@@ -79,7 +113,7 @@ test res-value-squares {squares times the card's sheet resistance is 4 % or more
         lappend shortfalls $name [format %.2f [expr {(1 - $estimate / $value) * 100}]]
     }
     set shortfalls
-} -result {res_high_4x10 7.94 res_high_r1 5.41 res_xhigh_4x10 4.20 res_nd_4x20 -1.70}
+} -result {res_high_4x10 7.94 res_high_r1 5.41 res_xhigh_4x10 4.20 res_nd_4x20 -1.70 res_ndhv_4x20 -1.70}
 
 # res_xhigh_po 1.41 um wide, 10 um long, at 25 C: weff = 1.41 - 0.056 =
 # 1.354, each head 188.2 / (1.354 + 1.41) = 68.090, the body
@@ -113,6 +147,7 @@ set segments {
     xhigh_po 1410 10
     high_po 690 7
     generic_nd 1000 10
+    generic_nd__hv 420 102.25
 }
 proc simulate {temp} {
     set lines [list "one resistor segment of each type" \
@@ -184,6 +219,11 @@ test res-ngspice-nd {ngspice reads res_generic_nd 0.43 % high, with its temperat
     format %.2f [dict get $at27 generic_nd]
 } -result 0.43
 
+test res-ngspice-nd-hv {ngspice reads res_generic_nd__hv 0.42 % high, with its temperature reference at 27 C} -body {
+    if {$ran27} {error $at27}
+    format %.2f [dict get $at27 generic_nd__hv]
+} -result 0.42
+
 # drawn serpentine and netlist
 set params [project_params res_nd_4x20]
 set layout [slabias::generate $params]
@@ -212,6 +252,19 @@ test res-netlist-model {each segment is the kit's subcircuit with the model leng
 test res-netlist-poly {a poly segment takes the subcircuit of its width and the model length} -body {
     slabias::resistor_instance [project_params res_high_r1]
 } -result {sky130_fd_pr__res_high_po_0p69 l=20.010}
+
+test res-netlist-nd-hv {an HV diffusion segment is the kit's HV subcircuit with its width and the model length} -body {
+    slabias::resistor_instance [project_params tcrs_r1_ndhv]
+} -result {sky130_fd_pr__res_generic_nd__hv {w=0.420 l=42.945}}
+
+test res-drawn-nd-hv {an HV diffusion array draws its bodies in mvrdn and its heads in HV diffusion, with no thin diffusion} -body {
+    set layers {}
+    foreach shape [dict get [slabias::generate [project_params tcrs_r1_ndhv]] rects] {
+        dict incr layers [lindex $shape 0]
+    }
+    list [dict get $layers mvrdn] [dict get $layers mvndiff] [dict get $layers mvndc] \
+        [dict exists $layers ndiff] [dict exists $layers ndc] [dict exists $layers rdn]
+} -result {15 30 30 0 0 0}
 
 test res-drawn-ports {p and n are labelled at the free ends of the chain, b on the ring} -body {
     lsort [lmap item [dict get $layout labels] {lindex $item 0}]

@@ -79,6 +79,19 @@ test spice-row-single {a single pmos finger holds its drain end's dummies on the
     terminal_counts [slabias::netlist [case_params good_row_single]]
 } -result {{d g s w} 1 {d w w w} 1 {s s s w} 2 {w w w w} 1}
 
+test spice-row-native-odd {a native row of 3 fingers holds every dummy off by the body, two on s and two on d} -body {
+    terminal_counts [slabias::netlist [project_params native_row3]]
+} -result {{d b d b} 2 {d g s b} 3 {s b s b} 2}
+
+test spice-row-native-even {a native row of 2 fingers has its dummies on s, gated by the body} -body {
+    terminal_counts [slabias::netlist [case_params good_native_even]]
+} -result {{d g s b} 2 {s b s b} 4}
+
+test spice-reference-m2-native {the revised M2 is 8 native fingers of 10/1 um} -body {
+    set netlist [slabias::netlist [project_params tcrs_m2_nvt]]
+    list [terminal_counts $netlist] [lsort -unique [lmap line [device_lines $netlist] {lrange $line 5 end}]]
+} -result {{{d g s b} 8 {s b s b} 2} {{sky130_fd_pr__nfet_05v0_nvt w=10.000 l=1.000}}}
+
 test spice-row-subckt {a device row's subcircuit carries its four ports in order} -body {
     lindex [split [slabias::netlist [case_params good_row]] \n] 1
 } -result {.subckt good_row d g s b}
@@ -109,7 +122,7 @@ proc row_params {cell} {
 }
 
 foreach cell {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4 tcrs_m1 tcrs_m2 tcrs_su tcrs_m34
-        good_row good_row_even good_row_single good_split} {
+        tcrs_m2_nvt native_row3 good_row good_row_even good_row_single good_native_even good_split} {
     test spice-layout-$cell "the netlist of $cell holds the devices of its drawn row" -body {
         set params [row_params $cell]
         set drawn {}

@@ -1,6 +1,6 @@
 namespace eval slabias {
     variable paint_order {
-        nwell mvndiff mvpdiff mvpsd mvnsd ndiff rdn poly xhrpoly uhrpoly mvnfet mvpfet
+        nwell mvndiff mvpdiff mvpsd mvnsd ndiff rdn mvrdn poly xhrpoly uhrpoly mvnfet mvnnfet mvpfet
         mvndc mvpdc mvpsc mvnsc ndc xpc pc locali mcon metal1 via1 metal2
     }
 
@@ -48,7 +48,8 @@ proc slabias::generate {params} {
 proc slabias::body {params} {
     switch -- [family [dict get $params generator]] {
         mos {
-            set type [expr {[dict get $params device] eq "nfet" ? "p" : "n"}]
+            variable layers
+            set type [dict get $layers [dict get $params device] ring]
             return [list [lindex [dict get $params ports] end] $type]
         }
         resistor {

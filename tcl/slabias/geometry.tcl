@@ -1,13 +1,15 @@
 namespace eval slabias {
-    # layers by device and tap
+    # layers by device and tap, and the tap that rings each device
     variable layers {
-        nfet {diff mvndiff gate mvnfet contact mvndc}
-        pfet {diff mvpdiff gate mvpfet contact mvpdc}
+        nfet {diff mvndiff gate mvnfet contact mvndc ring p}
+        native {diff mvndiff gate mvnnfet contact mvndc ring p}
+        pfet {diff mvpdiff gate mvpfet contact mvpdc ring n}
         p {tap mvpsd contact mvpsc well {}}
         n {tap mvnsd contact mvnsc well nwell}
     }
     variable models {
         nfet sky130_fd_pr__nfet_g5v0d10v5
+        native sky130_fd_pr__nfet_05v0_nvt
         pfet sky130_fd_pr__pfet_g5v0d10v5
     }
 

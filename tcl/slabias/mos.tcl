@@ -45,28 +45,40 @@ proc slabias::device_row {params} {
     lassign [dict get $params ports] drain gate source body
     set dummies [dict get $params dummies]
     set fingers [dict get $params fingers]
+    set native [expr {[dict get $params device] eq "native"}]
 
     set strips [lrepeat [expr {$dummies + 1}] $source]
-    set gates [lrepeat $dummies [list dummy $source $source $source end]]
+    if {$native} {
+        set gates [lrepeat $dummies [list dummy $source $body $source ring]]
+    } else {
+        set gates [lrepeat $dummies [list dummy $source $source $source end]]
+    }
     for {set i 0} {$i < $fingers} {incr i} {
         lappend gates [list a $drain $gate $source bus]
         lappend strips [expr {$i % 2 == 0 ? $drain : $source}]
     }
 
     set off [row_off_net $params $source $body]
-    lappend gates [list dummy [lindex $strips end] $off $off end]
-    lappend gates {*}[lrepeat [expr {$dummies - 1}] [list dummy $off $off $off end]]
+    if {$native} {
+        lappend gates {*}[lrepeat $dummies [list dummy $off $body $off ring]]
+    } else {
+        lappend gates [list dummy [lindex $strips end] $off $off end]
+        lappend gates {*}[lrepeat [expr {$dummies - 1}] [list dummy $off $off $off end]]
+    }
     lappend strips {*}[lrepeat $dummies $off]
     return [row_layout $params $strips $gates [list $source $drain]]
 }
 
-# a pfet source need not be the highest net, so a pfet off dummy is held
-# off by the body
+# net of the strips past the drain end: a pfet source need not be the
+# highest net, so a pfet off dummy is held off by the body; a native dummy
+# conducts at V_GS = 0 and sits wholly on the last finger's net
 proc slabias::row_off_net {params source body} {
-    if {[dict get $params fingers] % 2 == 0 || [dict get $params device] eq "nfet"} {
-        return $source
+    set odd [expr {[dict get $params fingers] % 2 == 1}]
+    switch -- [dict get $params device] {
+        native {return [expr {$odd ? [lindex [dict get $params ports] 0] : $source}]}
+        pfet {return [expr {$odd ? $body : $source}]}
+        default {return $source}
     }
-    return $body
 }
 
 # body-gated fingers split sources
@@ -133,7 +145,7 @@ proc slabias::row_layout {params strips gates tracks} {
     set diff [dict get $layers $device diff]
     set gate_layer [dict get $layers $device gate]
     set contact [dict get $layers $device contact]
-    set ring_type [expr {$device eq "nfet" ? "p" : "n"}]
+    set ring_type [dict get $layers $device ring]
     set gate_count [llength $gates]
 
     # check strips against gates

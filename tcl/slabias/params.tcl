@@ -113,6 +113,27 @@ proc slabias::read_text {path what} {
     return $text
 }
 
+# a block between the only start line and the only end line of a page,
+# which is written whole or left as it was
+proc slabias::write_between {who what page start end block} {
+    set lines [split [read_text $page $what] \n]
+    set trimmed [lmap line $lines {string trimright $line}]
+    set starts [lsearch -all -exact $trimmed $start]
+    set ends [lsearch -all -exact $trimmed $end]
+    if {[llength $starts] != 1 || [llength $ends] != 1} {
+        error "$who: $page must hold the line '$start' once and the line '$end' once, to mark where the table goes"
+    }
+    if {[lindex $ends 0] < [lindex $starts 0]} {
+        error "$who: in $page the line '$end' comes before '$start'"
+    }
+    set text [join [concat [lrange $lines 0 [lindex $starts 0]] [list "" $block ""] \
+        [lrange $lines [lindex $ends 0] end]] \n]
+    set handle [open $page.new w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $page.new $page
+}
+
 proc slabias::read_dict {path} {
     set cell [file rootname [file tail $path]]
     set fault [file_fault $path "parameter file"]
@@ -175,8 +196,9 @@ proc slabias::check {cell params} {
                 set checked $value
             }
             device {
-                if {$value ni {nfet pfet}} {
-                    fail $cell "key $key: '$value' is not nfet or pfet"
+                variable models
+                if {![dict exists $models $value]} {
+                    fail $cell "key $key: '$value' is not one of [join [dict keys $models] {, }]"
                 }
                 set checked $value
             }
@@ -261,6 +283,9 @@ proc slabias::check {cell params} {
 
 proc slabias::check_limits {cell params} {
     set generator [dict get $params generator]
+    if {[takes $generator device] && [dict get $params device] eq "native"} {
+        check_native $cell $params
+    }
     set limits {L 500 ring 290 length 1000 width 1000 height 1000}
     if {[family $generator] eq "mos"} {
         dict set limits W 420
@@ -298,6 +323,21 @@ proc slabias::check_limits {cell params} {
         }
     }
     return $params
+}
+
+# a native finger conducts at V_GS = 0, and only device_row holds its
+# dummies off by the body
+proc slabias::check_native {cell params} {
+    variable models
+    set generator [dict get $params generator]
+    if {$generator ne "device_row"} {
+        fail $cell "key device: $generator cannot hold native dummies off; only device_row draws the native device"
+    }
+    foreach {key least} {W 420 L 900} {
+        if {[dict get $params $key] < $least} {
+            fail $cell "key $key: [um [dict get $params $key]] um is under the least [um $least] um of [dict get $models native]"
+        }
+    }
 }
 
 proc slabias::check_resistor {cell params} {

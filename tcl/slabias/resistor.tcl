@@ -1,9 +1,10 @@
 namespace eval slabias {
-    # resistor types, widths in nm
+    # resistor types, widths in nm; a diffusion type names its heads' layers
     variable resistor_types {
         xhigh_po {layer uhrpoly model sky130_fd_pr__res_xhigh_po widths {350 690 1410 2850 5730}}
         high_po {layer xhrpoly model sky130_fd_pr__res_high_po widths {350 690 1410 2850 5730}}
-        generic_nd {layer rdn model sky130_fd_pr__res_generic_nd widths {}}
+        generic_nd {layer rdn model sky130_fd_pr__res_generic_nd widths {} head ndiff contact ndc}
+        generic_nd__hv {layer mvrdn model sky130_fd_pr__res_generic_nd__hv widths {} head mvndiff contact mvndc}
     }
 
     # Magic measures a poly body 0.16 um shorter than the model's l, and its
@@ -17,7 +18,7 @@ namespace eval slabias {
     variable diff_spacing 440
 
     # least model length in nm
-    variable resistor_least_length {xhigh_po 500 high_po 500 generic_nd 2100}
+    variable resistor_least_length {xhigh_po 500 high_po 500 generic_nd 2100 generic_nd__hv 2100}
 
     # model cards at the typical corner, lengths in um, each part with tc1
     # and tc2 about the reference in C
@@ -41,7 +42,17 @@ namespace eval slabias {
             head {ohms 0.0 dw 0.0 tc1 0.0 tc2 0.0}
             body {sheet 120.0 dl 0.0 tc1 1.422e-3 tc2 6.569e-7}
         }
+        generic_nd__hv {
+            reference 30.0 dw 0.017 crowding {0.0 0.0} heads 0
+            head {ohms 0.0 dw 0.0 tc1 0.0 tc2 0.0}
+            body {sheet 114.0 dl 0.0 tc1 1.405e-3 tc2 4.233e-7}
+        }
     }
+}
+
+proc slabias::diffusion {type} {
+    variable resistor_types
+    return [dict exists $resistor_types $type contact]
 }
 
 # model length in nm
@@ -56,7 +67,7 @@ proc slabias::resistor_instance {params} {
     set W [dict get $params W]
     set l [segment_length $params]
     set model [dict get $resistor_types $type model]
-    if {$type eq "generic_nd"} {
+    if {[diffusion $type]} {
         return [list $model "w=[um $W] l=[um $l]"]
     }
     set code [string map {. p} [format %.2f [expr {$W / 1000.0}]]]
@@ -116,7 +127,8 @@ proc slabias::resistor_array {params} {
     lassign [dict get $params ports] first_port last_port body_port
     set layer [dict get $resistor_types $type layer]
 
-    if {$type eq "generic_nd"} {
+    set diffusion [diffusion $type]
+    if {$diffusion} {
         set body [segment_length $params]
         set head $diff_head
         set pitch [expr {$W + $diff_spacing}]
@@ -137,15 +149,17 @@ proc slabias::resistor_array {params} {
         set x [expr {($index + 1) * $pitch}]
         set role [expr {$index < 0 || $index == $count ? "dummy" : "segment"}]
         rect layout $layer $x 0 [expr {$x + $W}] $body
-        if {$type eq "generic_nd"} {
+        if {$diffusion} {
+            set head_layer [dict get $resistor_types $type head]
+            set contact [dict get $resistor_types $type contact]
             foreach {y1 y2} [list [expr {-$head}] 0 $body [expr {$body + $head}]] {
-                rect layout ndiff $x $y1 [expr {$x + $W}] $y2
+                rect layout $head_layer $x $y1 [expr {$x + $W}] $y2
                 rect layout locali $x $y1 [expr {$x + $W}] $y2
             }
             set cx1 [expr {$x + 60}]
             set cx2 [expr {$x + $W - 60}]
-            rect layout ndc $cx1 [expr {-$head + 80}] $cx2 [expr {-$head + 250}]
-            rect layout ndc $cx1 [expr {$body + $head - 250}] $cx2 [expr {$body + $head - 80}]
+            rect layout $contact $cx1 [expr {-$head + 80}] $cx2 [expr {-$head + 250}]
+            rect layout $contact $cx1 [expr {$body + $head - 250}] $cx2 [expr {$body + $head - 80}]
         } else {
             foreach {y1 y2} [list [expr {-$head}] 0 $body [expr {$body + $head}]] {
                 rect layout xpc $x $y1 [expr {$x + $W}] $y2
@@ -182,7 +196,7 @@ proc slabias::resistor_array {params} {
     label layout $last_port metal1 {*}[lindex [dict get $pads $last] $end]
 
     # ring, with both heads of each dummy strapped out to it
-    set clearance [expr {$type eq "generic_nd" ? 1000 : 600}]
+    set clearance [expr {$diffusion ? 1000 : 600}]
     set inner [grow [bbox $layout] $clearance]
     lassign $inner ix1 iy1 ix2 iy2
     foreach index [list -1 $count] edge [list $ix1 $ix2] {

@@ -55,16 +55,22 @@ proc slabias::device_row_devices {params} {
     lassign [dict get $params ports] drain gate source body
     set count [dict get $params fingers]
     set dummies [dict get $params dummies]
+    set off [row_off_net $params $source $body]
     set index 0
     set lines [fingers $params index $count $drain $gate $source $body]
+
+    # native dummies gated by the body, each on one net
+    if {[dict get $params device] eq "native"} {
+        lappend lines {*}[fingers $params index $dummies $source $body $source $body]
+        lappend lines {*}[fingers $params index $dummies $off $body $off $body]
+        return $lines
+    }
 
     # source-end dummies
     lappend lines {*}[fingers $params index $dummies $source $source $source $body]
 
     # drain-end dummies
-    set odd [expr {$count % 2 == 1}]
-    set off [expr {$odd && [dict get $params device] eq "pfet" ? $body : $source}]
-    set inner [expr {$odd ? $drain : $off}]
+    set inner [expr {$count % 2 == 1 ? $drain : $off}]
     lappend lines {*}[fingers $params index 1 $inner $off $off $body]
     lappend lines {*}[fingers $params index [expr {$dummies - 1}] $off $off $off $body]
     return $lines

@@ -16,3 +16,11 @@ R1 p n 9400
 .subckt res_high_r1 p n b
 R1 p n 230000
 .ends res_high_r1
+
+.subckt res_ndhv_4x20 p n b
+R1 p n 8900
+.ends res_ndhv_4x20
+
+.subckt tcrs_r1_ndhv p n b
+R1 p n 145000
+.ends tcrs_r1_ndhv

@@ -1,6 +1,6 @@
 # slabias
 
-slabias is a Tcl library of Magic layout primitives for the 5 V analog devices of SKY130: nfet_g5v0d10v5 and pfet_g5v0d10v5 mirrors, and res_xhigh_po, res_high_po and res_generic_nd resistor arrays. Each cell is described by a parameter dict under cells/, drawn by the package from Magic's abstract layers and written out as a SPICE subcircuit from the same dict, so that LVS compares two descriptions made apart. The library is to be proved by a total-current Wilson-Widlar reference at 5 V with start-up (tcrs) and by a bias distribution cell. The reference is drawn as an xschem schematic of the primitives and described in doc/tcrs.rst. Its layout and the bias cell are not built yet.
+slabias is a Tcl library of Magic layout primitives for the 5 V analog devices of SKY130: nfet_g5v0d10v5 and pfet_g5v0d10v5 mirrors, device rows that also take the native nfet_05v0_nvt, and res_xhigh_po, res_high_po, res_generic_nd and res_generic_nd__hv resistor arrays. Each cell is described by a parameter dict under cells/, drawn by the package from Magic's abstract layers and written out as a SPICE subcircuit from the same dict, so that LVS compares two descriptions made apart. The library is to be proved by a total-current Wilson-Widlar reference at 5 V with start-up (tcrs) and by a bias distribution cell. The reference is drawn as an xschem schematic of the primitives and described in doc/tcrs.rst. Its layout and the bias cell are not built yet.
 
 ## Set-up
 
@@ -14,6 +14,8 @@ make study         # the full sizing study, its cases in parallel (make -j)
 make mc            # the reference's temperature testbench at tt over 300 mismatch samples
 make characterise  # the reference's operating point and start-up currents for doc/tcrs.rst
 make doc-tcrs      # the corner table of doc/tcrs.rst from the last make signoff
+make characterise-devices  # the native row and the diffusion R1 on their extracted cells at tt, ss, ff
+make doc-devices   # the tables of doc/devices.rst from the last make characterise-devices
 ```
 
 `make -j2 test` takes about 13 minutes on two cores, as .ci/run took (12 min 50 s) on a clean clone of commit d20d338 pinned to two cores with an empty HOME. The package loads with `package require slabias` in Magic and in tclsh once tcl/ is on `auto_path`. Every run writes under build/, which is never committed.
@@ -31,7 +33,7 @@ make doc-tcrs      # the corner table of doc/tcrs.rst from the last make signoff
 | `SLABIAS_EXT` | checks/cell_views.tcl | the folder for extractions |
 | `SLABIAS_GDS` | checks/cell_views.tcl | the folder for GDS files |
 | `SLABIAS_SYMBOLS` | tests/cases/xschem/xschemrc | the folder of symbols that tests/symbol.test gives xschem |
-| `SIGNOFF_DIR`, `SIGNOFF_TEMP` | benches/error_pct.tcl, benches/tcrs.tcl | set by signoff: the bench's folder and temperature, which benches/error_pct.tcl takes only as a decimal from -40 to 125 C |
+| `SIGNOFF_DIR`, `SIGNOFF_TEMP` | benches/error_pct.tcl, benches/tcrs.tcl, benches/resistor_tc.tcl (`SIGNOFF_DIR` only) | set by signoff: the bench's folder and temperature, which benches/error_pct.tcl takes only as a decimal from -40 to 125 C |
 
 ## Tools
 
@@ -55,11 +57,11 @@ The kit is sky130A under `$PDK_ROOT`.
 | mirror_pair | nmos_pair, pmos_pair | d1 d2 g s b |
 | mirror_ratio | nmos_ratio4, pmos_ratio4 | din dout g s b |
 | mirror_split | tcrs_m34 | din dout g sin sout b |
-| device_row | tcrs_m1, tcrs_m2, tcrs_su | d g s b |
-| resistor_array | res_xhigh_4x10, res_high_4x10, res_nd_4x20, res_high_r1, tcrs_r1, tcrs_r3 | p n b |
+| device_row | tcrs_m1, tcrs_m2, tcrs_su, tcrs_m2_nvt, native_row3 | d g s b |
+| resistor_array | res_xhigh_4x10, res_high_4x10, res_nd_4x20, res_ndhv_4x20, res_high_r1, tcrs_r1, tcrs_r1_ndhv, tcrs_r3 | p n b |
 | guard_ring | ring_p_small, ring_p_large, ring_n_small, ring_n_large | b (P+) or w (N+) |
 | tap_strip | taps_p_short, taps_p_long, taps_n_short, taps_n_long | b or w |
-| abutment | abut_nmos_pair, abut_pmos_pair, abut_nmos_ratio4, abut_pmos_ratio4, abut_res_xhigh, abut_res_high, abut_res_nd, abut_res_r1, abut_tcrs_m1, abut_tcrs_m2, abut_tcrs_su, abut_tcrs_m34, abut_tcrs_r1, abut_tcrs_r3 | each child's ports |
+| abutment | abut_nmos_pair, abut_pmos_pair, abut_nmos_ratio4, abut_pmos_ratio4, abut_res_xhigh, abut_res_high, abut_res_nd, abut_res_r1, abut_tcrs_m1, abut_tcrs_m2, abut_tcrs_su, abut_tcrs_m34, abut_tcrs_r1, abut_tcrs_r3, abut_tcrs_m2_nvt, abut_tcrs_r1_ndhv | each child's ports |
 
 A mirror pair places its two devices in one row as ABBA repeated, with a dummy finger at each end whose gate, drain and source are tied to the source. A ratio mirror spreads its input units symmetrically among m times as many output units, so both devices share one centroid.
 
@@ -67,11 +69,13 @@ A split mirror is a ratio mirror whose input and output keep their own sources, 
 
 A device row draws a single device as a row of parallel fingers with its dummies at each end. An even count puts sources at both ends, as in a mirror. An odd count, one included, ends on a drain. The dummy beside that drain is then an off device whose gate and outer strip are on the source, or on the body for a pfet, and the netlist holds it as drawn. Any further dummy at that end is shorted on the same net.
 
+A native device (`device native`, sky130_fd_pr__nfet_05v0_nvt) conducts with its gate on its source, so a native row gives every dummy its gate on the body, strapped up to the guard ring, and both strips of each dummy on one net: the source at the source end, and at the drain end the net of the last finger. Only device_row draws the native device, and its W must be at least 0.42 um and its L at least 0.9 um, the kit's least values. doc/devices.rst gives the figures of the native row and of the res_generic_nd__hv array on which the revised reference depends.
+
 A resistor array is a serpentine of equal segments with a dummy segment at each end, and its nominal value comes from the kit's model equations (doc/resistors.rst). res_high_r1 is sized like R1 of the reference, about 230 kOhm. Every device cell sits inside its own closed guard ring, and its ports are labelled on metal in the top cell. The abutment cells place pairs of primitives edge to edge, as drawn and mirrored, to check that they can sit side by side.
 
-The tcrs cells are the devices of the total-current reference: M1, M2 and one start-up diode as device rows, M4 (din) with M3 (dout) as a split mirror, and R1 and R3 as resistor arrays.
+The tcrs cells are the devices of the total-current reference: M1, M2 and one start-up diode as device rows, M4 (din) with M3 (dout) as a split mirror, and R1 and R3 as resistor arrays. tcrs_m2_nvt (a native row of 8 fingers of 10/1 um) and tcrs_r1_ndhv (13 segments of 102.25 squares of res_generic_nd__hv at 0.42 um, about 145.6 kOhm) are the native M2 and the diffusion part of R1 of the revised reference. native_row3 and res_ndhv_4x20 are small cells of the same kinds for the tests.
 
-A mirror's dict names its matched devices by their drains (`matched {d1 d2}`). A dict holds the generator's keys, each once, and nothing else. Lengths are in micrometres on the 5 nm grid. A MOS W is at least 0.42 um and L at least 0.5 um, a resistor takes the widths of its type, and the ring's tap width is at least 0.29 um. A dict that breaks any of these is refused with the cell and the key named. make then shows the refusal, and the cell's log under build/log holds the Tcl stack. No view of the cell is written.
+A mirror's dict names its matched devices by their drains (`matched {d1 d2}`). A dict holds the generator's keys, each once, and nothing else. Lengths are in micrometres on the 5 nm grid. A MOS W is at least 0.42 um and L at least 0.5 um (0.9 um for a native device), a resistor takes the widths of its type, and the ring's tap width is at least 0.29 um. A dict that breaks any of these is refused with the cell and the key named. make then shows the refusal, and the cell's log under build/log holds the Tcl stack. No view of the cell is written.
 
 ### Procedures that touch the disk
 
@@ -129,6 +133,8 @@ The total-current reference is a two-terminal cell with ports `vp` and `vn`, who
 Each testbench writes its waveform with `wrdata` into the run folder (BENCH.dat), and benches/tcrs.tcl reads it with slabias::read_waveform and reduces it with the procedures of benches/tcrs_figures.tcl. A missing, empty or garbled waveform makes the post script exit with an error. A percentage or ppm figure whose reference current is not positive is printed as 1e6, which fails its row. vmin_v is the lowest voltage above which I_t stays within 1 % of its 5.0 V value, and it is the sweep's start when the current never leaves that band. A settle time is the last time that I_t lies outside 1 % of its value at 50 us. settle_us is the larger of the ramp's settle time and 10 us plus the held-off run's, and it is 50 when either run ends below 6 uA, because the loop has then not started.
 
 `make doc-tcrs` writes the corner table of doc/tcrs.rst with benches/corner_table.tcl, which refuses values that lack any corner, condition or sample that the limits give a row.
+
+`make characterise-devices` runs benches/characterise/native.sp and benches/characterise/diffusion.sp with `signoff sim` on the extracted tcrs_m2_nvt, tcrs_r1_ndhv and tcrs_r1 at tt, ss and ff, and `make doc-devices` writes their tables into doc/devices.rst with benches/device_table.tcl, which refuses a run that lacks a figure or gives one twice or garbled. benches/resistor_tc.tcl, the post script of the diffusion testbench, fits R(T) from 0 to 100 C with the least-squares parabola of benches/curvature.tcl and prints each array's value at 0, 27 and 100 C, tc1 and tc2 about 27 C and -ln R'' at 50 C.
 
 `tclsh benches/curvature.tcl TEMP.DAT` fits a parabola by least squares to a waveform of the temperature testbench. It prints the vertex (vertex_c), the second derivative over I_t at 27 C (curvature_ppm_k2), the span of the parabola over the sweep (parabola_span_pct) and the span of the waveform itself (variation_pct). No row holds these figures, and doc/tcrs.rst quotes them.
 
