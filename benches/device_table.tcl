@@ -52,9 +52,13 @@ proc device_table::number {value digits} {
     return [format %.${digits}f $value]
 }
 
-# currents over decades
+# three significant digits, without an exponent
 proc device_table::current {value} {
-    return [format %.3g $value]
+    if {$value == 0} {
+        return 0
+    }
+    set decimals [expr {max(0, 2 - int(floor(log10(abs($value)))))}]
+    return [format %.${decimals}f $value]
 }
 
 proc device_table::list_table {title widths header rows} {

@@ -28,7 +28,7 @@ Both new cells are signed off in ``signoff/primitives.toml`` with the other prim
 Native follower
 ---------------
 
-The native device has no threshold implant, and at 9 uA its V_GS lies between about 0.27 and 0.43 V over the three corners and 0 to 100 C, with its source 1.7 V above the body as M2's source sits on node B. With its gate on its source it still conducts. With the source 1.7 V above the body the body effect holds that current to a few nanoamperes at 100 C, but with the source on the body the row carries 0.1 to 13 uA, as much as its working current. A dummy with its gate on the source, as in the other rows of the library, would therefore be a live device wherever its strips sit on different nets. Every dummy of a native row has its gate on the body instead, strapped up to the guard ring, and both of its strips on one net. With the gate on the body and the source 1.7 V above it, the row draws well under 1 pA at 0 and 27 C and a few pA at 100 C.
+The native device has a threshold near zero. At 9 uA its V_GS lies between 0.27 and 0.43 V over the three corners and 0 to 100 C, with its source 1.7 V above the body, where M2's source sits on node B. With its gate on its source it still conducts. With the source 1.7 V above the body, the body effect holds that current under 0.2 nA at 27 C and to 2.7 to 12.7 nA at 100 C. With the source on the body the row carries from 0.1 uA up to more than its working current. A dummy with its gate on the source, as in the other rows of the library, would therefore be a live device wherever its strips sit on different nets. Every dummy of a native row has its gate on the body instead, strapped up to the guard ring, and both of its strips on one net. With the gate on the body and the source 1.7 V above it, the row draws under 0.04 pA at 0 and 27 C and about 2 pA at 100 C.
 
 The testbench (benches/characterise/native.sp) holds the drain 2 V above the source, near V_DS of M2 in the reference at 5 V, and finds V_GS at 9 uA on a sweep of the gate in 1 mV steps. It sets gmin to 1e-15 S, because the default 1e-12 S across the junctions alone would draw about 30 pA.
 
@@ -47,5 +47,133 @@ Figures
 -------
 
 .. device tables start
+
+Written by ``make doc-devices`` from the runs of ``make characterise-devices`` at commit 3c80084 on 2026-12-25.
+
+.. list-table:: tcrs_m2_nvt, extracted, V_DS = 2 V
+   :header-rows: 1
+   :widths: 8 8 14 14 16 14
+
+   * - Corner
+     - T (C)
+     - V_GS at 9 uA, V_SB = 1.7 V (V)
+     - I_D at V_GS = 0, V_SB = 1.7 V (nA)
+     - I_D at V_GS = 0, V_SB = 0 (nA)
+     - I_D, gate on the body, V_SB = 1.7 V (pA)
+   * - tt
+     - 0
+     - 0.404
+     - 0.00649
+     - 227
+     - 0.0300
+   * - tt
+     - 27
+     - 0.376
+     - 0.0636
+     - 736
+     - 0.0364
+   * - tt
+     - 100
+     - 0.297
+     - 5.87
+     - 7053
+     - 1.83
+   * - ss
+     - 0
+     - 0.433
+     - 0.00231
+     - 97.0
+     - 0.0300
+   * - ss
+     - 27
+     - 0.404
+     - 0.0246
+     - 347
+     - 0.0364
+   * - ss
+     - 100
+     - 0.326
+     - 2.73
+     - 3937
+     - 1.83
+   * - ff
+     - 0
+     - 0.376
+     - 0.0185
+     - 525
+     - 0.0300
+   * - ff
+     - 27
+     - 0.347
+     - 0.166
+     - 1546
+     - 0.0364
+   * - ff
+     - 100
+     - 0.268
+     - 12.7
+     - 12594
+     - 1.83
+
+.. list-table:: R1 arrays, extracted, 0 to 100 C in 1 K steps
+   :header-rows: 1
+   :widths: 8 14 10 10 10 10 10 14
+
+   * - Corner
+     - Array
+     - R, 0 C (kOhm)
+     - R, 27 C (kOhm)
+     - R, 100 C (kOhm)
+     - tc1 at 27 C (ppm/K)
+     - tc2 at 27 C (ppm/K^2)
+     - -ln R'' at 50 C (ppm/K^2)
+   * - tt
+     - tcrs_r1_ndhv
+     - 140.16
+     - 145.64
+     - 160.90
+     - 1405.0
+     - 0.422
+     - 1.086
+   * - tt
+     - tcrs_r1
+     - 152.58
+     - 154.50
+     - 161.01
+     - 491.3
+     - 1.183
+     - -2.047
+   * - ss
+     - tcrs_r1_ndhv
+     - 139.78
+     - 145.25
+     - 160.47
+     - 1405.0
+     - 0.422
+     - 1.086
+   * - ss
+     - tcrs_r1
+     - 170.93
+     - 173.07
+     - 180.38
+     - 491.5
+     - 1.183
+     - -2.048
+   * - ff
+     - tcrs_r1_ndhv
+     - 140.62
+     - 146.12
+     - 161.44
+     - 1405.0
+     - 0.422
+     - 1.086
+   * - ff
+     - tcrs_r1
+     - 132.26
+     - 133.91
+     - 139.56
+     - 490.9
+     - 1.182
+     - -2.046
 
 .. device tables end
