@@ -37,7 +37,7 @@ test block-clean {the reference's netlist holds every instance of its schematic}
     file mtime [file join $project xschem tcrs.sch] [clock seconds]
     lassign [make_block] status output
     list $status [block_instances]
-} -result {0 {xm1 xm2 xm34 xr1 xr3 xsu1 xsu2}}
+} -result {0 {xm1 xm2 xm34 xr1d xr1p xr3 xsu1 xsu2}}
 
 test block-symbol-rebuilt {a symbol taken away is drawn again from its cell, and the netlist keeps its device} -body {
     file delete [file join $project build xschem tcrs_m1.sym]

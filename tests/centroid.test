@@ -130,7 +130,7 @@ test centroid-cell-row {the nmos pair's centroid is the middle of its row} -body
 # y = 8 um, with the off fingers between them on neither drain
 test centroid-cell-split {the split mirror's centroid is the middle of its row, its off fingers left out} -body {
     exec tclsh $script $extdir tcrs_m34
-} -result {centroid tcrs_m34: pass, din 2 fingers at (30.4000, 8.0000) um, dout 8 fingers at (30.4000, 8.0000) um, offset 0.0 nm}
+} -result {centroid tcrs_m34: pass, din 4 fingers at (52.0000, 8.0000) um, dout 16 fingers at (52.0000, 8.0000) um, offset 0.0 nm}
 
 test centroid-script-fails {the script exits 1 on a cell without matched devices} -body {
     set status [catch {exec tclsh $script $extdir ring_p_small} output]

@@ -190,7 +190,7 @@ test row-native-model {a native row draws the kit's native device on its own gat
 } -result {sky130_fd_pr__nfet_05v0_nvt mvnnfet}
 
 foreach {cell order fingers} {
-    tcrs_m34 {dummy 1 b 4 dummy 1 a 2 dummy 1 b 4 dummy 1} {2 8}
+    tcrs_m34 {dummy 1 b 8 dummy 1 a 4 dummy 1 b 8 dummy 1} {4 16}
     good_split {dummy 1 b 6 dummy 1 a 4 dummy 1 b 6 dummy 1} {4 12}
 } {
     set params [row_params $cell]
@@ -217,12 +217,12 @@ foreach {cell order fingers} {
         {dummy sout b sin} 2 {dummy sout sout sout} 2]
 }
 
-# 14 gates at a pitch of 4.32 um from x = 0.32 um, input gates 6 and 7 and
-# output gates 1 to 4 and 9 to 12, both at a mean index of 6.5, so
-# x = 0.32 + 6.5 * 4.32 + 2 = 30.4 um and y = 8 um
+# 24 gates at a pitch of 4.32 um from x = 0.32 um, input gates 10 to 13 and
+# output gates 1 to 8 and 15 to 22, both at a mean index of 11.5, so
+# x = 0.32 + 11.5 * 4.32 + 2 = 52.0 um and y = 8 um
 test split-centroid-hand {the centroid of tcrs_m34 equals the hand calculation} -body {
     gate_centroids [slabias::generate [project_params tcrs_m34]]
-} -result {a {30400.0 8000.0} b {30400.0 8000.0}}
+} -result {a {52000.0 8000.0} b {52000.0 8000.0}}
 
 # plans a row cannot draw
 set row_case [case_params good_row]

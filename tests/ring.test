@@ -352,7 +352,7 @@ proc cell_verdict {cell} {
 
 test ring-cells-found {the project has ring-bearing cells and tap strips to check} -body {
     list [llength $ringed] [llength $strips]
-} -result {38 4}
+} -result {39 4}
 
 foreach cell $ringed {
     test ring-cell-$cell "$cell passes with the loops and devices it is drawn with" -body {

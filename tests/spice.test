@@ -108,10 +108,10 @@ test spice-reference-m1 {M1 of the reference is one finger with a shorted dummy 
     terminal_counts [slabias::netlist [project_params tcrs_m1]]
 } -result {{d g s b} 1 {d s s b} 1 {s s s b} 1}
 
-test spice-reference-m34 {M3 and M4 of the reference are 8 and 2 fingers of 16/4 um} -body {
+test spice-reference-m34 {M3 and M4 of the reference are 16 and 4 fingers of 16/4 um} -body {
     set netlist [slabias::netlist [project_params tcrs_m34]]
     list [terminal_counts $netlist] [lsort -unique [lmap line [device_lines $netlist] {lrange $line 5 end}]]
-} -result {{{din g sin b} 2 {dout g sout b} 8 {sout b sin b} 2 {sout sout sout b} 2} {{sky130_fd_pr__pfet_g5v0d10v5 w=16.000 l=4.000}}}
+} -result {{{din g sin b} 4 {dout g sout b} 16 {sout b sin b} 2 {sout sout sout b} 2} {{sky130_fd_pr__pfet_g5v0d10v5 w=16.000 l=4.000}}}
 
 # project cell or case dict
 proc row_params {cell} {

@@ -186,7 +186,7 @@ test symbol-pins-project {every primitive of the project has a pin for each port
         }
     }
     list [llength [primitives]] $bad
-} -result {26 {}}
+} -result {27 {}}
 
 test symbol-grid {every pin is centred on the 10-unit grid} -body {
     set bad {}

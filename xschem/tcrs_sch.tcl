@@ -2,9 +2,10 @@
 # net label on each pin, and the two ports
 set instances {
     xm1  tcrs_m1  0   0   {a b vn vn}
-    xm2  tcrs_m2  0   200 {c a b vn}
+    xm2  tcrs_m2_nvt  0   200 {c a b vn}
     xm34 tcrs_m34 0   400 {c a c vp s3 vp}
-    xr1  tcrs_r1  400 0   {b vn vn}
+    xr1p tcrs_r1_po  400 0   {b m vn}
+    xr1d tcrs_r1_ndhv 400 400 {m vn vn}
     xr3  tcrs_r3  400 200 {vp s3 vn}
     xsu1 tcrs_su  800 0   {c c k1 vn}
     xsu2 tcrs_su  800 200 {k1 k1 a vn}
