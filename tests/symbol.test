@@ -188,6 +188,13 @@ test symbol-pins-project {every primitive of the project has a pin for each port
     list [llength [primitives]] $bad
 } -result {27 {}}
 
+test symbol-sides {a device row draws its drain above its source, and a pfet row the other way up} -body {
+    set nfet [slabias::symbol [project_params tcrs_m1]]
+    set pfet [slabias::symbol [case_params good_row_single]]
+    list [regexp -line {^B 5 17.5 -42.5 22.5 -37.5 \{name=d } $nfet] [regexp -line {^B 5 17.5 37.5 22.5 42.5 \{name=s } $nfet] \
+        [regexp -line {^B 5 17.5 37.5 22.5 42.5 \{name=d } $pfet] [regexp -line {^B 5 17.5 -42.5 22.5 -37.5 \{name=s } $pfet]
+} -result {1 1 1 1}
+
 test symbol-grid {every pin is centred on the 10-unit grid} -body {
     set bad {}
     foreach cell [primitives] {
@@ -263,17 +270,17 @@ test symbol-netlist-calls {the netlist calls both cells and defines neither} -bo
 
 test symbol-swapped-order {a symbol whose first two pin boxes are written in the wrong order is caught} -body {
     set text [slabias::symbol [project_params nmos_pair]]
-    set text [swap_lines $text "B 5 -82.5 -2.5 -77.5 2.5 {name=d1 dir=inout}" \
-        "B 5 -82.5 17.5 -77.5 22.5 {name=d2 dir=inout}"]
+    set text [swap_lines $text "B 5 -42.5 -62.5 -37.5 -57.5 {name=d1 dir=inout}" \
+        "B 5 37.5 -62.5 42.5 -57.5 {name=d2 dir=inout}"]
     compare_calls [netlist [write_symbols swapped_order [dict create nmos_pair $text]]]
 } -result {fail {{xn: port d1 gets xn_d2} {xn: port d2 gets xn_d1}}}
 
 test symbol-swapped-place {a symbol with the pins of g and s in each other's place is caught} -body {
     set text [slabias::symbol [project_params pmos_ratio4]]
-    set text [replace_line $text "B 5 -82.5 37.5 -77.5 42.5 {name=g dir=inout}" \
-        "B 5 -82.5 57.5 -77.5 62.5 {name=g dir=inout}"]
-    set text [replace_line $text "B 5 -82.5 57.5 -77.5 62.5 {name=s dir=inout}" \
-        "B 5 -82.5 37.5 -77.5 42.5 {name=s dir=inout}"]
+    set text [replace_line $text "B 5 -82.5 -2.5 -77.5 2.5 {name=g dir=inout}" \
+        "B 5 -2.5 -62.5 2.5 -57.5 {name=g dir=inout}"]
+    set text [replace_line $text "B 5 -2.5 -62.5 2.5 -57.5 {name=s dir=inout}" \
+        "B 5 -82.5 -2.5 -77.5 2.5 {name=s dir=inout}"]
     compare_calls [netlist [write_symbols swapped_place [dict create pmos_ratio4 $text]]]
 } -result {fail {{xp: port g gets xp_s} {xp: port s gets xp_g}}}
 
