@@ -13,7 +13,7 @@ set num_threads=1
 op
 let it_ua = i(vit) * 1e6
 let i1_ua = @m.xdut.xm1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
-let i2_ua = @m.xdut.xm34.x1.msky130_fd_pr__pfet_g5v0d10v5[id] * 2e6
+let i2_ua = @m.xdut.xm34.x1.msky130_fd_pr__pfet_g5v0d10v5[id] * 4e6
 let node_a_v = v(xdut.a)
 let node_b_v = v(xdut.b)
 let node_c_v = v(xdut.c)

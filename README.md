@@ -73,7 +73,7 @@ A native device (`device native`, sky130_fd_pr__nfet_05v0_nvt) conducts with its
 
 A resistor array is a serpentine of equal segments with a dummy segment at each end, and its nominal value comes from the kit's model equations (doc/resistors.rst). res_high_r1 is sized like R1 of the reference, about 230 kOhm. Every device cell sits inside its own closed guard ring, and its ports are labelled on metal in the top cell. The abutment cells place pairs of primitives edge to edge, as drawn and mirrored, to check that they can sit side by side.
 
-The tcrs cells are the devices of the total-current reference: M1, M2 and one start-up diode as device rows, M4 (din) with M3 (dout) as a split mirror, and R1 and R3 as resistor arrays. tcrs_m2_nvt (a native row of 8 fingers of 10/1 um) and tcrs_r1_ndhv (13 segments of 102.25 squares of res_generic_nd__hv at 0.42 um, about 145.6 kOhm) are the native M2 and the diffusion part of R1 of the revised reference. native_row3 and res_ndhv_4x20 are small cells of the same kinds for the tests.
+The tcrs cells are the devices of the total-current reference. M1 (tcrs_m1), the native M2 (tcrs_m2_nvt, 8 fingers of 10/1 um) and one start-up diode (tcrs_su) are device rows. M4 (din) with M3 (dout) is a split mirror (tcrs_m34). R1 is two resistor arrays in series, the poly part tcrs_r1_po above the diffusion part tcrs_r1_ndhv (13 segments of 102.25 squares of res_generic_nd__hv at 0.42 um, about 145.6 kOhm), and R3 is tcrs_r3. tcrs_m2 (an nfet row) and tcrs_r1 (all res_high_po) are the first design's M2 and R1, kept as library cells. native_row3 and res_ndhv_4x20 are small cells of the new kinds for the tests.
 
 A mirror's dict names its matched devices by their drains (`matched {d1 d2}`). A dict holds the generator's keys, each once, and nothing else. Lengths are in micrometres on the 5 nm grid. A MOS W is at least 0.42 um and L at least 0.5 um (0.9 um for a native device), a resistor takes the widths of its type, and the ring's tap width is at least 0.29 um. A dict that breaks any of these is refused with the cell and the key named. make then shows the refusal, and the cell's log under build/log holds the Tcl stack. No view of the cell is written.
 
@@ -117,11 +117,11 @@ Each check has a planted fault in signoff/primitives.toml, a patch under tests/f
 
 ## Symbols
 
-Every primitive cell gets an xschem symbol in build/xschem/, written from its dict with one pin for each port in the order of the subcircuit's ports.
+Every primitive cell gets an xschem symbol in build/xschem/, written from its dict with one pin for each port in the order of the subcircuit's ports. A device row is drawn as a transistor, with its gate on the left and its body on the right. A mirror is a box with its drains at one edge, its sources at the other, its gate on the left and its body on the right. An n-channel cell has its drains at the top, and a p-channel cell is drawn the other way up. A resistor array has p at the top, n at the bottom and b on the right.
 
 ## Reference
 
-The total-current reference is a two-terminal cell with ports `vp` and `vn`, whose supply current is the reference current. xschem/tcrs.sch places the primitive cells' symbols, and xschem/tcrs_sch.tcl writes it. make netlists it with xschem/xschemrc as the subcircuit tcrs and appends the subcircuits of the primitives that it places, which gives build/spice/tcrs.spice. A primitive's symbol that is missing is drawn again with its cell. xschem writes a comment in place of an instance whose symbol it cannot find, so make refuses a netlist that holds one (`error: tcrs places xm2 as symbol tcrs_mm2, which xschem cannot find`) and writes no build/spice/tcrs.spice. The inner nets `a` (node A) and `c` (node C) keep their names, so that a testbench can hold the loop off with `.ic`. The circuit, its operating point, headroom and start-up, and its figures at every corner are in doc/tcrs.rst.
+The total-current reference is a two-terminal cell with ports `vp` and `vn`, whose supply current is the reference current. xschem/tcrs.sch draws it from the primitive cells' symbols, with the upper mirror and R3 at the top, M2, M1 and R1 below them and the start-up stack beside them, joined by wires. make netlists it with xschem/xschemrc as the subcircuit tcrs and appends the subcircuits of the primitives that it places, which gives build/spice/tcrs.spice. A primitive's symbol that is missing is drawn again with its cell. xschem writes a comment in place of an instance whose symbol it cannot find, so make refuses a netlist that holds one (`error: tcrs places xm2 as symbol tcrs_mm2, which xschem cannot find`) and writes no build/spice/tcrs.spice. The inner nets `a` (node A), `b` (node B), `c` (node C), `m` (the middle of R1), `s3` and `k1` are labelled and keep their names, so that a testbench can hold the loop off with `.ic`. The circuit, its operating point, headroom and start-up, and its figures at every corner are in doc/tcrs.rst.
 
 | Testbench | Analysis | Figures |
 |---|---|---|
