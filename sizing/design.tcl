@@ -4,7 +4,7 @@ namespace eval sizing {
     variable ekv_window 0.02
 
     # width in nm and squares
-    variable fit_segment {xhigh_po {1410 10} high_po {690 29} generic_nd {1000 20}}
+    variable fit_segment {xhigh_po {1410 10} high_po {690 29} generic_nd {1000 20} generic_nd__hv {420 102.25}}
 
     # Half steps of M1's length close in slowly where relation (16) moves R1
     # little (case 7).
@@ -25,19 +25,50 @@ proc sizing::resistor_fits {folder types} {
     return $fits
 }
 
-# Fit each chain on one of its own segments, because the heads of
-# res_high_po carry no temperature coefficient and dilute the body's.
+# Fit each part of a chain on one of its own segments, because the heads
+# of res_high_po carry no temperature coefficient and dilute the body's.
 proc sizing::chain_fits {folder design} {
     set card [expr {[dict exists $design card] && [dict get $design card]}]
-    set counts [chain_counts $design]
     set fits {}
     foreach chain {r1 rw} {
-        lassign [dict get $design $chain] type W value
-        set l [chain_length $type $W $value [dict get $counts $chain]]
-        set fit [resistor_coefficients [file join $folder $chain] $type $W [expr {$l * 1000.0 / $W}]]
-        dict set fits $chain [dict get $fit [expr {$card && $type eq "xhigh_po" ? "card" : "simulated"}]]
+        set parts [chain_parts $design $chain]
+        set fitted {}
+        set index 0
+        foreach part $parts {param length} [chain_lengths $design $chain] {
+            set type [dict get $part type]
+            set W [dict get $part W]
+            set name [part_name $chain [incr index] [llength $parts]]
+            set fit [resistor_coefficients [file join $folder $name] $type $W [expr {$length * 1000.0 / $W}]]
+            set coefficients [dict get $fit [expr {$card && $type eq "xhigh_po" ? "card" : "simulated"}]]
+            dict set coefficients value [expr {[dict get $part segments] * [dict get $coefficients value]}]
+            lappend fitted $coefficients
+        }
+        dict set fits $chain [series_coefficients $fitted]
     }
     return $fits
+}
+
+# R = sum R_i, so k_R = sum R_i k_i / R and, with R_i'' = R_i (k_ii + k_i^2),
+# k_RR = sum R_i'' / R - k_R^2
+proc sizing::series_coefficients {parts} {
+    if {![llength $parts]} {
+        error "sizing: a chain of no parts has no coefficients"
+    }
+    set total 0.0
+    set first 0.0
+    set second 0.0
+    foreach part $parts {
+        set value [dict get $part value]
+        set k [dict get $part k]
+        set total [expr {$total + $value}]
+        set first [expr {$first + $value * $k}]
+        set second [expr {$second + $value * ([dict get $part kk] + $k * $k)}]
+    }
+    if {$total <= 0} {
+        error "sizing: a chain of [format %.4g $total] ohm has no coefficients"
+    }
+    set k [expr {$first / $total}]
+    return [dict create value $total k $k kk [expr {$second / $total - $k * $k}]]
 }
 
 proc sizing::device_fits {folder design op} {

@@ -99,6 +99,11 @@ proc sizing::second_order_residual {m k_mu_n kk_mu_n k_vtn kk_vtn k_r1 kk_r1 k_m
     return [expr {$kk_mu_n + 2 * $kk_vtn + $p * $k_m * $k_m + $q * $k_mm - $a * $inner}]
 }
 
+# k_ItIt by relation (17), where relation (16) holds
+proc sizing::k_it_curvature {m vtn v_r1 c residual} {
+    return [expr {$vtn * $residual / [k_it_denominator $m $vtn $v_r1 $c]}]
+}
+
 # relative to the simulated value
 proc sizing::disagreement {predicted simulated} {
     foreach {name value} [list predicted $predicted simulated $simulated] {

@@ -7,13 +7,12 @@ namespace eval sizing {
 
 # refit at every scaled R1
 proc sizing::slope_check {folder design factors} {
-    lassign [dict get $design r1] r1_type W r1
+    set r1 [chain_total $design r1]
     set variants [lmap factor $factors {dict create r1 [expr {$factor * $r1}]}]
     set ops [simulate [file join $folder core] $design $variants]
     set rows {}
     foreach factor $factors op $ops {
-        set scaled $design
-        dict set scaled r1 [list $r1_type $W [expr {$factor * $r1}]]
+        set scaled [with_chain $design r1 [expr {$factor * $r1}]]
         set chains [chain_fits [file join $folder chains_$factor] $scaled]
         set devices [device_fits [file join $folder fit_$factor] $scaled $op]
         set m [expr {[dict get $op i2] / [dict get $op i1]}]

@@ -314,7 +314,7 @@ proc cell_copy {folder {skip ""}} {
     set path [file join $::work $folder]
     file delete -force $path
     file mkdir $path
-    foreach suffix {_m1 _m2 _m34 _r1 _r3} {
+    foreach suffix {_m1 _m2_nvt _m34 _r1_po _r1_ndhv _r3} {
         if {"tcrs$suffix" ne $skip} {
             file copy [file join $::root cells tcrs$suffix.dict] $path
         }
@@ -333,37 +333,86 @@ proc cell_edit {folder cell from to} {
 
 set built [sizing::built_design [file join $root cells] tcrs]
 
-test sizing-built-sizes {the design as built takes every size and count from the cells' dicts} -body {
-    list [dict get $built form] [dict get $built m1] [dict get $built m2] [dict get $built m3] [dict get $built m4] \
-        [lrange [dict get $built r1] 0 1] [dict get $built r1_segments] \
-        [lrange [dict get $built rw] 0 1] [dict get $built rw_segments] [sizing::sigma $built]
-} -result {normal {0.42 6.085 1} {10.0 1.0 8} {16.0 4.0 8} {16.0 4.0 2} {high_po 690} 12 {high_po 690} 8 4.0}
+proc part_fields {design chain} {
+    lmap part [dict get $design ${chain}_parts] {
+        list [dict get $part cell] [dict get $part type] [dict get $part W] [dict get $part segments]
+    }
+}
+
+test sizing-built-sizes {the design as built takes every size, device and count from the cells' dicts} -body {
+    list [dict get $built form] [dict get $built m1] [dict get $built m1_device] [dict get $built m2] \
+        [dict get $built m2_device] [dict get $built m3] [dict get $built m4] [part_fields $built r1] \
+        [part_fields $built rw] [sizing::sigma $built]
+} -result {normal {0.42 6.085 1} nfet {10.0 1.0 8} native {16.0 4.0 16} {16.0 4.0 4} {{tcrs_r1_po high_po 690 3} {tcrs_r1_ndhv generic_nd__hv 420 13}} {{tcrs_r3 high_po 690 3}} 4.0}
 
 # 0.69 um res_high_po at 27 C: weff 0.689 um, head
 # 345.8312 / (0.689 + 0.1558) = 409.365 ohm, body
-# 325 (l + 0.247) / 0.689 (1 - 3 * 0.514e-3 + 9 * 0.122e-5),
-# R1 12 * (409.365 + 12465.31) = 154496 ohm at l = 26.22 um,
-# R3 8 * (409.365 + 22864.47) = 186191 ohm at l = 48.3 um
-test sizing-built-values {R1 and R3 as built equal the hand calculation with heads, not squares times the sheet} -body {
-    list [format %.0f [lindex [dict get $built r1] 2]] [format %.0f [lindex [dict get $built rw] 2]]
-} -result {154496 186191}
+# 325 (l + 0.247) / 0.689 (1 - 3 * 0.514e-3 + 9 * 0.122e-5);
+# 0.42 um res_generic_nd__hv: weff 0.437 um, no heads, body
+# 114 l / 0.437 (1 - 3 * 1.405e-3 + 9 * 4.233e-7).
+# R1 3 * (409.365 + 20427.17) = 62510 ohm at l = 43.125 um
+# over 13 * 11155.87 = 145026 ohm at l = 42.945 um, 207536 ohm,
+# R3 3 * (409.365 + 21402.09) = 65434 ohm at l = 45.195 um
+test sizing-built-values {R1's parts and R3 as built equal the hand calculation with heads, not squares times the sheet} -body {
+    list {*}[lmap part [dict get $built r1_parts] {format %.0f [dict get $part value]}] \
+        [format %.0f [sizing::chain_total $built r1]] [format %.0f [sizing::chain_total $built rw]]
+} -result {62510 145026 207536 65434}
 
-# at 50 C the body scales by 1 + 20 * 0.514e-3 + 400 * 0.122e-5 = 1.010768
-# and the heads stay: R1 12 * (409.365 + 12618.86) = 156339 ohm,
-# R3 8 * (409.365 + 23146.10) = 188444 ohm
+# at 50 C the poly body scales by 1 + 20 * 0.514e-3 + 400 * 0.122e-5
+# and its heads stay, the diffusion by 1 + 20 * 1.405e-3 + 400 * 4.233e-7:
+# R1 63264 + 149757 = 213021 ohm, R3 66225 ohm
 test sizing-built-hot {R1 and R3 as built at 50 C equal the hand calculation} -body {
     list [format %.0f [dict get $built r1_at_t0]] [format %.0f [dict get $built rw_at_t0]]
-} -result {156339 188444}
+} -result {213021 66225}
 
 test sizing-built-netlist {the core as built has a device a finger and every resistor segment at its drawn length} -body {
     set netlist [sizing::core_netlist $built]
-    list [llength [regexp -all -line -inline {^X2(?:_\d+)? c1 a b vn \S+nfet\S+ w=10\.0 l=1\.0$} $netlist]] \
+    list [llength [regexp -all -line -inline {^X2(?:_\d+)? c1 a b vn \S+nfet_05v0_nvt w=10\.0 l=1\.0$} $netlist]] \
         [llength [regexp -all -line -inline {^X3(?:_\d+)? a c s3 vp \S+pfet\S+ w=16\.0 l=4\.0$} $netlist]] \
         [llength [regexp -all -line -inline {^X4(?:_\d+)? c c vp vp \S+pfet\S+ w=16\.0 l=4\.0$} $netlist]] \
-        [llength [regexp -all -line -inline {^Xr1\d+ .* l=\{r1_l\}$} $netlist]] \
+        [llength [regexp -all -line -inline {^Xr1a\d+ .*res_high_po_0p69 l=\{r1a_l\}$} $netlist]] \
+        [llength [regexp -all -line -inline {^Xr1b\d+ .*res_generic_nd__hv w=0\.420 l=\{r1b_l\}$} $netlist]] \
         [llength [regexp -all -line -inline {^Xrw\d+ .* l=\{rw_l\}$} $netlist]] \
-        [regexp -line {^\.param r1_l=26\.22$} $netlist] [regexp -line {^\.param rw_l=48\.3$} $netlist]
-} -result {8 8 2 12 8 1 1}
+        [regexp -line {^Xr1a1 b r1a_2 } $netlist] [regexp -line {^Xr1a3 r1a_3 r1b_1 } $netlist] \
+        [regexp -line {^Xr1b13 r1b_13 vn } $netlist] \
+        [regexp -line {^\.param r1a_l=43\.125$} $netlist] [regexp -line {^\.param r1b_l=42\.945$} $netlist] \
+        [regexp -line {^\.param rw_l=45\.195$} $netlist]
+} -result {8 16 4 3 13 3 1 1 1 1 1 1}
+
+# two parts of 1000 and 3000 ohm with k 1e-3 and 2e-3, kk 1e-6 and -2e-6:
+# k_R = (1 + 6) / 4000 = 1.75e-3, R'' / R = (1000 (1e-6 + 1e-6)
+# + 3000 (-2e-6 + 4e-6)) / 4000 = 2e-6, k_RR = 2e-6 - 1.75e-3^2 = -1.0625e-6
+test sizing-series-hand {a series chain's coefficients equal the hand calculation, in either order of its parts} -body {
+    set first {value 1000.0 k 1e-3 kk 1e-6}
+    set second {value 3000.0 k 2e-3 kk -2e-6}
+    lmap parts [list [list $first $second] [list $second $first]] {
+        set chain [sizing::series_coefficients $parts]
+        list [format %.0f [dict get $chain value]] [format %.6g [dict get $chain k]] [format %.6g [dict get $chain kk]]
+    }
+} -result {{4000 0.00175 -1.0625e-06} {4000 0.00175 -1.0625e-06}}
+
+test sizing-series-none {a chain of no parts, or of no resistance, has no coefficients} -body {
+    list [refusal {sizing::series_coefficients {}}] \
+        [refusal {sizing::series_coefficients {{value 0.0 k 1e-3 kk 0.0}}}]
+} -result {{sizing: a chain of no parts has no coefficients} {sizing: a chain of 0 ohm has no coefficients}}
+
+test sizing-series-scaled {a chain scaled to a new total keeps its parts' ratio} -body {
+    set scaled [sizing::with_chain $built r1 [expr {2 * [sizing::chain_total $built r1]}]]
+    lmap old [dict get $built r1_parts] new [dict get $scaled r1_parts] {
+        format %.6f [expr {[dict get $new value] / [dict get $old value]}]
+    }
+} -result {2.000000 2.000000}
+
+# I = 1 + 2e-3 x - 3e-6 x^2 about 50 C: 2 c2 / c0 = -6e-6
+test sizing-sweep-curvature {the curvature of one parabola over the sweep equals the hand value} -body {
+    set temps {0 25 50 75 100}
+    set its [lmap t $temps {expr {1e-5 * (1 + 2e-3 * ($t - 50) - 3e-6 * ($t - 50) ** 2)}}]
+    format %.4g [sizing::sweep_curvature $temps $its]
+} -result -6e-06
+
+test sizing-sweep-negative {a sweep whose parabola is not positive at 50 C fails} -body {
+    refusal {sizing::sweep_curvature {0 50 100} {-1e-6 -2e-6 -1e-6}}
+} -match glob -result {sizing: the parabola over the sweep puts I_t at * A at 50 C}
 
 test sizing-built-missing {a missing dict of the core fails and names it} -body {
     set folder [cell_copy cells_missing tcrs_r3]
@@ -372,9 +421,9 @@ test sizing-built-missing {a missing dict of the core fails and names it} -body 
 
 test sizing-built-garbled {a garbled dict of the core fails} -body {
     set folder [cell_copy cells_garbled]
-    cell_edit $folder tcrs_m2 "L 1.0" "L \{1.0"
+    cell_edit $folder tcrs_m2_nvt "L 1.0" "L \{1.0"
     refusal {sizing::built_design $folder tcrs}
-} -match glob -result {slabias: cell tcrs_m2: garbled parameter dict in *}
+} -match glob -result {slabias: cell tcrs_m2_nvt: garbled parameter dict in *}
 
 test sizing-built-kind {a cell of the wrong device or generator fails, whichever it is} -body {
     set folder [cell_copy cells_kind]
