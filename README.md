@@ -148,7 +148,7 @@ signoff refuses an analog cell that holds no device, so the guard rings and tap 
 
 ## Sizing
 
-sizing/ sizes the total-current reference in ngspice, after the second variant of "Performances of CMOS Thermal-Compensation Total-Current References" (sections 2 and 4). `tclsh sizing/main.tcl reference FOLDER` fits the temperature coefficients of each resistor type, then takes two designs in turn. The sizing's own design (both PMOS devices 2/8 um, R3 of res_generic_nd) has R1 set by relation (16) and M1's length set for 10 uA. The design tcrs is the core of the reference as its cells build it: M1 and M2 from tcrs_m1 and tcrs_m2, M4 and M3 from the split mirror tcrs_m34 (M3 with m times the fingers of M4), and R1 and R3 from tcrs_r1 and tcrs_r3 with their type, width and segment count. Each resistor takes its nominal value by the kit's equations at 27 C, heads included. Every finger is a separate device in the netlist, because the kit's models are binned by the width of a finger, and the start-up stack is left out. For each design the sizing fits M1, M3 and M4 at their own bias, writes the core as FOLDER/NAME/core.spice, and compares the model's dI_t/dT at 50 C with simulation at 0.8 and 1.25 times R1 (within 20 %), printing 0.6 and 1.6 times R1 beside them. For tcrs, R1 at factor 1.0 is the built R1, and relation (16)'s R1 at the core's I_t is printed beside it, together with I_t of the core alone at 27 C for comparison with the reference's temperature testbench. `make study` runs the 18 cases of resistor types and Widlar forms, and the res_xhigh_po cases again with the card's coefficients, and writes its table into doc/sizing_study.rst between the markers there. `make test` runs the reference and one case of the study (case 5), which passes only when it has a design whose variation is below that of its plain mirror.
+sizing/ sizes the total-current reference in ngspice, after the second variant of "Performances of CMOS Thermal-Compensation Total-Current References" (sections 2 and 4). `tclsh sizing/main.tcl reference FOLDER` fits the temperature coefficients of each resistor type, then takes two designs in turn. The sizing's own design (both PMOS devices 2/8 um, R3 of res_generic_nd) has R1 set by relation (16) and M1's length set for 10 uA. The design tcrs is the core of the reference as its cells build it: M1 from tcrs_m1, the native M2 from tcrs_m2_nvt, M4 and M3 from the split mirror tcrs_m34 (M3 with m times the fingers of M4), R1 from tcrs_r1_po in series with tcrs_r1_ndhv, and R3 from tcrs_r3, each array with its type, width and segment count. Each resistor takes its nominal value by the kit's equations at 27 C, heads included. A chain of several parts is fitted part by part on one segment of each, and its k_R and k_RR follow from the parts by the series sum (k_R is the value-weighted mean of the parts' k, and k_RR is the weighted mean of k_RR + k_R^2 less the square of the chain's k_R). Every finger is a separate device in the netlist, because the kit's models are binned by the width of a finger, and the start-up stack is left out. For each design the sizing fits M1, M3 and M4 at their own bias, writes the core as FOLDER/NAME/core.spice, and compares the model's dI_t/dT at 50 C with simulation at 0.8 and 1.25 times R1 (within 20 %), printing 0.6 and 1.6 times R1 beside them. For tcrs, R1 at factor 1.0 is the built R1, and relation (16)'s R1 at the core's I_t is printed beside it, together with I_t of the core alone at 27 C for comparison with the reference's temperature testbench. The residual of relation (17) and the k_ItIt that it gives are printed beside the simulated curvature of I_t, the second derivative over I_t of one parabola fitted over 0 to 100 C (-1.25 against -1.22 ppm/K^2 for tcrs in `tclsh sizing/main.tcl reference build/sizing/reference` on commit 6e01df7). Both are reported only, because the built R1 is not exactly that of relation (16). `make study` runs the 18 cases of resistor types and Widlar forms, and the res_xhigh_po cases again with the card's coefficients, and writes its table into doc/sizing_study.rst between the markers there. `make test` runs the reference and one case of the study (case 5), which passes only when it has a design whose variation is below that of its plain mirror.
 
 The top mirror is described by one of two laws, and the sizing prints which one it uses. The square law gives the paper's relations (9) and (10) for the normal form and their total-current counterparts for the reverse form. The all-region (EKV) law takes a specific current and a pinch-off voltage of M3 and M4, fitted with the source swept at the bias each device has in the core at every temperature, and its k_m and k_mm come from numerical derivatives. The law used is the one closer to the drop on R3 or R2 of the solved core at 27 C, and a design where neither is within 5 % is refused.
 
