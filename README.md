@@ -142,7 +142,7 @@ Each testbench writes its waveform with `wrdata` into the run folder (BENCH.dat)
 
 `signoff run signoff/primitives.toml` judges the primitives: DRC, LVS, extraction, the planted faults and the specification's rows, with benches/mirrors.sp and benches/resistors.sp simulated on the extracted netlists at every corner. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is listed in signoff/pending with its reason. The specification's limits are locked in signoff/*.limits.toml and are not edited here.
 
-`signoff run signoff/tcrs.toml` judges the reference. Its layout is not drawn yet, so each row holds the schematic (item ROW/schematic) and its layout item stands in signoff/pending. The four testbenches run at the nine corners, the line and start-up testbenches at 0, 27 and 100 C, and the temperature testbench also over 40 mismatch samples at tt. Its planted fault, r2_resized, resizes R3 (the specification's "R2 resized", because in the normal Widlar form the resistor in the output device's source is R3) from 70 to 50 squares a segment, and `spec:temp_variation` fails on it.
+`signoff run signoff/tcrs.toml` judges the reference. Its layout is not drawn yet, so each row holds the schematic (item ROW/schematic) and its layout item stands in signoff/pending. The four testbenches run at the nine corners, the line and start-up testbenches at 0, 27 and 100 C, and the temperature testbench also over 40 mismatch samples at tt. Its planted fault, r2_resized, resizes R3 (the specification's "R2 resized", because in the normal Widlar form the resistor in the output device's source is R3) from 65.5 to 45 squares a segment, and `spec:temp_variation` fails on it.
 
 signoff refuses an analog cell that holds no device, so the guard rings and tap strips are not listed on their own. They are judged inside the abutment cells, which place every one of them (a test in tests/ring_nets.test keeps it so), and checks/one_net.tcl checks that each alone is one net named by its port.
 
