@@ -139,6 +139,7 @@ mc: blocks
 characterise: blocks
 	signoff sim benches/characterise/tcrs.toml operating_point --schematic --samples 0 -j 2 --at temp=0,27,100
 	signoff sim benches/characterise/tcrs.toml startup_current --schematic --samples 0 -j 2 --at temp=0,27,100
+	signoff sim benches/characterise/resistors.toml resistor_types --schematic --corner tt --samples 0 -j 1
 
 # the reference's new devices on their extracted cells at tt, ss and ff,
 # with the commit kept beside the runs

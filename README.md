@@ -12,7 +12,7 @@ make               # draws every cell into build/mag and writes its netlist into
 make test          # unit tests, own checks, sizing and signoff run on every configuration
 make study         # the full sizing study, its cases in parallel (make -j)
 make mc            # the reference's temperature testbench at tt over 300 mismatch samples
-make characterise  # the reference's operating point and start-up currents for doc/tcrs.rst
+make characterise  # the reference's operating point, start-up currents and resistor curvatures for doc/tcrs.rst
 make doc-tcrs      # the corner table of doc/tcrs.rst from the last make signoff
 make characterise-devices  # the native row and the diffusion R1 on their extracted cells at tt, ss, ff
 make doc-devices   # the tables of doc/devices.rst from the last make characterise-devices
