@@ -10,6 +10,11 @@ Xramp vp_ramp 0 tcrs
 Vheld held 0 {vdd}
 Vith held vp_held 0
 Xheld vp_held 0 tcrs
+
+* the holds are solved in the operating point without uic, because uic sets only
+* the named piece of an extracted net. ngspice drops them when that operating point
+* falls back to its transient solution, so benches/tcrs.tcl checks both nodes at
+* t = 0 and the log
 .ic v(xheld.a)=0 v(xheld.c)={vdd} v(vp_held)={vdd} v(held)={vdd}
 
 .options reltol=1e-5
@@ -19,7 +24,7 @@ Xheld vp_held 0 tcrs
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 50u 0 10n uic
-wrdata startup.dat i(vitr) i(vith)
+tran 10n 50u 0 10n
+wrdata startup.dat i(vitr) i(vith) v(xheld.a) v(xheld.c)
 .endc
 .end

@@ -7,7 +7,7 @@ set columns {
     temp {temp-sweep i(vit)}
     line {v-sweep i(vit)}
     load {v-sweep i(vit)}
-    startup {time i(vitr) i(vith)}
+    startup {time i(vitr) i(vith) v(xheld.a) v(xheld.c)}
 }
 
 set status [catch {
@@ -21,7 +21,17 @@ set status [catch {
     set path [file join $env(SIGNOFF_DIR) $bench.dat]
     set waveform [slabias::read_waveform $path [dict get $columns $bench]]
 
-    set figures [tcrs::${bench}_figures {*}[dict values $waveform]]
+    set arguments [dict values $waveform]
+    if {$bench eq "startup"} {
+        if {![info exists env(SIGNOFF_VDD)]} {
+            error "tcrs: SIGNOFF_VDD is not set"
+        }
+        if {![slabias::finite $env(SIGNOFF_VDD)]} {
+            error "tcrs: SIGNOFF_VDD is '$env(SIGNOFF_VDD)', not a number"
+        }
+        lappend arguments $env(SIGNOFF_VDD) [tcrs::op_fallback [file join $env(SIGNOFF_DIR) run.log]]
+    }
+    set figures [tcrs::${bench}_figures {*}$arguments]
     dict for {name value} $figures {
         puts "$name = $value"
     }

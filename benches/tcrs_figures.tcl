@@ -6,6 +6,7 @@ namespace eval tcrs {
     variable settle_end 50e-6
     variable started_floor 6e-6
     variable held_start_us 10.0
+    variable hold_tolerance 0.01
 }
 
 # last exit from the band
@@ -84,14 +85,28 @@ proc tcrs::load_figures {volts currents} {
         load_ppm_v [ppm_per_volt $unloaded [slabias::value_at $volts $currents $span] $span]]]
 }
 
+# 1 when ngspice fell back to its transient operating point, which drops the
+# .ic holds, or when uic skipped the operating point
+proc tcrs::op_fallback {path} {
+    set text [slabias::read_text $path "ngspice log"]
+    set finished [regexp -all -line {^No\. of Data Rows : [0-9]+\s*$} $text]
+    if {$finished != 1} {
+        error "tcrs: ngspice log $path shows $finished finished transients, not 1"
+    }
+    return [regexp -line {Transient op (started|finished|failed)|Operating point simulation skipped} $text]
+}
+
 # ramp run and held-off run
-proc tcrs::startup_figures {times ramp held} {
+proc tcrs::startup_figures {times ramp held node_a node_c vdd fallback} {
     variable settle_end
     variable started_floor
     variable held_start_us
+    variable hold_tolerance
     set ramp_us [expr {[settle_time $times $ramp] * 1e6}]
     set held_us [expr {[settle_time $times $held] * 1e6}]
     set settle [expr {max($ramp_us, $held_start_us + $held_us)}]
+    set start_a [slabias::value_at $times $node_a 0.0]
+    set start_c [slabias::value_at $times $node_c 0.0]
 
     # not started
     foreach currents [list $ramp $held] {
@@ -99,9 +114,17 @@ proc tcrs::startup_figures {times ramp held} {
             set settle [expr {$settle_end * 1e6}]
         }
     }
+
+    # holds lost
+    if {$fallback || abs($start_a) > $hold_tolerance || abs($start_c - $vdd) > $hold_tolerance} {
+        set settle [expr {$settle_end * 1e6}]
+    }
     return [format_figures [list \
         settle_us $settle \
         settle_ramp_us $ramp_us \
         settle_held_us $held_us \
-        it_final_ua [expr {[slabias::value_at $times $held $settle_end] * 1e6}]]]
+        it_final_ua [expr {[slabias::value_at $times $held $settle_end] * 1e6}] \
+        held_a0_v $start_a \
+        held_c0_v $start_c \
+        held_fallback [expr {$fallback ? 1 : 0}]]]
 }

@@ -2,6 +2,7 @@ source [file join [file dirname [info script]] common.tcl]
 source [file join $root benches tcrs_figures.tcl]
 
 set waveforms [file join $cases waveform]
+set held_cases [file join $cases startup]
 set post [file join $root benches tcrs.tcl]
 
 # from uA and us
@@ -21,8 +22,22 @@ proc load_case {volts currents} {
     tcrs::load_figures $volts [micro $currents]
 }
 
-proc startup_case {times ramp held} {
-    tcrs::startup_figures [micro $times] [micro $ramp] [micro $held]
+# node A at 0 V and node C at 5 V unless given
+proc startup_case {times ramp held {node_a ""} {node_c ""} {vdd 5.0} {fallback 0}} {
+    if {$node_a eq ""} {
+        set node_a [lmap time $times {expr {0.0}}]
+    }
+    if {$node_c eq ""} {
+        set node_c [lmap time $times {expr {5.0}}]
+    }
+    tcrs::startup_figures [micro $times] [micro $ramp] [micro $held] $node_a $node_c $vdd $fallback
+}
+
+# settle_us of the constructed runs of startup-hand with node A and node C
+# starting at the given voltages
+proc held_start {start_a start_c {vdd 5.0} {fallback 0}} {
+    figure [startup_case {0 5 10 20 50} {0 5 9.5 10.05 10} {9 9.95 10 10 10} \
+        [list $start_a 0.6 0.6 0.6 0.6] [list $start_c 2.7 2.7 2.7 2.7] $vdd $fallback] settle_us
 }
 
 proc figure {figures name} {
@@ -227,7 +242,7 @@ set times {0 5 10 20 50}
 
 test startup-hand {the start-up figures of constructed runs} -body {
     startup_case $times {0 5 9.5 10.05 10} {9 9.95 10 10 10}
-} -result {settle_us 17.2727 settle_ramp_us 17.2727 settle_held_us 4.73684 it_final_ua 10}
+} -result {settle_us 17.2727 settle_ramp_us 17.2727 settle_held_us 4.73684 it_final_ua 10 held_a0_v 0 held_c0_v 5 held_fallback 0}
 
 test startup-held-larger {the held-off run sets the figure when it settles later} -body {
     set figures [startup_case $times {0 9.95 10 10 10} {0 9.5 10 10 10}]
@@ -277,6 +292,75 @@ test startup-short {a run that stops before 50 us fails} -body {
     refusal {startup_case {0 5 10 20} {0 5 10 10} {0 10 10 10}}
 } -match glob -result {slabias: 5e-05 lies outside the sweep from 0 to 2e-05}
 
+# holds at t = 0, 10 mV either side of node A at 0 V and node C at vdd
+
+test startup-hold-kept {node A and node C at t = 0 are printed, and held within 10 mV they leave the figure} -body {
+    set figures [startup_case {0 5 10 20 50} {0 5 9.5 10.05 10} {9 9.95 10 10 10} \
+        {0.004 0.6 0.6 0.6 0.6} {4.997 2.7 2.7 2.7 2.7}]
+    list [figure $figures settle_us] [figure $figures held_a0_v] [figure $figures held_c0_v] [figure $figures held_fallback]
+} -result {17.2727 0.004 4.997 0}
+
+test startup-hold-a-high {node A 9.9 mV above 0 V at t = 0 is held, 10.1 mV is not} -body {
+    list [held_start 0.0099 5.0] [held_start 0.0101 5.0]
+} -result {17.2727 50}
+
+test startup-hold-a-low {node A 9.9 mV below 0 V at t = 0 is held, 10.1 mV is not} -body {
+    list [held_start -0.0099 5.0] [held_start -0.0101 5.0]
+} -result {17.2727 50}
+
+test startup-hold-c-high {node C 9.9 mV above vdd at t = 0 is held, 10.1 mV is not} -body {
+    list [held_start 0.0 5.0099] [held_start 0.0 5.0101]
+} -result {17.2727 50}
+
+test startup-hold-c-low {node C 9.9 mV below vdd at t = 0 is held, 10.1 mV is not} -body {
+    list [held_start 0.0 4.9901] [held_start 0.0 4.9899]
+} -result {17.2727 50}
+
+test startup-hold-supply {node C is judged against the supply of the run} -body {
+    list [held_start 0.0 3.8 3.8] [held_start 0.0 5.0 3.8]
+} -result {17.2727 50}
+
+test startup-fallback {a run whose log shows the transient operating point counts as 50 us with both holds met} -body {
+    set figures [startup_case {0 5 10 20 50} {0 5 9.5 10.05 10} {9 9.95 10 10 10} {} {} 5.0 1]
+    list [figure $figures settle_us] [figure $figures settle_held_us] [figure $figures held_fallback]
+} -result {50 4.73684 1}
+
+test startup-no-start-point {a run without a point at t = 0 fails} -body {
+    refusal {startup_case {0.0001 5 10 20 50} {0 5 9.5 10.05 10} {9 9.95 10 10 10}}
+} -result {slabias: 0 lies outside the sweep from 1e-10 to 5e-05}
+
+# ngspice logs. log_held, log_fallback and log_uic are run.log of the runs of
+# tests/startup.test (kept at tt, 3.8 V, 0 C, capacitor at tt, 27 C, and
+# split_removed under uic at ss, 0 C), and the other logs are edited from log_held
+
+test log-held {a log whose operating point converged shows no fallback} -body {
+    tcrs::op_fallback [file join $held_cases log_held.txt]
+} -result 0
+
+test log-fallback {a log with ngspice's transient operating point shows the fallback} -body {
+    tcrs::op_fallback [file join $held_cases log_fallback.txt]
+} -result 1
+
+test log-uic {a log whose operating point uic skipped shows the fallback} -body {
+    tcrs::op_fallback [file join $held_cases log_uic.txt]
+} -result 1
+
+test log-missing {a missing log fails} -body {
+    refusal {tcrs::op_fallback [file join $held_cases absent.log]}
+} -match glob -result {slabias: no ngspice log *absent.log}
+
+test log-cut {a log cut off before the transient ends fails} -body {
+    refusal {tcrs::op_fallback [file join $held_cases log_cut.txt]}
+} -match glob -result {tcrs: ngspice log *log_cut.txt shows 0 finished transients, not 1}
+
+test log-garbled {a log whose row count is garbled fails} -body {
+    refusal {tcrs::op_fallback [file join $held_cases log_garbled.txt]}
+} -match glob -result {tcrs: ngspice log *log_garbled.txt shows 0 finished transients, not 1}
+
+test log-twice {a log of two transients fails} -body {
+    refusal {tcrs::op_fallback [file join $held_cases log_twice.txt]}
+} -match glob -result {tcrs: ngspice log *log_twice.txt shows 2 finished transients, not 1}
+
 # post script
 
 set post_dir [file join $root build test waveform_post]
@@ -293,12 +377,26 @@ proc post_folder {name files} {
     return $folder
 }
 
-proc run_post {folder bench} {
+proc run_post {folder bench {vdd 5.0}} {
     set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_VDD) $vdd
     exec tclsh $::post $bench
 }
 
-set good [post_folder good {temp.dat temp.dat line.dat line.dat load.dat load.dat startup.dat startup.dat}]
+# a start-up run folder with its log
+proc held_folder {name waveform log} {
+    set files {}
+    if {$waveform ne ""} {
+        dict set files [file join $::held_cases $waveform] startup.dat
+    }
+    if {$log ne ""} {
+        dict set files [file join $::held_cases $log] run.log
+    }
+    post_folder $name $files
+}
+
+set good [post_folder good {temp.dat temp.dat line.dat line.dat load.dat load.dat}]
+set held_good [held_folder held_good held.dat log_held.txt]
 
 test post-temp {the post script prints the temperature figures} -body {
     run_post $good temp
@@ -313,20 +411,40 @@ test post-load {the post script prints the load figure} -body {
 } -result "load_ppm_v = 1000"
 
 test post-startup {the post script prints the start-up figures} -body {
-    run_post $good startup
-} -result "settle_us = 17.2727\nsettle_ramp_us = 17.2727\nsettle_held_us = 4.73684\nit_final_ua = 10"
+    run_post $held_good startup
+} -result "settle_us = 17.2727\nsettle_ramp_us = 17.2727\nsettle_held_us = 4.73684\nit_final_ua = 10\nheld_a0_v = 0.004\nheld_c0_v = 4.997\nheld_fallback = 0"
+
+test post-startup-fallback {the post script prints 50 us when the log shows the transient operating point} -body {
+    lindex [split [run_post [held_folder held_fallback held.dat log_fallback.txt] startup] \n] 0
+} -result "settle_us = 50"
+
+test post-startup-supply {the post script judges node C against SIGNOFF_VDD} -body {
+    lindex [split [run_post $held_good startup 3.8] \n] 0
+} -result "settle_us = 50"
 
 test post-missing {the post script fails without its waveform file} -body {
-    refusal {run_post [post_folder missing {}] startup}
+    refusal {run_post [held_folder missing "" log_held.txt] startup}
 } -match glob -result {slabias: no waveform file *startup.dat}
+
+test post-no-log {the post script fails without the run's log} -body {
+    refusal {run_post [held_folder no_log held.dat ""] startup}
+} -match glob -result {slabias: no ngspice log *run.log}
+
+test post-cut-log {the post script fails on a log cut off before the transient ends} -body {
+    refusal {run_post [held_folder cut_log held.dat log_cut.txt] startup}
+} -match glob -result {tcrs: ngspice log *run.log shows 0 finished transients, not 1}
 
 test post-empty {the post script fails on an empty waveform file} -body {
     refusal {run_post [post_folder empty {empty.dat startup.dat}] startup}
 } -match glob -result {slabias: waveform *startup.dat is empty}
 
-test post-garbled {the post script fails on a garbled waveform file} -body {
-    refusal {run_post [post_folder garbled {garbled.dat startup.dat}] startup}
+test post-garbled {the post script fails on a garbled node voltage} -body {
+    refusal {run_post [held_folder garbled held_garbled.dat log_held.txt] startup}
 } -match glob -result {slabias: waveform *startup.dat line 4: garbled *}
+
+test post-no-node {the post script fails on a waveform without node C} -body {
+    refusal {run_post [held_folder no_node held_no_c.dat log_held.txt] startup}
+} -match glob -result {slabias: waveform *startup.dat has columns 'time i(vitr) i(vith) v(xheld.a)', not 'time i(vitr) i(vith) v(xheld.a) v(xheld.c)'}
 
 test post-named {the post script fails on a waveform of other columns} -body {
     refusal {run_post [post_folder named {named.dat startup.dat}] startup}
@@ -337,8 +455,22 @@ test post-other-bench {the post script fails on another bench's waveform} -body 
 } -match glob -result {slabias: waveform *temp.dat has columns 'v-sweep i(vit)', not 'temp-sweep i(vit)'}
 
 test post-short-run {the post script fails on a run that stops early} -body {
-    refusal {run_post [post_folder short {short_run.dat startup.dat}] startup}
+    refusal {run_post [held_folder short held_short.dat log_held.txt] startup}
 } -match glob -result {slabias: 5e-05 lies outside the sweep *}
+
+test post-late-start {the post script fails on a run without a point at t = 0, as uic leaves it} -body {
+    refusal {run_post [held_folder late held_late.dat log_held.txt] startup}
+} -result {slabias: 0 lies outside the sweep from 1e-10 to 5e-05}
+
+test post-no-supply {the post script fails without SIGNOFF_VDD} -body {
+    set env(SIGNOFF_DIR) $held_good
+    unset -nocomplain env(SIGNOFF_VDD)
+    refusal {exec tclsh $post startup}
+} -result {tcrs: SIGNOFF_VDD is not set}
+
+test post-garbled-supply {the post script fails on a SIGNOFF_VDD that is not a number} -body {
+    refusal {run_post $held_good startup 5.0V}
+} -result {tcrs: SIGNOFF_VDD is '5.0V', not a number}
 
 test post-no-dir {the post script fails without SIGNOFF_DIR} -body {
     unset -nocomplain env(SIGNOFF_DIR)
@@ -356,7 +488,8 @@ test post-bench {the post script fails on a bench it does not know} -body {
 #   load     I = 5 - V uA, so 1.5 / 5 / 1.5 * 1e6 = 200000 ppm/V
 #   startup  the held-off run is 5 uA plus the rising current and reaches
 #            9.9 uA at 2.94 us, and the ramp run is 0.5 uA per us plus 5 uA
-#            after 3 us and reaches 9.9 uA at 9.8 us
+#            after 3 us and reaches 9.9 uA at 9.8 us. The operating point
+#            holds node A at 0 V and node C at 5 V
 
 set deck_dir [file join $root build test waveform_decks]
 file delete -force $deck_dir
@@ -407,6 +540,6 @@ test deck-load {the load deck on the stand-in} -body {
 
 test deck-startup {the start-up deck on the stand-in} -body {
     rounded [run_deck startup] 4
-} -result {settle_us 12.94 settle_ramp_us 9.8 settle_held_us 2.94 it_final_ua 10}
+} -result {settle_us 12.94 settle_ramp_us 9.8 settle_held_us 2.94 it_final_ua 10 held_a0_v 0 held_c0_v 5 held_fallback 0}
 
 cleanupTests
