@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] common.tcl]
+source [file join $root benches tcrs_figures.tcl]
 
 set schematic [file join $root build spice tcrs.spice]
 set config [file join tests cases startup startup.toml]
@@ -36,6 +37,47 @@ proc without_startup {text} {
     return [join $kept \n]
 }
 
+# a card placed last in the subcircuit tcrs
+proc add_to_tcrs {lines card} {
+    set top [lsearch -regexp -nocase $lines {^\.subckt\s+tcrs\s}]
+    set ends [lsearch -regexp -nocase -start [expr {max($top, 0)}] $lines {^\.ends}]
+    if {$top < 0 || $ends < 0} {
+        error "startup: the netlist holds no subcircuit tcrs"
+    }
+    return [linsert $lines $ends $card]
+}
+
+# node C in two pieces joined by 50 ohm, as rc extraction leaves a net: the
+# PMOS gates on c__1, and M4's drain, M2's drain and the stack's top on c
+proc split_c {text} {
+    set lines [split $text \n]
+    set gate [lsearch -regexp -nocase $lines {^xm34\s}]
+    set words [regexp -all -inline {\S+} [lindex $lines $gate]]
+    if {$gate < 0 || [llength $words] != 8 || [lindex $words 3] ne "c"} {
+        error "startup: the netlist holds no xm34 with its gate on node C"
+    }
+    lset words 3 c__1
+    lset lines $gate [join $words]
+    return [join [add_to_tcrs $lines "rc c c__1 50"] \n]
+}
+
+# the stack removed and its middle node left on a capacitor alone
+proc capacitor_only {text} {
+    return [join [add_to_tcrs [split [without_startup $text] \n] "ck1 k1 vn 2f"] \n]
+}
+
+# the bench under uic
+proc with_uic {text} {
+    set lines [split $text \n]
+    set runs [lsearch -all -regexp $lines {^tran\s}]
+    if {[llength $runs] != 1} {
+        error "startup: the bench holds [llength $runs] tran lines, not 1"
+    }
+    set run [lindex $runs 0]
+    lset lines $run "[string trimright [lindex $lines $run]] uic"
+    return [join $lines \n]
+}
+
 test remove-instances {the xsu instances and their continuation lines go, the rest stays} -body {
     without_startup [read_file [file join $cases startup with_startup.spice]]
 } -result [read_file [file join $cases startup without_startup.spice]]
@@ -44,9 +86,33 @@ test remove-none {a netlist without start-up instances fails} -body {
     refusal {without_startup [read_file [file join $cases startup without_startup.spice]]}
 } -result {startup: the netlist holds no start-up instance (xsu*)}
 
+test split-gate {the PMOS gates move to c__1, joined to c by 50 ohm inside tcrs alone} -body {
+    split_c [read_file [file join $cases startup reference.spice]]
+} -result [read_file [file join $cases startup reference_split.spice]]
+
+test split-no-gate {a netlist without xm34 fails} -body {
+    refusal {split_c [read_file [file join $cases startup with_startup.spice]]}
+} -result {startup: the netlist holds no xm34 with its gate on node C}
+
+test split-no-top {a netlist without the subcircuit tcrs fails} -body {
+    refusal {split_c [read_file [file join $cases startup other_top.spice]]}
+} -result {startup: the netlist holds no subcircuit tcrs}
+
+test capacitor-node {the stack goes and its middle node keeps a capacitor alone} -body {
+    capacitor_only [read_file [file join $cases startup reference.spice]]
+} -result [read_file [file join $cases startup reference_capacitor.spice]]
+
+test uic-added {uic goes on the bench's transient} -body {
+    with_uic ".ic v(xheld.a)=0\ntran 10n 50u 0 10n\nwrdata startup.dat i(vith)"
+} -result ".ic v(xheld.a)=0\ntran 10n 50u 0 10n uic\nwrdata startup.dat i(vith)"
+
+test uic-no-run {a bench without a transient fails} -body {
+    refusal {with_uic ".ic v(xheld.a)=0\nop"}
+} -result {startup: the bench holds 0 tran lines, not 1}
+
 # held-off runs
 
-proc held_off_output {variant corner temp {vdd ""}} {
+proc held_off_output {variant corner temp {vdd ""} {deck ""}} {
     set command [list signoff sim $::config startup -D variant=$variant \
         --at temp=$temp --samples 0 -j 1 --out [file join build test startup signoff_$variant]]
     if {$corner ne ""} {
@@ -55,6 +121,9 @@ proc held_off_output {variant corner temp {vdd ""}} {
     if {$vdd ne ""} {
         lappend command --at vdd=$vdd
     }
+    if {$deck ne ""} {
+        lappend command -D deck=build/test/startup/decks/$deck.sp
+    }
     set here [pwd]
     cd $::root
     catch {exec {*}$command 2>@1} output
@@ -62,10 +131,10 @@ proc held_off_output {variant corner temp {vdd ""}} {
     return $output
 }
 
-proc held_off {variant corner temp} {
-    set output [held_off_output $variant $corner $temp]
+proc held_off {variant corner temp {deck ""}} {
+    set output [held_off_output $variant $corner $temp "" $deck]
     set figures {}
-    foreach name {settle_us settle_held_us it_final_ua} {
+    foreach name {settle_us settle_held_us it_final_ua held_a0_v held_c0_v held_fallback} {
         if {![regexp "$name=(\[^,\\s\]+)" $output -> value]} {
             error "startup: no $name from signoff sim at $corner, $temp C:\n$output"
         }
@@ -150,10 +219,50 @@ test misses-off {a corner that settles in time but to the off state is a miss} -
 if {[testConstraint tcrs_schematic]} {
     file delete -force $work
     set netlist [read_file $schematic]
-    write_text [file join $work kept tcrs.spice] $netlist
-    if {[catch {write_text [file join $work removed tcrs.spice] [without_startup $netlist]} message]} {
+    set bench [read_file [file join $root benches startup.sp]]
+    if {[catch {
+        write_text [file join $work kept tcrs.spice] $netlist
+        write_text [file join $work removed tcrs.spice] [without_startup $netlist]
+        write_text [file join $work split_kept tcrs.spice] [split_c $netlist]
+        write_text [file join $work split_removed tcrs.spice] [split_c [without_startup $netlist]]
+        write_text [file join $work capacitor tcrs.spice] [capacitor_only $netlist]
+        write_text [file join $work decks uic.sp] [with_uic $bench]
+    } message]} {
         puts "---- $message"
     }
+}
+
+# stays off: settle_held_us, settle_us, off, node A and node C at t = 0, fallback
+proc stays_off {figures} {
+    list [dict get $figures settle_held_us] [dict get $figures settle_us] \
+        [expr {[dict get $figures it_final_ua] < $::off_ua}] \
+        [dict get $figures held_a0_v] [dict get $figures held_c0_v] [dict get $figures held_fallback]
+}
+
+# the held-off current of a run folder's waveform, read as the reduction does
+proc held_waveform {variant} {
+    set found [glob -nocomplain [file join $::work signoff_$variant spec startup * startup.dat]]
+    if {[llength $found] != 1} {
+        error "startup: [llength $found] waveforms of $variant, not 1"
+    }
+    set waveform [slabias::read_waveform [lindex $found 0] {time i(vitr) i(vith) v(xheld.a) v(xheld.c)}]
+    set times [dict get $waveform time]
+    set held [dict get $waveform i(vith)]
+    return [list [lindex $times 0] [expr {[tcrs::settle_time $times $held] * 1e6}] \
+        [expr {[slabias::value_at $times $held $tcrs::settle_end] * 1e6}]]
+}
+
+# a node's voltage in the initial transient solution of a run folder's log
+proc initial_voltage {variant node} {
+    set found [glob -nocomplain [file join $::work signoff_$variant spec startup * run.log]]
+    if {[llength $found] != 1} {
+        error "startup: [llength $found] logs of $variant, not 1"
+    }
+    set text [read_file [lindex $found 0]]
+    if {![regexp -line "^[string map {. \\.} $node]\\s+(\\S+)\\s*\$" $text -> value] || ![slabias::finite $value]} {
+        error "startup: the log of $variant gives no voltage of $node"
+    }
+    return $value
 }
 
 test kept-starts {with its start-up the held-off run settles at tt, 27 C} -constraints tcrs_schematic -body {
@@ -162,14 +271,61 @@ test kept-starts {with its start-up the held-off run settles at tt, 27 C} -const
 } -result 1
 
 test removed-tt {without its start-up the held-off run stays off at tt, 27 C} -constraints tcrs_schematic -body {
-    set figures [held_off removed tt 27]
-    list [dict get $figures settle_held_us] [dict get $figures settle_us] [expr {[dict get $figures it_final_ua] < $off_ua}]
-} -result {50 50 1}
+    stays_off [held_off removed tt 27]
+} -result {50 50 1 0 5 0}
+
+test removed-tt-cold {without its start-up the held-off run stays off at tt, 0 C} -constraints tcrs_schematic -body {
+    stays_off [held_off removed tt 0]
+} -result {50 50 1 0 5 0}
 
 test removed-ss-cold {without its start-up the held-off run stays off at ss, 0 C} -constraints tcrs_schematic -body {
-    set figures [held_off removed ss 0]
-    list [dict get $figures settle_held_us] [dict get $figures settle_us] [expr {[dict get $figures it_final_ua] < $off_ua}]
-} -result {50 50 1}
+    stays_off [held_off removed ss 0]
+} -result {50 50 1 0 5 0}
+
+# node C in two pieces. The bench holds node C by name alone, and the
+# operating point carries the hold to the gate piece c__1 through the 50 ohm
+
+test split-removed-tt-cold {with node C split and without its start-up the held-off run stays off at tt, 0 C} -constraints tcrs_schematic -body {
+    set figures [stays_off [held_off split_removed tt 0]]
+    lappend figures [initial_voltage split_removed xheld.c__1]
+} -result {50 50 1 0 5 0 5}
+
+test split-removed-ss-cold {with node C split and without its start-up the held-off run stays off at ss, 0 C} -constraints tcrs_schematic -body {
+    set figures [stays_off [held_off split_removed ss 0]]
+    lappend figures [initial_voltage split_removed xheld.c__1]
+} -result {50 50 1 0 5 0 5}
+
+test split-kept-starts {with node C split and its start-up kept the held-off run starts at tt and ss, 0 C} -constraints tcrs_schematic -body {
+    lmap corner {tt ss} {
+        set figures [held_off split_kept $corner 0]
+        list [expr {[dict get $figures settle_us] < 15}] [dict get $figures held_a0_v] \
+            [dict get $figures held_c0_v] [dict get $figures held_fallback]
+    }
+} -result {{1 0 5 0} {1 0 5 0}}
+
+# the reason the bench runs without uic. Under uic the hold reaches only the
+# named piece, the PMOS gates start at 0 V and the split loop starts without
+# its stack, so the start-up fault would pass. The reduction refuses the run,
+# because uic leaves no point at t = 0
+
+test split-uic-starts {under uic the split core starts without its start-up at tt and ss, 0 C} -constraints tcrs_schematic -body {
+    lmap corner {tt ss} {
+        set output [held_off_output split_removed $corner 0 "" uic]
+        lassign [held_waveform split_removed] first held_us final_ua
+        set logs [glob [file join $::work signoff_split_removed spec startup * run.log]]
+        list [regexp {0 lies outside the sweep from 1e-10} $output] [tcrs::op_fallback [lindex $logs 0]] \
+            $first [expr {$held_us < 10}] [expr {$final_ua > $::off_ua}]
+    }
+} -result {{1 1 1e-10 1 1} {1 1 1e-10 1 1}}
+
+# a node on a capacitor alone fails the operating point, and ngspice drops
+# every hold for its transient operating point
+
+test capacitor-only {a capacitor-only node gives 50 us through the log and the hold check} -constraints tcrs_schematic -body {
+    set figures [held_off capacitor tt 27]
+    list [dict get $figures settle_us] [dict get $figures held_fallback] \
+        [expr {abs([dict get $figures held_a0_v]) > 0.01 || abs([dict get $figures held_c0_v] - 5.0) > 0.01}]
+} -result {50 1 1}
 
 # 3.8 V is the least the cell sees while off in the chain at 4.5 V, and 0 C is
 # the coldest temperature

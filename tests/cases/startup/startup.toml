@@ -3,6 +3,7 @@ name = "startup_$variant"
 
 [vars]
 variant = "removed"
+deck = "benches/startup.sp"
 
 [library]
 cells = ["tcrs"]
@@ -11,5 +12,5 @@ schematic = "build/test/startup/$variant/tcrs.spice"
 
 [[bench]]
 name = "startup"
-deck = "benches/startup.sp"
+deck = "$deck"
 post = "tclsh benches/tcrs.tcl startup"
