@@ -66,6 +66,30 @@ proc capacitor_only {text} {
     return [join [add_to_tcrs [split [without_startup $text] \n] "ck1 k1 vn 2f"] \n]
 }
 
+# stand-in node capacitance to vn. A node that no element of tcrs names would
+# sit on its capacitor alone and fail the held operating point
+proc with_node_capacitance {text nodes farads} {
+    set lines [split $text \n]
+    set top [lsearch -regexp -nocase $lines {^\.subckt\s+tcrs\s}]
+    set ends [lsearch -regexp -nocase -start [expr {max($top, 0)}] $lines {^\.ends}]
+    if {$top < 0 || $ends < 0} {
+        error "startup: the netlist holds no subcircuit tcrs"
+    }
+    set named {}
+    foreach line [lrange $lines [expr {$top + 1}] [expr {$ends - 1}]] {
+        if {[regexp -nocase {^[^*.+c]} $line]} {
+            lappend named {*}[lrange [regexp -all -inline {\S+} $line] 1 end]
+        }
+    }
+    foreach node $nodes {
+        if {$node ni $named} {
+            error "startup: no element of tcrs names node $node"
+        }
+        set lines [add_to_tcrs $lines "cstand_$node $node vn $farads"]
+    }
+    return [join $lines \n]
+}
+
 # the bench under uic
 proc with_uic {text} {
     set lines [split $text \n]
@@ -101,6 +125,20 @@ test split-no-top {a netlist without the subcircuit tcrs fails} -body {
 test capacitor-node {the stack goes and its middle node keeps a capacitor alone} -body {
     capacitor_only [read_file [file join $cases startup reference.spice]]
 } -result [read_file [file join $cases startup reference_capacitor.spice]]
+
+test stand-in-nodes {each named node takes its capacitor to vn inside tcrs alone} -body {
+    with_node_capacitance [read_file [file join $cases startup reference.spice]] {a c k1} 200f
+} -result [read_file [file join $cases startup reference_loaded.spice]]
+
+test stand-in-no-path {a node on no element of tcrs fails, as does a node of another subcircuit} -body {
+    set text [read_file [file join $cases startup reference.spice]]
+    list [refusal {with_node_capacitance [without_startup $text] {a c k1} 200f}] \
+        [refusal {with_node_capacitance $text {a d} 200f}]
+} -result {{startup: no element of tcrs names node k1} {startup: no element of tcrs names node d}}
+
+test stand-in-no-top {a netlist without the subcircuit tcrs fails} -body {
+    refusal {with_node_capacitance [read_file [file join $cases startup other_top.spice]] {c} 200f}
+} -result {startup: the netlist holds no subcircuit tcrs}
 
 test uic-added {uic goes on the bench's transient} -body {
     with_uic ".ic v(xheld.a)=0\ntran 10n 50u 0 10n\nwrdata startup.dat i(vith)"
@@ -222,6 +260,7 @@ if {[testConstraint tcrs_schematic]} {
     set bench [read_file [file join $root benches startup.sp]]
     if {[catch {
         write_text [file join $work kept tcrs.spice] $netlist
+        write_text [file join $work kept_loaded tcrs.spice] [with_node_capacitance $netlist {a c k1} 200f]
         write_text [file join $work removed tcrs.spice] [without_startup $netlist]
         write_text [file join $work split_kept tcrs.spice] [split_c $netlist]
         write_text [file join $work split_removed tcrs.spice] [split_c [without_startup $netlist]]
@@ -327,11 +366,12 @@ test capacitor-only {a capacitor-only node gives 50 us through the log and the h
         [expr {abs([dict get $figures held_a0_v]) > 0.01 || abs([dict get $figures held_c0_v] - 5.0) > 0.01}]
 } -result {50 1 1}
 
-# 3.8 V is the least the cell sees while off in the chain at 4.5 V, and 0 C is
-# the coldest temperature
-test kept-cold-low-every-corner {with its start-up the held-off run at 3.8 V, 0 C settles within 10 us at every corner} -constraints tcrs_schematic -body {
+# the start-up's sizing run. The cell sees 3.40 to 3.56 V while held off in
+# the chain at 4.5 V, and 200 fF on node A, node C and the stack's middle node
+# stand in for extraction until the layout gives its own
+test kept-sizing-every-corner {with its start-up the held-off run at 3.3 V, 0 C and 200 fF per node settles within 10 us at every corner} -constraints tcrs_schematic -body {
     set corners [spec_corners]
-    list [llength $corners] [held_off_misses [held_off_table [held_off_output kept "" 0 3.8] $corners] 10]
+    list [llength $corners] [held_off_misses [held_off_table [held_off_output kept_loaded "" 0 3.3] $corners] 10]
 } -result {9 {}}
 
 cleanupTests
