@@ -22,9 +22,9 @@ Findings
      - Built. ``make test`` runs the fit (``sizing/main.tcl reference``), which holds res_high_po and res_generic_nd within 5 % of their cards and reports res_xhigh_po as the defect (about -7 ppm/K simulated at 50 C against -2475 ppm/K on its card). ``make study`` runs every res_xhigh_po case twice, as simulated and with the card's coefficients. tests/resistor.test shows the same defect on one segment, 0.49 % over the card's value at 27 C and equal to it at 25 C.
    * - With a 10 us ramp the loop starts from displacement current and leakage alone (settle 7.9 us at tt with no start-up circuit), so a cut start-up device passes the start-up row. A loop that stays dead ends near 11 pA, where the 1 % band lies inside solver noise, and a failed measure voids the run.
      - High
-     - The start-up bench adds a held-off transient (5 V from t = 0, ``.ic`` of node A at ``vn`` and of the PMOS gate at ``vp``, ``uic``) whose settle time counts from the end of the ramp, and settle_us is the larger of the two. Node A and the PMOS gate are labelled in the top cell. settle_us is always printed, as 50 when I_t at 50 us is below 6 uA, with it_final_ua beside it. The fault is tried on the clean design first.
+     - The start-up bench adds a held-off transient (5 V from t = 0, ``.ic`` of node A at ``vn`` and of node C at ``vp``, solved as an operating point without ``uic``) whose settle time counts from the end of the ramp, and settle_us is the larger of the two. Node A and the PMOS gate are labelled in the top cell. settle_us is always printed, as 50 when I_t at 50 us is below 6 uA, with it_final_ua beside it. The fault is tried on the clean design first.
      - ``tcrs:spec:startup`` catches the start-up fault at every corner. The start-up bench test with the start-up device removed from the schematic prints settle_us = 50.
-     - Built on the schematic. benches/startup.sp runs both transients in one deck, and benches/tcrs.tcl prints settle_us, as 50 when either run ends below 6 uA (tests/waveform.test). tests/startup.test removes the start-up stack from the schematic netlist and the held-off run stays off at tt, 27 C and at ss, 0 C. The start-up fault needs the layout and is not built yet.
+     - Built on the schematic. benches/startup.sp runs both transients in one deck, and benches/tcrs.tcl prints settle_us, as 50 when either run ends below 6 uA (tests/waveform.test). tests/startup.test removes the start-up stack from the schematic netlist and the held-off run stays off at tt, 27 C and at tt and ss, 0 C, and at tt and ss, 0 C also with node C split into two pieces joined by 50 Ohm. Under ``uic`` the split loop starts without its stack, which is why the bench runs without it. settle_us is 50 when node A or node C at t = 0 lies more than 10 mV from its ``.ic`` value or the log shows ngspice's transient operating point, and a netlist with a capacitor-only node prints 50. The start-up fault needs the layout and is not built yet.
    * - Two cascaded simple mirrors in the bias cell add V_DS errors of the same sign (internal PMOS branch +4.3 %, sink +5.2 % at tt), and 12 of 15 corner and temperature points exceed 5 %. Longer channels give 5.5 to 5.9 % at L = 10, and wide PMOS devices give 7.9 %.
      - High
      - The outputs and the internal branch are cascoded, or the V_SD of the internal branch is held at that of the diode. Each stage is budgeted at most 2 %.

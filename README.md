@@ -128,9 +128,9 @@ The total-current reference is a two-terminal cell with ports `vp` and `vn`, who
 | benches/temp.sp | I_t from 0 to 100 C at 5 V | it27_ua, it_var_pct, it_max_ua, it_min_ua |
 | benches/line.sp | I_t against the voltage across the cell, 2 to 5 V | line_ppm_v (4.0 to 5.0 V), low_supply_pct (3.6 V), vmin_v |
 | benches/load.sp | a source between a fixed 5 V supply and `vp`, 0 to 1.5 V | load_ppm_v |
-| benches/startup.sp | a 10 us ramp, and the supply at 5 V from t = 0 with the loop held off | settle_us, settle_ramp_us, settle_held_us, it_final_ua |
+| benches/startup.sp | a 10 us ramp, and the supply at 5 V from t = 0 with the loop held off | settle_us, settle_ramp_us, settle_held_us, it_final_ua, held_a0_v, held_c0_v, held_fallback |
 
-Each testbench writes its waveform with `wrdata` into the run folder (BENCH.dat), and benches/tcrs.tcl reads it with slabias::read_waveform and reduces it with the procedures of benches/tcrs_figures.tcl. A missing, empty or garbled waveform makes the post script exit with an error. A percentage or ppm figure whose reference current is not positive is printed as 1e6, which fails its row. vmin_v is the lowest voltage above which I_t stays within 1 % of its 5.0 V value, and it is the sweep's start when the current never leaves that band. A settle time is the last time that I_t lies outside 1 % of its value at 50 us. settle_us is the larger of the ramp's settle time and 10 us plus the held-off run's, and it is 50 when either run ends below 6 uA, because the loop has then not started.
+Each testbench writes its waveform with `wrdata` into the run folder (BENCH.dat), and benches/tcrs.tcl reads it with slabias::read_waveform and reduces it with the procedures of benches/tcrs_figures.tcl. A missing, empty or garbled waveform makes the post script exit with an error. A percentage or ppm figure whose reference current is not positive is printed as 1e6, which fails its row. vmin_v is the lowest voltage above which I_t stays within 1 % of its 5.0 V value, and it is the sweep's start when the current never leaves that band. A settle time is the last time that I_t lies outside 1 % of its value at 50 us. settle_us is the larger of the ramp's settle time and 10 us plus the held-off run's, and it is 50 when either run ends below 6 uA, because the loop has then not started. The held-off run holds node A at 0 V and node C and `vp` at the supply with `.ic` and no `uic`, so that the transient starts from an operating point solved with those nodes held, and after rc extraction the hold reaches the other pieces of a net through their resistors. When that operating point fails, ngspice falls back to its transient operating point and drops the holds without an error. settle_us is therefore also 50 when node A or node C lies more than 10 mV from its `.ic` value at t = 0 (held_a0_v, held_c0_v, node C against SIGNOFF_VDD), or when the run's log shows the transient operating point or an operating point skipped by `uic` (held_fallback = 1). A log that is missing, cut off or garbled, or that holds two transients, fails the post script. Stand-in capacitors go only on nodes with a DC path, because a node on a capacitor alone makes that operating point singular.
 
 `make doc-tcrs` writes the corner table of doc/tcrs.rst with benches/corner_table.tcl, which refuses values that lack any corner, condition or sample that the limits give a row.
 
@@ -156,4 +156,4 @@ Each ngspice run has its own folder, one thread and tightened tolerances, and it
 
 ## Tests
 
-tests/all.tcl runs every tests/*.test file and counts every case. tests/startup.test removes the start-up stack (the instances xsu1 and xsu2) from build/spice/tcrs.spice and runs `signoff sim` on tests/cases/startup/startup.toml, to show that the held-off loop then stays off at tt, 27 C and at ss, 0 C. With the stack kept, it runs the held-off loop at every corner with 3.8 V across the cell at 0 C and holds each to 10 us. tests/block.test runs make on a copy of the project to show that a missing symbol is drawn again and that a misspelt one (tests/cases/block/misspelt_symbol.patch) stops the reference's netlist. A failing case named in tests/misses is printed as a listed miss and does not fail the run. Inputs written for the tests are in tests/cases/.
+tests/all.tcl runs every tests/*.test file and counts every case. tests/startup.test removes the start-up stack (the instances xsu1 and xsu2) from build/spice/tcrs.spice and runs `signoff sim` on tests/cases/startup/startup.toml, to show that the held-off loop then stays off at tt, 27 C and at tt and ss, 0 C. It also splits node C into two pieces joined by 50 Ohm (the PMOS gates on `c__1`), as rc extraction leaves a net, and shows the split loop off without the stack at tt and ss, 0 C, and started with it. Under `uic` the split loop starts without its stack, and that case is kept as the reason the bench runs without `uic`. A netlist with the stack replaced by a capacitor on its middle node must print settle_us = 50. With the stack kept, it runs the start-up's sizing run, the held-off loop at every corner with 3.3 V across the cell at 0 C and 200 fF from node A, node C and the stack's middle node `k1` to `vn`, and holds each to 10 us. A stand-in capacitor on a node that no element of tcrs names is refused, because that node would have no DC path. tests/block.test runs make on a copy of the project to show that a missing symbol is drawn again and that a misspelt one (tests/cases/block/misspelt_symbol.patch) stops the reference's netlist. A failing case named in tests/misses is printed as a listed miss and does not fail the run. Inputs written for the tests are in tests/cases/.
