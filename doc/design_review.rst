@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slabias library and its blocks was examined before design work by three examiners with no part in it. Concrete cases of headroom, range, start-up, budgets and corners were worked by reading, hand calculation and short ngspice runs on stand-in circuits, and the plan was then fixed. A later second examination of the fixed plan, by reading only and with nothing simulated, added three cases. The revised reference plan and the bias cell plan were each examined again in the same way, by one examiner working by hand calculation, and each examination added three more cases.
+The plan of the slabias library and its blocks was examined before design work by three examiners with no part in it. Concrete cases of headroom, range, start-up, budgets and corners were worked by reading, hand calculation and short ngspice runs on stand-in circuits, and the plan was then fixed. A later second examination of the fixed plan, by reading only and with nothing simulated, added three cases. The revised reference plan and the bias cell plan were each examined again in the same way, by one examiner working by hand calculation, and each examination added three more cases. The first reference as built was then examined by simulation of its netlist at every corner, which added five cases, and the plan of its revision for curvature by reading and by runs of the candidate netlist, which added three.
 
 Findings
 --------
@@ -34,7 +34,7 @@ Findings
      - Medium
      - The headroom table includes node A, and M2 may sit in an isolated p-well tied to node B. The chain is specified at 4.5 and 5.0 V. The reference alone keeps its line row from 4.0 to 5.0 V at every corner and temperature.
      - ``tcrs:spec:line_regulation`` at every corner, 0 and 100 C. ``bias:spec:output_accuracy`` at 4.5 V. The crossings run at 4.0 V.
-     - The reference is built as a schematic, and ``tcrs:spec:line_regulation`` holds it at every corner and at 0, 27 and 100 C (worst values in "Total-current reference", section Figures at every corner). M2 is drawn wide (8 fingers of 10/1 um) in place of an isolated p-well, and the least voltage across the cell is at most 3.18 V (doc/tcrs.rst). The bias cell and the crossings run are not built yet.
+     - The reference is built as a schematic, and ``tcrs:spec:line_regulation`` holds it at every corner and at 0, 27 and 100 C (worst values in "Total-current reference", section Figures at every corner). M2 is drawn wide (8 fingers of 10/1 um) in place of an isolated p-well, and the least voltage across the cell is at most 3.18 V (doc/tcrs.rst). The revised reference replaces M2 by a native device and is at most 3.17 V. The bias cell and the crossings run are not built yet.
    * - The five locked corners pair slow transistors with high resistance and fast with low, so the resistor shift cancels. The spread is 27 % there and 43 to 58 % when passives move against the transistors. The 5 V NMOS V_GS extremes fall at sf and fs (1.156 and 1.337 V at 2.6 uA), not at ss and ff.
      - High
      - Four crossing corners (ss_low_r, fs_low_r, ff_high_r, sf_high_r) are added to every configuration, and the start-up and line rows bind there. The crossing spread is a second goal at the same 40 % and stands in the pending list as unmet until the trimmed R1 of the next release.
@@ -79,7 +79,7 @@ Each case sets a rule that the part must follow when it is built.
      - High
      - The outputs bench also runs the reference alone at 5 V at the same corner and temperature. It prints error_max_pct as the larger of the mirror error and the deviation of the series current from that run.
      - ``bias:spec:output_accuracy`` at 4.5 and 5.0 V, 0, 27 and 100 C, every corner.
-     - Not built yet. The rows stand in the pending list (``bias:spec:output_accuracy``, ``release:block:tcrs``, ``release:block:bias``). The reference alone is started at 3.8 V across the cell, the least it sees while off in the chain: tests/startup.test holds its held-off run at 3.8 V and 0 C to 10 us at every corner.
+     - Not built yet. The rows stand in the pending list (``bias:spec:output_accuracy``, ``release:block:tcrs``, ``release:block:bias``). The reference alone is started at 3.3 V across the cell, below the 3.40 to 3.56 V it sees while off in the chain: tests/startup.test holds its held-off run at 3.3 V and 0 C, with 200 fF on node A, node C and the stack's middle node, to 10 us at every corner.
    * - A res_xhigh_po in the start-up circuit adds a temperature drift to I_t that ngspice cannot show. 12.5 MOhm from ``vp`` draws 0.4 uA at 5 V, and on silicon its -2470 ppm/K moves this current by about 25 % from 0 to 100 C (0.1 uA, or 1 % of I_t), while ngspice applies about -2 ppm/K. A reference simulated at 1.2 % variation can reach 2.2 % on silicon.
      - Medium
      - No res_xhigh_po is placed in a start-up path that conducts once the loop has started. Such a path uses a long-channel MOS device or res_high_po.
@@ -89,7 +89,7 @@ Each case sets a rule that the part must follow when it is built.
      - High
      - The outputs bench adds a held-off transient of the series chain at each condition of the accuracy row. It prints a failing error_max_pct when I_t does not reach its DC started value.
      - ``bias:spec:output_accuracy`` at 4.5 and 5.0 V, 0, 27 and 100 C, every corner.
-     - Not built yet. The rows stand in the pending list (``bias:spec:output_accuracy``, ``release:block:tcrs``, ``release:block:bias``). The reference alone is started at 3.8 V across the cell, the least it sees while off in the chain: tests/startup.test holds its held-off run at 3.8 V and 0 C to 10 us at every corner.
+     - Not built yet. The rows stand in the pending list (``bias:spec:output_accuracy``, ``release:block:tcrs``, ``release:block:bias``). The reference alone is started at 3.3 V across the cell, below the 3.40 to 3.56 V it sees while off in the chain: tests/startup.test holds its held-off run at 3.3 V and 0 C, with 200 fF on node A, node C and the stack's middle node, to 10 us at every corner.
 
 Cases of the review of the revised reference plan
 -------------------------------------------------
@@ -119,7 +119,7 @@ The reference's form, headroom and sizing were revised after schematic runs show
      - Medium
      - The budget holds at 0, 27 and 100 C at every corner, and the reference aims at a least voltage of at most 3.3 V.
      - ``bias:spec:output_accuracy`` at 4.5 V and 0 C, and the crossings run.
-     - The reference meets its part: the line testbench prints its least voltage, at most 3.18 V at every corner and at 0, 27 and 100 C (doc/tcrs.rst). The bias cell and the crossings run are not built yet.
+     - The reference meets its part: the line testbench prints its least voltage, at most 3.17 V at every corner and at 0, 27 and 100 C for the revised reference (doc/tcrs.rst). The bias cell and the crossings run are not built yet.
 
 Cases of the review of the bias cell plan
 -----------------------------------------
@@ -152,6 +152,76 @@ The bias cell and the reference's start-up were planned from schematic runs of t
      - Built on the schematic, sized with 3.8 V across the cell. The least stack that settles within 10 us at fs and 0 C carries 279.8 nA at 3.8 V, and the drawn stack 581.4 nA. Once started it carries at most 16.8 pA at 3.2, 4.0 and 5.0 V (``make characterise``, doc/tcrs.rst), and ``tcrs:spec:startup`` holds the schematic to at most 11.33 us (ss, 0 C).
 
 The examiner found no fault with an output shorted to either rail or left open, because each output is limited by its own cascode stack and nothing feeds back into ``iref``. An isolated p-well for M2 was estimated at about 200 um2 plus keep-out. The reference does not use one (doc/tcrs.rst).
+
+Cases of the review of the first reference as built
+---------------------------------------------------
+
+The first reference (schematic, commit 1d83355) was examined against the chain and the coming extraction by one examiner with no part in it, by simulation of the built netlist at every corner, and its sizing claims by a second simulation. A study of its curvature followed from one case, and the reference was then revised.
+
+.. list-table:: Cases of the review of the first reference as built
+   :header-rows: 1
+   :widths: 30 8 28 22 12
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - In the chain at 4.5 V with a 40/4 input diode, the held-off reference sits at 3.40 to 3.56 V, not 3.8 V, because the start-up's own current flows through the input. At 0 C the held-off loop took 12.30 us at ss, 12.02 us at ss_low_r, 10.56 us at fs and 10.39 us at fs_low_r, which the start-up row counts as 22.3 us at ss.
+     - High
+     - The start-up is sized on the held-off run at 3.3 V across the cell, 0 C, every corner, with node capacitance. The chain gets its own start-up row (``bias:spec:chain_startup``, 20 us).
+     - The reference's held-off run at 3.3 V with 200 fF per inner node at every corner and 0 C. ``bias:spec:chain_startup``.
+     - Built for the reference. tests/startup.test holds that run to 10 us at every corner, and the revised reference settles within 3.24 us (ss). ``bias:spec:chain_startup`` stands in signoff/pending until the bias cell is built.
+   * - Node capacitance slows the held-off start. 50, 100 and 200 fF on nodes a, b, c, s3 and k1 gave 13.2, 15.5 and 22.2 us at ss, 0 C in the chain. Node A and the stack's middle node dominate, and diodes of 0.42/5 um with 200 fF still took 11.8 us.
+     - High
+     - The sizing run adds 200 fF from node A, node C and each inner node of the start-up to ``vn`` until extraction gives its own figures. The layout keeps node A and the stack small.
+     - The same run on the extracted netlist.
+     - The stand-in capacitors are in tests/startup.test. The run on the extracted netlist needs the layout and is not built yet.
+   * - The chain's budget fails at ss_low_r. The least voltage of 3.115 V plus the 1.353 V of a 40/4 input is 4.468 V at 0 C and 4.423 V at 100 C, against 4.4 V.
+     - Medium
+     - The bias cell's input is a low-drop (regulated) mirror input, or the reference's node C stack is lowered. The budget is recorded at every corner and at 0, 27 and 100 C.
+     - The bias cell's headroom record. ``bias:spec:output_accuracy`` at 4.5 V and 0 C.
+     - The revised reference's least voltage is recorded at every corner and at 0, 27 and 100 C ("Total-current reference", section Headroom). At ss_low_r and 0 C it is 3.10 V, which with a 40/4 diode still gives 4.45 V, so the bias cell needs a low-drop input. The bias cell is not built yet.
+   * - With rc extraction node C comes out in pieces, and under ``uic`` the ``.ic`` reaches only the main piece. With node C split by 50 Ohm and the start-up removed, the gate piece started at 0 V and the loop came up in 1.2 to 1.9 us at every corner at 0 C, so the start-up fault would pass. ``uic`` also started k1, s3 and b at 0 V, a state that no circuit reaches.
+     - High
+     - The held-off run keeps its ``.ic`` and drops ``uic``, so every piece of a net is held and the other nodes start from their held values.
+     - A test on a netlist with node C split in two pieces and the stack removed (settle_us = 50), and the same with the stack (starts).
+     - Built on the schematic. In tests/startup.test the split reference without its stack stays off at tt and ss, 0 C, and with it settles 0.73 us (tt) and 0.84 us (ss) after t = 0. The same split netlist under ``uic`` starts without its stack within 0.30 us, and the case is kept as the reason for the change.
+   * - The manual claimed compensation to second order, but I_t at tt is a parabola with its vertex at 51 C and -2.94 ppm/K^2, and no R3 of 29 to 159 squares moved it out of -2.4 to -3.5 ppm/K^2. R1 of res_high_po carries about 70 % of it.
+     - Medium
+     - The first design is called first-order compensated. The revised design puts about 70 % of R1 in res_generic_nd__hv, makes M2 native and widens the upper mirror.
+     - ``tcrs:spec:temp_variation_typical`` (stretch) on the revised design.
+     - Built on the schematic. The revised reference varies by 0.155 % at tt and meets the stretch row, with a curvature of -1.22 ppm/K^2 (``signoff run signoff/tcrs.toml``, commit 347f105).
+
+Cases of the review of the reference revised for curvature
+----------------------------------------------------------
+
+The reference was revised a second time (diffusion R1, native M2, wider upper mirror, start-up sized for the chain, held-off run without ``uic``). One examiner with no part in it read the requirements and the whole plan and ran the candidate netlist.
+
+.. list-table:: Cases of the review of the reference revised for curvature
+   :header-rows: 1
+   :widths: 30 8 28 22 12
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - The plan said that the reference with a native M2 stays off without its start-up. With the stack removed and node A forced to 0 V at 3.3 V and 0 C, the cell drives 134 to 442 nA into node A at eight corners, and that current has one zero only, at the started point. The loop stays off in the held-off run only because node C, released from the supply, pulls node A about 0.1 V below ground. It then starts by itself in 16 to 45 us at 27 C and in 4.3 to 7.5 us at 100 C, so at 100 C the start-up row passes with no start-up at all.
+     - High
+     - The manual states what the design does. The start-up stays for the cold corners, where the held-off run without it stays off beyond 50 us. The start-up-opened fault is judged at every point of its row, and where the extracted design starts by itself at every point it is listed with this reason and the cut shown in LVS. The native M2 is kept, because a design is not weakened so that a fault can be seen.
+     - A DC probe of node A with the stack removed at every corner and at 0, 27 and 100 C that counts the zeros of its current. The held-off run without the stack at every point.
+     - Not built yet.
+   * - Without ``uic`` a failed operating point drops the ``.ic`` without an error. With the stack removed but a stand-in capacitor left on its middle node, ngspice met a singular matrix, fell back to its transient operating point without the holds and started with node A at 2.00 V and I_t at 9.93 uA. The settle time was 0.00 us in all 27 runs, so the figure passed whatever the start-up did.
+     - Medium
+     - The start-up testbench measures node A and node C at t = 0 and prints the failing settle_us unless both lie within 10 mV of their ``.ic`` values, and it fails on the fallback in its log. Stand-in capacitors go only on nodes with a DC path.
+     - A case netlist with a capacitor-only node, which must print settle_us = 50.
+     - Built. The capacitor-only netlist of tests/startup.test prints settle_us = 50, with node A at 2.006 V and node C at 3.830 V at t = 0 and the fallback in its log. tests/waveform.test covers the t = 0 check and the log's fallback, cut, garbled and repeated forms. tests/startup.test refuses a stand-in capacitor on a node with no DC path.
+   * - The kit's resistor corners move the diffusion and poly sheets together, so no locked corner moves R1's 70 % of diffusion against R3's poly. One corner apart, the variation was 0.370 and 0.526 % at tt, 1.333 % at ss (0.17 % inside the 1.5 % row) and 1.116 % at ff, and I_t moved by -1.8 and +3.5 % at tt.
+     - Low
+     - The manual says that the figures assume the sheets track. R3 may take R1's mix of types. The crossings run adds the four mixed-sheet points.
+     - ``make crossings`` with the variation at the mixed-sheet points.
+     - Not built yet.
 
 Notes without a row
 -------------------
