@@ -136,6 +136,8 @@ Each testbench writes its waveform with `wrdata` into the run folder (BENCH.dat)
 
 `make characterise-devices` runs benches/characterise/native.sp and benches/characterise/diffusion.sp with `signoff sim` on the extracted tcrs_m2_nvt, tcrs_r1_ndhv and tcrs_r1 at tt, ss and ff, and `make doc-devices` writes their tables into doc/devices.rst with benches/device_table.tcl, which refuses a run that lacks a figure or gives one twice or garbled. benches/resistor_tc.tcl, the post script of the diffusion testbench, fits R(T) from 0 to 100 C with the least-squares parabola of benches/curvature.tcl and prints each array's value at 0, 27 and 100 C, tc1 and tc2 about 27 C and -ln R'' at 50 C.
 
+`make characterise` also runs benches/characterise/resistor_types.sp on benches/characterise/resistors.toml, which sweeps one segment of each of the kit's resistor types and the reference's R1 and R3 from 0 to 100 C at tt, and benches/resistor_tc.tcl gives each one's tc1, tc2 and -ln R'' at 50 C for doc/tcrs.rst.
+
 `tclsh benches/curvature.tcl TEMP.DAT` fits a parabola by least squares to a waveform of the temperature testbench. It prints the vertex (vertex_c), the second derivative over I_t at 27 C (curvature_ppm_k2), the span of the parabola over the sweep (parabola_span_pct) and the span of the waveform itself (variation_pct). No row holds these figures, and doc/tcrs.rst quotes them.
 
 ## Sign-off
