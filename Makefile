@@ -31,7 +31,7 @@ endif
 # a Magic log's error line
 failure = { grep '^error: ' $(1) || tail -5 $(1); exit 1; }
 
-.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise characterise-devices doc-tcrs doc-devices sizing sizing-reference sizing-case study signoff clean
+.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise characterise-devices crossings doc-tcrs doc-devices sizing sizing-reference sizing-case study signoff clean
 .DELETE_ON_ERROR:
 
 all: cells blocks
@@ -154,6 +154,33 @@ characterise-devices: $(DEVICE_CELLS:%=build/mag/%.mag)
 		signoff sim benches/characterise/devices.toml diffusion --corner $$corner -j 1 \
 			--out $(DEVICE_RUNS)/diffusion_$$corner || exit 1; \
 	done
+
+# the reference with its diffusion sheet from one resistor corner file of
+# the kit and its poly sheet from the other, at tt, ss and ff, beside the
+# plain resistor corners; every point runs before a fault fails the target
+KIT_PARAMETERS = $(PDK_ROOT)/sky130A/libs.tech/combined/continuous
+CROSSINGS = build/crossings
+
+crossings: blocks
+	@rm -rf $(CROSSINGS) && mkdir -p $(CROSSINGS)/sheets
+	@git describe --always --dirty > $(CROSSINGS)/commit 2>/dev/null || echo unknown > $(CROSSINGS)/commit
+	@for side in high low; do \
+		grep '^\.param sw_rdn ' $(KIT_PARAMETERS)/parameters_res_$$side.spice > $(CROSSINGS)/sheets/diffusion_$$side.spice; \
+		test "$$(wc -l < $(CROSSINGS)/sheets/diffusion_$$side.spice)" -eq 1 \
+			|| { echo "crossings: parameters_res_$$side.spice of the kit gives sw_rdn other than once"; exit 1; }; \
+	done
+	@status=0; for process in tt ss ff; do \
+		for diffusion in high low; do for poly in high low; do \
+			point=$${process}_nd_$${diffusion}_po_$$poly; \
+			signoff sim benches/characterise/crossings.toml temp segments --corner $${process}_po_$$poly \
+				-D diffusion=$$diffusion --schematic -j 1 --out $(CROSSINGS)/$$point \
+				> $(CROSSINGS)/$$point.log 2>&1 \
+				|| { tail -5 $(CROSSINGS)/$$point.log; status=1; }; \
+		done; done; \
+	done; \
+	tclsh benches/characterise/crossings.tcl $(CROSSINGS) signoff/tcrs.limits.toml \
+		> $(CROSSINGS)/table.md || status=1; \
+	cat $(CROSSINGS)/table.md; exit $$status
 
 # tables of doc/devices.rst
 doc-devices:
