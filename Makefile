@@ -160,10 +160,12 @@ characterise-devices: $(DEVICE_CELLS:%=build/mag/%.mag)
 # plain resistor corners; every point runs before a fault fails the target
 KIT_PARAMETERS = $(PDK_ROOT)/sky130A/libs.tech/combined/continuous
 CROSSINGS = build/crossings
+CROSSINGS_NETLIST = build/spice/tcrs.spice
 
-crossings: blocks
+crossings: blocks $(CROSSINGS_NETLIST)
 	@rm -rf $(CROSSINGS) && mkdir -p $(CROSSINGS)/sheets
 	@git describe --always --dirty > $(CROSSINGS)/commit 2>/dev/null || echo unknown > $(CROSSINGS)/commit
+	@echo $(CROSSINGS_NETLIST) > $(CROSSINGS)/netlist
 	@for side in high low; do \
 		grep '^\.param sw_rdn ' $(KIT_PARAMETERS)/parameters_res_$$side.spice > $(CROSSINGS)/sheets/diffusion_$$side.spice; \
 		test "$$(wc -l < $(CROSSINGS)/sheets/diffusion_$$side.spice)" -eq 1 \
@@ -173,7 +175,7 @@ crossings: blocks
 		for diffusion in high low; do for poly in high low; do \
 			point=$${process}_nd_$${diffusion}_po_$$poly; \
 			signoff sim benches/characterise/crossings.toml temp segments --corner $${process}_po_$$poly \
-				-D diffusion=$$diffusion --schematic -j 1 --out $(CROSSINGS)/$$point \
+				-D diffusion=$$diffusion -D netlist=$(CROSSINGS_NETLIST) --schematic -j 1 --out $(CROSSINGS)/$$point \
 				> $(CROSSINGS)/$$point.log 2>&1 \
 				|| { tail -5 $(CROSSINGS)/$$point.log; status=1; }; \
 		done; done; \
@@ -181,6 +183,13 @@ crossings: blocks
 	tclsh benches/characterise/crossings.tcl $(CROSSINGS) signoff/tcrs.limits.toml \
 		> $(CROSSINGS)/table.md || status=1; \
 	cat $(CROSSINGS)/table.md; exit $$status
+
+# a candidate netlist: the reference's schematic netlist with the cells of
+# benches/characterise/NAME/ in place of its own (make crossings
+# CROSSINGS_NETLIST=build/designs/mixed_r3.spice CROSSINGS=build/crossings_mixed_r3)
+build/designs/%.spice: build/spice/tcrs.spice benches/characterise/candidate.tcl $$(wildcard benches/characterise/%/*)
+	@mkdir -p build/designs
+	tclsh benches/characterise/candidate.tcl build/spice/tcrs.spice benches/characterise/$* $@
 
 # tables of doc/devices.rst
 doc-devices:

@@ -176,7 +176,11 @@ proc crossings::report {runs limits_path} {
     if {$commit eq ""} {
         error "crossings: [file join $runs commit] names no commit"
     }
-    puts "Runs of commit $commit, schematic netlist, ngspice at 27 C and from 0 to 100 C."
+    set netlist [string trim [slabias::read_text [file join $runs netlist] "netlist of the runs"]]
+    if {$netlist eq ""} {
+        error "crossings: [file join $runs netlist] names no netlist"
+    }
+    puts "Runs of commit $commit on $netlist, ngspice at 27 C and from 0 to 100 C."
     puts ""
     puts [table $points $limit]
     puts ""
