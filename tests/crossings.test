@@ -163,4 +163,72 @@ test crossings-usage {a call without its two arguments fails} -body {
     catch {exec [info nameofexecutable] $script 2>@1} output
 } -result 1
 
+# the deck against the kit: one segment of each type by hand, and the mix
+# against a second run that gets the low diffusion sheet from shorter
+# res_generic_nd__hv segments at the high corner
+
+set schematic [file join $root build spice tcrs.spice]
+set kit_parameters [file join $env(PDK_ROOT) sky130A libs.tech combined continuous]
+set config [file join benches characterise crossings.toml]
+set sheets [file join $work sheets]
+
+testConstraint tcrs_schematic [file exists $schematic]
+if {![testConstraint tcrs_schematic]} {
+    puts "---- skipped: build/spice/tcrs.spice is absent, so the crossings deck is not run"
+}
+
+proc write_sheets {} {
+    foreach side {high low} {
+        set lines [lsearch -all -inline [split [read_file [file join $::kit_parameters parameters_res_$side.spice]] \n] {.param sw_rdn *}]
+        if {[llength $lines] != 1} {
+            error "parameters_res_$side.spice gives sw_rdn [llength $lines] times"
+        }
+        write_text [file join $::sheets diffusion_$side.spice] "[lindex $lines 0]\n"
+    }
+}
+
+proc simulate {out bench args} {
+    file delete -force $out
+    exec signoff sim $::config $bench --corner tt_po_high -D sheets=$::sheets {*}$args \
+        --schematic -j 1 --out $out 2>@1
+    set file [expr {$bench eq "temp" ? "post.log" : "run.log"}]
+    set names [expr {$bench eq "temp" ? {it27_ua it_var_pct} : {nd_segment_ohm po_segment_ohm}}]
+    crossings::read_figures [file join $out spec $bench tt_po_high $file] $names
+}
+
+source $script
+
+# diffusion low: 0.95 x 108 ohm over 42.945 / (0.42 + 0.017) squares, at
+# 27 C because ngspice drops the model's tref = 30; poly high: a body of
+# 370 ohm over 43.372 / 0.689 squares at 27 C against tnom = 30, and a head
+# of 1.125 x 345.8312 ohm over 0.8448 um
+test crossings-segments-by-hand {the mixed segments match the kit's sheets by hand} -constraints tcrs_schematic -body {
+    write_sheets
+    set figures [simulate [file join $work segments] segments -D diffusion=low]
+    set diffusion [expr {0.95 * 108.0 * 42.945 / 0.437}]
+    set poly [expr {370.0 * 43.372 / 0.689 * (1 - 3 * 0.514e-3 + 9 * 1.22e-6) + 1.125 * 345.8312 / 0.8448}]
+    list [expr {abs([dict get $figures nd_segment_ohm] / $diffusion - 1) < 1e-4}] \
+        [expr {abs([dict get $figures po_segment_ohm] / $poly - 1) < 1e-4}]
+} -result {1 1}
+
+test crossings-second-run {the mixed point matches the high corner with its diffusion shortened by 108/132} -constraints tcrs_schematic -body {
+    write_sheets
+    set mixed [simulate [file join $work mixed] temp -D diffusion=low]
+    set text [read_file $schematic]
+    set count 0
+    set scaled {}
+    foreach line [split $text \n] {
+        if {[regexp {^(.*sky130_fd_pr__res_generic_nd__hv w=\S+ l=)(\S+)$} $line -> head length]} {
+            set line $head[format %.6f [expr {$length * 108.0 / 132.0}]]
+            incr count
+        }
+        lappend scaled $line
+    }
+    write_text [file join $work shortened.spice] [join $scaled \n]
+    set shortened [simulate [file join $work shortened] temp -D diffusion=high -D netlist=[file join $work shortened.spice]]
+    list [expr {$count > 0}] \
+        [expr {abs([dict get $mixed it27_ua] / [dict get $shortened it27_ua] - 1) < 1e-3}] \
+        [expr {abs([dict get $mixed it_var_pct] - [dict get $shortened it_var_pct]) < 0.01}]
+} -result {1 1 1}
+
 cleanupTests
