@@ -1,0 +1,4 @@
+.subckt top p n
+.subckt inner a b
+.ends
+.ends
