@@ -31,7 +31,7 @@ endif
 # a Magic log's error line
 failure = { grep '^error: ' $(1) || tail -5 $(1); exit 1; }
 
-.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise characterise-devices crossings doc-tcrs doc-devices sizing sizing-reference sizing-case study signoff clean
+.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise characterise-devices crossings design-rows doc-tcrs doc-devices sizing sizing-reference sizing-case study signoff clean
 .DELETE_ON_ERROR:
 
 all: cells blocks
@@ -183,6 +183,23 @@ crossings: blocks $(CROSSINGS_NETLIST)
 	tclsh benches/characterise/crossings.tcl $(CROSSINGS) signoff/tcrs.limits.toml \
 		> $(CROSSINGS)/table.md || status=1; \
 	cat $(CROSSINGS)/table.md; exit $$status
+
+# the specification's rows and the least voltage on the schematic netlist
+# DESIGN_NETLIST, so that a candidate runs beside the present design
+DESIGN_NETLIST = build/spice/tcrs.spice
+DESIGN_RUNS = build/designs/rows
+
+design-rows: blocks $(DESIGN_NETLIST)
+	@rm -rf $(DESIGN_RUNS) && mkdir -p $(DESIGN_RUNS)
+	@git describe --always --dirty > $(DESIGN_RUNS)/commit 2>/dev/null || echo unknown > $(DESIGN_RUNS)/commit
+	@status=0; for bench in temp line load startup; do \
+		signoff sim benches/characterise/designs.toml $$bench -D netlist=$(DESIGN_NETLIST) --schematic -j 1 \
+			--out $(DESIGN_RUNS)/$$bench > $(DESIGN_RUNS)/$$bench.log 2>&1 \
+			|| { tail -5 $(DESIGN_RUNS)/$$bench.log; status=1; }; \
+		grep '^row ' $(DESIGN_RUNS)/$$bench.log; \
+	done; \
+	tclsh benches/characterise/least_voltage.tcl $(DESIGN_RUNS)/line/spec/line signoff/tcrs.limits.toml || status=1; \
+	exit $$status
 
 # a candidate netlist: the reference's schematic netlist with the cells of
 # benches/characterise/NAME/ in place of its own (make crossings
