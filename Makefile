@@ -31,7 +31,7 @@ endif
 # a Magic log's error line
 failure = { grep '^error: ' $(1) || tail -5 $(1); exit 1; }
 
-.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise characterise-devices doc-tcrs doc-devices sizing sizing-reference sizing-case study signoff clean
+.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise characterise-devices crossings design-rows doc-tcrs doc-devices sizing sizing-reference sizing-case study signoff clean
 .DELETE_ON_ERROR:
 
 all: cells blocks
@@ -155,6 +155,59 @@ characterise-devices: $(DEVICE_CELLS:%=build/mag/%.mag)
 		signoff sim benches/characterise/devices.toml diffusion --corner $$corner -j 1 \
 			--out $(DEVICE_RUNS)/diffusion_$$corner || exit 1; \
 	done
+
+# the reference with its diffusion sheet from one resistor corner file of
+# the kit and its poly sheet from the other, at tt, ss and ff, beside the
+# plain resistor corners; every point runs before a fault fails the target
+KIT_PARAMETERS = $(PDK_ROOT)/sky130A/libs.tech/combined/continuous
+CROSSINGS = build/crossings
+CROSSINGS_NETLIST = build/spice/tcrs.spice
+
+crossings: blocks $(CROSSINGS_NETLIST)
+	@rm -rf $(CROSSINGS) && mkdir -p $(CROSSINGS)/sheets
+	@git describe --always --dirty > $(CROSSINGS)/commit 2>/dev/null || echo unknown > $(CROSSINGS)/commit
+	@echo $(CROSSINGS_NETLIST) > $(CROSSINGS)/netlist
+	@for side in high low; do \
+		grep '^\.param sw_rdn ' $(KIT_PARAMETERS)/parameters_res_$$side.spice > $(CROSSINGS)/sheets/diffusion_$$side.spice; \
+		test "$$(wc -l < $(CROSSINGS)/sheets/diffusion_$$side.spice)" -eq 1 \
+			|| { echo "crossings: parameters_res_$$side.spice of the kit gives sw_rdn other than once"; exit 1; }; \
+	done
+	@status=0; for process in tt ss ff; do \
+		for diffusion in high low; do for poly in high low; do \
+			point=$${process}_nd_$${diffusion}_po_$$poly; \
+			signoff sim benches/characterise/crossings.toml temp segments --corner $${process}_po_$$poly \
+				-D diffusion=$$diffusion -D netlist=$(CROSSINGS_NETLIST) --schematic -j 1 --out $(CROSSINGS)/$$point \
+				> $(CROSSINGS)/$$point.log 2>&1 \
+				|| { tail -5 $(CROSSINGS)/$$point.log; status=1; }; \
+		done; done; \
+	done; \
+	tclsh benches/characterise/crossings.tcl $(CROSSINGS) signoff/tcrs.limits.toml \
+		> $(CROSSINGS)/table.md || status=1; \
+	cat $(CROSSINGS)/table.md; exit $$status
+
+# the specification's rows and the least voltage on the schematic netlist
+# DESIGN_NETLIST, so that a candidate runs beside the present design
+DESIGN_NETLIST = build/spice/tcrs.spice
+DESIGN_RUNS = build/designs/rows
+
+design-rows: blocks $(DESIGN_NETLIST)
+	@rm -rf $(DESIGN_RUNS) && mkdir -p $(DESIGN_RUNS)
+	@git describe --always --dirty > $(DESIGN_RUNS)/commit 2>/dev/null || echo unknown > $(DESIGN_RUNS)/commit
+	@status=0; for bench in temp line load startup; do \
+		signoff sim benches/characterise/designs.toml $$bench -D netlist=$(DESIGN_NETLIST) --schematic -j 1 \
+			--out $(DESIGN_RUNS)/$$bench > $(DESIGN_RUNS)/$$bench.log 2>&1 \
+			|| { tail -5 $(DESIGN_RUNS)/$$bench.log; status=1; }; \
+		grep '^row ' $(DESIGN_RUNS)/$$bench.log; \
+	done; \
+	tclsh benches/characterise/least_voltage.tcl $(DESIGN_RUNS)/line/spec/line signoff/tcrs.limits.toml || status=1; \
+	exit $$status
+
+# a candidate netlist: the reference's schematic netlist with the cells of
+# benches/characterise/NAME/ in place of its own (make crossings
+# CROSSINGS_NETLIST=build/designs/mixed_r3.spice CROSSINGS=build/crossings_mixed_r3)
+build/designs/%.spice: build/spice/tcrs.spice benches/characterise/candidate.tcl $$(wildcard benches/characterise/%/*)
+	@mkdir -p build/designs
+	tclsh benches/characterise/candidate.tcl build/spice/tcrs.spice benches/characterise/$* $@
 
 # tables of doc/devices.rst
 doc-devices:
