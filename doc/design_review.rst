@@ -221,7 +221,7 @@ The reference was revised a second time (diffusion R1, native M2, wider upper mi
      - Low
      - The manual says that the figures assume the sheets track. R3 may take R1's mix of types. The crossings run adds the four mixed-sheet points.
      - ``make crossings`` with the variation at the mixed-sheet points.
-     - Not built yet.
+     - Built on the schematic. The 1.5 % row holds at every mixed point, at most 1.313 % (ss, diffusion sheet high, poly sheet low), and I_t moves by +3.5 and -1.8 % at tt ("Total-current reference", section Sheets that move apart). R3 with R1's mix needed 3.39 V and reached 1.889 % at a mixed point, so R3 stays res_high_po. tests/crossings.test holds the table's reduction and checks one point by hand and by a second simulation.
 
 Notes without a row
 -------------------

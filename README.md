@@ -16,6 +16,8 @@ make characterise  # the reference's operating point, start-up currents and resi
 make doc-tcrs      # the corner table of doc/tcrs.rst from the last make signoff
 make characterise-devices  # the native row and the diffusion R1 on their extracted cells at tt, ss, ff
 make doc-devices   # the tables of doc/devices.rst from the last make characterise-devices
+make crossings     # the reference's temperature testbench with the diffusion and poly sheets from different kit corner files
+make design-rows DESIGN_NETLIST=build/designs/NAME.spice  # the specification's rows and the least voltage on a candidate netlist
 ```
 
 `make -j2 test` takes about 13 minutes on two cores, as .ci/run took (12 min 50 s) on a clean clone of commit d20d338 pinned to two cores with an empty HOME. The package loads with `package require slabias` in Magic and in tclsh once tcl/ is on `auto_path`. Every run writes under build/, which is never committed.
@@ -137,6 +139,8 @@ Each testbench writes its waveform with `wrdata` into the run folder (BENCH.dat)
 `make characterise-devices` runs benches/characterise/native.sp and benches/characterise/diffusion.sp with `signoff sim` on the extracted tcrs_m2_nvt, tcrs_r1_ndhv and tcrs_r1 at tt, ss and ff, and `make doc-devices` writes their tables into doc/devices.rst with benches/device_table.tcl, which refuses a run that lacks a figure or gives one twice or garbled. benches/resistor_tc.tcl, the post script of the diffusion testbench, fits R(T) from 0 to 100 C with the least-squares parabola of benches/curvature.tcl and prints each array's value at 0, 27 and 100 C, tc1 and tc2 about 27 C and -ln R'' at 50 C.
 
 `make characterise` also runs benches/characterise/resistor_types.sp on benches/characterise/resistors.toml, which sweeps one segment of each of the kit's resistor types and the reference's R1 and R3 from 0 to 100 C at tt, and benches/resistor_tc.tcl gives each one's tc1, tc2 and -ln R'' at 50 C for doc/tcrs.rst.
+
+`make crossings` runs benches/temp.sp on benches/characterise/crossings.toml at tt, ss and ff with `sw_rdn`, the only sheet that res_generic_nd__hv reads, taken from the kit's parameters_res_high.spice or parameters_res_low.spice and the poly sheets from the other file, beside the plain points. benches/characterise/segments.sp simulates one segment of each type at every point, and benches/characterise/crossings.tcl fails a point whose segment does not follow its sheet, then writes the table and holds the mixed points to the 1.5 % row. A candidate netlist is the reference's with the subcircuits of a folder under benches/characterise/ (for example mixed_r3/, R3 with R1's mix of types) put in by benches/characterise/candidate.tcl, and benches/characterise/solve.tcl solves a candidate's R1 and R3 for the vertex at 50 C and 10 uA at tt. `make design-rows` runs the temperature, line, load and start-up testbenches of benches/characterise/designs.toml on a candidate, and benches/characterise/least_voltage.tcl tabulates its least voltage against 3.3 V. `make crossings CROSSINGS_NETLIST=build/designs/NAME.spice CROSSINGS=build/crossings_NAME` runs the sheets on a candidate.
 
 `tclsh benches/curvature.tcl TEMP.DAT` fits a parabola by least squares to a waveform of the temperature testbench. It prints the vertex (vertex_c), the second derivative over I_t at 27 C (curvature_ppm_k2), the span of the parabola over the sweep (parabola_span_pct) and the span of the waveform itself (variation_pct). No row holds these figures, and doc/tcrs.rst quotes them.
 
