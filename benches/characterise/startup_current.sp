@@ -1,13 +1,14 @@
 current of the reference's start-up stack, started and held off
 
 * the reference itself, with the stack's current read from the first
-* diode's finger; the schematic netlist keeps these instance names
+* diode's finger and its dummy on the same drain; the schematic netlist
+* keeps these instance names
 Vdd vdd 0 {vdd}
 Vit vdd vp 0
 Xdut vp 0 tcrs
 
 * the stack alone, as the held-off loop sees it: node A at vn and node C
-* one V_SG below vp at most, so 5.0 V and 3.8 V across it
+* one V_SG below vp at most, so 5.0 V, 3.8 V and 3.3 V across it
 Vstack top 0 5.0
 Vis top stack_top 0
 Xsu1 stack_top stack_top k1 0 tcrs_su
@@ -19,18 +20,22 @@ Xsu2 k1 k1 0 0 tcrs_su
 set num_threads=1
 alter vdd 3.2
 op
-let residual = @m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e9
+let residual = (@m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xsu1.x3.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9
 echo "residual_3v2_na = $&residual"
 alter vdd 4.0
 op
-let residual = @m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e9
+let residual = (@m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xsu1.x3.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9
 echo "residual_4v0_na = $&residual"
 alter vdd 5.0
 op
-let residual = @m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e9
+let residual = (@m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xsu1.x3.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9
 echo "residual_5v0_na = $&residual"
-let share = @m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] / i(vit) * 100
+let share = residual / 1e9 / i(vit) * 100
 echo "residual_5v0_pct = $&share"
+alter vstack 3.3
+op
+let injection = i(vis) * 1e9
+echo "injection_3v3_na = $&injection"
 alter vstack 3.8
 op
 let injection = i(vis) * 1e9

@@ -1,0 +1,159 @@
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tcl]
+package require slabias
+
+namespace eval netlists {
+    variable usage "usage: tclsh benches/characterise/netlists.tcl NETLIST FOLDER VARIANT...\n\
+        VARIANT is loaded_lLENGTH (the stack's diodes LENGTH um long, with stand-in loads),\n\
+        bare (no stack, with the loads on node A and node C) or probe (the cell and a copy without its stack, node A a port)"
+
+    # stands in for extraction on node A, node C and the stack's inner nodes
+    variable load 200f
+
+    variable longest 20.0
+}
+
+# lines of one subcircuit, continuation lines joined
+proc netlists::block {text name} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set start -1
+    set index 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $fields 0]] eq ".subckt" && [lindex $fields 1] eq $name} {
+            if {$start >= 0} {
+                error "netlists: subcircuit $name is defined twice"
+            }
+            set start $index
+        }
+        incr index
+    }
+    if {$start < 0} {
+        error "netlists: no subcircuit $name"
+    }
+    for {set end $start} {$end < [llength $lines]} {incr end} {
+        if {[string match -nocase .ends* [string trim [lindex $lines $end]]]} {
+            return [list [lrange $lines 0 $start-1] [lrange $lines $start $end] [lrange $lines $end+1 end]]
+        }
+    }
+    error "netlists: subcircuit $name has no .ends"
+}
+
+proc netlists::stack_lines {body} {
+    set stack [lsearch -all -inline -regexp $body {^\s*[xX][sS][uU]\S*\s}]
+    if {[llength $stack] == 0} {
+        error "netlists: the cell holds no start-up instance (xsu*)"
+    }
+    return $stack
+}
+
+proc netlists::without_stack {body} {
+    stack_lines $body
+    return [lsearch -all -inline -not -regexp $body {^\s*[xX][sS][uU]\S*\s}]
+}
+
+# every net of the stack that is not a port of the cell nor node A or C
+proc netlists::inner_nets {body} {
+    set ports [lrange [regexp -all -inline {\S+} [lindex $body 0]] 2 end]
+    set inner {}
+    foreach line [stack_lines $body] {
+        foreach net [lrange [regexp -all -inline {\S+} $line] 1 end-1] {
+            if {$net ni $ports && $net ni {a c} && $net ni $inner} {
+                lappend inner $net
+            }
+        }
+    }
+    return $inner
+}
+
+proc netlists::loaded {body inner} {
+    variable load
+    set ground [lindex [regexp -all -inline {\S+} [lindex $body 0]] 3]
+    set loads {}
+    foreach net [concat a c $inner] {
+        lappend loads "cload_$net $net $ground $load"
+    }
+    return [concat [lrange $body 0 end-1] $loads [lrange $body end end]]
+}
+
+# the models are binned to a length of at most 20 um, so a longer diode is
+# drawn as devices in series under one gate; the dummies keep their length
+proc netlists::lengthened {body length} {
+    variable longest
+    set count [expr {int(ceil($length / $longest - 1e-9))}]
+    set each [format %.3f [expr {$length / double($count)}]]
+    set result {}
+    set found 0
+    foreach line $body {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $fields 0]] || [lindex $fields 2] ne "g"} {
+            lappend result $line
+            continue
+        }
+        if {![regexp -nocase {(\s)l=\S+} $line]} {
+            error "netlists: the start-up diode's device has no length"
+        }
+        incr found
+        lassign $fields name drain gate source bulk
+        set rest [regsub -nocase {(\s)l=\S+} [join [lrange $fields 5 end]] "\\1l=$each"]
+        for {set index 1} {$index <= $count} {incr index} {
+            set top [expr {$index == 1 ? $drain : "${name}_$index"}]
+            set bottom [expr {$index == $count ? $source : "${name}_[expr {$index + 1}]"}]
+            set device [expr {$index == 1 ? $name : "${name}s$index"}]
+            lappend result "$device $top $gate $bottom $bulk $rest"
+        }
+    }
+    if {$found != 1} {
+        error "netlists: the start-up diode holds $found devices on its gate, not one"
+    }
+    return $result
+}
+
+proc netlists::variant {text name} {
+    lassign [block $text tcrs] before cell after
+    if {[regexp {^loaded_l([0-9]+(?:\.[0-9]+)?)$} $name -> length]} {
+        lassign [block [join [concat $before [loaded $cell [inner_nets $cell]] $after] \n] tcrs_su] before diode after
+        return [concat $before [lengthened $diode $length] $after]
+    }
+    switch -- $name {
+        bare {
+            return [concat $before [loaded [without_stack $cell] {}] $after]
+        }
+        probe {
+            set copy [without_stack $cell]
+            lset copy 0 [regsub {^(\s*\S+\s+)tcrs(\s)} [lindex $copy 0] {\1tcrs_bare\2}]
+            lset copy 0 "[lindex $copy 0] a"
+            return [concat $before $cell $copy $after]
+        }
+    }
+    error "netlists: unknown variant '$name'"
+}
+
+proc netlists::run {netlist folder names} {
+    set text [slabias::read_text $netlist netlist]
+    foreach name $names {
+        set lines [variant $text $name]
+        file mkdir [file join $folder $name]
+        set handle [open [file join $folder $name tcrs.spice] w]
+        puts -nonewline $handle [join $lines \n]
+        close $handle
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 3} {
+        puts stderr $netlists::usage
+        exit 2
+    }
+    if {[catch {netlists::run [lindex $argv 0] [lindex $argv 1] [lrange $argv 2 end]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
