@@ -31,7 +31,7 @@ endif
 # a Magic log's error line
 failure = { grep '^error: ' $(1) || tail -5 $(1); exit 1; }
 
-.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise characterise-devices doc-tcrs doc-devices sizing sizing-reference sizing-case study signoff clean
+.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise characterise-devices characterise-startup doc-tcrs doc-devices sizing sizing-reference sizing-case study signoff clean
 .DELETE_ON_ERROR:
 
 all: cells blocks
@@ -154,6 +154,38 @@ characterise-devices: $(DEVICE_CELLS:%=build/mag/%.mag)
 		signoff sim benches/characterise/devices.toml diffusion --corner $$corner -j 1 \
 			--out $(DEVICE_RUNS)/diffusion_$$corner || exit 1; \
 	done
+
+# the start-up's sizing run over stack lengths, its started-state current,
+# and the core without its stack; a failed run fails the target once the
+# tables have been tried
+STARTUP_RUNS = build/characterise/startup
+STACK_LENGTHS = 20 40 60 80 100 120 140 160 180 200
+STARTUP_SIM = signoff sim --schematic --samples 0 -j 2
+STARTUP_TABLES = tclsh benches/characterise/startup_tables.tcl
+
+characterise-startup: build/spice/tcrs.spice
+	@rm -rf $(STARTUP_RUNS) && mkdir -p $(STARTUP_RUNS)
+	@git describe --always --dirty > $(STARTUP_RUNS)/commit 2>/dev/null || echo unknown > $(STARTUP_RUNS)/commit
+	tclsh benches/characterise/netlists.tcl build/spice/tcrs.spice $(STARTUP_RUNS)/netlists \
+		$(STACK_LENGTHS:%=loaded_l%) bare probe
+	@corners=$$($(STARTUP_TABLES) corners signoff/tcrs.limits.toml) || exit 1; status=0; \
+	for length in $(STACK_LENGTHS); do \
+		echo "sizing run: diodes of 0.42/$$length"; \
+		$(STARTUP_SIM) benches/characterise/variants.toml held_off startup_current -D variant=loaded_l$$length \
+			--corner $$corners --at vdd=3.3 --at temp=0 --out $(STARTUP_RUNS)/sizing_l$$length \
+			> $(STARTUP_RUNS)/sizing_l$$length.txt 2>&1 || status=1; \
+	done; \
+	echo "started-state current"; \
+	$(STARTUP_SIM) benches/characterise/tcrs.toml startup_current --corner $$corners --at vdd=5.0 --at temp=100 \
+		--out $(STARTUP_RUNS)/started > $(STARTUP_RUNS)/started.txt 2>&1 || status=1; \
+	echo "zero probe"; \
+	$(STARTUP_SIM) benches/characterise/zero_probe.toml zero_probe --corner $$corners --at vdd=3.3,5.0 --at temp=0,27,100 \
+		--out $(STARTUP_RUNS)/zero > $(STARTUP_RUNS)/zero.txt 2>&1 || status=1; \
+	echo "held-off run without the stack"; \
+	$(STARTUP_SIM) benches/characterise/variants.toml held_off -D variant=bare --corner $$corners --at vdd=3.3,5.0 --at temp=0,27,100 \
+		--out $(STARTUP_RUNS)/bare > $(STARTUP_RUNS)/bare.txt 2>&1 || status=1; \
+	$(STARTUP_TABLES) tables $(STARTUP_RUNS) signoff/tcrs.limits.toml || status=1; \
+	exit $$status
 
 # tables of doc/devices.rst
 doc-devices:

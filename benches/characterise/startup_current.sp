@@ -21,17 +21,33 @@ set num_threads=1
 alter vdd 3.2
 op
 let residual = (@m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xsu1.x3.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9
+let total = i(vit) * 1e6
+let node_c = v(xdut.c)
+let node_a = v(xdut.a)
 echo "residual_3v2_na = $&residual"
+echo "it_3v2_ua = $&total"
+echo "node_c_3v2_v = $&node_c"
+echo "node_a_3v2_v = $&node_a"
 alter vdd 4.0
 op
 let residual = (@m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xsu1.x3.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9
+let total = i(vit) * 1e6
+let node_c = v(xdut.c)
+let node_a = v(xdut.a)
 echo "residual_4v0_na = $&residual"
+echo "it_4v0_ua = $&total"
+echo "node_c_4v0_v = $&node_c"
+echo "node_a_4v0_v = $&node_a"
 alter vdd 5.0
 op
 let residual = (@m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xsu1.x3.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9
+let total = i(vit) * 1e6
+let node_c = v(xdut.c)
+let node_a = v(xdut.a)
 echo "residual_5v0_na = $&residual"
-let share = residual / 1e9 / i(vit) * 100
-echo "residual_5v0_pct = $&share"
+echo "it_5v0_ua = $&total"
+echo "node_c_5v0_v = $&node_c"
+echo "node_a_5v0_v = $&node_a"
 alter vstack 3.3
 op
 let injection = i(vis) * 1e9
