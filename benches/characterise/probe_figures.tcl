@@ -36,7 +36,10 @@ proc probes::held_off_figures {times currents node_a node_c supply log} {
     variable settle_end
     variable started_floor
     check_holds $times $node_a $node_c $supply $log
-    set final [slabias::value_at $times $currents $settle_end]
+    if {[lindex $times end] < $settle_end * (1 - 1e-9)} {
+        error [format "probes: the run ends at %.4g us, short of %.4g us" [expr {[lindex $times end] * 1e6}] [expr {$settle_end * 1e6}]]
+    }
+    set final [lindex $currents end]
     set started [expr {$final >= $started_floor}]
     if {$started} {
         set settle [slabias::band_exit $times $currents $final 0.01]
