@@ -5,6 +5,7 @@ package require slabias
 namespace eval netlists {
     variable usage "usage: tclsh benches/characterise/netlists.tcl NETLIST FOLDER VARIANT...\n\
         VARIANT is loaded_lLENGTH (the stack's diodes LENGTH um long, with stand-in loads),\n\
+        stack_lLENGTH (the same without the loads),\n\
         bare (no stack, with the loads on node A and node C) or probe (the cell and a copy without its stack, node A a port)"
 
     # stands in for extraction on node A, node C and the stack's inner nodes
@@ -120,6 +121,10 @@ proc netlists::variant {text name} {
     lassign [block $text tcrs] before cell after
     if {[regexp {^loaded_l([0-9]+(?:\.[0-9]+)?)$} $name -> length]} {
         lassign [block [join [concat $before [loaded $cell [inner_nets $cell]] $after] \n] tcrs_su] before diode after
+        return [concat $before [lengthened $diode $length] $after]
+    }
+    if {[regexp {^stack_l([0-9]+(?:\.[0-9]+)?)$} $name -> length]} {
+        lassign [block $text tcrs_su] before diode after
         return [concat $before [lengthened $diode $length] $after]
     }
     switch -- $name {
