@@ -289,7 +289,25 @@ proc sim_point {config bench corner temp vdd {vars {}}} {
 
 if {[testConstraint tcrs_schematic]} {
     netlists::run $schematic [file join $work netlists] probe
+    lassign [netlists::block [read_file $schematic] tcrs] before cell after
+    write_text [file join $work netlists floating tcrs.spice] \
+        [join [concat $before [netlists::loaded [netlists::without_stack $cell] k1] $after] \n]
 }
+
+# with the stack removed and its middle node left on a capacitor alone, the
+# held operating point is singular and ngspice drops the holds
+test held-off-floating {a netlist with a capacitor-only node fails the held-off run} -constraints tcrs_schematic -body {
+    set out [file join $::work sim_held_off]
+    set here [pwd]
+    cd $::root
+    set status [catch {exec signoff sim benches/characterise/variants.toml held_off -D variant=floating \
+        -D netlists=[file join build test startup_probes netlists] --corner tt --at temp=0 --at vdd=3.3 \
+        --schematic --samples 0 -j 1 --out $out 2>@1} output]
+    cd $here
+    list $status [regexp {held_off tt temp=0.0 vdd=3.3: the post of bench held_off exited with 1} $output] \
+        [string match "probes: *" [string trim [read_file [file join $out spec held_off tt_temp_0.0_vdd_3.3 post.log]]]] \
+        [string match "probes: held_off at tt, temp=0.0 vdd=3.3: *ngspice dropped the holds*" [refusal {probes::sim_records $output}]]
+} -result {1 1 1 1}
 
 # the core's own zero is where the whole cell rests, and at 0 V on node A
 # M1 carries nothing, so M3's drain current is all that flows into node A

@@ -12,10 +12,6 @@ Vforce forced 0 0
 
 .options reltol=1e-5
 
-* each point starts from the last, but with node A forced the default of 50
-* iterations falls back to gmin stepping at every point, forty times slower
-.options itl2=500
-
 * the sweep runs 0.1 V past the started value of node A, because the core's
 * own zero lies a few uV from the cell's and may fall on either side of it
 .control
