@@ -323,8 +323,9 @@ test zero-probe-second {at tt, 0 C the core has one zero, within 1 mV of the cel
 } -result {1 1 1 1}
 
 # the stack alone between the started cell's node C and node A carries what
-# the cell's stack does
-test residual-second {the started-state current at ff_high_r, 100 C, 5.0 V matches the stack alone between the same nodes within 5 %} -constraints tcrs_schematic -body {
+# the cell's stack does; its drain currents are compared, because the source
+# current also holds the drains' junction leakage to the substrate
+test residual-second {the started-state current at ff_high_r, 100 C, 5.0 V matches the stack alone between the same nodes within 2 %} -constraints tcrs_schematic -body {
     lassign [sim_point benches/characterise/tcrs.toml startup_current ff_high_r 100 5.0] out records
     set where {temp 100.0 vdd 5.0}
     set residual [probes::figure $records startup_current ff_high_r $where residual_5v0_na]
@@ -337,7 +338,9 @@ test residual-second {the started-state current at ff_high_r, 100 C, 5.0 V match
         "Vc c 0 $node_c" "Va a 0 $node_a" \
         "Xsu1 c c k1 0 tcrs_su" "Xsu2 k1 k1 a 0 tcrs_su" \
         ".temp 100" ".options reltol=1e-5" \
-        ".control" "set num_threads=1" "op" "let alone = -i(vc) * 1e9" {echo "alone_na = $&alone"} ".endc" ".end"] \n]
+        ".control" "set num_threads=1" "op" \
+        "let alone = (@m.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5\[id\] + @m.xsu1.x3.msky130_fd_pr__nfet_g5v0d10v5\[id\]) * 1e9" \
+        {echo "alone_na = $&alone"} ".endc" ".end"] \n]
     write_text [file join $::work alone alone.sp] $deck
     set here [pwd]
     cd [file join $::work alone]
@@ -346,7 +349,7 @@ test residual-second {the started-state current at ff_high_r, 100 C, 5.0 V match
     if {![regexp -line {^alone_na = (\S+)$} $log -> alone] || ![slabias::finite $alone]} {
         error "no current from the stack alone:\n$log"
     }
-    list [expr {abs($alone / $residual - 1) < 0.05}] [expr {$residual > 0}]
+    list [expr {abs($alone / $residual - 1) < 0.02}] [expr {$residual > 0}]
 } -result {1 1}
 
 cleanupTests
