@@ -31,7 +31,7 @@ endif
 # a Magic log's error line
 failure = { grep '^error: ' $(1) || tail -5 $(1); exit 1; }
 
-.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise characterise-devices characterise-startup doc-tcrs doc-devices sizing sizing-reference sizing-case study signoff clean
+.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise characterise-devices characterise-startup characterise-stack doc-tcrs doc-devices sizing sizing-reference sizing-case study signoff clean
 .DELETE_ON_ERROR:
 
 all: cells blocks
@@ -186,6 +186,24 @@ characterise-startup: build/spice/tcrs.spice
 		--out $(STARTUP_RUNS)/bare > $(STARTUP_RUNS)/bare.txt 2>&1 || status=1; \
 	$(STARTUP_TABLES) tables $(STARTUP_RUNS) signoff/tcrs.limits.toml || status=1; \
 	exit $$status
+
+# the sign-off's rows and the started-state current with diodes of
+# 0.42/STACK_LENGTH; the copy's name has no pending rows, so its layout rows
+# fail and the verdict is not this target's status
+STACK_LENGTH = 80
+STACK_RUNS = build/characterise/stack
+
+characterise-stack: build/spice/tcrs.spice
+	@rm -rf $(STACK_RUNS) && mkdir -p $(STACK_RUNS)
+	@git describe --always --dirty > $(STACK_RUNS)/commit 2>/dev/null || echo unknown > $(STACK_RUNS)/commit
+	tclsh benches/characterise/netlists.tcl build/spice/tcrs.spice $(STACK_RUNS)/netlists stack_l$(STACK_LENGTH)
+	-signoff run benches/characterise/stack.toml -D variant=stack_l$(STACK_LENGTH) -D netlists=$(STACK_RUNS)/netlists \
+		-j 2 --only spec --out $(STACK_RUNS)/signoff
+	@test -s $(STACK_RUNS)/signoff/spec/table.md || { echo "characterise-stack: the sign-off run wrote no table"; exit 1; }
+	@cat $(STACK_RUNS)/signoff/spec/table.md
+	$(STARTUP_SIM) benches/characterise/variants.toml startup_current -D variant=stack_l$(STACK_LENGTH) \
+		-D netlists=$(STACK_RUNS)/netlists --corner $$($(STARTUP_TABLES) corners signoff/tcrs.limits.toml) \
+		--at vdd=5.0 --at temp=100 --out $(STACK_RUNS)/started
 
 # tables of doc/devices.rst
 doc-devices:
