@@ -6,6 +6,7 @@ namespace eval netlists {
     variable usage "usage: tclsh benches/characterise/netlists.tcl NETLIST FOLDER VARIANT...\n\
         VARIANT is loaded_lLENGTH (the stack's diodes LENGTH um long, with stand-in loads),\n\
         stack_lLENGTH (the same without the loads),\n\
+        segments_COUNT or loaded_segments_COUNT (each diode as COUNT tcrs_su in series under one gate),\n\
         bare (no stack, with the loads on node A and node C) or probe (the cell and a copy without its stack, node A a port)"
 
     # stands in for extraction on node A, node C and the stack's inner nodes
@@ -117,6 +118,35 @@ proc netlists::lengthened {body length} {
     return $result
 }
 
+# each diode of the stack as COUNT instances in series, every gate on the
+# diode's top, as the schematic would draw a longer diode from tcrs_su
+proc netlists::segmented {body count} {
+    set result {}
+    set found 0
+    foreach line $body {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![regexp -nocase {^xsu} [lindex $fields 0]]} {
+            lappend result $line
+            continue
+        }
+        lassign $fields name drain gate source bulk cell
+        if {$drain ne $gate || [llength $fields] != 6} {
+            error "netlists: start-up instance $name is not a diode of one cell"
+        }
+        incr found
+        for {set index 1} {$index <= $count} {incr index} {
+            set top [expr {$index == 1 ? $drain : "${name}_$index"}]
+            set bottom [expr {$index == $count ? $source : "${name}_[expr {$index + 1}]"}]
+            set instance [expr {$index == 1 ? $name : "${name}s$index"}]
+            lappend result "$instance $top $gate $bottom $bulk $cell"
+        }
+    }
+    if {$found == 0} {
+        error "netlists: the cell holds no start-up instance (xsu*)"
+    }
+    return $result
+}
+
 proc netlists::variant {text name} {
     lassign [block $text tcrs] before cell after
     if {[regexp {^loaded_l([0-9]+(?:\.[0-9]+)?)$} $name -> length]} {
@@ -126,6 +156,13 @@ proc netlists::variant {text name} {
     if {[regexp {^stack_l([0-9]+(?:\.[0-9]+)?)$} $name -> length]} {
         lassign [block $text tcrs_su] before diode after
         return [concat $before [lengthened $diode $length] $after]
+    }
+    if {[regexp {^(loaded_)?segments_([0-9]+)$} $name -> loads count] && $count >= 1} {
+        set cell [segmented $cell $count]
+        if {$loads ne ""} {
+            set cell [loaded $cell [inner_nets $cell]]
+        }
+        return [concat $before $cell $after]
     }
     switch -- $name {
         bare {
