@@ -263,6 +263,15 @@ test variant-bare {the bare cell has no stack and no load on the stack's inner n
     list [llength [lsearch -all -regexp $lines {^xsu}]] [lsearch -all -inline -glob $lines cload_*]
 } -result {0 {{cload_a a vn 200f} {cload_c c vn 200f}}}
 
+test variant-segments {each diode becomes two tcrs_su in series with both gates on its top, and the loads reach the new nodes} -body {
+    set lines [netlists::variant $cell_text loaded_segments_2]
+    list [lsearch -all -inline -regexp $lines {^xsu}] [lsearch -all -inline -glob $lines cload_*]
+} -result {{{xsu1 c c xsu1_2 vn tcrs_su} {xsu1s2 xsu1_2 c k1 vn tcrs_su} {xsu2 k1 k1 xsu2_2 vn tcrs_su} {xsu2s2 xsu2_2 k1 a vn tcrs_su}} {{cload_a a vn 200f} {cload_c c vn 200f} {cload_xsu1_2 xsu1_2 vn 200f} {cload_k1 k1 vn 200f} {cload_xsu2_2 xsu2_2 vn 200f}}}
+
+test variant-segments-diode {a start-up instance that is not a diode is not segmented} -body {
+    refusal {netlists::variant [string map {"xsu1 c c k1" "xsu1 c a k1"} $cell_text] segments_2}
+} -result {netlists: start-up instance xsu1 is not a diode of one cell}
+
 test variant-no-stack {a cell without a stack fails} -body {
     refusal {netlists::variant [string map {xsu1 xno1 xsu2 xno2} $cell_text] bare}
 } -result {netlists: the cell holds no start-up instance (xsu*)}
