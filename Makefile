@@ -187,23 +187,30 @@ characterise-startup: build/spice/tcrs.spice
 	$(STARTUP_TABLES) tables $(STARTUP_RUNS) signoff/tcrs.limits.toml || status=1; \
 	exit $$status
 
-# the sign-off's rows and the started-state current with diodes of
-# 0.42/STACK_LENGTH; the copy's name has no pending rows, so its layout rows
-# fail and the verdict is not this target's status
-STACK_LENGTH = 80
-STACK_RUNS = build/characterise/stack
+# the sign-off's rows, the held-off sizing run and the started-state current
+# of a copy with another start-up stack: stack_lLENGTH (diodes LENGTH um long)
+# or segments_COUNT (each diode as COUNT tcrs_su in series); the copy's name
+# has no pending rows, so its layout rows fail and the verdict is not this
+# target's status
+STACK_VARIANT = segments_4
+STACK_RUNS = build/characterise/stack_$(STACK_VARIANT)
 
 characterise-stack: build/spice/tcrs.spice
 	@rm -rf $(STACK_RUNS) && mkdir -p $(STACK_RUNS)
 	@git describe --always --dirty > $(STACK_RUNS)/commit 2>/dev/null || echo unknown > $(STACK_RUNS)/commit
-	tclsh benches/characterise/netlists.tcl build/spice/tcrs.spice $(STACK_RUNS)/netlists stack_l$(STACK_LENGTH)
-	-signoff run benches/characterise/stack.toml -D variant=stack_l$(STACK_LENGTH) -D netlists=$(STACK_RUNS)/netlists \
+	tclsh benches/characterise/netlists.tcl build/spice/tcrs.spice $(STACK_RUNS)/netlists \
+		$(STACK_VARIANT) loaded_$(STACK_VARIANT)
+	-signoff run benches/characterise/stack.toml -D variant=$(STACK_VARIANT) -D netlists=$(STACK_RUNS)/netlists \
 		-j 2 --only spec --out $(STACK_RUNS)/signoff
 	@test -s $(STACK_RUNS)/signoff/spec/table.md || { echo "characterise-stack: the sign-off run wrote no table"; exit 1; }
 	@cat $(STACK_RUNS)/signoff/spec/table.md
-	$(STARTUP_SIM) benches/characterise/variants.toml startup_current -D variant=stack_l$(STACK_LENGTH) \
-		-D netlists=$(STACK_RUNS)/netlists --corner $$($(STARTUP_TABLES) corners signoff/tcrs.limits.toml) \
-		--at vdd=5.0 --at temp=100 --out $(STACK_RUNS)/started
+	@corners=$$($(STARTUP_TABLES) corners signoff/tcrs.limits.toml) || exit 1; \
+	$(STARTUP_SIM) benches/characterise/variants.toml held_off -D variant=loaded_$(STACK_VARIANT) \
+		-D netlists=$(STACK_RUNS)/netlists --corner $$corners --at vdd=3.3 --at temp=0 --out $(STACK_RUNS)/sizing \
+		&& $(STARTUP_SIM) benches/characterise/variants.toml startup_current -D variant=$(STACK_VARIANT) \
+		-D netlists=$(STACK_RUNS)/netlists --corner $$corners --at vdd=5.0 --at temp=100 --out $(STACK_RUNS)/started \
+		&& $(STARTUP_SIM) benches/characterise/tcrs.toml stack_alone --corner $$corners --at vdd=3.3 --at temp=0 \
+		--out $(STACK_RUNS)/stack_alone
 
 # tables of doc/devices.rst
 doc-devices:

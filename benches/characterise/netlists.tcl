@@ -157,6 +157,9 @@ proc netlists::variant {text name} {
         lassign [block $text tcrs_su] before diode after
         return [concat $before [lengthened $diode $length] $after]
     }
+    if {[regexp {^loaded_stack_l([0-9]+(?:\.[0-9]+)?)$} $name -> length]} {
+        return [variant $text loaded_l$length]
+    }
     if {[regexp {^(loaded_)?segments_([0-9]+)$} $name -> loads count] && $count >= 1} {
         set cell [segmented $cell $count]
         if {$loads ne ""} {
