@@ -251,4 +251,62 @@ test row-plan-track {a strip off the body without a track fails} -body {
     refusal {slabias::row_layout $row_case {s d s} {{a d g s bus} {a d g s bus}} {s}}
 } -result {slabias: cell good_row: strip net d has no track}
 
+# segments in series under one gate
+set series_layout [slabias::generate [case_params good_series]]
+
+test series-runs {a series row draws its segments between its dummies} -body {
+    runs $series_layout
+} -result {dummy 2 a 3 dummy 2}
+
+test series-order {the segments run from the source to the drain, joined by inner nets} -body {
+    lmap device [dict get $series_layout devices] {terminals $device}
+} -result {{s s s} {s s s} {j2 g s} {j1 g j2} {d g j1} {d s s} {s s s}}
+
+# strips at a pitch of L + 0.32 um from x = 0.075 um, the inner ones being 3 and 4
+test series-inner-strips {the inner strips carry a diffusion contact and local interconnect only} -body {
+    set pitch 1320
+    set found {}
+    foreach strip {2 3 4 5} {
+        set x [expr {$strip * $pitch + 75}]
+        set layers {}
+        foreach shape [dict get $series_layout rects] {
+            lassign $shape layer x1 y1 x2 y2
+            if {$x1 <= $x + 85 && $x2 >= $x + 85 && $y1 < 420 && $y2 > 0} {
+                lappend layers $layer
+            }
+        }
+        lappend found $strip [lsort -unique $layers]
+    }
+    set found
+} -result {2 {locali mcon metal1 mvndc mvndiff} 3 {locali mvndc mvndiff} 4 {locali mvndc mvndiff} 5 {locali mcon metal1 mvndc mvndiff}}
+
+test series-one-bus {every segment of a series row has its gate on the bus} -body {
+    lsort -unique [lmap device [dict get $series_layout devices] {
+        if {[dict get $device role] eq "dummy"} continue
+        dict get $device g
+    }]
+} -result g
+
+test row-plan-inner {a plan with an inner net between two gates draws without a track for it} -body {
+    dict get [slabias::row_layout $row_case {s j1 d} {{a j1 g s bus} {a d g j1 bus}} {s d}] ports
+} -result {d g s b}
+
+test row-plan-inner-port {an inner net without a track that is also a port fails} -body {
+    set params $row_case
+    dict set params ports {d j1 s b}
+    refusal {slabias::row_layout $params {s j1 d} {{a j1 j1 s bus} {a d j1 j1 bus}} {s d}}
+} -result {slabias: cell good_row: inner net j1 is also a port}
+
+test row-plan-inner-twice {an inner net on two strips fails} -body {
+    refusal {slabias::row_layout $row_case {s j1 d j1} {{a j1 g s bus} {a d g j1 bus} {a d g j1 bus}} {s d}}
+} -result {slabias: cell good_row: inner net j1 lies on more than one strip}
+
+test row-plan-inner-name {a strip net not named as an inner net still needs a track} -body {
+    refusal {slabias::row_layout $row_case {s k1 d} {{a k1 g s bus} {a d g k1 bus}} {s d}}
+} -result {slabias: cell good_row: strip net k1 has no track}
+
+test row-plan-inner-zero {j0 is not an inner net} -body {
+    refusal {slabias::row_layout $row_case {s j0 d} {{a j0 g s bus} {a d g j0 bus}} {s d}}
+} -result {slabias: cell good_row: strip net j0 has no track}
+
 cleanupTests

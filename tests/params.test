@@ -324,4 +324,49 @@ test params-split-matched-port {a split mirror's matched name must be a port} -b
     refusal {slabias::check c3 [with_case good_split matched {din d}]}
 } -result {slabias: cell c3: key matched: 'd' is not one of the ports}
 
+# segments in series: device_row only, one finger
+test params-series-default {a device row without series draws one segment} -body {
+    list [dict get [case_params good_row] series] [dict get [case_params good_series] series]
+} -result {1 3}
+
+test params-series-one-with-fingers {series 1 takes any count of fingers} -body {
+    dict get [slabias::check c5 [with_case good_row series 1]] fingers
+} -result 3
+
+test params-series-fingers {segments in series with a second finger are refused} -body {
+    refusal {slabias::check c5 [with_case good_series fingers 2]}
+} -result {slabias: cell c5: key series: segments in series are drawn as one finger, so fingers must be 1, not 2}
+
+test params-series-none {series 0 is refused} -body {
+    refusal {slabias::check c5 [with_case good_series series 0]}
+} -result {slabias: cell c5: key series: '0' is not a whole number of at least 1}
+
+test params-series-fraction {series 2.5 is refused} -body {
+    refusal {slabias::check c5 [with_case good_series series 2.5]}
+} -result {slabias: cell c5: key series: '2.5' is not a whole number of at least 1}
+
+test params-series-word {a word in place of series is refused} -body {
+    refusal {slabias::check c5 [with_case good_series series four]}
+} -result {slabias: cell c5: key series: 'four' is not a whole number of at least 1}
+
+test params-series-empty {an empty series is refused} -body {
+    refusal {slabias::check c5 [with_case good_series series {}]}
+} -result {slabias: cell c5: key series: '' is not a whole number of at least 1}
+
+test params-series-repeated {series given twice is refused} -body {
+    refusal {slabias::check c5 "[plain_case good_series] series 4"}
+} -result {slabias: cell c5: key series is given twice}
+
+foreach name {good_pair good_ratio good_split} {
+    test params-series-$name "segments in series in the mirror of $name are refused" -body {
+        refusal {slabias::check c5 [with_case $name series 2]}
+    } -result {slabias: cell c5: unknown key series}
+}
+
+test params-series-takes {only device_row takes series} -body {
+    lmap generator [dict keys $slabias::generators] {
+        expr {[slabias::takes $generator series] ? $generator : [continue]}
+    }
+} -result device_row
+
 cleanupTests

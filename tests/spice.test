@@ -122,7 +122,7 @@ proc row_params {cell} {
 }
 
 foreach cell {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4 tcrs_m1 tcrs_m2 tcrs_su tcrs_m34
-        tcrs_m2_nvt native_row3 good_row good_row_even good_row_single good_native_even good_split} {
+        tcrs_m2_nvt native_row3 good_row good_row_even good_row_single good_native_even good_split good_series} {
     test spice-layout-$cell "the netlist of $cell holds the devices of its drawn row" -body {
         set params [row_params $cell]
         set drawn {}
@@ -134,6 +134,20 @@ foreach cell {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4 tcrs_m1 tcrs_m2 tcrs_s
         expr {[lsort $drawn] eq [device_keys [slabias::netlist $params]]}
     } -result 1
 }
+
+test spice-series {three segments in series run from d through j1 and j2 to s, with the row's dummies} -body {
+    device_lines [slabias::netlist [case_params good_series]]
+} -result {{X1 d g j1 b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=1.000} {X2 j1 g j2 b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=1.000} {X3 j2 g s b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=1.000} {X4 s s s b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=1.000} {X5 s s s b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=1.000} {X6 d s s b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=1.000} {X7 s s s b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=1.000}}
+
+test spice-series-layout-differs {a netlist of segments on other inner nets than the drawn row's does not match it} -body {
+    set params [case_params good_series]
+    set drawn [lmap device [dict get [slabias::generate $params] devices] {
+        list [dict get $device d] [dict get $device g] [dict get $device s]
+    }]
+    dict set params series 2
+    set written [lmap line [device_lines [slabias::netlist $params]] {lrange $line 1 3}]
+    expr {[lsort $drawn] eq [lsort $written]}
+} -result 0
 
 test spice-abutment-refused {an abutment has no netlist of its own devices, and the refusal names the cell} -body {
     refusal {slabias::netlist [project_params abut_nmos_pair]}

@@ -53,9 +53,17 @@ proc slabias::device_row {params} {
     } else {
         set gates [lrepeat $dummies [list dummy $source $source $source end]]
     }
-    for {set i 0} {$i < $fingers} {incr i} {
-        lappend gates [list a $drain $gate $source bus]
-        lappend strips [expr {$i % 2 == 0 ? $drain : $source}]
+    if {[dict get $params series] > 1} {
+        foreach segment [lreverse [series_segments $params]] {
+            lassign $segment top bottom
+            lappend gates [list a $top $gate $bottom bus]
+            lappend strips $top
+        }
+    } else {
+        for {set i 0} {$i < $fingers} {incr i} {
+            lappend gates [list a $drain $gate $source bus]
+            lappend strips [expr {$i % 2 == 0 ? $drain : $source}]
+        }
     }
 
     set off [row_off_net $params $source $body]
@@ -67,6 +75,25 @@ proc slabias::device_row {params} {
     }
     lappend strips {*}[lrepeat $dummies $off]
     return [row_layout $params $strips $gates [list $source $drain]]
+}
+
+# {drain source} of each segment from the drain down, joined by inner
+# nets j1, j2 and on, as in a resistor array
+proc slabias::series_segments {params} {
+    lassign [dict get $params ports] drain gate source
+    set count [dict get $params series]
+    set segments {}
+    for {set segment 1} {$segment <= $count} {incr segment} {
+        set top [expr {$segment == 1 ? $drain : "j[expr {$segment - 1}]"}]
+        set bottom [expr {$segment == $count ? $source : "j$segment"}]
+        lappend segments [list $top $bottom]
+    }
+    return $segments
+}
+
+# inner net of a series row, named like a resistor array's
+proc slabias::inner_net {net} {
+    return [regexp {^j[1-9][0-9]*$} $net]
 }
 
 # net of the strips past the drain end: a pfet source need not be the
@@ -179,10 +206,19 @@ proc slabias::row_layout {params strips gates tracks} {
         error "slabias: cell $name: the gate bus would join [llength $bus_nets] nets"
     }
     set bus_net [lindex $bus_nets 0]
+    set inner_nets {}
     foreach net $strips {
-        if {$net ni $tracks && $net ne $body} {
+        if {$net in $tracks || $net eq $body} continue
+        if {![inner_net $net]} {
             error "slabias: cell $name: strip net $net has no track"
         }
+        if {$net in $ports} {
+            error "slabias: cell $name: inner net $net is also a port"
+        }
+        if {$net in $inner_nets} {
+            error "slabias: cell $name: inner net $net lies on more than one strip"
+        }
+        lappend inner_nets $net
     }
 
     set layout [layout_new $name]
@@ -209,9 +245,12 @@ proc slabias::row_layout {params strips gates tracks} {
         lappend columns $cx
         set net [lindex $strips $j]
         rect layout $contact $x 60 [expr {$x + 170}] [expr {$W - 60}]
-        rect layout mcon $x 60 [expr {$x + 170}] [expr {$W - 60}]
         set li_bottom [expr {$j == 0 || $j == $gate_count ? -500 : -20}]
         rect layout locali $x $li_bottom [expr {$x + 170}] [expr {$W + 20}]
+
+        # inner strips stay on local interconnect, joined to nothing
+        if {$net in $inner_nets} continue
+        rect layout mcon $x 60 [expr {$x + 170}] [expr {$W - 60}]
         if {[dict exists $track_y $net]} {
             set y [dict get $track_y $net]
             rect layout metal1 [expr {$cx - 130}] 0 [expr {$cx + 130}] [expr {$y + 160}]

@@ -21,8 +21,9 @@ namespace eval slabias {
             family mos ports 4
             keys {
                 generator word device device W length L length fingers count
-                dummies count ring tapwidth ports ports
+                dummies count ring tapwidth ports ports series count
             }
+            defaults {series 1}
         }
         mirror_split {
             family mos ports 6
@@ -182,15 +183,23 @@ proc slabias::check {cell params} {
             fail $cell "unknown key $key"
         }
     }
+    set defaults {}
+    if {[dict exists $generators $generator defaults]} {
+        set defaults [dict get $generators $generator defaults]
+    }
     dict for {key kind} $keys {
-        if {![dict exists $params $key]} {
+        if {![dict exists $params $key] && ![dict exists $defaults $key]} {
             fail $cell "missing key $key"
         }
     }
 
     set result [dict create name $cell]
     dict for {key kind} $keys {
-        set value [dict get $params $key]
+        if {[dict exists $params $key]} {
+            set value [dict get $params $key]
+        } else {
+            set value [dict get $defaults $key]
+        }
         switch -- $kind {
             word {
                 set checked $value
@@ -306,6 +315,9 @@ proc slabias::check_limits {cell params} {
 
     if {[family $generator] eq "resistor"} {
         check_resistor $cell $params
+    }
+    if {[takes $generator series] && [dict get $params series] > 1 && [dict get $params fingers] != 1} {
+        fail $cell "key series: segments in series are drawn as one finger, so fingers must be 1, not [dict get $params fingers]"
     }
     if {$generator eq "mirror_pair" && [dict get $params fingers] % 4 != 0} {
         fail $cell "key fingers: a common-centroid row needs a multiple of 4 fingers for each device"

@@ -57,7 +57,14 @@ proc slabias::device_row_devices {params} {
     set dummies [dict get $params dummies]
     set off [row_off_net $params $source $body]
     set index 0
-    set lines [fingers $params index $count $drain $gate $source $body]
+    if {[dict get $params series] > 1} {
+        set lines {}
+        foreach segment [series_segments $params] {
+            lappend lines {*}[fingers $params index 1 [lindex $segment 0] $gate [lindex $segment 1] $body]
+        }
+    } else {
+        set lines [fingers $params index $count $drain $gate $source $body]
+    }
 
     # native dummies gated by the body, each on one net
     if {[dict get $params device] eq "native"} {

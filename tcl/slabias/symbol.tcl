@@ -69,6 +69,9 @@ proc slabias::symbol {params} {
                 lappend lines {*}[box_glyph $pins 60 40]
             }
             set detail "[dict get $params device] [dict get $params fingers] x [um [dict get $params W]]/[um [dict get $params L]]"
+            if {[takes $generator series] && [dict get $params series] > 1} {
+                append detail ", [dict get $params series] in series"
+            }
         }
         resistor {
             lappend lines {*}[box_glyph $pins 10 40] "L 4 10 0 40 0 {}"
