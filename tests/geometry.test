@@ -143,7 +143,7 @@ proc terminals {device} {
 
 # first dummy after the fingers
 foreach {cell ends} {
-    tcrs_m1 {d s s} tcrs_m2 {s s s} tcrs_su {d s s}
+    tcrs_m1 {d s s} tcrs_m2 {s s s}
     good_row {d s s} good_row_even {s s s} good_row_single {d w w}
     tcrs_m2_nvt {s b s} native_row3 {d b d} good_native_even {s b s}
 } {
@@ -279,6 +279,12 @@ test series-inner-strips {the inner strips carry a diffusion contact and local i
     }
     set found
 } -result {2 {locali mcon metal1 mvndc mvndiff} 3 {locali mvndc mvndiff} 4 {locali mvndc mvndiff} 5 {locali mcon metal1 mvndc mvndiff}}
+
+test series-reference-stack {each start-up diode of the reference is 0.42/80 um as four 20 um segments, d at the drain end} -body {
+    set layout [slabias::generate [project_params tcrs_su]]
+    list [runs $layout] [lmap device [dict get $layout devices] {terminals $device}] \
+        [lsort -unique [lmap device [dict get $layout devices] {list [dict get $device W] [dict get $device L]}]]
+} -result {{dummy 1 a 4 dummy 1} {{s s s} {j3 g s} {j2 g j3} {j1 g j2} {d g j1} {d s s}} {{420 20000}}}
 
 test series-one-bus {every segment of a series row has its gate on the bus} -body {
     lsort -unique [lmap device [dict get $series_layout devices] {

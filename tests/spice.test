@@ -108,6 +108,11 @@ test spice-reference-m1 {M1 of the reference is one finger with a shorted dummy 
     terminal_counts [slabias::netlist [project_params tcrs_m1]]
 } -result {{d g s b} 1 {d s s b} 1 {s s s b} 1}
 
+test spice-reference-su {each start-up diode of the reference is four 0.42/20 um segments from d to s, with a shorted dummy and an off one on d} -body {
+    set netlist [slabias::netlist [project_params tcrs_su]]
+    list [terminal_counts $netlist] [lsort -unique [lmap line [device_lines $netlist] {lrange $line 5 end}]]
+} -result {{{d g j1 b} 1 {d s s b} 1 {j1 g j2 b} 1 {j2 g j3 b} 1 {j3 g s b} 1 {s s s b} 1} {{sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=20.000}}}
+
 test spice-reference-m34 {M3 and M4 of the reference are 16 and 4 fingers of 16/4 um} -body {
     set netlist [slabias::netlist [project_params tcrs_m34]]
     list [terminal_counts $netlist] [lsort -unique [lmap line [device_lines $netlist] {lrange $line 5 end}]]

@@ -1,7 +1,8 @@
 current of the reference's start-up stack, started and held off
 
-* the reference itself, with the stack's current read from the first
-* diode's finger; the schematic netlist keeps these instance names
+* the reference itself, with the stack's current read from the drain-end
+* segment of the first diode and the dummy on its drain; the schematic
+* netlist keeps these instance names
 Vdd vdd 0 {vdd}
 Vit vdd vp 0
 Xdut vp 0 tcrs
@@ -19,17 +20,17 @@ Xsu2 k1 k1 0 0 tcrs_su
 set num_threads=1
 alter vdd 3.2
 op
-let residual = @m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e9
+let residual = (@m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xsu1.x6.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9
 echo "residual_3v2_na = $&residual"
 alter vdd 4.0
 op
-let residual = @m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e9
+let residual = (@m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xsu1.x6.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9
 echo "residual_4v0_na = $&residual"
 alter vdd 5.0
 op
-let residual = @m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e9
+let residual = (@m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xsu1.x6.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9
 echo "residual_5v0_na = $&residual"
-let share = @m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] / i(vit) * 100
+let share = (@m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xsu1.x6.msky130_fd_pr__nfet_g5v0d10v5[id]) / i(vit) * 100
 echo "residual_5v0_pct = $&share"
 alter vstack 3.8
 op
