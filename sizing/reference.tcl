@@ -60,6 +60,9 @@ proc sizing::built_design {folder name} {
             if {$found ne $generator} {
                 error "sizing: cell $cell is a $found, and $label must be a $generator"
             }
+            if {$generator eq "device_row" && [dict get $params $cell series] > 1} {
+                error "sizing: cell $cell draws [dict get $params $cell series] segments in series, and $label must be one segment"
+            }
             if {[llength $devices] && [dict get $params $cell device] ni $devices} {
                 error "sizing: cell $cell holds [dict get $params $cell device] devices, and $label must be\
                     [join $devices " or "]"

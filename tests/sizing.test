@@ -434,6 +434,12 @@ test sizing-built-kind {a cell of the wrong device or generator fails, whichever
     list $first [refusal {sizing::built_design $folder tcrs}]
 } -result {{sizing: cell tcrs_m1 holds pfet devices, and M1 must be nfet} {sizing: cell tcrs_m34 is a device_row, and M3 and M4 must be a mirror_split}}
 
+test sizing-built-series {a core row of segments in series fails, because the sizing reads one segment} -body {
+    set folder [cell_copy cells_series]
+    cell_edit $folder tcrs_m1 "fingers 1" "fingers 1\nseries 2"
+    refusal {sizing::built_design $folder tcrs}
+} -result {sizing: cell tcrs_m1 draws 2 segments in series, and M1 must be one segment}
+
 test sizing-fingers {a size without a count is one finger, and a count below one fails} -body {
     list [sizing::device_line 3 a c s3 vp pfet {16.0 4.0 2}] [sizing::aspect {2 8}] [sizing::aspect {16.0 4.0 8}] \
         [refusal {sizing::device_line 3 a c s3 vp pfet {16.0 4.0 0}}]
