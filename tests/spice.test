@@ -154,6 +154,31 @@ test spice-series-layout-differs {a netlist of segments on other inner nets than
     expr {[lsort $drawn] eq [lsort $written]}
 } -result 0
 
+# the started-state bench reads the stack's current by instance name
+proc drain_readings {deck netlist} {
+    set found [regexp -all -inline {@m\.xdut\.xsu1\.(x[0-9]+)\.} $deck]
+    set read [lsort -unique [lmap {all name} $found {string toupper $name}]]
+    set on_drain {}
+    foreach line [device_lines $netlist] {
+        if {"d" in [list [lindex $line 1] [lindex $line 3]]} {
+            lappend on_drain [lindex $line 0]
+        }
+    }
+    list $read [lsort $on_drain]
+}
+
+test spice-startup-current-reads {the started-state bench reads exactly the devices of tcrs_su on its drain} -body {
+    lassign [drain_readings [read_file [file join $root benches characterise startup_current.sp]] \
+        [slabias::netlist [project_params tcrs_su]]] read on_drain
+    expr {$read eq $on_drain ? $read : "read $read, on d $on_drain"}
+} -result {X1 X6}
+
+test spice-startup-current-reads-stale {a reading of the single-segment cell's dummy is told apart} -body {
+    lassign [drain_readings {@m.xdut.xsu1.x1.m[id] + @m.xdut.xsu1.x3.m[id]} \
+        [slabias::netlist [project_params tcrs_su]]] read on_drain
+    expr {$read eq $on_drain}
+} -result 0
+
 test spice-abutment-refused {an abutment has no netlist of its own devices, and the refusal names the cell} -body {
     refusal {slabias::netlist [project_params abut_nmos_pair]}
 } -result {slabias: cell abut_nmos_pair: no netlist writer for generator abutment}
