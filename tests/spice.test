@@ -108,6 +108,11 @@ test spice-reference-m1 {M1 of the reference is one finger with a shorted dummy 
     terminal_counts [slabias::netlist [project_params tcrs_m1]]
 } -result {{d g s b} 1 {d s s b} 1 {s s s b} 1}
 
+test spice-reference-su {each start-up diode of the reference is four 0.42/20 um segments from d to s, with a shorted dummy and an off one on d} -body {
+    set netlist [slabias::netlist [project_params tcrs_su]]
+    list [terminal_counts $netlist] [lsort -unique [lmap line [device_lines $netlist] {lrange $line 5 end}]]
+} -result {{{d g j1 b} 1 {d s s b} 1 {j1 g j2 b} 1 {j2 g j3 b} 1 {j3 g s b} 1 {s s s b} 1} {{sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=20.000}}}
+
 test spice-reference-m34 {M3 and M4 of the reference are 16 and 4 fingers of 16/4 um} -body {
     set netlist [slabias::netlist [project_params tcrs_m34]]
     list [terminal_counts $netlist] [lsort -unique [lmap line [device_lines $netlist] {lrange $line 5 end}]]
@@ -122,7 +127,7 @@ proc row_params {cell} {
 }
 
 foreach cell {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4 tcrs_m1 tcrs_m2 tcrs_su tcrs_m34
-        tcrs_m2_nvt native_row3 good_row good_row_even good_row_single good_native_even good_split} {
+        tcrs_m2_nvt native_row3 good_row good_row_even good_row_single good_native_even good_split good_series} {
     test spice-layout-$cell "the netlist of $cell holds the devices of its drawn row" -body {
         set params [row_params $cell]
         set drawn {}
@@ -134,6 +139,45 @@ foreach cell {nmos_pair pmos_pair nmos_ratio4 pmos_ratio4 tcrs_m1 tcrs_m2 tcrs_s
         expr {[lsort $drawn] eq [device_keys [slabias::netlist $params]]}
     } -result 1
 }
+
+test spice-series {three segments in series run from d through j1 and j2 to s, with the row's dummies} -body {
+    device_lines [slabias::netlist [case_params good_series]]
+} -result {{X1 d g j1 b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=1.000} {X2 j1 g j2 b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=1.000} {X3 j2 g s b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=1.000} {X4 s s s b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=1.000} {X5 s s s b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=1.000} {X6 d s s b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=1.000} {X7 s s s b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=1.000}}
+
+test spice-series-layout-differs {a netlist of segments on other inner nets than the drawn row's does not match it} -body {
+    set params [case_params good_series]
+    set drawn [lmap device [dict get [slabias::generate $params] devices] {
+        list [dict get $device d] [dict get $device g] [dict get $device s]
+    }]
+    dict set params series 2
+    set written [lmap line [device_lines [slabias::netlist $params]] {lrange $line 1 3}]
+    expr {[lsort $drawn] eq [lsort $written]}
+} -result 0
+
+# the started-state bench reads the stack's current by instance name
+proc drain_readings {deck netlist} {
+    set found [regexp -all -inline {@m\.xdut\.xsu1\.(x[0-9]+)\.} $deck]
+    set read [lsort -unique [lmap {all name} $found {string toupper $name}]]
+    set on_drain {}
+    foreach line [device_lines $netlist] {
+        if {"d" in [list [lindex $line 1] [lindex $line 3]]} {
+            lappend on_drain [lindex $line 0]
+        }
+    }
+    list $read [lsort $on_drain]
+}
+
+test spice-startup-current-reads {the started-state bench reads exactly the devices of tcrs_su on its drain} -body {
+    lassign [drain_readings [read_file [file join $root benches characterise startup_current.sp]] \
+        [slabias::netlist [project_params tcrs_su]]] read on_drain
+    expr {$read eq $on_drain ? $read : "read $read, on d $on_drain"}
+} -result {X1 X6}
+
+test spice-startup-current-reads-stale {a reading of the single-segment cell's dummy is told apart} -body {
+    lassign [drain_readings {@m.xdut.xsu1.x1.m[id] + @m.xdut.xsu1.x3.m[id]} \
+        [slabias::netlist [project_params tcrs_su]]] read on_drain
+    expr {$read eq $on_drain}
+} -result 0
 
 test spice-abutment-refused {an abutment has no netlist of its own devices, and the refusal names the cell} -body {
     refusal {slabias::netlist [project_params abut_nmos_pair]}

@@ -348,7 +348,7 @@ test residual-second {the started-state current at ff_high_r, 100 C, 5.0 V match
         "Xsu1 c c k1 0 tcrs_su" "Xsu2 k1 k1 a 0 tcrs_su" \
         ".temp 100" ".options reltol=1e-5" \
         ".control" "set num_threads=1" "op" \
-        "let alone = (@m.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5\[id\] + @m.xsu1.x3.msky130_fd_pr__nfet_g5v0d10v5\[id\]) * 1e9" \
+        "let alone = (@m.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5\[id\] + @m.xsu1.x6.msky130_fd_pr__nfet_g5v0d10v5\[id\]) * 1e9" \
         {echo "alone_na = $&alone"} ".endc" ".end"] \n]
     write_text [file join $::work alone alone.sp] $deck
     set here [pwd]

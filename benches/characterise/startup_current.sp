@@ -1,8 +1,8 @@
 current of the reference's start-up stack, started and held off
 
-* the reference itself, with the stack's current read from the first
-* diode's finger and its dummy on the same drain; the schematic netlist
-* keeps these instance names
+* the reference itself, with the stack's current read from the drain-end
+* segment of the first diode and the dummy on its drain; the schematic
+* netlist keeps these instance names
 Vdd vdd 0 {vdd}
 Vit vdd vp 0
 Xdut vp 0 tcrs
@@ -20,7 +20,7 @@ Xsu2 k1 k1 0 0 tcrs_su
 set num_threads=1
 alter vdd 3.2
 op
-let residual = (@m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xsu1.x3.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9
+let residual = (@m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xsu1.x6.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9
 let total = i(vit) * 1e6
 let node_c = v(xdut.c)
 let node_a = v(xdut.a)
@@ -30,7 +30,7 @@ echo "node_c_3v2_v = $&node_c"
 echo "node_a_3v2_v = $&node_a"
 alter vdd 4.0
 op
-let residual = (@m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xsu1.x3.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9
+let residual = (@m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xsu1.x6.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9
 let total = i(vit) * 1e6
 let node_c = v(xdut.c)
 let node_a = v(xdut.a)
@@ -40,7 +40,7 @@ echo "node_c_4v0_v = $&node_c"
 echo "node_a_4v0_v = $&node_a"
 alter vdd 5.0
 op
-let residual = (@m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xsu1.x3.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9
+let residual = (@m.xdut.xsu1.x1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xsu1.x6.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9
 let total = i(vit) * 1e6
 let node_c = v(xdut.c)
 let node_a = v(xdut.a)
