@@ -258,6 +258,17 @@ test variant-loaded {a 50 um diode is three devices of 16.667 um under one gate,
     list [lsearch -all -inline -glob $lines cload_*] [lsearch -all -inline -regexp $lines {^X1}]
 } -result {{{cload_a a vn 200f} {cload_c c vn 200f} {cload_k1 k1 vn 200f}} {{X1 d g X1_2 b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=16.667} {X1s2 X1_2 g X1_3 b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=16.667} {X1s3 X1_3 g s b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=16.667}}}
 
+test variant-loaded-series {a diode drawn as four devices in series is replaced whole by the lengthened chain} -body {
+    set series [string map {"X1 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=20.000" "X1 d g j1 b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=20.000\nX2 j1 g j2 b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=20.000\nX3 j2 g j3 b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=20.000\nX4 j3 g s b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=20.000" "X2 s s s b" "X5 s s s b"} $cell_text]
+    set lines [netlists::variant $series stack_l100]
+    lrange $lines [lsearch $lines ".subckt tcrs_su*"] end
+} -result {{.subckt tcrs_su d g s b} {X1 d g X1_2 b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=20.000} {X1s2 X1_2 g X1_3 b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=20.000} {X1s3 X1_3 g X1_4 b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=20.000} {X1s4 X1_4 g X1_5 b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=20.000} {X1s5 X1_5 g s b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=20.000} {X5 s s s b sky130_fd_pr__nfet_g5v0d10v5 w=0.420 l=20.000} {.ends tcrs_su}}
+
+test variant-loaded-broken-chain {devices on the gate that do not run from d to s fail} -body {
+    set broken [string map {"X1 d g s b" "X1 d g j1 b"} $cell_text]
+    refusal {netlists::variant $broken stack_l40}
+} -result {netlists: the start-up diode's devices on its gate do not form one chain from d to s}
+
 test variant-bare {the bare cell has no stack and no load on the stack's inner node} -body {
     set lines [netlists::variant $cell_text bare]
     list [llength [lsearch -all -regexp $lines {^xsu}]] [lsearch -all -inline -glob $lines cload_*]

@@ -86,13 +86,16 @@ proc netlists::loaded {body inner} {
 }
 
 # the models are binned to a length of at most 20 um, so a longer diode is
-# drawn as devices in series under one gate; the dummies keep their length
+# drawn as devices in series under one gate; the cell's own chain on the
+# gate, one device or several, is replaced whole and the dummies keep
+# their length
 proc netlists::lengthened {body length} {
     variable longest
     set count [expr {int(ceil($length / $longest - 1e-9))}]
     set each [format %.3f [expr {$length / double($count)}]]
+    set chain {}
+    set at -1
     set result {}
-    set found 0
     foreach line $body {
         set fields [regexp -all -inline {\S+} $line]
         if {![string match -nocase x* [lindex $fields 0]] || [lindex $fields 2] ne "g"} {
@@ -100,22 +103,36 @@ proc netlists::lengthened {body length} {
             continue
         }
         if {![regexp -nocase {(\s)l=\S+} $line]} {
-            error "netlists: the start-up diode's device has no length"
+            error "netlists: the start-up diode's device [lindex $fields 0] has no length"
         }
-        incr found
-        lassign $fields name drain gate source bulk
-        set rest [regsub -nocase {(\s)l=\S+} [join [lrange $fields 5 end]] "\\1l=$each"]
-        for {set index 1} {$index <= $count} {incr index} {
-            set top [expr {$index == 1 ? $drain : "${name}_$index"}]
-            set bottom [expr {$index == $count ? $source : "${name}_[expr {$index + 1}]"}]
-            set device [expr {$index == 1 ? $name : "${name}s$index"}]
-            lappend result "$device $top $gate $bottom $bulk $rest"
+        if {$at < 0} {
+            set at [llength $result]
         }
+        lappend chain $fields
     }
-    if {$found != 1} {
-        error "netlists: the start-up diode holds $found devices on its gate, not one"
+
+    # the chain must run from d to s through inner nets of its own
+    set net d
+    foreach fields $chain {
+        if {[lindex $fields 1] ne $net} {
+            error "netlists: the start-up diode's devices on its gate do not form one chain from d to s"
+        }
+        set net [lindex $fields 3]
     }
-    return $result
+    if {[llength $chain] == 0 || $net ne "s"} {
+        error "netlists: the start-up diode's devices on its gate do not form one chain from d to s"
+    }
+
+    lassign [lindex $chain 0] name drain gate source bulk
+    set rest [regsub -nocase {(\s)l=\S+} [join [lrange [lindex $chain 0] 5 end]] "\\1l=$each"]
+    set devices {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set top [expr {$index == 1 ? "d" : "${name}_$index"}]
+        set bottom [expr {$index == $count ? "s" : "${name}_[expr {$index + 1}]"}]
+        set device [expr {$index == 1 ? $name : "${name}s$index"}]
+        lappend devices "$device $top $gate $bottom $bulk $rest"
+    }
+    return [linsert $result $at {*}$devices]
 }
 
 # each diode of the stack as COUNT instances in series, every gate on the
