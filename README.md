@@ -16,6 +16,8 @@ make characterise  # the reference's operating point, start-up currents and resi
 make doc-tcrs      # the corner table of doc/tcrs.rst from the last make signoff
 make characterise-devices  # the native row and the diffusion R1 on their extracted cells at tt, ss, ff
 make doc-devices   # the tables of doc/devices.rst from the last make characterise-devices
+make characterise-startup  # the start-up's sizing run over stack lengths, its started-state current, the zero probe and the held-off run without the stack
+make characterise-stack STACK_VARIANT=NAME  # the sign-off rows and start-up figures of a copy with another stack
 make crossings     # the reference's temperature testbench with the diffusion and poly sheets from different kit corner files
 make design-rows DESIGN_NETLIST=build/designs/NAME.spice  # the specification's rows and the least voltage on a candidate netlist
 ```
@@ -71,11 +73,13 @@ A split mirror is a ratio mirror whose input and output keep their own sources, 
 
 A device row draws a single device as a row of parallel fingers with its dummies at each end. An even count puts sources at both ends, as in a mirror. An odd count, one included, ends on a drain. The dummy beside that drain is then an off device whose gate and outer strip are on the source, or on the body for a pfet, and the netlist holds it as drawn. Any further dummy at that end is shorted on the same net.
 
+With `series N` a device row draws one finger as N gates in series under one gate bus, with the drain at one end and the source at the other. The strips between the gates (j1, j2 and on) are contacted on local interconnect and joined to nothing else, and the netlist holds the N devices in series before the dummies. The kit's 5 V NMOS models stop at L = 20 um, so a longer device is drawn this way. series is refused below 1, beside more than one finger and on the mirror generators.
+
 A native device (`device native`, sky130_fd_pr__nfet_05v0_nvt) conducts with its gate on its source, so a native row gives every dummy its gate on the body, strapped up to the guard ring, and both strips of each dummy on one net: the source at the source end, and at the drain end the net of the last finger. Only device_row draws the native device, and its W must be at least 0.42 um and its L at least 0.9 um, the kit's least values. doc/devices.rst gives the figures of the native row and of the res_generic_nd__hv array on which the revised reference depends.
 
 A resistor array is a serpentine of equal segments with a dummy segment at each end, and its nominal value comes from the kit's model equations (doc/resistors.rst). res_high_r1 is sized like R1 of the reference, about 230 kOhm. Every device cell sits inside its own closed guard ring, and its ports are labelled on metal in the top cell. The abutment cells place pairs of primitives edge to edge, as drawn and mirrored, to check that they can sit side by side.
 
-The tcrs cells are the devices of the total-current reference. M1 (tcrs_m1), the native M2 (tcrs_m2_nvt, 8 fingers of 10/1 um) and one start-up diode (tcrs_su) are device rows. M4 (din) with M3 (dout) is a split mirror (tcrs_m34). R1 is two resistor arrays in series, the poly part tcrs_r1_po above the diffusion part tcrs_r1_ndhv (13 segments of 102.25 squares of res_generic_nd__hv at 0.42 um, about 145.6 kOhm), and R3 is tcrs_r3. tcrs_m2 (an nfet row) and tcrs_r1 (all res_high_po) are the first design's M2 and R1, kept as library cells. native_row3 and res_ndhv_4x20 are small cells of the new kinds for the tests.
+The tcrs cells are the devices of the total-current reference. M1 (tcrs_m1), the native M2 (tcrs_m2_nvt, 8 fingers of 10/1 um) and one start-up diode (tcrs_su, four 0.42/20 um gates in series, 0.42/80 um in all) are device rows. M4 (din) with M3 (dout) is a split mirror (tcrs_m34). R1 is two resistor arrays in series, the poly part tcrs_r1_po above the diffusion part tcrs_r1_ndhv (13 segments of 102.25 squares of res_generic_nd__hv at 0.42 um, about 145.6 kOhm), and R3 is tcrs_r3. tcrs_m2 (an nfet row) and tcrs_r1 (all res_high_po) are the first design's M2 and R1, kept as library cells. native_row3 and res_ndhv_4x20 are small cells of the new kinds for the tests.
 
 A mirror's dict names its matched devices by their drains (`matched {d1 d2}`). A dict holds the generator's keys, each once, and nothing else. Lengths are in micrometres on the 5 nm grid. A MOS W is at least 0.42 um and L at least 0.5 um (0.9 um for a native device), a resistor takes the widths of its type, and the ring's tap width is at least 0.29 um. A dict that breaks any of these is refused with the cell and the key named. make then shows the refusal, and the cell's log under build/log holds the Tcl stack. No view of the cell is written.
 
@@ -141,6 +145,8 @@ Each testbench writes its waveform with `wrdata` into the run folder (BENCH.dat)
 `make characterise` also runs benches/characterise/resistor_types.sp on benches/characterise/resistors.toml, which sweeps one segment of each of the kit's resistor types and the reference's R1 and R3 from 0 to 100 C at tt, and benches/resistor_tc.tcl gives each one's tc1, tc2 and -ln R'' at 50 C for doc/tcrs.rst.
 
 `make crossings` runs benches/temp.sp on benches/characterise/crossings.toml at tt, ss and ff with `sw_rdn`, the only sheet that res_generic_nd__hv reads, taken from the kit's parameters_res_high.spice or parameters_res_low.spice and the poly sheets from the other file, beside the plain points. benches/characterise/segments.sp simulates one segment of each type at every point, and benches/characterise/crossings.tcl fails a point whose segment does not follow its sheet, then writes the table and holds the mixed points to the 1.5 % row. A candidate netlist is the reference's with the subcircuits of a folder under benches/characterise/ (for example mixed_r3/, R3 with R1's mix of types) put in by benches/characterise/candidate.tcl, and benches/characterise/solve.tcl solves a candidate's R1 and R3 for the vertex at 50 C and 10 uA at tt. `make design-rows` runs the temperature, line, load and start-up testbenches of benches/characterise/designs.toml on a candidate, and benches/characterise/least_voltage.tcl tabulates its least voltage against 3.3 V. `make crossings CROSSINGS_NETLIST=build/designs/NAME.spice CROSSINGS=build/crossings_NAME` runs the sheets on a candidate.
+
+`make characterise-startup` writes copies of the reference's schematic netlist with benches/characterise/netlists.tcl: with each start-up diode lengthened from 20 to 200 um and 200 fF from node A, node C and k1 to `vn` (loaded_lLENGTH), with the stack removed and 200 fF on node A and node C (bare), and with the core without its stack as a cell whose node A is a port (probe). It runs the held-off testbench benches/characterise/held_off.sp at 3.3 V and 0 C over the lengths, benches/characterise/startup_current.sp at 3.2, 4.0 and 5.0 V and 100 C, the zero probe benches/characterise/zero_probe.sp (node A of the core forced from -0.2 V to 0.1 V past its started value, the zeros of the current into node A counted by sign change) and the held-off run of the bare copy at 3.3 and 5.0 V and 0, 27 and 100 C, all at every corner. benches/characterise/probes.tcl reduces each run, refusing one whose node A or node C left its hold at t = 0 or whose log shows the fallback, and benches/characterise/startup_tables.tcl writes the four tables and the sizing pick (the least stack that settles within 10 us at every corner, and the least with twice its current at every corner) to build/characterise/startup/tables.rst. It takes about 14 minutes on two cores and is not part of `make test`.
 
 `tclsh benches/curvature.tcl TEMP.DAT` fits a parabola by least squares to a waveform of the temperature testbench. It prints the vertex (vertex_c), the second derivative over I_t at 27 C (curvature_ppm_k2), the span of the parabola over the sweep (parabola_span_pct) and the span of the waveform itself (variation_pct). No row holds these figures, and doc/tcrs.rst quotes them.
 
