@@ -166,11 +166,11 @@ proc attempt::write {path text} {
     file rename -force $path.new $path
 }
 
-# I_t over 0 to 100 C at tt, with the solved cells' squares set apart
-# from the 5 nm grid
-proc attempt::sweep {folder attempt schematic cells_folder squares} {
+# the attempt's netlist with the solved cells' squares set apart from the
+# 5 nm grid
+proc attempt::sweep_text {attempt schematic cells_folder squares} {
     set trial $attempt
-    foreach cell [dict get $attempt solve] value $squares {
+    foreach cell [dict get $attempt solve] {
         dict set trial cells $cell squares 100
     }
     set text [netlist $trial $schematic $cells_folder]
@@ -179,16 +179,29 @@ proc attempt::sweep {folder attempt schematic cells_folder squares} {
         set length [format %.6f [expr {$value * [dict get $params W] / 1000.0}]]
         set open [string first ".subckt $cell " $text]
         set close [string first ".ends $cell" $text $open]
-        set body [regsub -all {l=[0-9.]+} [string range $text $open $close] "l=$length"]
+        if {$open < 0 || $close < 0} {
+            error "attempt: the netlist holds no subcircuit $cell to resize"
+        }
+        set body [string range $text $open $close]
+        if {![regexp {l=[0-9.]+} $body]} {
+            error "attempt: subcircuit $cell has no length to resize"
+        }
+        set body [regsub -all {l=[0-9.]+} $body "l=$length"]
         set text [string replace $text $open $close $body]
     }
+    return $text
+}
+
+# I_t over 0 to 100 C at tt
+proc attempt::sweep {folder attempt schematic cells_folder squares} {
+    set text [sweep_text $attempt $schematic $cells_folder $squares]
     sizing::run $folder "attempt sweep" [join [list $text "Vdd vdd 0 5" "Vit vdd vp 0" "Xdut vp 0 tcrs"] \n] \
         [list "dc temp 0 100 1" "wrdata sweep.dat i(vit)"]
     set table [sizing::read_table [file join $folder sweep.dat]]
     return [list [sizing::column $table temp-sweep] [sizing::column $table i(vit)]]
 }
 
-# current error and slope at 50 C in ppm/K
+# current error, slope at 50 C in ppm/K, I_t at 27 C and variation in %
 proc attempt::residuals {temps currents} {
     variable target_it
     variable slope_temp
@@ -198,23 +211,30 @@ proc attempt::residuals {temps currents} {
     return [list [expr {$it27 / $target_it - 1}] $slope $it27 [sizing::variation $temps $currents]]
 }
 
-# R1 for 10 uA at 27 C and R3 for zero slope at 50 C, by Newton steps on
-# their squares; the result goes to quarter squares of R1 and half squares
-# of R3, the finest steps that keep 0.42 and 0.69 um segments on the 5 nm
-# grid in a decimal dict
-proc attempt::solve {attempt schematic cells_folder folder} {
-    lassign [dict get $attempt solve] current_cell slope_cell
-    set x [list [dict get $attempt cells $current_cell squares] [dict get $attempt cells $slope_cell squares]]
+proc attempt::simulated {folder attempt schematic cells_folder squares} {
+    return [residuals {*}[sweep $folder $attempt $schematic $cells_folder $squares]]
+}
+
+proc attempt::converged {f1 f2} {
+    return [expr {abs($f1) < 2e-5 && abs($f2) < 0.05}]
+}
+
+# Newton steps on the two squares; measure is a command prefix that takes
+# the squares and gives the residuals
+proc attempt::newton {measure start} {
+    set x $start
     for {set step 0} {$step < 12} {incr step} {
-        lassign [residuals {*}[sweep $folder/run $attempt $schematic $cells_folder $x]] f1 f2 it var
+        lassign [{*}$measure $x] f1 f2 it var
         puts [format "step %d: squares %.3f %.3f, I_t %.4f uA, slope %.2f ppm/K, variation %.4f %%" \
             $step {*}$x [expr {$it * 1e6}] $f2 $var]
-        if {abs($f1) < 2e-5 && abs($f2) < 0.05} break
+        if {[converged $f1 $f2]} {
+            return $x
+        }
         set columns {}
         foreach index {0 1} {
             set moved $x
             lset moved $index [expr {[lindex $x $index] * 1.01}]
-            lassign [residuals {*}[sweep $folder/run $attempt $schematic $cells_folder $moved]] g1 g2
+            lassign [{*}$measure $moved] g1 g2
             lappend columns [list [expr {($g1 - $f1) / ([lindex $x $index] * 0.01)}] \
                 [expr {($g2 - $f2) / ([lindex $x $index] * 0.01)}]]
         }
@@ -228,18 +248,24 @@ proc attempt::solve {attempt schematic cells_folder folder} {
         set dx0 [expr {-($d * $f1 - $b * $f2) / $determinant}]
         set dx1 [expr {-($a * $f2 - $c * $f1) / $determinant}]
         set x [list [expr {[lindex $x 0] + $dx0}] [expr {[lindex $x 1] + $dx1}]]
+        if {[lindex $x 0] <= 0 || [lindex $x 1] <= 0} {
+            error "attempt: a Newton step left the squares at $x"
+        }
     }
-    if {abs($f1) >= 2e-5 || abs($f2) >= 0.05} {
-        error "attempt: no solution within 12 steps"
-    }
-    # the grid neighbours, the least slope kept
+    error "attempt: no solution within 12 steps"
+}
+
+# quarter squares of R1 and half squares of R3 are the finest steps that
+# keep 0.42 and 0.69 um segments on the 5 nm grid in a decimal dict; of
+# the grid neighbours the least slope is kept, the first of equals
+proc attempt::grid_pick {measure x} {
     set best {}
     set low1 [expr {floor([lindex $x 0] * 4) / 4.0}]
     set low3 [expr {floor([lindex $x 1] * 2) / 2.0}]
     foreach squares1 [list [expr {$low1 - 0.25}] $low1 [expr {$low1 + 0.25}] [expr {$low1 + 0.5}]] {
         foreach squares3 [list $low3 [expr {$low3 + 0.5}]] {
             set trial [list $squares1 $squares3]
-            lassign [residuals {*}[sweep $folder/run $attempt $schematic $cells_folder $trial]] f1 f2 it var
+            lassign [{*}$measure $trial] f1 f2 it var
             puts [format "grid: squares %g %g, I_t %.4f uA, slope %.2f ppm/K, variation %.4f %%" \
                 {*}$trial [expr {$it * 1e6}] $f2 $var]
             if {$best eq "" || abs($f2) < abs([lindex $best 1])} {
@@ -247,16 +273,57 @@ proc attempt::solve {attempt schematic cells_folder folder} {
             }
         }
     }
-    lassign $best rounded f2 it var
+    return $best
+}
+
+# R1 for 10 uA at 27 C and R3 for zero slope at 50 C
+proc attempt::solve {attempt schematic cells_folder folder} {
+    lassign [dict get $attempt solve] current_cell slope_cell
+    set measure [list attempt::simulated $folder/run $attempt $schematic $cells_folder]
+    set start [list [dict get $attempt cells $current_cell squares] [dict get $attempt cells $slope_cell squares]]
+    set x [newton $measure $start]
+    lassign [grid_pick $measure $x] rounded f2 it var
     puts [format "solved: %s squares %g, %s squares %g, I_t %.4f uA, slope %.2f ppm/K, variation %.4f %%" \
         $current_cell [lindex $rounded 0] $slope_cell [lindex $rounded 1] [expr {$it * 1e6}] $f2 $var]
-    return $rounded
+    return [list $rounded $it $var]
+}
+
+proc attempt::with_squares {attempt squares} {
+    foreach cell [dict get $attempt solve] value $squares {
+        dict set attempt cells $cell squares $value
+    }
+    return $attempt
+}
+
+# attempt file text, which read_attempt reads back
+proc attempt::format_attempt {attempt} {
+    set lines [list "about {[dict get $attempt about]}" "short {[dict get $attempt short]}" "cells \{"]
+    dict for {cell overrides} [dict get $attempt cells] {
+        lappend lines "    $cell {$overrides}"
+    }
+    lappend lines "\}" "solve {[dict get $attempt solve]}"
+    return [join $lines \n]\n
+}
+
+# the candidate's netlist with its solved squares, its attempt file and
+# the solver's figures at tt
+proc attempt::candidate {attempt schematic cells_folder folder} {
+    set solved [dict create it_ua "" variation_pct ""]
+    if {[llength [dict get $attempt solve]]} {
+        lassign [solve $attempt $schematic $cells_folder $folder/solve] squares it var
+        set attempt [with_squares $attempt $squares]
+        set solved [dict create it_ua [format %.6g [expr {$it * 1e6}]] variation_pct [format %.6g $var]]
+    }
+    write [file join $folder candidate.attempt] [format_attempt $attempt]
+    write [file join $folder solved.dict] [join [lmap {key value} $solved {list $key $value}] \n]\n
+    write [file join $folder tcrs.spice] [netlist $attempt $schematic $cells_folder]
 }
 
 proc attempt::usage {} {
     puts stderr [join {
         "usage: tclsh benches/characterise/attempts/attempt.tcl netlist ATTEMPT SCHEMATIC OUT"
         "       tclsh benches/characterise/attempts/attempt.tcl solve ATTEMPT SCHEMATIC FOLDER"
+        "       tclsh benches/characterise/attempts/attempt.tcl candidate ATTEMPT SCHEMATIC FOLDER"
     } \n]
     exit 2
 }
@@ -276,6 +343,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                     error "attempt: $path names no cells to solve"
                 }
                 attempt::solve $attempt $schematic $cells_folder [file normalize $out]
+            }
+            candidate {
+                attempt::candidate $attempt $schematic $cells_folder [file normalize $out]
             }
             default attempt::usage
         }
