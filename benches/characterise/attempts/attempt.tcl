@@ -247,10 +247,16 @@ proc attempt::newton {measure start} {
         }
         set dx0 [expr {-($d * $f1 - $b * $f2) / $determinant}]
         set dx1 [expr {-($a * $f2 - $c * $f1) / $determinant}]
-        set x [list [expr {[lindex $x 0] + $dx0}] [expr {[lindex $x 1] + $dx1}]]
-        if {[lindex $x 0] <= 0 || [lindex $x 1] <= 0} {
-            error "attempt: a Newton step left the squares at $x"
+
+        # a full step from a far start can ask for negative squares, so no
+        # square moves by more than 40 % in one step
+        set scale 1.0
+        foreach value $x change [list $dx0 $dx1] {
+            if {abs($change) > 0.4 * $value} {
+                set scale [expr {min($scale, 0.4 * $value / abs($change))}]
+            }
         }
+        set x [list [expr {[lindex $x 0] + $scale * $dx0}] [expr {[lindex $x 1] + $scale * $dx1}]]
     }
     error "attempt: no solution within 12 steps"
 }

@@ -1,0 +1,139 @@
+source [file join [file dirname [info script]] common.tcl]
+source [file join $root benches characterise attempts attempt.tcl]
+
+set attempts [file join $cases attempts]
+set cells_folder [file join $root cells]
+set schematic [file join $attempts schematic.spice]
+
+proc attempt_case {name} {
+    return [attempt::read_attempt [file join $::attempts $name.attempt]]
+}
+
+# reading
+test attempt-read {an attempt file gives its shorts, cell keys and solved cells} -body {
+    set attempt [attempt_case good]
+    list [dict get $attempt short] [dict get $attempt cells tcrs_m34] [dict get $attempt solve]
+} -result {xr1p {fingers 8 m 2} {tcrs_r1_ndhv tcrs_r3}}
+
+test attempt-read-garbled {a garbled attempt file fails} -body {
+    refusal {attempt_case garbled}
+} -match glob -result {attempt: garbled attempt file */garbled.attempt}
+
+test attempt-read-no-about {an attempt without its about key fails} -body {
+    refusal {attempt_case no_about}
+} -match glob -result {attempt: */no_about.attempt has no key about}
+
+test attempt-read-unknown-key {an unknown key fails} -body {
+    refusal {attempt_case unknown_key}
+} -match glob -result {attempt: */unknown_key.attempt has the unknown key cell}
+
+test attempt-read-repeated-key {a key given twice fails} -body {
+    refusal {attempt_case repeated_key}
+} -match glob -result {attempt: */repeated_key.attempt gives the key short twice}
+
+test attempt-read-missing {a missing attempt file fails} -body {
+    refusal {attempt_case absent}
+} -match glob -result {slabias: *absent.attempt*}
+
+test attempt-read-solve-unsized {a solved cell without its squares fails} -body {
+    refusal {attempt_case solve_unsized}
+} -match glob -result {attempt: *: solve names tcrs_r1_ndhv, whose squares the attempt does not give}
+
+test attempt-read-solve-one {solve with one cell fails} -body {
+    refusal {attempt_case solve_one}
+} -match glob -result {attempt: *: solve names the current's resistor cell and the slope's, not 'tcrs_r3'}
+
+# candidate netlists
+test attempt-netlist-short {the shorted R1 part goes and its nets merge, the changed cells come from their dicts} -body {
+    set text [attempt::netlist [attempt_case good] $schematic $cells_folder]
+    set top [lrange [split $text \n] 0 [lsearch [split $text \n] .ends]]
+    list [lsearch -all -inline -regexp $top {^xr1}] \
+        [regexp -all {pfet_g5v0d10v5 w=16.000 l=4.000} $text] \
+        [regexp -all {res_generic_nd__hv w=0.420 l=54.285} $text] \
+        [regexp -all {res_high_po_0p69 l=16.905} $text]
+} -result {{{xr1d b vn vn tcrs_r1_ndhv}} 28 20 5}
+
+test attempt-netlist-unknown-cell-key {a cell key that the dict does not hold fails} -body {
+    refusal {attempt::netlist [attempt_case unknown_cell_key] $schematic $cells_folder}
+} -result {attempt: tcrs_r3 has no key sqares to change}
+
+test attempt-netlist-unplaced {a cell that the top cell does not place fails} -body {
+    refusal {attempt::netlist [attempt_case unplaced_cell] $schematic $cells_folder}
+} -result {attempt: the top cell places no tcrs_r1}
+
+test attempt-netlist-unknown-short {a short of an absent instance fails} -body {
+    refusal {attempt::netlist [attempt_case unknown_short] $schematic $cells_folder}
+} -result {attempt: the top cell has no instance xr9 to short}
+
+test attempt-netlist-no-top {a netlist without the top cell fails} -body {
+    set path [file join $root build test attempt no_top.spice]
+    write_text $path ".subckt other a b\n.ends\n"
+    refusal {attempt::netlist [attempt_case good] $path $cells_folder}
+} -match glob -result {attempt: */no_top.spice holds no subcircuit tcrs}
+
+# 129.25 x 0.42 = 54.285 um and 24.5 x 0.69 = 16.905 um, off the grid:
+# 130.1 x 0.42 = 54.642 um and 25.3 x 0.69 = 17.457 um
+test attempt-sweep-lengths {the sweep sets each solved cell's segment length to squares times width} -body {
+    set text [attempt::sweep_text [attempt_case good] $schematic $cells_folder {130.1 25.3}]
+    list [regexp -all {res_generic_nd__hv w=0.420 l=54.642000} $text] \
+        [regexp -all {res_high_po_0p69 l=17.457000} $text] \
+        [regexp -all {l=54.285|l=16.905} $text]
+} -result {20 5 0}
+
+test attempt-round-trip {a written attempt reads back the same} -body {
+    set attempt [attempt_case good]
+    set path [file join $root build test attempt round.attempt]
+    attempt::write $path [attempt::format_attempt [attempt::with_squares $attempt {131.5 20}]]
+    set back [attempt::read_attempt $path]
+    list [dict get $back cells tcrs_r1_ndhv] [dict get $back cells tcrs_r3] [dict get $back short] [dict get $back about]
+} -result {{segments 18 squares 131.5} {squares 20} xr1p {a test attempt}}
+
+# solver on a model with a hand solution: I_t = 1.2 mA / x0 x (1 + 0.002 (x1 - 40))
+# and slope = 8 (x1 - 42) - 0.1 (x0 - 120) ppm/K; zero slope and 10 uA give
+# x1 = 335.04 / 7.976 = 42.006018 and x0 = 120 (1 + 0.002 x 2.006018) = 120.481444
+proc model {x} {
+    lassign $x x0 x1
+    set it [expr {1.2e-3 / $x0 * (1 + 0.002 * ($x1 - 40))}]
+    set slope [expr {8 * ($x1 - 42) - 0.1 * ($x0 - 120)}]
+    return [list [expr {$it / 10e-6 - 1}] $slope $it 0.1]
+}
+
+test attempt-newton-hand {Newton steps reach the hand solution} -body {
+    lassign [attempt::newton model {100 30}] x0 x1
+    list [expr {abs($x0 - 120.481444) < 0.003}] [expr {abs($x1 - 42.006018) < 0.006}]
+} -output {*} -match glob -result {1 1}
+
+test attempt-newton-far {a zero slope that needs negative squares is not reached, and fails} -body {
+    proc steep {x} {
+        lassign $x x0 x1
+        return [list [expr {$x0 / 10.0 - 1}] [expr {1000 * ($x1 + 50)}] 1e-5 0.1]
+    }
+    refusal {attempt::newton steep {10 5}}
+} -output {*} -match glob -result {attempt: no solution within 12 steps}
+
+# from 24.5 squares a full step on the slope would go to
+# 24.5 - 102.04 / 1.666 = -36.7 squares
+test attempt-newton-damped {a far start that a full step would take below zero squares still converges} -body {
+    proc far {x} {
+        lassign $x x0 x1
+        return [list [expr {100.0 / $x0 - 1}] [expr {1000 * (1 / 7.0 - 1 / $x1)}] 1e-5 0.1]
+    }
+    lassign [attempt::newton far {60 24.5}] x0 x1
+    list [expr {abs($x0 - 100) < 0.01}] [expr {abs($x1 - 7) < 0.003}]
+} -output {*} -match glob -result {1 1}
+
+# grid neighbours of 120.48 and 42.01: R1 120, 120.25, 120.5, 120.75 by R3 42, 42.5
+proc scripted {slopes x} {
+    set index [expr {int(round(([lindex $x 0] - 120) * 4)) * 2 + int(round(([lindex $x 1] - 42) * 2))}]
+    return [list 0 [lindex $slopes $index] 1e-5 0.1]
+}
+
+test attempt-grid-least-first {the least slope is kept where it comes first} -body {
+    lmap value [lindex [attempt::grid_pick {scripted {-0.5 3 2 -4 5 6 7 -8}} {120.48 42.01}] 0] {format %g $value}
+} -output {*} -match glob -result {120 42}
+
+test attempt-grid-least-last {the least slope is kept where it comes last} -body {
+    lmap value [lindex [attempt::grid_pick {scripted {-8 7 6 5 -4 2 3 -0.5}} {120.48 42.01}] 0] {format %g $value}
+} -output {*} -match glob -result {120.75 42.5}
+
+cleanupTests
