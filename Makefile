@@ -31,7 +31,7 @@ endif
 # a Magic log's error line
 failure = { grep '^error: ' $(1) || tail -5 $(1); exit 1; }
 
-.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise characterise-devices doc-tcrs doc-devices sizing sizing-reference sizing-case study signoff clean
+.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise characterise-devices attempts doc-tcrs doc-devices sizing sizing-reference sizing-case study signoff clean
 .DELETE_ON_ERROR:
 
 all: cells blocks
@@ -160,6 +160,28 @@ doc-devices:
 	@test -s $(DEVICE_RUNS)/commit || { echo "doc-devices: $(DEVICE_RUNS) holds no run of make characterise-devices"; exit 1; }
 	tclsh benches/device_table.tcl $(DEVICE_RUNS) doc/devices.rst $$(cat $(DEVICE_RUNS)/commit) \
 		$$(date -r $(DEVICE_RUNS)/commit +%F)
+
+# the reference's attempts toward 0.1 %, each solved for 10 uA and zero
+# slope at 50 C and run through the specification's rows; signoff's exit 1
+# is the expected FAIL of the layout rows, and the table judges its report
+ATTEMPTS = adopted diffusion wide_m4 wide_m1
+ATTEMPT = tclsh benches/characterise/attempts/attempt.tcl
+
+attempts: $(ATTEMPTS:%=build/attempts/%/signoff/report.json)
+	@git describe --always --dirty > build/attempts/commit 2>/dev/null || echo unknown > build/attempts/commit
+	tclsh benches/characterise/attempts/table.tcl build/attempts $(ATTEMPTS)
+
+build/attempts/%/tcrs.spice: benches/characterise/attempts/%.attempt benches/characterise/attempts/attempt.tcl \
+		build/spice/tcrs.spice
+	@mkdir -p build/attempts/$*
+	$(ATTEMPT) candidate $< build/spice/tcrs.spice build/attempts/$* > build/attempts/$*/candidate.log 2>&1 \
+		|| { tail -5 build/attempts/$*/candidate.log; exit 1; }
+
+build/attempts/%/signoff/report.json: build/attempts/%/tcrs.spice benches/characterise/attempts/attempts.toml
+	@rm -rf build/attempts/$*/signoff
+	@signoff run benches/characterise/attempts/attempts.toml -D variant=$* -j 1 --out build/attempts/$*/signoff \
+		> build/attempts/$*/signoff.txt 2>&1; status=$$?; tail -1 build/attempts/$*/signoff.txt; \
+		if [ $$status -gt 1 ] || [ ! -s $@ ]; then echo "attempts: signoff did not judge $*"; exit 1; fi
 
 # corner table of doc/tcrs.rst
 doc-tcrs:
