@@ -164,10 +164,13 @@ doc-devices:
 # the reference's attempts toward 0.1 %, each solved for 10 uA and zero
 # slope at 50 C and run through the specification's rows; signoff's exit 1
 # is the expected FAIL of the layout rows, and the table judges its report
-ATTEMPTS = adopted diffusion wide_m4 wide_m1
+ATTEMPTS = adopted diffusion wide_m4 native_m1
 ATTEMPT = tclsh benches/characterise/attempts/attempt.tcl
 
-attempts: $(ATTEMPTS:%=build/attempts/%/signoff/report.json)
+# make would drop the candidates as intermediate files
+.SECONDARY: $(ATTEMPTS:%=build/attempts/%/tcrs.spice)
+
+attempts: $(ATTEMPTS:%=build/attempts/%/signoff/report.json) benches/characterise/attempts/table.tcl
 	@git describe --always --dirty > build/attempts/commit 2>/dev/null || echo unknown > build/attempts/commit
 	tclsh benches/characterise/attempts/table.tcl build/attempts $(ATTEMPTS)
 
