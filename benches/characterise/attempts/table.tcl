@@ -22,7 +22,7 @@ proc table::resistors {folder pattern} {
     }
     set parts {}
     foreach line [dict get $circuits tcrs] {
-        if {![regexp -nocase "^$pattern\\s" $line]} continue
+        if {![regexp -nocase "^$pattern\\S*\\s" $line]} continue
         set cell [lindex [regexp -all -inline {\S+} $line] end]
         set overrides {}
         if {[dict exists $attempt cells $cell]} {
@@ -30,7 +30,7 @@ proc table::resistors {folder pattern} {
         }
         set params [attempt::cell_params [file join $::root cells] $cell $overrides]
         lappend parts [format "%d x %g sq %s %g um" [dict get $params segments] [dict get $params squares] \
-            [dict get $params type] [dict get $params W]]
+            [dict get $params type] [expr {[dict get $params W] / 1000.0}]]
     }
     if {![llength $parts]} {
         error "table: the candidate in $folder places no resistor $pattern"
@@ -94,22 +94,20 @@ proc table::at_corner {pairs corner} {
     error "table: no value at $corner"
 }
 
-# least voltage of every line run, from the figures its post script printed
-proc table::least_voltages {folder} {
-    set runs [lsort [glob -nocomplain -directory [file join $folder spec line] -type d *]]
-    if {![llength $runs]} {
-        error "table: $folder holds no line runs"
-    }
+# least voltage at every point of the line row, from the figures that its
+# post script printed
+proc table::least_voltages {folder points} {
     set pairs {}
-    foreach run $runs {
-        set text [slabias::read_text [file join $run post.log] "line post log"]
+    foreach point $points {
+        if {![regexp {^(\S+) temp=(-?[0-9.]+)$} $point -> corner temp]} {
+            error "table: the line row's point '$point' names no corner and temperature"
+        }
+        set path [file join $folder spec line ${corner}_temp_$temp post.log]
+        set text [slabias::read_text $path "line post log"]
         if {![regexp -line {^vmin_v = (\S+)$} $text -> value] || ![string is double -strict $value]} {
-            error "table: [file join $run post.log] gives no least voltage"
+            error "table: $path gives no least voltage"
         }
-        if {![regexp {^(.+)_temp_(-?[0-9.]+)$} [file tail $run] -> corner temp]} {
-            error "table: the line run [file tail $run] names no corner and temperature"
-        }
-        lappend pairs [list "$corner temp=$temp" $value]
+        lappend pairs [list $point $value]
     }
     return $pairs
 }
@@ -172,7 +170,8 @@ proc table::figures {name folder} {
     set highest [extreme [lmap corner $five_corners {list $corner [at_corner [row_values $values it_highest] $corner]}] greatest]
     set lowest [extreme [lmap corner $five_corners {list $corner [at_corner [row_values $values it_lowest] $corner]}] least]
     set spread [expr {([lindex $highest 1] - [lindex $lowest 1]) / $nominal * 100}]
-    set least [least_voltages $signoff]
+    set line [row_values $values line_regulation]
+    set least [least_voltages $signoff [lmap pair $line {lindex $pair 0}]]
     set over [lmap pair $least {expr {[lindex $pair 1] > $headroom_aim ? [lindex $pair 0] : [continue]}}]
     return [dict create \
         r1 [resistors $folder xr1] \
@@ -183,7 +182,7 @@ proc table::figures {name folder} {
         least [extreme $least greatest] \
         over_aim $over \
         points [llength $least] \
-        line [extreme [row_values $values line_regulation] greatest] \
+        line [extreme $line greatest] \
         low_supply [extreme [row_values $values low_supply] greatest] \
         startup [extreme [row_values $values startup] greatest] \
         failed [failed_rows $signoff]]
