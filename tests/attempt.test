@@ -136,4 +136,105 @@ test attempt-grid-least-last {the least slope is kept where it comes last} -body
     lmap value [lindex [attempt::grid_pick {scripted {-8 7 6 5 -4 2 3 -0.5}} {120.48 42.01}] 0] {format %g $value}
 } -output {*} -match glob -result {120.75 42.5}
 
+# the attempts' table
+source [file join $root benches characterise attempts table.tcl]
+set table_case [file join $attempts table good]
+
+# a copy of the table case with one file replaced or removed
+proc table_copy {name {file ""} {text ""}} {
+    set folder [file join $::root build test attempt table $name]
+    file delete -force $folder
+    file mkdir [file dirname $folder]
+    file copy $::table_case $folder
+    if {$file ne ""} {
+        if {$text eq ""} {
+            file delete [file join $folder $file]
+        } else {
+            write_text [file join $folder $file] $text
+        }
+    }
+    return $folder
+}
+
+# spread by hand: (10.4 - 9.6) / 10.0 x 100 = 8.0 %
+test table-figures {the case's figures, worst points and failed rows} -body {
+    set figures [table::figures good $table_case]
+    list [dict get $figures r1] [dict get $figures r3] [dict get $figures variation] \
+        [format %.3f [dict get $figures spread]] [dict get $figures least] [dict get $figures over_aim] \
+        [dict get $figures line] [dict get $figures low_supply] [dict get $figures startup] [dict get $figures failed]
+} -result {{18 x 120 sq generic_nd__hv 0.42 um} {3 x 20 sq high_po 0.69 um} {0.082 0.15 0.31} 8.000 {{ss_low_r temp=100} 3.38} {{ss_low_r temp=100}} {{ss_low_r temp=100} 5100} {tt 0.61} {{ss_low_r temp=100} 10.9} {line_regulation {low_supply (stretch)}}}
+
+test table-greatest-orders {the greatest is picked whichever comes first} -body {
+    list [table::extreme {{a 1} {b 3} {c 2}} greatest] [table::extreme {{c 2} {b 3} {a 1}} greatest]
+} -result {{b 3} {b 3}}
+
+test table-least-orders {the least is picked whichever comes first} -body {
+    list [table::extreme {{a 1} {b 3} {c 2}} least] [table::extreme {{c 2} {b 3} {a 1}} least]
+} -result {{a 1} {a 1}}
+
+test table-extreme-empty {an empty list has no extreme} -body {
+    refusal {table::extreme {} greatest}
+} -result {table: no value to pick the greatest from}
+
+test table-solver-half {a solver current half of signoff's fails} -body {
+    refusal {table::figures half [table_copy half solved.dict "it_ua 5.0\nvariation_pct 0.08\n"]}
+} -result {table: half: the solver gave 5.0 uA and 0.08 % at tt, signoff 10.0 uA and 0.082 %}
+
+test table-solver-variation {a solver variation 0.01 % off signoff's fails} -body {
+    refusal {table::figures off [table_copy off solved.dict "it_ua 10.0\nvariation_pct 0.092\n"]}
+} -result {table: off: the solver gave 10.0 uA and 0.092 % at tt, signoff 10.0 uA and 0.082 %}
+
+test table-solver-missing {a missing solver file fails} -body {
+    refusal {table::figures missing [table_copy missing solved.dict]}
+} -match glob -result {slabias: *solved.dict*}
+
+test table-solver-garbled {a solver file without its figures fails} -body {
+    refusal {table::figures garbled [table_copy garbled solved.dict "it_ua \{10.0\n"]}
+} -match glob -result {table: */solved.dict holds no solver figures}
+
+test table-values-missing {a missing values file fails} -body {
+    refusal {table::figures novalues [table_copy novalues signoff/spec/values.csv]}
+} -match glob -result {slabias: *values.csv*}
+
+test table-values-garbled {a value that is no number fails} -body {
+    set text [string map {4300,ppm 4.3k,ppm} [read_file [file join $table_case signoff spec values.csv]]]
+    refusal {table::figures garbled [table_copy garbled signoff/spec/values.csv $text]}
+} -match glob -result {table: *values.csv line 6: '4.3k' is no number}
+
+test table-values-header {a values file with another header fails} -body {
+    set text [string map {row,where,value where,row,value} [read_file [file join $table_case signoff spec values.csv]]]
+    refusal {table::figures header [table_copy header signoff/spec/values.csv $text]}
+} -match glob -result {table: *values.csv has the header 'where row value unit netlist'}
+
+test table-values-row {a values file without the line row fails} -body {
+    set text [join [lsearch -all -inline -not [split [read_file [file join $table_case signoff spec values.csv]] \n] line_regulation*] \n]
+    refusal {table::figures norow [table_copy norow signoff/spec/values.csv $text]}
+} -result {table: the values hold no row line_regulation}
+
+test table-post-missing {a line point without its post log fails} -body {
+    refusal {table::figures nopost [table_copy nopost signoff/spec/line/tt_temp_0/post.log]}
+} -match glob -result {slabias: *tt_temp_0/post.log*}
+
+test table-post-no-vmin {a post log without the least voltage fails} -body {
+    refusal {table::figures novmin [table_copy novmin signoff/spec/line/tt_temp_0/post.log "line_ppm_v = 4300\n"]}
+} -match glob -result {table: */tt_temp_0/post.log gives no least voltage}
+
+test table-report-missing {a missing signoff report fails} -body {
+    refusal {table::figures noreport [table_copy noreport signoff/report.json]}
+} -match glob -result {slabias: *report.json*}
+
+test table-report-unjudged {a report that judges no row on the schematic fails} -body {
+    refusal {table::figures unjudged [table_copy unjudged signoff/report.json {{"checks": {"spec": {"items": [], "notes": []}}}}]}
+} -match glob -result {table: */report.json judges no row on the schematic}
+
+test table-report-garbled {a garbled report fails} -body {
+    expr {[refusal {table::figures badjson [table_copy badjson signoff/report.json "\{\"checks\": \{"]}] ne "no error"}
+} -result 1
+
+test table-aim-edge {3.3 V meets the headroom aim and 3.301 V does not} -body {
+    set folder [table_copy edge signoff/spec/line/tt_temp_0/post.log "vmin_v = 3.3\n"]
+    write_text [file join $folder signoff spec line ss_low_r_temp_100 post.log] "vmin_v = 3.301\n"
+    dict get [table::figures edge $folder] over_aim
+} -result {{ss_low_r temp=100}}
+
 cleanupTests
