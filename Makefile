@@ -164,13 +164,14 @@ doc-devices:
 # the reference's attempts toward 0.1 %, each solved for 10 uA and zero
 # slope at 50 C and run through the specification's rows; signoff's exit 1
 # is the expected FAIL of the layout rows, and the table judges its report
-ATTEMPTS = adopted diffusion wide_m4 native_m1
+ATTEMPTS = adopted diffusion wide_m4 native_m1 native_m1_su3
 ATTEMPT = tclsh benches/characterise/attempts/attempt.tcl
 
 # make would drop the candidates as intermediate files
 .SECONDARY: $(ATTEMPTS:%=build/attempts/%/tcrs.spice)
 
-attempts: $(ATTEMPTS:%=build/attempts/%/signoff/report.json) benches/characterise/attempts/table.tcl
+attempts: $(ATTEMPTS:%=build/attempts/%/signoff/report.json) $(ATTEMPTS:%=build/attempts/%/current.txt) \
+		benches/characterise/attempts/table.tcl
 	@git describe --always --dirty > build/attempts/commit 2>/dev/null || echo unknown > build/attempts/commit
 	tclsh benches/characterise/attempts/table.tcl build/attempts $(ATTEMPTS)
 
@@ -183,8 +184,15 @@ build/attempts/%/tcrs.spice: benches/characterise/attempts/%.attempt benches/cha
 build/attempts/%/signoff/report.json: build/attempts/%/tcrs.spice benches/characterise/attempts/attempts.toml
 	@rm -rf build/attempts/$*/signoff
 	@signoff run benches/characterise/attempts/attempts.toml -D variant=$* -j 1 --out build/attempts/$*/signoff \
-		> build/attempts/$*/signoff.txt 2>&1; status=$$?; tail -1 build/attempts/$*/signoff.txt; \
+		> build/attempts/$*/signoff.txt 2>&1; status=$$?; tail -n 1 build/attempts/$*/signoff.txt; \
 		if [ $$status -gt 1 ] || [ ! -s $@ ]; then echo "attempts: signoff did not judge $*"; exit 1; fi
+
+# the start-up stack's current in the started state, at every corner
+build/attempts/%/current.txt: build/attempts/%/tcrs.spice benches/characterise/attempts/current.toml \
+		benches/characterise/startup_current.sp
+	signoff sim benches/characterise/attempts/current.toml startup_current -D variant=$* --schematic --samples 0 \
+		-j 1 --at temp=0,27,100 --out build/attempts/$*/current > $@.new 2>&1 || { tail -n 5 $@.new; exit 1; }
+	@mv $@.new $@
 
 # corner table of doc/tcrs.rst
 doc-tcrs:

@@ -71,6 +71,16 @@ test attempt-netlist-no-top {a netlist without the top cell fails} -body {
     refusal {attempt::netlist [attempt_case good] $path $cells_folder}
 } -match glob -result {attempt: */no_top.spice holds no subcircuit tcrs}
 
+test attempt-place {place replaces an instance of the top cell and adds another before its end} -body {
+    set text [attempt::netlist [attempt_case place] $schematic $cells_folder]
+    set lines [split $text \n]
+    lrange $lines [lsearch $lines {xsu1 *}] [lsearch $lines .ends]
+} -result {{xsu1 c c k1 vn tcrs_su} {xsu2 k1 k1 k2 vn tcrs_su} {xsu3 k2 k2 a vn tcrs_su} .ends}
+
+test attempt-place-bare {a placed instance without nets and cell fails} -body {
+    refusal {attempt_case place_bare}
+} -match glob -result {attempt: *: place gives xsu3 no subcircuit instance with its nets and cell}
+
 # 129.25 x 0.42 = 54.285 um and 24.5 x 0.69 = 16.905 um, off the grid:
 # 130.1 x 0.42 = 54.642 um and 25.3 x 0.69 = 17.457 um
 test attempt-sweep-lengths {the sweep sets each solved cell's segment length to squares times width} -body {
@@ -236,5 +246,28 @@ test table-aim-edge {3.3 V meets the headroom aim and 3.301 V does not} -body {
     write_text [file join $folder signoff spec line ss_low_r_temp_100 post.log] "vmin_v = 3.301\n"
     dict get [table::figures edge $folder] over_aim
 } -result {{ss_low_r temp=100}}
+
+test table-stack-current {the greatest stack current over points and voltages} -body {
+    dict get [table::figures good $table_case] stack
+} -result {{ss_low_r temp=100, 4.0 V} 0.21}
+
+test table-stack-count {a stack current run with a point missing fails} -body {
+    set text [join [lrange [split [read_file [file join $table_case current.txt]] \n] 1 end] \n]
+    refusal {table::figures short [table_copy short current.txt $text]}
+} -match glob -result {table: */current.txt gives the stack current at 1 points, not 2}
+
+test table-stack-garbled {a stack current that is no number fails} -body {
+    set text [string map {residual_4v0_na=0.21 residual_4v0_na=nan} [read_file [file join $table_case current.txt]]]
+    refusal {table::figures garbled [table_copy garbled current.txt $text]}
+} -match glob -result {table: */current.txt: 'residual_4v0_na=nan' at ss_low_r temp=100.0 is no figure}
+
+test table-stack-absent-figure {a point without the 5.0 V figure fails} -body {
+    set text [string map {{residual_5v0_na=0.17, } {}} [read_file [file join $table_case current.txt]]]
+    refusal {table::figures absent [table_copy absent current.txt $text]}
+} -match glob -result {table: */current.txt gives no residual_5v0_na at ss_low_r temp=100.0}
+
+test table-stack-missing {a missing stack current run fails} -body {
+    refusal {table::figures nocurrent [table_copy nocurrent current.txt]}
+} -match glob -result {slabias: *current.txt*}
 
 cleanupTests

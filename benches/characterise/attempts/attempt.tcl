@@ -2,7 +2,7 @@ set root [file dirname [file dirname [file dirname [file dirname [file normalize
 source [file join $root sizing sizing.tcl]
 
 namespace eval attempt {
-    variable keys {about short cells solve}
+    variable keys {about short place cells solve}
     variable target_it 10e-6
     variable slope_temp 50.0
 }
@@ -29,7 +29,15 @@ proc attempt::read_attempt {path} {
     if {![dict exists $body about]} {
         error "attempt: $path has no key about"
     }
-    set attempt [dict merge {short {} cells {} solve {}} $body]
+    set attempt [dict merge {short {} place {} cells {} solve {}} $body]
+    if {[catch {dict size [dict get $attempt place]}]} {
+        error "attempt: $path: the key place is no dict of instances"
+    }
+    dict for {instance words} [dict get $attempt place] {
+        if {![regexp -nocase {^x\S+$} $instance] || [llength $words] < 2} {
+            error "attempt: $path: place gives $instance no subcircuit instance with its nets and cell"
+        }
+    }
     if {[catch {dict size [dict get $attempt cells]}]} {
         error "attempt: $path: the key cells is no dict of cell keys"
     }
@@ -76,6 +84,17 @@ proc attempt::subcircuits {text} {
         error "attempt: subcircuit $name has no .ends"
     }
     return $circuits
+}
+
+# an instance of the top cell replaced, or added before its end
+proc attempt::place_instance {lines instance words} {
+    set line [join [concat [list $instance] $words] " "]
+    set index [lsearch -regexp -nocase $lines "^[string map {. \\.} $instance]\\s"]
+    if {$index >= 0} {
+        return [lreplace $lines $index $index $line]
+    }
+    set end [lsearch -regexp -nocase $lines {^\.ends}]
+    return [linsert $lines $end $line]
 }
 
 # an instance shorted between its first two nets, which merge into the first
@@ -135,6 +154,9 @@ proc attempt::netlist {attempt schematic cells_folder} {
     set top [dict get $circuits tcrs]
     foreach instance [dict get $attempt short] {
         set top [short_instance $top $instance]
+    }
+    dict for {instance words} [dict get $attempt place] {
+        set top [place_instance $top $instance $words]
     }
     set placed [placed $top]
     dict for {cell overrides} [dict get $attempt cells] {
@@ -303,7 +325,11 @@ proc attempt::with_squares {attempt squares} {
 
 # attempt file text, which read_attempt reads back
 proc attempt::format_attempt {attempt} {
-    set lines [list "about {[dict get $attempt about]}" "short {[dict get $attempt short]}" "cells \{"]
+    set lines [list "about {[dict get $attempt about]}" "short {[dict get $attempt short]}" "place \{"]
+    dict for {instance words} [dict get $attempt place] {
+        lappend lines "    $instance {$words}"
+    }
+    lappend lines "\}" "cells \{"
     dict for {cell overrides} [dict get $attempt cells] {
         lappend lines "    $cell {$overrides}"
     }

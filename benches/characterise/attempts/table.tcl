@@ -12,6 +12,11 @@ namespace eval table {
     variable variation_tolerance 0.005
 }
 
+# a plain decimal number, which nan and inf are not
+proc table::number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
 # cell and segments, squares and type of each resistor instance named
 # by the pattern
 proc table::resistors {folder pattern} {
@@ -53,7 +58,7 @@ proc table::read_values {path} {
             error "table: $path line $line has [llength $fields] fields, not 5"
         }
         lassign $fields row where value
-        if {![string is double -strict $value]} {
+        if {![number $value]} {
             error "table: $path line $line: '$value' is no number"
         }
         dict lappend values $row [list $where $value]
@@ -104,12 +109,41 @@ proc table::least_voltages {folder points} {
         }
         set path [file join $folder spec line ${corner}_temp_$temp post.log]
         set text [slabias::read_text $path "line post log"]
-        if {![regexp -line {^vmin_v = (\S+)$} $text -> value] || ![string is double -strict $value]} {
+        if {![regexp -line {^vmin_v = (\S+)$} $text -> value] || ![number $value]} {
             error "table: $path gives no least voltage"
         }
         lappend pairs [list $point $value]
     }
     return $pairs
+}
+
+# greatest started-state current of the start-up stack at 3.2, 4.0 and
+# 5.0 V, from the printed figures of every point
+proc table::stack_current {path points} {
+    set pairs {}
+    set seen 0
+    foreach line [split [slabias::read_text $path "stack current run"] \n] {
+        if {![regexp {^startup_current (\S+) temp=([-0-9.]+): (.*)$} $line -> corner temp text]} continue
+        incr seen
+        set figures [dict create]
+        foreach pair [split $text ,] {
+            if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value] || ![number $value]} {
+                error "table: $path: '[string trim $pair]' at $corner temp=$temp is no figure"
+            }
+            dict set figures $name $value
+        }
+        foreach volts {3v2 4v0 5v0} {
+            if {![dict exists $figures residual_${volts}_na]} {
+                error "table: $path gives no residual_${volts}_na at $corner temp=$temp"
+            }
+            lappend pairs [list "$corner temp=[format %g $temp], [string map {v .} $volts] V" \
+                [dict get $figures residual_${volts}_na]]
+        }
+    }
+    if {$seen != [llength $points]} {
+        error "table: $path gives the stack current at $seen points, not [llength $points]"
+    }
+    return [extreme $pairs greatest]
 }
 
 # binding rows that the schematic does not meet, then stretch rows
@@ -185,19 +219,21 @@ proc table::figures {name folder} {
         line [extreme $line greatest] \
         low_supply [extreme [row_values $values low_supply] greatest] \
         startup [extreme [row_values $values startup] greatest] \
+        stack [stack_current [file join $folder current.txt] $line] \
         failed [failed_rows $signoff]]
 }
 
 proc table::rows {folder names} {
     set rows [list [list Design R1 R3 "I_t tt, 27 C (uA)" "Variation tt / ss / ff (%)" \
         "Five-corner spread (%)" "Least voltage, worst (V)" "Points over 3.3 V" "Line, worst (ppm/V)" \
-        "Low supply, worst (%)" "Start-up, worst (us)" "Rows failed"]]
+        "Low supply, worst (%)" "Start-up, worst (us)" "Stack current, worst (nA)" "Rows failed"]]
     foreach name $names {
         set figures [figures $name [file join $folder $name]]
         lassign [dict get $figures least] least_where least_value
         lassign [dict get $figures line] line_where line_value
         lassign [dict get $figures low_supply] low_where low_value
         lassign [dict get $figures startup] startup_where startup_value
+        lassign [dict get $figures stack] stack_where stack_value
         set over [llength [dict get $figures over_aim]]
         set failed [dict get $figures failed]
         lappend rows [list $name [dict get $figures r1] [dict get $figures r3] \
@@ -209,6 +245,7 @@ proc table::rows {folder names} {
             [format "%.0f (%s)" $line_value $line_where] \
             [format "%.3f (%s)" $low_value $low_where] \
             [format "%.2f (%s)" $startup_value $startup_where] \
+            [format "%.3g (%s)" $stack_value $stack_where] \
             [expr {[llength $failed] ? [join $failed ", "] : "none"}]]
     }
     return $rows
