@@ -31,7 +31,7 @@ endif
 # a Magic log's error line
 failure = { grep '^error: ' $(1) || tail -5 $(1); exit 1; }
 
-.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise characterise-devices attempts doc-tcrs doc-devices sizing sizing-reference sizing-case study signoff clean
+.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise characterise-devices attempts attempts-nodes doc-tcrs doc-devices sizing sizing-reference sizing-case study signoff clean
 .DELETE_ON_ERROR:
 
 all: cells blocks
@@ -193,6 +193,16 @@ build/attempts/%/current.txt: build/attempts/%/tcrs.spice benches/characterise/a
 	signoff sim benches/characterise/attempts/current.toml startup_current -D variant=$* --schematic --samples 0 \
 		-j 1 --at temp=0,27,100 --out build/attempts/$*/current > $@.new 2>&1 || { tail -n 5 $@.new; exit 1; }
 	@mv $@.new $@
+
+# V_GS1, V_DS2 and V_SG4 of each attempt at 5 V, tt and ss_low_r, 27 and
+# 100 C, for the manual's headroom figures
+attempts-nodes: $(ATTEMPTS:%=build/attempts/%/tcrs.spice)
+	@for name in $(ATTEMPTS); do \
+		signoff sim benches/characterise/attempts/nodes.toml nodes -D variant=$$name --schematic --samples 0 -j 1 \
+			--corner tt,ss_low_r --at temp=27,100 --out build/attempts/$$name/nodes > build/attempts/$$name/nodes.txt 2>&1 \
+			|| { tail -n 5 build/attempts/$$name/nodes.txt; exit 1; }; \
+		echo $$name; grep '^nodes ' build/attempts/$$name/nodes.txt; \
+	done
 
 # corner table of doc/tcrs.rst
 doc-tcrs:
