@@ -164,7 +164,7 @@ doc-devices:
 # the reference's attempts toward 0.1 %, each solved for 10 uA and zero
 # slope at 50 C and run through the specification's rows; signoff's exit 1
 # is the expected FAIL of the layout rows, and the table judges its report
-ATTEMPTS = adopted diffusion wide_m4 native_m1 native_m1_su3
+ATTEMPTS = adopted diffusion wide_m4 wide_m34 native_m1 native_m1_su3
 ATTEMPT = tclsh benches/characterise/attempts/attempt.tcl
 
 # make would drop the candidates as intermediate files
