@@ -31,7 +31,7 @@ endif
 # a Magic log's error line
 failure = { grep '^error: ' $(1) || tail -5 $(1); exit 1; }
 
-.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise characterise-devices attempts attempts-nodes doc-tcrs doc-devices sizing sizing-reference sizing-case study signoff clean
+.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise characterise-devices attempts attempts-nodes attempts-unsolved doc-tcrs doc-devices sizing sizing-reference sizing-case study signoff clean
 .DELETE_ON_ERROR:
 
 all: cells blocks
@@ -164,7 +164,8 @@ doc-devices:
 # the reference's attempts toward 0.1 %, each solved for 10 uA and zero
 # slope at 50 C and run through the specification's rows; signoff's exit 1
 # is the expected FAIL of the layout rows, and the table judges its report
-ATTEMPTS = adopted diffusion wide_m4 wide_m34 native_m1 native_m1_su3
+ATTEMPTS = adopted diffusion wide_m4 wide_m34 native_m1
+UNSOLVED = wide_m1 native_m1_su3
 ATTEMPT = tclsh benches/characterise/attempts/attempt.tcl
 
 # make would drop the candidates as intermediate files
@@ -193,6 +194,18 @@ build/attempts/%/current.txt: build/attempts/%/tcrs.spice benches/characterise/a
 	signoff sim benches/characterise/attempts/current.toml startup_current -D variant=$* --schematic --samples 0 \
 		-j 1 --at temp=0,27,100 --out build/attempts/$*/current > $@.new 2>&1 || { tail -n 5 $@.new; exit 1; }
 	@mv $@.new $@
+
+# attempts whose solver finds no zero slope at 10 uA; the log of each is
+# kept, and an attempt that solves or fails otherwise fails the target
+attempts-unsolved: build/spice/tcrs.spice
+	@for name in $(UNSOLVED); do \
+		mkdir -p build/attempts/$$name; \
+		if $(ATTEMPT) candidate benches/characterise/attempts/$$name.attempt build/spice/tcrs.spice build/attempts/$$name \
+			> build/attempts/$$name/candidate.log 2>&1; then echo "$$name solves; list it in ATTEMPTS"; exit 1; fi; \
+		grep -q '^attempt: no solution within 12 steps' build/attempts/$$name/candidate.log \
+			|| { tail -n 5 build/attempts/$$name/candidate.log; exit 1; }; \
+		echo "$$name: no solution, last $$(grep '^step' build/attempts/$$name/candidate.log | tail -n 1)"; \
+	done
 
 # V_GS1, V_DS2 and V_SG4 of each attempt at 5 V, tt and ss_low_r, 27 and
 # 100 C, for the manual's headroom figures
