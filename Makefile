@@ -31,7 +31,7 @@ endif
 # a Magic log's error line
 failure = { grep '^error: ' $(1) || tail -5 $(1); exit 1; }
 
-.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise characterise-devices characterise-startup characterise-stack crossings design-rows doc-tcrs doc-devices sizing sizing-reference sizing-case study signoff clean
+.PHONY: all cells blocks test unit checks $(CHECKS) mc characterise characterise-devices characterise-startup characterise-stack crossings design-rows attempts attempts-nodes attempts-unsolved doc-tcrs doc-devices sizing sizing-reference sizing-case study signoff clean
 .DELETE_ON_ERROR:
 
 all: cells blocks
@@ -271,6 +271,62 @@ doc-devices:
 	@test -s $(DEVICE_RUNS)/commit || { echo "doc-devices: $(DEVICE_RUNS) holds no run of make characterise-devices"; exit 1; }
 	tclsh benches/device_table.tcl $(DEVICE_RUNS) doc/devices.rst $$(cat $(DEVICE_RUNS)/commit) \
 		$$(date -r $(DEVICE_RUNS)/commit +%F)
+
+# the reference's attempts toward 0.1 %, each solved for 10 uA and zero
+# slope at 50 C and run through the specification's rows; signoff's exit 1
+# is the expected FAIL of the layout rows, and the table judges its report
+ATTEMPTS = adopted diffusion wide_m4 wide_m34 native_m1
+UNSOLVED = wide_m1 native_m1_su3
+ATTEMPT = tclsh benches/characterise/attempts/attempt.tcl
+
+# make would drop the candidates as intermediate files
+.SECONDARY: $(ATTEMPTS:%=build/attempts/%/tcrs.spice)
+
+attempts: $(ATTEMPTS:%=build/attempts/%/signoff/report.json) $(ATTEMPTS:%=build/attempts/%/current.txt) \
+		benches/characterise/attempts/table.tcl
+	@git describe --always --dirty > build/attempts/commit 2>/dev/null || echo unknown > build/attempts/commit
+	tclsh benches/characterise/attempts/table.tcl build/attempts $(ATTEMPTS)
+
+build/attempts/%/tcrs.spice: benches/characterise/attempts/%.attempt benches/characterise/attempts/attempt.tcl \
+		build/spice/tcrs.spice
+	@mkdir -p build/attempts/$*
+	$(ATTEMPT) candidate $< build/spice/tcrs.spice build/attempts/$* > build/attempts/$*/candidate.log 2>&1 \
+		|| { tail -5 build/attempts/$*/candidate.log; exit 1; }
+
+build/attempts/%/signoff/report.json: build/attempts/%/tcrs.spice benches/characterise/attempts/attempts.toml
+	@rm -rf build/attempts/$*/signoff
+	@signoff run benches/characterise/attempts/attempts.toml -D variant=$* -j 1 --out build/attempts/$*/signoff \
+		> build/attempts/$*/signoff.txt 2>&1; status=$$?; tail -n 1 build/attempts/$*/signoff.txt; \
+		if [ $$status -gt 1 ] || [ ! -s $@ ]; then echo "attempts: signoff did not judge $*"; exit 1; fi
+
+# the start-up stack's current in the started state, at every corner
+build/attempts/%/current.txt: build/attempts/%/tcrs.spice benches/characterise/attempts/current.toml \
+		benches/characterise/startup_current.sp
+	signoff sim benches/characterise/attempts/current.toml startup_current -D variant=$* --schematic --samples 0 \
+		-j 1 --at temp=0,27,100 --out build/attempts/$*/current > $@.new 2>&1 || { tail -n 5 $@.new; exit 1; }
+	@mv $@.new $@
+
+# attempts whose solver finds no zero slope at 10 uA; the log of each is
+# kept, and an attempt that solves or fails otherwise fails the target
+attempts-unsolved: build/spice/tcrs.spice
+	@for name in $(UNSOLVED); do \
+		mkdir -p build/attempts/$$name; \
+		if $(ATTEMPT) candidate benches/characterise/attempts/$$name.attempt build/spice/tcrs.spice build/attempts/$$name \
+			> build/attempts/$$name/candidate.log 2>&1; then echo "$$name solves; list it in ATTEMPTS"; exit 1; fi; \
+		grep -q '^attempt: no solution within 12 steps' build/attempts/$$name/candidate.log \
+			|| { tail -n 5 build/attempts/$$name/candidate.log; exit 1; }; \
+		echo "$$name: no solution, last $$(grep '^step' build/attempts/$$name/candidate.log | tail -n 1)"; \
+	done
+
+# V_GS1, V_DS2 and V_SG4 of each attempt at 5 V, tt and ss_low_r, 27 and
+# 100 C, for the manual's headroom figures
+attempts-nodes: $(ATTEMPTS:%=build/attempts/%/tcrs.spice)
+	@for name in $(ATTEMPTS); do \
+		signoff sim benches/characterise/attempts/nodes.toml nodes -D variant=$$name --schematic --samples 0 -j 1 \
+			--corner tt,ss_low_r --at temp=27,100 --out build/attempts/$$name/nodes > build/attempts/$$name/nodes.txt 2>&1 \
+			|| { tail -n 5 build/attempts/$$name/nodes.txt; exit 1; }; \
+		echo $$name; grep '^nodes ' build/attempts/$$name/nodes.txt; \
+	done
 
 # corner table of doc/tcrs.rst
 doc-tcrs:
