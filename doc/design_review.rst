@@ -149,7 +149,7 @@ The bias cell and the reference's start-up were planned from schematic runs of t
      - Medium
      - The start-up is sized on the held-off run at 0 C and every corner: the least current that settles within 10 us, doubled, turning off by 10:1 to 100:1, with its residual recorded at 3.2, 4.0 and 5.0 V.
      - ``tcrs:spec:startup`` at every corner and at 0, 27 and 100 C.
-     - Built on the schematic, sized with 3.8 V across the cell. The least stack that settles within 10 us at fs and 0 C carries 279.8 nA at 3.8 V, and the drawn stack 581.4 nA. Once started it carries at most 16.8 pA at 3.2, 4.0 and 5.0 V (``make characterise``, doc/tcrs.rst), and ``tcrs:spec:startup`` holds the schematic to at most 11.33 us (ss, 0 C).
+     - Built on the schematic, sized with 3.3 V across the cell and 200 fF on node A, node C and k1. The least stack that settles within 10 us at every corner carries 42.4 nA at tt, and the drawn stack 86.9 nA. Once started it carries at most 0.072 nA at 3.2, 4.0 and 5.0 V and 100 C (``make characterise-startup``, doc/tcrs.rst), and ``tcrs:spec:startup`` holds the schematic to at most 11.48 us (ss, 0 C).
 
 The examiner found no fault with an output shorted to either rail or left open, because each output is limited by its own cascode stack and nothing feeds back into ``iref``. An isolated p-well for M2 was estimated at about 200 um2 plus keep-out. The reference does not use one (doc/tcrs.rst).
 
@@ -171,7 +171,7 @@ The first reference (schematic, commit 1d83355) was examined against the chain a
      - High
      - The start-up is sized on the held-off run at 3.3 V across the cell, 0 C, every corner, with node capacitance. The chain gets its own start-up row (``bias:spec:chain_startup``, 20 us).
      - The reference's held-off run at 3.3 V with 200 fF per inner node at every corner and 0 C. ``bias:spec:chain_startup``.
-     - Built for the reference. tests/startup.test holds that run to 10 us at every corner, and the revised reference settles within 3.24 us (ss). ``bias:spec:chain_startup`` stands in signoff/pending until the bias cell is built.
+     - Built for the reference. The sweep of ``make characterise-startup`` gives the least stack that settles within 10 us as diodes of 0.42/160 um, and the drawn diodes of 0.42/80 um carry twice its current. tests/startup.test holds that run to 10 us at every corner, and the drawn stack settles within 6.01 us (fs). ``bias:spec:chain_startup`` stands in signoff/pending until the bias cell is built.
    * - Node capacitance slows the held-off start. 50, 100 and 200 fF on nodes a, b, c, s3 and k1 gave 13.2, 15.5 and 22.2 us at ss, 0 C in the chain. Node A and the stack's middle node dominate, and diodes of 0.42/5 um with 200 fF still took 11.8 us.
      - High
      - The sizing run adds 200 fF from node A, node C and each inner node of the start-up to ``vn`` until extraction gives its own figures. The layout keeps node A and the stack small.
@@ -211,7 +211,7 @@ The reference was revised a second time (diffusion R1, native M2, wider upper mi
      - High
      - The manual states what the design does. The start-up stays for the cold corners, where the held-off run without it stays off beyond 50 us. The start-up-opened fault is judged at every point of its row, and where the extracted design starts by itself at every point it is listed with this reason and the cut shown in LVS. The native M2 is kept, because a design is not weakened so that a fault can be seen.
      - A DC probe of node A with the stack removed at every corner and at 0, 27 and 100 C that counts the zeros of its current. The held-off run without the stack at every point.
-     - Not built yet.
+     - Built on the schematic. ``make characterise-startup`` finds exactly one zero of the current into node A at every corner, at 0, 27 and 100 C and at 3.3 and 5.0 V, with 133 to 857 nA into node A at 0 V. Without its stack and with 200 fF on node A and node C, the loop stays off at every corner at 3.3 V and 0 C, and starts by itself within 4.4 to 8.9 us at 100 C ("Total-current reference", section Start-up). tests/startup_probes.test holds the probe's reductions and checks the zero's place and the current at 0 V by a second simulation. The start-up-opened fault needs the layout and is not built yet.
    * - Without ``uic`` a failed operating point drops the ``.ic`` without an error. With the stack removed but a stand-in capacitor left on its middle node, ngspice met a singular matrix, fell back to its transient operating point without the holds and started with node A at 2.00 V and I_t at 9.93 uA. The settle time was 0.00 us in all 27 runs, so the figure passed whatever the start-up did.
      - Medium
      - The start-up testbench measures node A and node C at t = 0 and prints the failing settle_us unless both lie within 10 mV of their ``.ic`` values, and it fails on the fallback in its log. Stand-in capacitors go only on nodes with a DC path.

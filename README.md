@@ -18,6 +18,7 @@ make characterise-devices  # the native row and the diffusion R1 on their extrac
 make doc-devices   # the tables of doc/devices.rst from the last make characterise-devices
 make characterise-startup  # the start-up's sizing run over stack lengths, its started-state current, the zero probe and the held-off run without the stack
 make characterise-stack STACK_VARIANT=NAME  # the sign-off rows and start-up figures of a copy with another stack
+make attempts      # candidates toward 0.1 % from benches/characterise/attempts/, solved and run through the rows (make attempts-nodes, attempts-unsolved)
 make crossings     # the reference's temperature testbench with the diffusion and poly sheets from different kit corner files
 make design-rows DESIGN_NETLIST=build/designs/NAME.spice  # the specification's rows and the least voltage on a candidate netlist
 ```
@@ -148,6 +149,8 @@ Each testbench writes its waveform with `wrdata` into the run folder (BENCH.dat)
 
 `make characterise-startup` writes copies of the reference's schematic netlist with benches/characterise/netlists.tcl: with each start-up diode lengthened from 20 to 200 um and 200 fF from node A, node C and k1 to `vn` (loaded_lLENGTH), with the stack removed and 200 fF on node A and node C (bare), and with the core without its stack as a cell whose node A is a port (probe). It runs the held-off testbench benches/characterise/held_off.sp at 3.3 V and 0 C over the lengths, benches/characterise/startup_current.sp at 3.2, 4.0 and 5.0 V and 100 C, the zero probe benches/characterise/zero_probe.sp (node A of the core forced from -0.2 V to 0.1 V past its started value, the zeros of the current into node A counted by sign change) and the held-off run of the bare copy at 3.3 and 5.0 V and 0, 27 and 100 C, all at every corner. benches/characterise/probes.tcl reduces each run, refusing one whose node A or node C left its hold at t = 0 or whose log shows the fallback, and benches/characterise/startup_tables.tcl writes the four tables and the sizing pick (the least stack that settles within 10 us at every corner, and the least with twice its current at every corner) to build/characterise/startup/tables.rst. It takes about 14 minutes on two cores and is not part of `make test`.
 
+An attempt file under benches/characterise/attempts/ names instances to short or place and cell keys to change. benches/characterise/attempts/attempt.tcl writes the candidate netlist from the adopted cells and solves R1 for 10 uA at 27 C and R3 for zero slope at 50 C at tt, and `make attempts` runs each candidate through the specification's rows and writes build/attempts/table.rst with benches/characterise/attempts/table.tcl, which fails unless the solver's I_t and variation agree with signoff's run at tt.
+
 `tclsh benches/curvature.tcl TEMP.DAT` fits a parabola by least squares to a waveform of the temperature testbench. It prints the vertex (vertex_c), the second derivative over I_t at 27 C (curvature_ppm_k2), the span of the parabola over the sweep (parabola_span_pct) and the span of the waveform itself (variation_pct). No row holds these figures, and doc/tcrs.rst quotes them.
 
 ## Sign-off
@@ -168,4 +171,4 @@ Each ngspice run has its own folder, one thread and tightened tolerances, and it
 
 ## Tests
 
-tests/all.tcl runs every tests/*.test file and counts every case. tests/startup.test removes the start-up stack (the instances xsu1 and xsu2) from build/spice/tcrs.spice and runs `signoff sim` on tests/cases/startup/startup.toml, to show that the held-off loop then stays off at tt, 27 C and at tt and ss, 0 C. It also splits node C into two pieces joined by 50 Ohm (the PMOS gates on `c__1`), as rc extraction leaves a net, and shows the split loop off without the stack at tt and ss, 0 C, and started with it. Under `uic` the split loop starts without its stack, and that case is kept as the reason the bench runs without `uic`. A netlist with the stack replaced by a capacitor on its middle node must print settle_us = 50. With the stack kept, it runs the start-up's sizing run, the held-off loop at every corner with 3.3 V across the cell at 0 C and 200 fF from node A, node C and the stack's middle node `k1` to `vn`, and holds each to 10 us. A stand-in capacitor on a node that no element of tcrs names is refused, because that node would have no DC path. tests/block.test runs make on a copy of the project to show that a missing symbol is drawn again and that a misspelt one (tests/cases/block/misspelt_symbol.patch) stops the reference's netlist. A failing case named in tests/misses is printed as a listed miss and does not fail the run. Inputs written for the tests are in tests/cases/.
+tests/all.tcl runs every tests/*.test file and counts every case. tests/startup.test removes the start-up stack (the instances xsu1 and xsu2) from build/spice/tcrs.spice and runs `signoff sim` on tests/cases/startup/startup.toml, to show that the held-off loop then stays off at tt, 27 C and at tt and ss, 0 C. The 27 C case holds only on the schematic without node capacitance: with 200 fF on node A and node C the loop without its stack starts by itself at tt, 27 C within 36 us (doc/tcrs.rst, section Start-up). It also splits node C into two pieces joined by 50 Ohm (the PMOS gates on `c__1`), as rc extraction leaves a net, and shows the split loop off without the stack at tt and ss, 0 C, and started with it. Under `uic` the split loop starts without its stack, and that case is kept as the reason the bench runs without `uic`. A netlist with the stack replaced by a capacitor on its middle node must print settle_us = 50. With the stack kept, it runs the start-up's sizing run, the held-off loop at every corner with 3.3 V across the cell at 0 C and 200 fF from node A, node C and the stack's middle node `k1` to `vn`, and holds each to 10 us. A stand-in capacitor on a node that no element of tcrs names is refused, because that node would have no DC path. tests/block.test runs make on a copy of the project to show that a missing symbol is drawn again and that a misspelt one (tests/cases/block/misspelt_symbol.patch) stops the reference's netlist. A failing case named in tests/misses is printed as a listed miss and does not fail the run. Inputs written for the tests are in tests/cases/.
