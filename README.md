@@ -23,7 +23,7 @@ make crossings     # the reference's temperature testbench with the diffusion an
 make design-rows DESIGN_NETLIST=build/designs/NAME.spice  # the specification's rows and the least voltage on a candidate netlist
 ```
 
-`make -j2 test` takes about 13 minutes on two cores, as .ci/run took (12 min 50 s) on a clean clone of commit d20d338 pinned to two cores with an empty HOME. The package loads with `package require slabias` in Magic and in tclsh once tcl/ is on `auto_path`. Every run writes under build/, which is never committed.
+`make -j2 test` takes about 16 minutes on two cores, as .ci/run took (15 min 53 s, 1087 passed, 0 failed) on a clean clone of commit 55efb93 pinned to two cores with an empty HOME. The package loads with `package require slabias` in Magic and in tclsh once tcl/ is on `auto_path`. Every run writes under build/, which is never committed.
 
 | Variable | Read by | Meaning |
 |---|---|---|
