@@ -148,7 +148,18 @@ test attempt-grid-least-last {the least slope is kept where it comes last} -body
 
 # the attempts' table
 source [file join $root benches characterise attempts table.tcl]
-set table_case [file join $attempts table good]
+
+# the case folder as signoff leaves it, its line post logs written from
+# tests/cases/attempts/table/line/, because *.log is never committed
+set table_case [file join $root build test attempt table case]
+file delete -force $table_case
+file mkdir [file dirname $table_case]
+file copy [file join $attempts table good] $table_case
+foreach post [glob [file join $attempts table line *.txt]] {
+    set point [file rootname [file tail $post]]
+    file mkdir [file join $table_case signoff spec line $point]
+    file copy $post [file join $table_case signoff spec line $point post.log]
+}
 
 # a copy of the table case with one file replaced or removed
 proc table_copy {name {file ""} {text ""}} {
