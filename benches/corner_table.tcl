@@ -1,5 +1,6 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require slabias
+source [file join [file dirname [file normalize [info script]]] rst.tcl]
 
 namespace eval corner_table {
     variable usage "usage: tclsh benches/corner_table.tcl VALUES.CSV LIMITS.TOML PAGE.RST COMMIT DATE"
@@ -509,17 +510,6 @@ proc corner_table::figure {value} {
     return [string trimright [format %#.4g $value] .]
 }
 
-proc corner_table::list_table {title rows} {
-    set lines [list ".. list-table:: $title" "   :header-rows: 1" ""]
-    foreach row $rows {
-        lappend lines [string trimright "   * - [lindex $row 0]"]
-        foreach cell [lrange $row 1 end] {
-            lappend lines [string trimright "     - $cell"]
-        }
-    }
-    return [join $lines \n]
-}
-
 proc corner_table::names_text {names} {
     if {[llength $names] == 1} {
         return [lindex $names 0]
@@ -573,10 +563,10 @@ proc corner_table::block {measured limits commit date} {
 
     set parts [list "Figures of ``signoff run signoff/tcrs.toml`` on $netlist, commit $commit, $date."]
     if {[llength $corner_rows] > 1} {
-        lappend parts [list_table "Worst value at each corner" $corner_rows]
+        lappend parts [rst::list_table "Worst value at each corner" $corner_rows]
     }
     if {[llength $sample_rows] > 1} {
-        lappend parts [list_table "Worst value over the mismatch samples" $sample_rows]
+        lappend parts [rst::list_table "Worst value over the mismatch samples" $sample_rows]
     }
     if {[llength $unmeasured] == 1} {
         lappend parts "The row [lindex $unmeasured 0] is not measured."

@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require slabias
+source [file join $root benches rst.tcl]
 
 namespace eval device_table {
     variable usage "usage: tclsh benches/device_table.tcl FOLDER PAGE.RST COMMIT DATE"
@@ -52,27 +53,6 @@ proc device_table::number {value digits} {
     return [format %.${digits}f $value]
 }
 
-# three significant digits, without an exponent
-proc device_table::current {value} {
-    if {$value == 0} {
-        return 0
-    }
-    set decimals [expr {max(0, 2 - int(floor(log10(abs($value)))))}]
-    return [format %.${decimals}f $value]
-}
-
-proc device_table::list_table {title widths header rows} {
-    set lines [list ".. list-table:: $title" "   :header-rows: 1" "   :widths: $widths" ""]
-    foreach row [concat [list $header] $rows] {
-        set first 1
-        foreach cell $row {
-            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
-            set first 0
-        }
-    }
-    return [join $lines \n]
-}
-
 proc device_table::native_table {folder} {
     variable corners
     variable temps
@@ -83,14 +63,14 @@ proc device_table::native_table {folder} {
             set figures [read_figures [native_path $folder $corner $temp] $native_figures]
             lappend rows [list $corner [expr {int($temp)}] \
                 [number [dict get $figures vgs_9ua_v] 3] \
-                [current [dict get $figures id_vgs0_na]] \
-                [current [dict get $figures id_vgs0_vsb0_na]] \
-                [current [dict get $figures id_gate_on_body_pa]]]
+                [rst::digits [dict get $figures id_vgs0_na]] \
+                [rst::digits [dict get $figures id_vgs0_vsb0_na]] \
+                [rst::digits [dict get $figures id_gate_on_body_pa]]]
         }
     }
-    return [list_table "tcrs_m2_nvt, extracted, V_DS = 2 V" "8 8 14 14 16 14" \
-        {Corner {T (C)} {V_GS at 9 uA, V_SB = 1.7 V (V)} {I_D at V_GS = 0, V_SB = 1.7 V (nA)}
-            {I_D at V_GS = 0, V_SB = 0 (nA)} {I_D, gate on the body, V_SB = 1.7 V (pA)}} $rows]
+    set header {Corner {T (C)} {V_GS at 9 uA, V_SB = 1.7 V (V)} {I_D at V_GS = 0, V_SB = 1.7 V (nA)}
+        {I_D at V_GS = 0, V_SB = 0 (nA)} {I_D, gate on the body, V_SB = 1.7 V (pA)}}
+    return [rst::list_table "tcrs_m2_nvt, extracted, V_DS = 2 V" [linsert $rows 0 $header] "8 8 14 14 16 14"]
 }
 
 proc device_table::diffusion_table {folder} {
@@ -117,9 +97,9 @@ proc device_table::diffusion_table {folder} {
             lappend rows $row
         }
     }
-    return [list_table "R1 arrays, extracted, 0 to 100 C in 1 K steps" "8 14 10 10 10 10 10 14" \
-        {Corner Array {R, 0 C (kOhm)} {R, 27 C (kOhm)} {R, 100 C (kOhm)} {tc1 at 27 C (ppm/K)}
-            {tc2 at 27 C (ppm/K^2)} {-ln R'' at 50 C (ppm/K^2)}} $rows]
+    set header {Corner Array {R, 0 C (kOhm)} {R, 27 C (kOhm)} {R, 100 C (kOhm)} {tc1 at 27 C (ppm/K)}
+        {tc2 at 27 C (ppm/K^2)} {-ln R'' at 50 C (ppm/K^2)}}
+    return [rst::list_table "R1 arrays, extracted, 0 to 100 C in 1 K steps" [linsert $rows 0 $header] "8 14 10 10 10 10 10 14"]
 }
 
 proc device_table::write_page {folder page commit date} {

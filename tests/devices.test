@@ -130,7 +130,7 @@ test table-native-row {a native row reads V_GS from the echoed line, not the mea
 } -result {{     - 0.401} {     - 0.500} {     - 250} {     - 0.0300}}
 
 test table-current {currents keep three digits from picoamperes to microamperes, with no exponent} -body {
-    lmap value {0.0064859 0.063624 5.8658 227.34 7052.9 12594 -0.5 0} {device_table::current $value}
+    lmap value {0.0064859 0.063624 5.8658 227.34 7052.9 12594 -0.5 0} {rst::digits $value}
 } -result {0.00649 0.0636 5.87 227 7053 12594 -0.500 0}
 
 test table-missing-log {a missing run fails, naming its path} -body {

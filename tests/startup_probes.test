@@ -246,7 +246,7 @@ test corners-order {corners come in the order of the limits file, spec names lef
 } -result {tt ss_low_r}
 
 test digits-three {three significant digits without an exponent} -body {
-    list [startup_tables::digits 0.000065151] [startup_tables::digits 378.04] [startup_tables::digits 1877.5] [startup_tables::digits 0]
+    list [rst::digits 0.000065151] [rst::digits 378.04] [rst::digits 1877.5] [rst::digits 0]
 } -result {0.0000652 378 1878 0}
 
 # netlist variants

@@ -58,17 +58,11 @@ proc least_voltage::worst {table} {
 
 proc least_voltage::list_table {table} {
     variable temps
-    set lines [list ".. list-table:: Least voltage across the cell (V)" "   :header-rows: 1" "" "   * - Corner"]
-    foreach temp $temps {
-        lappend lines "     - $temp C"
-    }
+    set rows [list [list Corner {*}[lmap temp $temps {string cat $temp " C"}]]]
     dict for {corner values} $table {
-        lappend lines "   * - $corner"
-        foreach temp $temps {
-            lappend lines "     - [format %.2f [dict get $values $temp]]"
-        }
+        lappend rows [list $corner {*}[lmap temp $temps {format %.2f [dict get $values $temp]}]]
     }
-    return [join $lines \n]
+    return [rst::list_table "Least voltage across the cell (V)" $rows]
 }
 
 # table on stdout, and 1 when a point lies above the aim

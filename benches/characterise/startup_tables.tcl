@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 lappend auto_path [file join $root tcl]
 package require slabias
 source [file join $root benches characterise probe_figures.tcl]
+source [file join $root benches rst.tcl]
 
 namespace eval startup_tables {
     variable usage "usage: tclsh benches/characterise/startup_tables.tcl corners LIMITS.TOML\n\
@@ -31,27 +32,6 @@ proc startup_tables::corners {limits} {
         error "startup tables: $limits names no corner"
     }
     return $corners
-}
-
-# three significant digits, never an exponent
-proc startup_tables::digits {value} {
-    if {$value == 0} {
-        return 0
-    }
-    set places [expr {max(0, 2 - int(floor(log10(abs($value)))))}]
-    return [format %.${places}f $value]
-}
-
-proc startup_tables::list_table {title header rows} {
-    set lines [list ".. list-table:: $title" "   :header-rows: 1" ""]
-    foreach row [concat [list $header] $rows] {
-        set first 1
-        foreach cell $row {
-            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
-            set first 0
-        }
-    }
-    return [join $lines \n]
 }
 
 proc startup_tables::records {path} {
@@ -92,7 +72,7 @@ proc startup_tables::sizing {runs corners} {
     set rows {}
     foreach variant $variants {
         lassign $variant length currents settles
-        set row [list "0.42/$length" [digits [dict get $currents tt]]]
+        set row [list "0.42/$length" [rst::digits [dict get $currents tt]]]
         foreach corner $corners {
             lappend row [format %.2f [dict get $settles $corner]]
         }
@@ -100,7 +80,7 @@ proc startup_tables::sizing {runs corners} {
         lappend rows $row
     }
     set header [concat {{Diodes W/L (um)} {Stack current, tt (nA)}} $corners Worst]
-    set table [list_table "Held-off settle time (us) at 3.3 V and 0 C, 200 fF on node A, node C and k1" $header $rows]
+    set table [rst::list_table "Held-off settle time (us) at 3.3 V and 0 C, 200 fF on node A, node C and k1" [linsert $rows 0 $header]]
     set note "The least stack that settles within $probes::settle_limit us at every corner has diodes of 0.42/[dict get $pick least] um;\
         the least stack with at least $probes::current_margin times its current at every corner has diodes of 0.42/[dict get $pick doubled] um."
     return "$table\n\n$note"
@@ -118,13 +98,13 @@ proc startup_tables::started {runs corners} {
         foreach {label supply} $started_supplies {
             set residual [probes::figure $records startup_current $corner $where residual_${label}_na]
             set total [probes::figure $records startup_current $corner $where it_${label}_ua]
-            lappend currents [digits $residual]
-            lappend shares [digits [probes::share_pct $residual $total]]
+            lappend currents [rst::digits $residual]
+            lappend shares [rst::digits [probes::share_pct $residual $total]]
         }
         lappend rows [concat [list $corner] $currents $shares]
     }
     set header {Corner {3.2 V (nA)} {4.0 V (nA)} {5.0 V (nA)} {3.2 V (% of I_t)} {4.0 V (% of I_t)} {5.0 V (% of I_t)}}
-    return [list_table "Started-state current of the start-up stack at 100 C" $header $rows]
+    return [rst::list_table "Started-state current of the start-up stack at 100 C" [linsert $rows 0 $header]]
 }
 
 proc startup_tables::zeros {runs corners} {
@@ -140,7 +120,7 @@ proc startup_tables::zeros {runs corners} {
                 set where [dict create temp $temp vdd $supply]
                 lappend counts [probes::figure $records zero_probe $corner $where zeros]
                 if {$supply == [lindex $probe_supplies 0]} {
-                    lappend currents [digits [probes::figure $records zero_probe $corner $where core_0v_na]]
+                    lappend currents [rst::digits [probes::figure $records zero_probe $corner $where core_0v_na]]
                 }
             }
         }
@@ -155,7 +135,7 @@ proc startup_tables::zeros {runs corners} {
     foreach temp $probe_temps {
         lappend header "Into node A at 0 V, [format %.1f [lindex $probe_supplies 0]] V, [format %g $temp] C (nA)"
     }
-    return [list_table "Zeros of the current into node A, stack removed, node A forced from -0.2 V to 0.1 V past its started value" $header $rows]
+    return [rst::list_table "Zeros of the current into node A, stack removed, node A forced from -0.2 V to 0.1 V past its started value" [linsert $rows 0 $header]]
 }
 
 proc startup_tables::bare {runs corners} {
@@ -181,7 +161,7 @@ proc startup_tables::bare {runs corners} {
             lappend header "[format %.1f $supply] V, [format %g $temp] C"
         }
     }
-    return [list_table "Held-off settle time (us) without the start-up stack, 200 fF on node A and node C" $header $rows]
+    return [rst::list_table "Held-off settle time (us) without the start-up stack, 200 fF on node A and node C" [linsert $rows 0 $header]]
 }
 
 proc startup_tables::run {runs limits} {

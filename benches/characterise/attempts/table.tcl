@@ -257,7 +257,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             error "usage: tclsh benches/characterise/attempts/table.tcl FOLDER ATTEMPT..."
         }
         set folder [lindex $argv 0]
-        set text [corner_table::list_table "Attempts toward 0.1 %" [table::rows $folder [lrange $argv 1 end]]]\n
+        set text [rst::list_table "Attempts toward 0.1 %" [table::rows $folder [lrange $argv 1 end]]]\n
         attempt::write [file join $folder table.rst] $text
         puts -nonewline $text
     } message]
